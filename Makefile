@@ -1,0 +1,45 @@
+# wisetile-clockgen
+PYTHON ?= python3
+VENV := build/venv
+CORNER ?= tt
+
+.PHONY: loop line ctrl test tables check-tables results signoff corners clean
+
+loop:
+	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
+
+line ctrl:
+	signoff sim signoff/clockgen.toml $@ --corner $(CORNER)
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+test: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests
+
+tables: $(VENV)/ready
+	$(VENV)/bin/python tools/device_tables.py --folder build/tables
+
+check-tables: $(VENV)/ready
+	$(VENV)/bin/python tools/device_tables.py --folder build/tables --out build/tables/out
+	diff -r --exclude='*.sp' doc/tables build/tables/out
+
+results:
+	$(PYTHON) tools/results_table.py build/signoff/clockgen/report.json
+
+signoff:
+	signoff run signoff/clockgen.toml
+
+# Each bench alone at every corner, outside sign-off; results land in build/corners/.
+corners:
+	mkdir -p build/corners
+	for corner in tt ss_hot ff_cold; do \
+	  for bench in line ctrl loop; do \
+	    $(PYTHON) benches/$$bench.py --corner $$corner > build/corners/$$bench.$$corner.txt 2>&1 || echo "$$bench $$corner failed"; \
+	  done; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,106 @@
+"""Deck assembly and ngspice runs for the project's command benches."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import cellsim  # noqa: E402
+
+LEVELS = ["cml_line", "cml_div8", "dll", "controller", "clockgen"]
+BEHAVIOURAL = ROOT / "benches/behavioural"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Context:
+    """Where a bench runs: under sign-off ($SIGNOFF_*) or by hand at a corner."""
+
+    def __init__(self, corner=None, folder=None):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vlogic = float(os.environ["SIGNOFF_VLOGIC"])
+            self.vtile = float(os.environ["SIGNOFF_VTILE"])
+        else:
+            corner = corner or "tt"
+            setting = cellsim.corners()[corner]
+            self.folder = pathlib.Path(folder or ROOT / "build/bench" / corner)
+            self.header = cellsim.corner_header(setting)
+            self.netlist = f".include {cellsim.STDCELLS}\n" + "".join(
+                f".include {path}\n" for path in sorted((ROOT / "circuits").glob("*.spice"))
+                if path.stem not in LEVELS)
+            self.corner = corner
+            self.vdd = setting["vdd"]
+            self.vlogic = setting["params"]["vlogic"]
+            self.vtile = setting["params"]["vtile"]
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(cellsim.spiceinit())
+
+    def levels(self, behavioural=()):
+        """Level netlists, with the named blocks swapped for their behavioural models."""
+        text = "".join((ROOT / "circuits" / f"{name}.spice").read_text() + "\n"
+                       for name in LEVELS if (ROOT / "circuits" / f"{name}.spice").exists())
+        if behavioural:
+            text = swap_behavioural(text, behavioural)
+            text += "".join(path.read_text() + "\n" for path in sorted(BEHAVIOURAL.glob("*.spice")))
+        return text
+
+    def run(self, name, body, behavioural=(), timeout=3600):
+        """Write name.sp around body and run it; returns ngspice's standard output."""
+        deck = "\n".join([
+            f"* {name}",
+            self.header,
+            self.netlist,
+            self.levels(behavioural),
+            body,
+            ".end",
+            "",
+        ])
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                    capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        problems = [line for line in log.splitlines()
+                    if re.search(r"\berror\b|timestep too small|aborted|could not find", line, re.I)]
+        if result.returncode != 0 or problems:
+            raise SimulationError(f"{name}: ngspice failed ({result.returncode}): "
+                                  + "; ".join(problems[:5]))
+        return result.stdout
+
+    def waves(self, name):
+        return measure.read_wrdata(self.folder / f"{name}.txt")
+
+
+def swap_behavioural(text, blocks):
+    """Point instance lines of the named subcircuits at their _bhv models."""
+    pattern = re.compile(r"^(x\S*\s.*\s)(" + "|".join(map(re.escape, blocks)) + r")(\s*(?:\S+=\S+\s*)*)$",
+                         re.I | re.M)
+    return pattern.sub(lambda match: f"{match.group(1)}{match.group(2)}_bhv{match.group(3)}", text)
+
+
+def parse_figures(stdout, names):
+    """Values printed by .meas or print as 'name = value'; every name must be there once."""
+    found = {}
+    for line in stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError("not measured: " + ", ".join(missing))
+    return found

@@ -1,0 +1,25 @@
+* CML delay cell, constant-swing PMOS loads
+.subckt cml_cell inp inn outp outn vtail vpl vdda vss
+
+* switching pair
+* Self-heating is off because the VBIC thermal node went to NaN in the ff_cold operating point.
+* At 250 uA the device would warm by about 2 K.
+xq1 outn inp tail vss npn13G2 Nx=1 le=0.96u selft=0    $ Nx=1, 100 to 250 uA sits well below ikf (2.25 mA)
+xq2 outp inn tail vss npn13G2 Nx=1 le=0.96u selft=0    $ Nx=1, matched to xq1
+
+* tail
+xtail tail vtail vss vss sg13_hv_nmos w=5u l=1u ng=1    $ unit device, mirrors the V-to-I diode at vtail
+
+* loads
+* The rppd beside each PMOS keeps the load close to a resistor at low current, where the PMOS alone
+* runs near saturation and the cell gets faster than 1/I.
+xload1 outp vpl vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4    $ 150 uA at 300 mV with vpl at 0.3 V, ss_hot and 240 uA
+xload2 outn vpl vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4    $ matched to xload1
+xshunt1 vdda outp vss rppd w=1u l=15u    $ 4 kohm, 75 uA of the 100 to 250 uA at 300 mV
+xshunt2 vdda outn vss rppd w=1u l=15u    $ matched to xshunt1
+
+* delay trim
+xcap1 outp vdda cap_cmim w=3.5u l=3.6u    $ sets 62.5 ps at 150 uA with the next cell and a converter input
+xcap2 outn vdda cap_cmim w=3.5u l=3.6u    $ matched to xcap1
+
+.ends cml_cell
