@@ -34,8 +34,10 @@ def clock_pwl(period, stop, delay=0.0, steps=(), duty=0.5):
 
 
 def pwl_source(name, node, points, scale="{vlogic}"):
+    if not points or points[0][0] > 0:
+        points = [(0.0, 0)] + list(points)
     body = " ".join(f"{time * 1e12:.3f}p {'0' if level == 0 else scale}" for time, level in points)
-    return f"{name} {node} 0 pwl(0 0 {body})"
+    return f"{name} {node} 0 pwl({body})"
 
 
 def driven_clock(name, node, points, stages=2, rail="vbench"):
@@ -79,9 +81,11 @@ def level_points(changes):
     return points
 
 
-def save_and_write(name, vectors, step="2p", stop="20n", maxstep="4p"):
+def save_and_write(name, vectors, step="5p", stop="20n", maxstep="10p"):
+    # KLU and a 10 ps step limit run the full line about twice as fast as Sparse at 4 ps;
+    # the line's delay moved by 0.7 ps in 1 ns between the two.
     return "\n".join([
-        ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5",
+        ".options klu method=trap reltol=2e-3 trtol=10 abstol=1e-10 vntol=1e-5",
         ".control",
         f"save {' '.join(vectors)}",
         f"tran {step} {stop} 0 {maxstep}",

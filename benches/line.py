@@ -5,7 +5,7 @@ import sys
 
 import decks
 import measure
-from spice import Context, SimulationError
+from spice import Context, SimulationError, initial_conditions, settled_bias
 
 # schedule (s): preset, then the pump held up, then held down
 PRESET_END = 12e-9
@@ -15,7 +15,7 @@ WINDOW = 4e-9
 TAPS = [0, 4, 8, 12, 16]
 
 
-def line_deck():
+def line_deck(bias):
     taps = " ".join(f"p{k}p p{k}n" for k in range(17))
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, STOP, delay=0.2e-9)
     up = decks.level_points([(0, 0), (PRESET_END, 1), (UP_END, 0)])
@@ -34,6 +34,7 @@ def line_deck():
         "xpump up upb dn dnb vctl vtail vddl 0 pump",
         "xfilter vctl preset vpre vddl 0 loop_filter",
         "xvtoi vctl vtail vbn vdda 0 vtoi",
+        initial_conditions(bias, ""),
     ]
     lines += [f"xconv{k} p{k}p p{k}n p{k}c p{k}a vbn vdda vddl 0 cml2cmos" for k in range(17)]
     lines += [f"xload{k} p{k}l p{k}c vddl 0 sg13g2_inv_2" for k in range(17)]
@@ -47,7 +48,7 @@ def main():
     context = Context(args.corner)
 
     vectors = [f"v(p{k}{side})" for k in TAPS for side in "pn"] + [f"v(p{k}c)" for k in range(17)] + ["v(vctl)"]
-    context.run("line", line_deck() + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n"))
+    context.run("line", line_deck(settled_bias(context)) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n"))
     waves = context.waves("line")
     time = waves["time"]
     taps = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0) for k in TAPS]

@@ -6,7 +6,7 @@ import sys
 import ctrl
 import decks
 import measure
-from spice import Context, SimulationError
+from spice import Context, SimulationError, initial_conditions, settled_bias
 
 TARGET = 4e-9
 TAP = decks.REFERENCE_PERIOD / 16
@@ -65,7 +65,7 @@ class CodeSearch:
         return best
 
 
-def loop_deck(code, vtile):
+def loop_deck(code, vtile, bias):
     bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
     droop = f"pwl(0 {vtile} {DROOP * 1e9}n {vtile} {(DROOP + 1e-9) * 1e9}n {vtile - 0.1})"
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, STOP, delay=0.2e-9, steps=[(STEP, PHASE_STEP)])
@@ -84,6 +84,7 @@ def loop_deck(code, vtile):
         f"xdut ref_in pfd_en preset {bits} relaunch run tile_clk clk_pre clk_logic slow fast q vctl "
         "vdda vddl vtile 0 clockgen",
         "ctile tile_clk 0 0.5p",
+        initial_conditions(bias, "xdut.xdll"),
     ])
 
 
@@ -104,7 +105,7 @@ def main():
     static_low = measure.mean(ctrl.settled_periods(low_edges, ctrl.RUN_AT + ctrl.LOGIC_PERIOD))
 
     vectors = PHASES + CML + cml + ["v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"]
-    body = loop_deck(code, vtile) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
+    body = loop_deck(code, vtile, settled_bias(context)) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
     context.run("loop", body)
     for name, value in analyse(context, context.waves("loop"), vtile, static_low):
         print(f"{name} = {value}")

@@ -104,3 +104,62 @@ def parse_figures(stdout, names):
     if missing:
         raise measure.MeasureError("not measured: " + ", ".join(missing))
     return found
+
+
+def read_raw_ascii(path):
+    """Every vector of an ngspice ASCII raw file, as lists of values."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise measure.MeasureError(f"{path}: not an ASCII raw file") from None
+    names = [lines[start + index].split()[1] for index in range(count)]
+    numbers = " ".join(lines[values_at:]).split()
+    points = len(numbers) // (count + 1)
+    if points == 0:
+        raise measure.MeasureError(f"{path}: no points")
+    vectors = {name: [] for name in names}
+    for point in range(points):
+        row = numbers[point * (count + 1) + 1:(point + 1) * (count + 1)]
+        for name, value in zip(names, row):
+            vectors[name].append(float(value))
+    return vectors
+
+
+def settled_bias(context, settle=150e-9):
+    """Node voltages of the bias block after it has started up on the reference clock.
+
+    The switched-capacitor bias takes about 50 ns to start at tt, so closed-loop decks begin from
+    these voltages instead of from power-up."""
+    import decks
+    reference = decks.clock_pwl(decks.REFERENCE_PERIOD, settle, delay=0.2e-9)
+    body = "\n".join([
+        decks.supplies(),
+        decks.driven_clock("ref", "ref_in", reference),
+        "xbias ref_in vbn vpre vdda vddl 0 bias",
+        ".control",
+        "set filetype=ascii",
+        f"tran 10p {settle * 1e9:.1f}n {settle * 1e9 - 2:.1f}n",
+        "write bias.raw",
+        ".endc",
+    ])
+    context.run("bias", body)
+    values = read_raw_ascii(context.folder / "bias.raw")
+    # Clock phases and switched capacitors move every cycle; only quasi-static nodes are kept.
+    settled = {}
+    for name, trace in values.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if (node.startswith("xbias.") or node in ("vbn", "vpre")) and max(trace) - min(trace) < 0.05:
+            settled[node] = trace[-1]
+    if "vbn" not in settled or not any(node.startswith("xbias.") for node in settled):
+        raise measure.MeasureError("the bias run saved none of the bias nodes")
+    return settled
+
+
+def initial_conditions(settled, path):
+    """.ic lines placing the settled bias at instance path (empty for the top level)."""
+    prefix = f"{path}." if path else ""
+    return "\n".join(f".ic v({prefix}{node})={value:.6g}" for node, value in sorted(settled.items())
+                     if "#" not in node)

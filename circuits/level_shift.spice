@@ -8,6 +8,6 @@ xfirst_p middle in vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.38
 xfirst_n middle in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ strong pull-down from a 0.9 V gate
 
 * output stage
-xsecond_p out middle vddl vddl sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.571p as=0.571p pd=4.04u ps=4.04u $ 3 fF and wire, fanout 2
-xsecond_n out middle vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u $ matches the PMOS pull-up
+xsecond_p out middle vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u $ 3 fF and wire, inv_1 size
+xsecond_n out middle vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u $ inv_1 size
 .ends

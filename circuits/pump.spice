@@ -2,7 +2,7 @@
 .subckt pump up upb dn dnb vctl vtail vddl vss
 
 * tail current copy
-xmtail pref vtail vss vss sg13_hv_nmos w=5u l=1u
+xmtail pref vtail vss vss sg13_hv_nmos w=20u l=1u ng=2
 * same unit as a line tail, so Icp follows I_tail
 
 * pmos reference, five units

@@ -38,7 +38,7 @@ xbleedb nb vbn vss vss sg13_hv_nmos w=0.5u l=2u
 xmout vtail na vdda vdda sg13_hv_pmos w=40u l=0.5u m=3
 
 * output diode, one line tail
-xmdiode vtail vtail vss vss sg13_hv_nmos w=5u l=1u
+xmdiode vtail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2
 xcdec vtail vss cap_cmim w=18u l=18u
 * 0.5 pF against tail kicks; with the diode and 20 gates it is a pole
 * near 60 MHz, three times the loop bandwidth
