@@ -27,7 +27,7 @@ check-tables: $(VENV)/ready
 	diff -r --exclude='*.sp' doc/tables build/tables/out
 
 results:
-	$(PYTHON) tools/results_table.py build/signoff/clockgen/report.json
+	$(PYTHON) tools/results_table.py
 
 signoff:
 	signoff run signoff/clockgen.toml

@@ -1,22 +1,27 @@
 #!/usr/bin/env python3
 """ctrl bench: the controller on transistors, fed by phase sources, at codes 0 and top."""
 import argparse
-import sys
 
 import decks
 import measure
-from spice import Context, SimulationError
+from spice import Context, run_bench
 
 LOGIC_PERIOD = 8e-9
-RUN_AT = 4e-9
+FIRST_EDGE = 1e-9
 
 
-def controller_deck(code, stop, vtile="{vtile}", offset=0.0, duty=0.5):
+def relaunch_time(logic_period):
+    """run rises on the first edge of the flops' clock and relaunch on the second."""
+    return FIRST_EDGE + logic_period
+
+
+def controller_deck(code, stop, vtile="{vtile}", offset=0.0, duty=0.5, logic_period=LOGIC_PERIOD):
     ph = " ".join(decks.PHASES)
     bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
-    logic_clock = decks.clock_pwl(LOGIC_PERIOD, stop, delay=1e-9)
-    run = decks.level_points([(0, 0), (RUN_AT - 2e-9, 1)])
-    relaunch = decks.level_points([(0, 0), (RUN_AT - 2e-9 + LOGIC_PERIOD, 1), (RUN_AT - 2e-9 + 2 * LOGIC_PERIOD, 0)])
+    logic_clock = decks.clock_pwl(logic_period, stop, delay=FIRST_EDGE)
+    run = decks.level_points([(0, 1)])
+    launch = FIRST_EDGE + 0.5e-9
+    relaunch = decks.level_points([(0, 0), (launch, 1), (launch + logic_period, 0)])
     return "\n".join([
         decks.supplies(vtile),
         decks.phase_sources(stop, offset=offset, duty=duty),
@@ -24,14 +29,14 @@ def controller_deck(code, stop, vtile="{vtile}", offset=0.0, duty=0.5):
         decks.driven_clock("clk_logic", "clk_logic", logic_clock),
         decks.flopped_control("run", "run", "clk_logic", run),
         decks.flopped_control("relaunch", "relaunch", "clk_logic", relaunch),
-        f"xctrl {ph} {bits} relaunch run q tile_clk clk_pre vtile vddl 0 controller",
+        f"xctrl {ph} {bits} relaunch run run q tile_clk clk_pre vtile vddl 0 controller",
         "ctile tile_clk 0 0.5p",
     ])
 
 
-def run_controller(context, code, stop, name, vtile="{vtile}", offset=0.0, duty=0.5):
+def run_controller(context, code, stop, name, vtile="{vtile}", offset=0.0, duty=0.5, logic_period=LOGIC_PERIOD):
     """Rising edges of q (s) at one code; the run starts from a flopped run and relaunch."""
-    body = controller_deck(code, stop, vtile, offset, duty)
+    body = controller_deck(code, stop, vtile, offset, duty, logic_period)
     body += "\n" + decks.save_and_write(name, ["v(q)", "v(relaunch)", "v(run)"], stop=f"{stop * 1e9:.3f}n")
     context.run(name, body)
     waves = context.waves(name)
@@ -39,7 +44,7 @@ def run_controller(context, code, stop, name, vtile="{vtile}", offset=0.0, duty=
 
 
 def settled_periods(edges, after):
-    """Periods whose first edge comes after the relaunch and one more period."""
+    """Periods after the first one that follows the relaunch."""
     late = [edge for edge in edges if edge > after]
     if len(late) < 4:
         raise measure.MeasureError(f"only {len(late)} output edges after {after * 1e9:.1f} ns")
@@ -49,17 +54,20 @@ def settled_periods(edges, after):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--behavioural", default="", help="design runs only: blocks to run as models")
+    parser.add_argument("--folder", help="run folder outside sign-off (default build/bench/CORNER)")
     args = parser.parse_args()
-    context = Context(args.corner)
+    context = Context(args.corner, folder=args.folder, behavioural=[name for name in args.behavioural.split(",") if name])
 
-    start = RUN_AT - 2e-9 + LOGIC_PERIOD
+    start = relaunch_time(LOGIC_PERIOD)
     results = {}
     bad = 0
-    for label, code, stop in (("min", 0, 40e-9), ("max", decks.TOP_CODE, 60e-9)):
+    for label, code, stop in (("min", 0, 30e-9), ("max", decks.TOP_CODE, 50e-9)):
         edges = run_controller(context, code, stop, f"ctrl_{label}")
-        values = settled_periods(edges, start + LOGIC_PERIOD)
+        values = settled_periods(edges, start)
         results[label] = measure.mean(values)
-        bad += measure.glitches(edges[[i for i, e in enumerate(edges) if e > start][0]:], results[label])
+        # the relaunched edge is off the grid by design, so counting starts at the next one
+        bad += measure.glitches([edge for edge in edges if edge > start][1:], results[label])
         print(f"# code {code}: {len(values)} periods, mean {results[label] * 1e9:.4f} ns, "
               f"min {min(values) * 1e9:.4f}, max {max(values) * 1e9:.4f}")
 
@@ -69,8 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"ctrl: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("ctrl", main)

@@ -13,7 +13,7 @@ def supplies(vtile_source="{vtile}"):
         "vddl vddl 0 {vlogic}",
         f"vtile vtile 0 {vtile_source}",
         "vbench vbench 0 {vlogic}",
-        "vrst rst_b 0 pwl(0 0 0.5n 0 0.53n {vlogic})",
+        "vrst rst_b 0 pwl(0 0 1n 0 1.03n {vlogic})",
     ])
 
 
@@ -81,14 +81,14 @@ def level_points(changes):
     return points
 
 
-def save_and_write(name, vectors, step="5p", stop="20n", maxstep="10p"):
+def save_and_write(name, vectors, step="5p", stop="20n", maxstep="10p", uic=False):
     # KLU and a 10 ps step limit run the full line about twice as fast as Sparse at 4 ps;
     # the line's delay moved by 0.7 ps in 1 ns between the two.
     return "\n".join([
         ".options klu method=trap reltol=2e-3 trtol=10 abstol=1e-10 vntol=1e-5",
         ".control",
         f"save {' '.join(vectors)}",
-        f"tran {step} {stop} 0 {maxstep}",
+        f"tran {step} {stop} 0 {maxstep}{' uic' if uic else ''}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",

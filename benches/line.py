@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """line bench: the CML line under its own bias, V-to-I, pump and filter, pump held up, held down and preset."""
 import argparse
-import sys
 
 import decks
 import measure
-from spice import Context, SimulationError, initial_conditions, settled_bias
+from spice import Context, run_bench, initial_conditions, settled_bias
 
 # schedule (s): preset, then the pump held up, then held down
-PRESET_END = 12e-9
-UP_END = 40e-9
-STOP = 70e-9
+# The run starts without an operating point (see loop.py), so the preset also covers the bias restart.
+PRESET_END = 30e-9
+UP_END = 55e-9
+STOP = 85e-9
 WINDOW = 4e-9
 TAPS = [0, 4, 8, 12, 16]
 
@@ -35,6 +35,7 @@ def line_deck(bias):
         "xfilter vctl preset vpre vddl 0 loop_filter",
         "xvtoi vctl vtail vbn vdda 0 vtoi",
         initial_conditions(bias, ""),
+        f".ic v(vctl)={bias['vpre']:.6g} v(xfilter.xcf.1)={bias['vpre']:.6g}",
     ]
     lines += [f"xconv{k} p{k}p p{k}n p{k}c p{k}a vbn vdda vddl 0 cml2cmos" for k in range(17)]
     lines += [f"xload{k} p{k}l p{k}c vddl 0 sg13g2_inv_2" for k in range(17)]
@@ -44,11 +45,13 @@ def line_deck(bias):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--behavioural", default="", help="design runs only: blocks to run as models")
+    parser.add_argument("--folder", help="run folder outside sign-off (default build/bench/CORNER)")
     args = parser.parse_args()
-    context = Context(args.corner)
+    context = Context(args.corner, folder=args.folder, behavioural=[name for name in args.behavioural.split(",") if name])
 
     vectors = [f"v(p{k}{side})" for k in TAPS for side in "pn"] + [f"v(p{k}c)" for k in range(17)] + ["v(vctl)"]
-    context.run("line", line_deck(settled_bias(context)) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n"))
+    context.run("line", line_deck(settled_bias(context)) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n", uic=True))
     waves = context.waves("line")
     time = waves["time"]
     taps = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0) for k in TAPS]
@@ -74,8 +77,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"line: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("line", main)

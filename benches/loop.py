@@ -1,68 +1,82 @@
 #!/usr/bin/env python3
 """loop bench: the 250 MHz code from the transistor controller, then the whole IP closed at one corner."""
 import argparse
-import sys
 
 import ctrl
 import decks
 import measure
-from spice import Context, SimulationError, initial_conditions, settled_bias
+from spice import Context, run_bench, initial_conditions, parse_figures, settled_bias
 
 TARGET = 4e-9
 TAP = decks.REFERENCE_PERIOD / 16
 LOCK_WINDOW = 15e-12
 LOGIC_PERIOD = 8e-9
 
+SEARCH_CLOCK = 2e-9
+
 # schedule of the closed-loop run (s)
-RELEASE = 16e-9
-DROOP = 76e-9
-STEP = 100e-9
-STOP = 116e-9
+# The run starts without an operating point, which ngspice cannot find for the whole IP. The bias
+# restarts and settles within about 1% by 40 ns at tt, and the preset holds the line until then.
+RELEASE = 48e-9
+DROOP = 110e-9
+STEP = 126e-9
+STOP = 136e-9
 PHASE_STEP = 50e-12
-POWER_WINDOW = (DROOP - 24e-9, DROOP - 8e-9)
+POWER_WINDOW = (DROOP - 16e-9, DROOP)
 
 PHASES = [f"v(xdut.p{k}c)" for k in range(1, 17)]
 CML = ["v(xdut.xdll.p0p)", "v(xdut.xdll.p0n)", "v(xdut.xdll.p16p)", "v(xdut.xdll.p16n)"]
 
 
-class CodeSearch:
-    """Replica code for a target period, by bisection on the coarse field, then the fine field."""
+def replica_delays(context, codes, vtile):
+    """Mean of rise and fall delay (s) of the replica into its level shifter, for each code."""
+    bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
+    lines = [
+        decks.supplies(vtile),
+        decks.code_sources(0),
+        decks.driven_clock("in", "q", [(0.5e-9, 0), (0.53e-9, 1), (4.5e-9, 1), (4.53e-9, 0)]),
+        f"xreplica q {bits} rt vtile vddl 0 replica",
+        "xshift rt rs vtile vddl 0 level_shift",
+        ".options klu reltol=2e-3",
+        ".control",
+    ]
+    for code in codes:
+        lines += [f"alter vcode{bit} dc={context.vlogic * ((code >> bit) & 1)}" for bit in range(decks.CODE_BITS)]
+        lines += [
+            "tran 5p 9n 0 10p",
+            f"meas tran rise_{code} trig v(q) val={context.vlogic / 2} rise=1 targ v(rs) val={context.vlogic / 2} rise=1",
+            f"meas tran fall_{code} trig v(q) val={context.vlogic / 2} fall=1 targ v(rs) val={context.vlogic / 2} fall=1",
+        ]
+    lines.append(".endc")
+    output = context.run("replica", "\n".join(lines))
+    names = [f"{edge}_{code}" for code in codes for edge in ("rise", "fall")]
+    values = parse_figures(output, names)
+    return {code: (values[f"rise_{code}"] + values[f"fall_{code}"]) / 2 for code in codes}
 
-    def __init__(self, context, vtile, stop=30e-9):
-        self.context = context
-        self.vtile = vtile
-        self.stop = stop
-        self.cache = {}
 
-    def period(self, code):
-        if code not in self.cache:
-            edges = ctrl.run_controller(self.context, code, self.stop, f"search_{code}", vtile=self.vtile)
-            self.cache[code] = measure.mean(ctrl.settled_periods(edges, ctrl.RUN_AT + ctrl.LOGIC_PERIOD))
-            print(f"# code {code}: period {self.cache[code] * 1e9:.4f} ns")
-        return self.cache[code]
+def find_code(context, vtile, target=TARGET):
+    """Replica code whose output period is target at this corner.
 
-    def find(self, target):
-        low, high = 0, 31
-        if self.period(low << 4) > target:
-            return low << 4
-        while high - low > 1:
-            middle = (low + high) // 2
-            if self.period(middle << 4) <= target:
-                low = middle
-            else:
-                high = middle
-        coarse = low << 4
-        low, high = 0, 15
-        if self.period(coarse | high) <= target:
-            return coarse | high
-        while high - low > 1:
-            middle = (low + high) // 2
-            if self.period(coarse | middle) <= target:
-                low = middle
-            else:
-                high = middle
-        best = min((coarse | low, coarse | high), key=lambda code: abs(self.period(code) - target))
-        return best
+    Bit weights come from the replica alone; the rest of the half period (shifter, pulse
+    generator, mux and flip-flop) from one controller run at code 0."""
+    basis = [0] + [1 << bit for bit in range(decks.CODE_BITS)]
+    delays = replica_delays(context, basis, vtile)
+    weights = {bit: delays[1 << bit] - delays[0] for bit in range(decks.CODE_BITS)}
+
+    edges = ctrl.run_controller(context, 0, 16e-9, "code0", vtile=vtile, logic_period=SEARCH_CLOCK)
+    period0 = measure.mean(ctrl.settled_periods(edges, ctrl.relaunch_time(SEARCH_CLOCK)))
+    # Each half period is ceil((D_r + D_x) / tap) + 6 taps; aim D_r + D_x at the middle of the tap
+    # that gives the target, and take D_x from the code-0 run less half a tap of rounding.
+    rest = period0 / 2 - 6 * TAP - delays[0] - TAP / 2
+    wanted = target / 2 - 6.5 * TAP - rest - delays[0]
+
+    def predicted(code):
+        return sum(weights[bit] for bit in range(decks.CODE_BITS) if (code >> bit) & 1)
+
+    code = min(range(decks.TOP_CODE + 1), key=lambda candidate: abs(predicted(candidate) - wanted))
+    print(f"# replica {delays[0] * 1e9:.4f} ns at code 0, period {period0 * 1e9:.4f} ns at code 0, "
+          f"code {code} adds {predicted(code) * 1e9:.4f} ns")
+    return code
 
 
 def loop_deck(code, vtile, bias):
@@ -81,31 +95,31 @@ def loop_deck(code, vtile, bias):
         decks.flopped_control("enable", "pfd_en", "clk_logic", enable),
         decks.flopped_control("run", "run", "clk_logic", run),
         decks.flopped_control("relaunch", "relaunch", "clk_logic", relaunch),
-        f"xdut ref_in pfd_en preset {bits} relaunch run tile_clk clk_pre clk_logic slow fast q vctl "
+        f"xdut ref_in pfd_en preset {bits} relaunch run run tile_clk clk_pre clk_logic slow fast q vctl "
         "vdda vddl vtile 0 clockgen",
         "ctile tile_clk 0 0.5p",
         initial_conditions(bias, "xdut.xdll"),
+        f".ic v(vctl)={bias['vpre']:.6g} v(xdut.xdll.xfilter.xcf.1)={bias['vpre']:.6g}",
     ])
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--behavioural", default="", help="design runs only: blocks to run as models")
+    parser.add_argument("--folder", help="run folder outside sign-off (default build/bench/CORNER)")
     parser.add_argument("--code", type=int, help="skip the search (design runs only)")
     args = parser.parse_args()
-    context = Context(args.corner)
+    context = Context(args.corner, folder=args.folder, behavioural=[name for name in args.behavioural.split(",") if name])
     vtile = 1.2
 
-    code = args.code
-    if code is None:
-        search = CodeSearch(context, vtile)
-        code = search.find(TARGET)
+    code = find_code(context, vtile) if args.code is None else args.code
     print(f"# 250 MHz code {code}")
-    low_edges = ctrl.run_controller(context, code, 40e-9, "static_low", vtile=vtile - 0.1)
-    static_low = measure.mean(ctrl.settled_periods(low_edges, ctrl.RUN_AT + ctrl.LOGIC_PERIOD))
+    low_edges = ctrl.run_controller(context, code, 22e-9, "static_low", vtile=vtile - 0.1, logic_period=SEARCH_CLOCK)
+    static_low = measure.mean(ctrl.settled_periods(low_edges, ctrl.relaunch_time(SEARCH_CLOCK)))
 
-    vectors = PHASES + CML + cml + ["v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"]
-    body = loop_deck(code, vtile, settled_bias(context)) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
+    vectors = PHASES + CML + ["v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"]
+    body = loop_deck(code, vtile, settled_bias(context)) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n", uic=True)
     context.run("loop", body)
     for name, value in analyse(context, context.waves("loop"), vtile, static_low):
         print(f"{name} = {value}")
@@ -130,7 +144,7 @@ def analyse(context, waves, vtile, static_low):
     worst, _ = measure.interval_errors(edges, decks.REFERENCE_PERIOD, DROOP - 12e-9, DROOP - 2e-9)
 
     q = measure.crossings(time, waves["v(q)"], context.vlogic / 2)
-    before = [edge for edge in q if RELEASE + 3 * LOGIC_PERIOD <= edge <= DROOP]
+    before = [edge for edge in q if RELEASE + 2 * LOGIC_PERIOD <= edge <= DROOP]
     static_high = measure.mean(measure.periods(before[-5:]))
     spans = list(zip(q, q[1:]))
     first = [later - earlier for earlier, later in spans if earlier <= DROOP < later]
@@ -154,8 +168,4 @@ def analyse(context, waves, vtile, static_low):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("loop", main)

@@ -22,7 +22,7 @@ class SimulationError(RuntimeError):
 class Context:
     """Where a bench runs: under sign-off ($SIGNOFF_*) or by hand at a corner."""
 
-    def __init__(self, corner=None, folder=None):
+    def __init__(self, corner=None, folder=None, behavioural=()):
         if os.environ.get("SIGNOFF_HEADER"):
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
             self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -43,25 +43,26 @@ class Context:
             self.vdd = setting["vdd"]
             self.vlogic = setting["params"]["vlogic"]
             self.vtile = setting["params"]["vtile"]
+        # Design runs only: blocks named here run as their behavioural models.
+        self.behavioural = tuple(behavioural)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(cellsim.spiceinit())
 
     def levels(self, behavioural=()):
         """Level netlists, with the named blocks swapped for their behavioural models."""
-        text = "".join((ROOT / "circuits" / f"{name}.spice").read_text() + "\n"
-                       for name in LEVELS if (ROOT / "circuits" / f"{name}.spice").exists())
+        text = "".join((ROOT / "circuits" / f"{name}.spice").read_text() + "\n" for name in LEVELS)
         if behavioural:
             text = swap_behavioural(text, behavioural)
             text += "".join(path.read_text() + "\n" for path in sorted(BEHAVIOURAL.glob("*.spice")))
         return text
 
-    def run(self, name, body, behavioural=(), timeout=3600):
+    def run(self, name, body, timeout=3600):
         """Write name.sp around body and run it; returns ngspice's standard output."""
         deck = "\n".join([
             f"* {name}",
             self.header,
             self.netlist,
-            self.levels(behavioural),
+            self.levels(self.behavioural),
             body,
             ".end",
             "",
@@ -163,3 +164,12 @@ def initial_conditions(settled, path):
     prefix = f"{path}." if path else ""
     return "\n".join(f".ic v({prefix}{node})={value:.6g}" for node, value in sorted(settled.items())
                      if "#" not in node)
+
+
+def run_bench(name, main):
+    """Run a bench's main; a failed simulation or measurement exits non-zero, as sign-off requires."""
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

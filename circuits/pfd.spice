@@ -7,7 +7,7 @@ xpu2 x_up ref hold_up vddl sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272e-12 as=0.27
 xnu1 x_up reset vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08u ps=3.08u $ clears x within the reset pulse
 xpu2b y_up x_up vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51e-12 as=0.51e-12 pd=3.68u ps=3.68u $ holds y high between events
 xpu3 y_up reset_b vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ restores y as soon as reset_b falls
-xnu2 y_up ref stack_up vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85e-12 as=0.85e-12 pd=5.68u ps=5.68u $ on top, so ref sees a discharged stack; y falls in 30 ps
+xnu2 y_up ref stack_up vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85e-12 as=0.85e-12 pd=5.68u ps=5.68u $ on top, so ref sees a discharged stack
 xnu3 stack_up x_up stack_up_low vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85e-12 as=0.85e-12 pd=5.68u ps=5.68u $ same as the ref device
 xnu3b stack_up_low reset_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ cuts the stack while y is restored
 
@@ -22,30 +22,30 @@ xnd3 stack_dn x_dn stack_dn_low vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85e-12
 xnd3b stack_dn_low reset_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 
 * UP outputs
-* up is driven straight from y to keep the pulse edges sharp. upb takes one stage more, and the
-* weak cross-coupled pair pulls the two crossings together.
-xpu4 up y_up vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ 10 fF switch gate, 25 ps edges
-xnu4 up y_up vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51e-12 as=0.51e-12 pd=3.68u ps=3.68u $ 10 fF switch gate, 25 ps edges
-xpu5 upb_early y_up vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08u ps=3.08u $ small, keeps y light
-xnu5 upb_early y_up vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ small, keeps y light
-xpu6 upb upb_early vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u $ same driver as up
-xnu6 upb upb_early vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51e-12 as=0.51e-12 pd=3.68u ps=3.68u $ same driver as up
-xpu7 upb up vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ weak, a fifth of the drivers
-xnu7 upb up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u $ weak, a fifth of the drivers
-xpu8 up upb vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ weak, a fifth of the drivers
-xnu8 up upb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u $ weak, a fifth of the drivers
+* up is driven straight from y to keep the pulse short and clean. upb takes one stage more and
+* crosses about 50 ps after up at tt. The weak cross-coupled pair keeps the two complementary.
+xpu4 up y_up vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ 10 fF switch gate
+xnu4 up y_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ 10 fF switch gate
+xpu5 upb_early y_up vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ small, keeps y light
+xnu5 upb_early y_up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u $ small, keeps y light
+xpu6 upb upb_early vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ same driver as up
+xnu6 upb upb_early vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ same driver as up
+xpu7 upb up vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48u ps=1.48u $ weak, a fifth of the drivers
+xnu7 upb up vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068e-12 as=0.068e-12 pd=1.08u ps=1.08u $ weak, a fifth of the drivers
+xpu8 up upb vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48u ps=1.48u $ weak, a fifth of the drivers
+xnu8 up upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068e-12 as=0.068e-12 pd=1.08u ps=1.08u $ weak, a fifth of the drivers
 
 * DN outputs, sized as UP
-xpd4 dn y_dn vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u
-xnd4 dn y_dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51e-12 as=0.51e-12 pd=3.68u ps=3.68u
-xpd5 dnb_early y_dn vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08u ps=3.08u
-xnd5 dnb_early y_dn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
-xpd6 dnb dnb_early vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u
-xnd6 dnb dnb_early vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51e-12 as=0.51e-12 pd=3.68u ps=3.68u
-xpd7 dnb dn vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
-xnd7 dnb dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
-xpd8 dn dnb vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
-xnd8 dn dnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+xpd4 dn y_dn vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xnd4 dn y_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xpd5 dnb_early y_dn vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xnd5 dnb_early y_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+xpd6 dnb dnb_early vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
+xnd6 dnb dnb_early vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xpd7 dnb dn vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48u ps=1.48u
+xnd7 dnb dn vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068e-12 as=0.068e-12 pd=1.08u ps=1.08u
+xpd8 dn dnb vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48u ps=1.48u
+xnd8 dn dnb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068e-12 as=0.068e-12 pd=1.08u ps=1.08u
 
 * reset gate
 * reset_b falls when both flops have fired, or while disabled is high. The series pull-down is built
@@ -56,7 +56,7 @@ xnd8 dn dnb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 p
 * errors then rises to 1.45 against 1.1 here.
 xpr1 up_sense y_up vddl vddl sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544e-12 as=0.544e-12 pd=3.88u ps=3.88u $ keeps the reset gate off y
 xnr1 up_sense y_up vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28u ps=2.28u $ keeps the reset gate off y
-xpr2 dn_sense y_dn vddl vddl sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544e-12 as=0.544e-12 pd=3.88u ps=3.88u
+xpr2 dn_sense y_dn vddl vddl sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544e-12 as=0.544e-12 pd=3.88u ps=3.88u $ same as up_sense
 xnr2 dn_sense y_dn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28u ps=2.28u
 xpr3 reset_pull up_sense vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ rising reset_b only sets recovery
 xpr4 reset_pull dn_sense vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ rising reset_b only sets recovery
@@ -70,7 +70,7 @@ xpr6 reset reset_b vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408e-12 as=0.
 xnr8 reset reset_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ drives the four x gates, 5 fF
 
 * clock buffers, fb side is a dummy
-xpc1 ref_inverted ref vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ small, 1.5 fF on ref
+xpc1 ref_inverted ref vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ small, 2 fF on ref
 xnc1 ref_inverted ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u $ small, 2 fF on ref
 xpc2 clock ref_inverted vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51e-12 as=0.51e-12 pd=3.68u ps=3.68u $ drives four TSPC clock gates
 xnc2 clock ref_inverted vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255e-12 as=0.255e-12 pd=2.18u ps=2.18u $ drives four TSPC clock gates

@@ -7,6 +7,8 @@ xbuffer_p clock q vddl vddl sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381
 xbuffer_n clock q vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u $ 4 clock gates of stage one
 
 * first divide-by-2, TSPC with its output fed back as data
+* There is no reset. Each stage wakes up in either state, and every start divides by four, so only the phase of
+* clk_pre against Q is unknown and the edge count does not care.
 xfirst1 first_a half vddl vddl sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u $ precharge stage, 2:1 over the NMOS
 xfirst2 first_x clock first_a vddl sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u $ precharge stage, 2:1 over the NMOS
 xfirst3 first_x half vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u $ minimum

@@ -21,7 +21,8 @@ xm12 arrive q n3 vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u 
 
 * timeout
 * The slow node falls through a starved long nmos and rises through a wide pmos, so the timer
-* restarts at once when arrive drops. 1.2 ns at tt keeps it above 750 ps at ff_cold.
+* restarts at once when arrive drops. About 2.5 ns at tt, 1.5 ns at ff_cold, so never under
+* the 750 ps a late ck can need.
 xm13 slow arrive vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
 xm14 slow arrive vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xc1 slow vss cap_cmim w=5u l=5u

@@ -28,6 +28,14 @@ xmbncs vbnc pref vddl vddl sg13_lv_pmos w=60u l=1u
 * vbpc near VDDL - 0.88 V and vbnc near 0.6 V gave the flattest match
 * over vctl 0.35 to 0.85 V
 xcvbpc vbpc vddl cap_cmim w=12u l=12u
+
+* start-up
+* The cascode bias loop also rests with vbpc at the rail and nref near 0.2 V, where both pump
+* currents are dead; a closed loop started cold stayed there. While nref is below about 0.3 V the
+* kick node is high and pulls vbpc down until the loop carries current.
+xmkickp kick nref vddl vddl sg13_lv_pmos w=0.3u l=2u    $ weak, so the trip point sits near 0.3 V
+xmkickn kick nref vss vss sg13_lv_nmos w=2u l=0.13u    $ strong, holds kick low once nref is alive
+xmkick vbpc kick vss vss sg13_lv_nmos w=4u l=0.13u    $ pulls vbpc down only while kick is high
 xcvbnc vbnc vss cap_cmim w=12u l=12u
 
 * up source and steering

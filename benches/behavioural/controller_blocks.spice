@@ -123,8 +123,8 @@ aout [dq] [q] cbhv_dac
 .ends clock_ff_bhv
 .model cbhv_one d_pullup(load=1e-15)
 
-.subckt clock_buf_bhv q tile_clk vtile vss
-bout a vss v=0.5*v(vtile)*(1+tanh((v(q)-0.6)/0.05))
+.subckt clock_buf_bhv q en tile_clk vtile vddl vss
+bout a vss v=0.5*v(vtile)*(1+tanh((v(q)-0.6)/0.05))*(v(en)>0.6)
 rout a tile_clk 50
 .ends clock_buf_bhv
 

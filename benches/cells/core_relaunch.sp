@@ -52,19 +52,23 @@ xff ck relaunch run q vddl 0 clock_ff
 * tp wire across the samplers and the mux
 ctp tp 0 20f
 
-* q loads, clock buffer and prescaler
+* q loads, clock buffer, prescaler and the replica input
 xl1 nc1 q vddl 0 sg13g2_inv_2
 xl2 nc2 q vddl 0 sg13g2_inv_1
+xl3 nc3 q vddl 0 sg13g2_inv_1
 
 * replica stand-in, broken
-* An odd chain makes rs the complement of q, so no edge ever arrives and the loop stays stopped.
-xd1 d1 q vddl 0 sg13g2_inv_1
+* The chain input is tied low, so rs stays low. q starts low and the relaunch takes it high,
+* after which rs never reaches q's level and the loop stays stopped.
+xd1 d1 0 vddl 0 sg13g2_inv_1
 xd2 d2 d1 vddl 0 sg13g2_inv_1
 xd3 d3 d2 vddl 0 sg13g2_inv_1
 xd4 d4 d3 vddl 0 sg13g2_inv_1
 xd5 d5 d4 vddl 0 sg13g2_inv_1
 xd6 d6 d5 vddl 0 sg13g2_inv_1
-xd7 rs d6 vddl 0 sg13g2_inv_1
+xd7 d7 d6 vddl 0 sg13g2_inv_1
+xd8 rs d7 vddl 0 sg13g2_inv_1
+c7 d7 0 {cload}
 c1 d1 0 {cload}
 c2 d2 0 {cload}
 c3 d3 0 {cload}
@@ -76,19 +80,18 @@ c6 d6 0 {cload}
 * relaunch comes from a kit flop on the 125 MHz logic clock and is high for one 8 ns cycle.
 vrun run 0 pwl(0 0 2n 0 2.03n {vlogic})
 vclk clk_logic 0 pulse(0 {vlogic} 3n 50p 50p 3.95n 8n)
-vreq request 0 pwl(0 0 2.5n 0 2.55n {vlogic} 10.5n {vlogic} 10.55n 0 18.5n 0 18.55n {vlogic} 26.5n {vlogic} 26.55n 0)
+vreq request 0 pwl(0 0 2.5n 0 2.55n {vlogic} 10.5n {vlogic} 10.55n 0)
 xrel relaunch relaunch_b clk_logic request vddl vddl 0 sg13g2_dfrbp_1
 .control
-tran 2p 32n 0 5p
+tran 2p 16n 0 5p
 let qd = v(q) gt vhalf
 let nq = length(qd)
 let q_edges = mean(abs(qd[1,nq-1] - qd[0,nq-2]))*(nq-1)
 let rd = v(relaunch) gt vhalf
 let relaunch_edges = mean(abs(rd[1,nq-1] - rd[0,nq-2]))*(nq-1)
-meas tran tp_max max v(tp) from=2n
+meas tran tp_max max v(tp) from=4n
 meas tran shot_width trig v(xff.shot) val=vhalf rise=1 targ v(xff.shot) val=vhalf fall=1
 meas tran relaunch_to_q trig v(relaunch) val=vhalf rise=1 targ v(q) val=vhalf rise=1
-meas tran relaunch_to_q2 trig v(relaunch) val=vhalf rise=2 targ v(q) val=vhalf fall=1
 print relaunch_edges q_edges
 .endc
 .end

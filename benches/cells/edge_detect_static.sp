@@ -12,7 +12,7 @@ xed tp ph ph ph ph ph ph ph ph 0 0 0 0 0 0 0 0
 * one mux leg on the measured sel
 csel sel15 0 3.5f
 .control
-tran 1p 1.4n
+tran 1p 2n
 meas tran t_hi trig v(tp) val=vhalf rise=1 targ v(xed.hi_b_1) val=vhalf fall=1
 meas tran t_lo trig v(tp) val=vhalf rise=1 targ v(xed.lo_b_9) val=vhalf fall=1
 meas tran t_sel trig v(tp) val=vhalf rise=1 targ v(sel15) val=vhalf rise=1

@@ -2,6 +2,8 @@
 .include corner.spice
 .include cells.spice
 .csparam vhalf={vlogic/2}
+.csparam vlow={0.2*vlogic}
+.csparam vhigh={0.8*vlogic}
 vddl vddl 0 {vlogic}
 
 * in from a kit inverter as the level shifter drives it
@@ -21,7 +23,7 @@ ctp tp 0 170f
 tran 2p 9n 0 5p
 meas tran in_to_tp trig v(in) val=vhalf fall=1 targ v(tp) val=vhalf rise=1
 meas tran q_to_tp_fall trig v(q) val=vhalf rise=1 targ v(tp) val=vhalf fall=1
-meas tran tp_rise trig v(tp) val={0.2*vlogic} rise=1 targ v(tp) val={0.8*vlogic} rise=1
+meas tran tp_rise trig v(tp) val=vlow rise=1 targ v(tp) val=vhigh rise=1
 meas tran timeout trig v(tp) val=vhalf rise=2 targ v(tp) val=vhalf fall=2
 meas tran restart trig v(in) val=vhalf rise=2 targ v(tp) val=vhalf rise=3
 .endc

@@ -28,7 +28,6 @@ vcode7 code7 0 {bit7*vlogic}
 vcode8 code8 0 {bit8*vlogic}
 
 * launch from a VDDL gate, shifted output as the pulse generator sees it
-* A code that fails to measure prints -1.
 vlaunch launch 0 pulse(0 {vlogic} 0.5n 20p 20p {half} {2*half+1n})
 xdrive qn launch vddl 0 sg13g2_inv_1
 xq q qn vddl 0 sg13g2_inv_1
@@ -37,6 +36,7 @@ xshift out shifted vtile vddl 0 level_shift
 cpulse shifted 0 3f
 
 .control
+* A code that fails to measure prints -1.
 let codes = vector(8)
 compose codes values 0 16 32 64 128 256 511 271
 let count = 0

@@ -21,7 +21,14 @@ ref_in 1 GHz ─[cmos2cml]─X─[D0]─P0─[c1]─P1─[c2]─ … ─[c16]─
 
 ## Results
 
+This is the first cut: every block is transistors, and the whole IP closes its DLL and synthesises
+the output at tt. Each figure below comes from the sign-off run named under the table, on schematic
+netlists with estimated wire loads; none is from an extracted layout or from the model yet. Rows
+that are not met stand in `signoff/pending` with their reasons.
+
 RESULTS_TABLE
+
+RESULTS_RUN
 
 ## Getting started
 
