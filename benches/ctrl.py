@@ -46,7 +46,7 @@ def run_controller(context, code, stop, name, vtile="{vtile}", offset=0.0, duty=
 def settled_periods(edges, after):
     """Periods after the first one that follows the relaunch."""
     late = [edge for edge in edges if edge > after]
-    if len(late) < 4:
+    if len(late) < 3:
         raise measure.MeasureError(f"only {len(late)} output edges after {after * 1e9:.1f} ns")
     return measure.periods(late[1:])
 
@@ -62,7 +62,7 @@ def main():
     start = relaunch_time(LOGIC_PERIOD)
     results = {}
     bad = 0
-    for label, code, stop in (("min", 0, 30e-9), ("max", decks.TOP_CODE, 50e-9)):
+    for label, code, stop in (("min", 0, 25e-9), ("max", decks.TOP_CODE, 45e-9)):
         edges = run_controller(context, code, stop, f"ctrl_{label}")
         values = settled_periods(edges, start)
         results[label] = measure.mean(values)

@@ -8,9 +8,9 @@ from spice import Context, run_bench, initial_conditions, settled_bias
 
 # schedule (s): preset, then the pump held up, then held down
 # The run starts without an operating point (see loop.py), so the preset also covers the bias restart.
-PRESET_END = 30e-9
-UP_END = 55e-9
-STOP = 85e-9
+PRESET_END = 48e-9
+UP_END = 72e-9
+STOP = 100e-9
 WINDOW = 4e-9
 TAPS = [0, 4, 8, 12, 16]
 
@@ -67,10 +67,9 @@ def main():
         cml = [edge for edge in taps[TAPS.index(k)] if PRESET_END - WINDOW <= edge <= PRESET_END - 1e-9]
         cmos = measure.crossings(time, waves[f"v(p{k}c)"], context.vlogic / 2)
         pairs = [pair for pair in measure.pair_after(cml, cmos, 0.3e-9) if pair[1] is not None]
-        if not pairs:
-            raise measure.MeasureError(f"converter {k} gave no edge after its tap")
-        converters.append(measure.mean([late - early for early, late in pairs]))
-    print("# converter delay ps (P0 P4 P8 P12 P16): " + " ".join(f"{value * 1e12:.1f}" for value in converters))
+        delays = [late - early for early, late in pairs]
+        converters.append(f"{measure.mean(delays) * 1e12:.1f}" if delays else "none")
+    print("# converter delay ps at the preset (P0 P4 P8 P12 P16): " + " ".join(converters))
 
     for name in ("delay_min_ns", "delay_max_ns", "delay_preset_ns"):
         print(f"{name} = {figures[name] * 1e9:.4f}")

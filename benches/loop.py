@@ -18,9 +18,9 @@ SEARCH_CLOCK = 2e-9
 # The run starts without an operating point, which ngspice cannot find for the whole IP. The bias
 # restarts and settles within about 1% by 40 ns at tt, and the preset holds the line until then.
 RELEASE = 48e-9
-DROOP = 110e-9
-STEP = 126e-9
-STOP = 136e-9
+DROOP = 124e-9
+STEP = DROOP + 20e-9
+STOP = STEP + 10e-9
 PHASE_STEP = 50e-12
 POWER_WINDOW = (DROOP - 16e-9, DROOP)
 

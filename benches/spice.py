@@ -173,3 +173,7 @@ def run_bench(name, main):
     except (SimulationError, measure.MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    import resource
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"# cpu {used / 60:.1f} min")

@@ -236,5 +236,8 @@ Pump dead after a cold start
    as wide as its DN pulses. A PFD, pump and filter deck with ideal phase sources showed the same
    only when the pump started from a preset release rather than from a forced control voltage: the
    pump's self-biased cascode loop (vbpc from nref, nref through the vbpc cascode) also rests with
-   vbpc at VDDL and no UP current. A 0.15u/10u NMOS leaks about 1 uA from vbpc so that the loop
-   cannot rest there; the same deck then charges vctl as expected.
+   vbpc at VDDL and nref near 0.2 V, where both pump currents are dead. A leak of about 1 uA on vbpc
+   was too slow to pull it out within 30 ns. The pump now has a start-up: an inverter with a weak
+   PMOS senses nref and, while nref is below about 0.3 V, pulls vbpc down. From a cold start the
+   pump carries current about 25 ns after vtail comes up, and the same deck then charges vctl with
+   the right sign for leads and lags of 380 ps.

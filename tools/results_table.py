@@ -46,6 +46,22 @@ def table(values_path, limits_path, pending_path):
     return "\n".join(lines)
 
 
+def cpu_table(spec_folder):
+    """CPU minutes of each bench and corner, from the '# cpu' line each bench prints."""
+    rows = {}
+    for log in sorted(spec_folder.glob("*/*/command.log")):
+        match = re.search(r"^# cpu ([0-9.]+) min", log.read_text(), re.M)
+        bench, corner = log.parent.parent.name, log.parent.name
+        rows.setdefault(bench, {})[corner] = match.group(1) if match else "no figure"
+    if not rows:
+        return ""
+    corners = sorted({corner for values in rows.values() for corner in values})
+    lines = ["| Bench | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    lines += [f"| {bench} | " + " | ".join(values.get(corner, "") for corner in corners) + " |"
+              for bench, values in sorted(rows.items())]
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", type=pathlib.Path, nargs="?",
@@ -55,6 +71,9 @@ def main():
     if not args.values.exists():
         sys.exit(f"results_table: no {args.values}; run signoff first")
     text = table(args.values, ROOT / "signoff/clockgen.limits.toml", ROOT / "signoff/pending")
+    cpu = cpu_table(args.values.parent)
+    if cpu:
+        text += "\n\nCPU minutes of each bench run, by corner (from the same run):\n\n" + cpu
     readme = args.readme.read_text()
     block = f"{BEGIN}\n{text}\n{END}"
     if BEGIN in readme:
