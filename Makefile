@@ -27,7 +27,7 @@ check-tables: $(VENV)/ready
 	diff -r --exclude='*.sp' doc/tables build/tables/out
 
 results:
-	$(PYTHON) tools/results_table.py
+	$(PYTHON) tools/results_table.py build/signoff/clockgen/spec
 
 signoff:
 	signoff run signoff/clockgen.toml

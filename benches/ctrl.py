@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """ctrl bench: the controller on transistors, fed by phase sources, at codes 0 and top."""
-import argparse
 
 import decks
 import measure
-from spice import Context, run_bench
+from spice import bench_arguments, bench_context, run_bench
 
 LOGIC_PERIOD = 8e-9
 FIRST_EDGE = 1e-9
@@ -52,12 +51,9 @@ def settled_periods(edges, after):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--behavioural", default="", help="design runs only: blocks to run as models")
-    parser.add_argument("--folder", help="run folder outside sign-off (default build/bench/CORNER)")
+    parser = bench_arguments()
     args = parser.parse_args()
-    context = Context(args.corner, folder=args.folder, behavioural=[name for name in args.behavioural.split(",") if name])
+    context = bench_context(args)
 
     start = relaunch_time(LOGIC_PERIOD)
     results = {}

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """line bench: the CML line under its own bias, V-to-I, pump and filter, pump held up, held down and preset."""
-import argparse
 
 import decks
 import measure
-from spice import Context, run_bench, initial_conditions, settled_bias
+from spice import bench_arguments, bench_context, run_bench, initial_conditions, settled_bias
 
 # schedule (s): preset, then the pump held up, then held down
 # The run starts without an operating point (see loop.py), so the preset also covers the bias restart.
@@ -43,12 +42,9 @@ def line_deck(bias):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--behavioural", default="", help="design runs only: blocks to run as models")
-    parser.add_argument("--folder", help="run folder outside sign-off (default build/bench/CORNER)")
+    parser = bench_arguments()
     args = parser.parse_args()
-    context = Context(args.corner, folder=args.folder, behavioural=[name for name in args.behavioural.split(",") if name])
+    context = bench_context(args)
 
     vectors = [f"v(p{k}{side})" for k in TAPS for side in "pn"] + [f"v(p{k}c)" for k in range(17)] + ["v(vctl)"]
     context.run("line", line_deck(settled_bias(context)) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n", uic=True))

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """loop bench: the 250 MHz code from the transistor controller, then the whole IP closed at one corner."""
-import argparse
 
 import ctrl
 import decks
 import measure
-from spice import Context, run_bench, initial_conditions, parse_figures, settled_bias
+from spice import bench_arguments, bench_context, run_bench, initial_conditions, parse_figures, settled_bias
 
 TARGET = 4e-9
 TAP = decks.REFERENCE_PERIOD / 16
@@ -104,13 +103,10 @@ def loop_deck(code, vtile, bias):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--behavioural", default="", help="design runs only: blocks to run as models")
-    parser.add_argument("--folder", help="run folder outside sign-off (default build/bench/CORNER)")
+    parser = bench_arguments()
     parser.add_argument("--code", type=int, help="skip the search (design runs only)")
     args = parser.parse_args()
-    context = Context(args.corner, folder=args.folder, behavioural=[name for name in args.behavioural.split(",") if name])
+    context = bench_context(args)
     vtile = 1.2
 
     code = find_code(context, vtile) if args.code is None else args.code

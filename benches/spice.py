@@ -1,4 +1,5 @@
 """Deck assembly and ngspice runs for the project's command benches."""
+import argparse
 import os
 import pathlib
 import re
@@ -26,7 +27,10 @@ class Context:
         if os.environ.get("SIGNOFF_HEADER"):
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
             self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            # The benches' own drivers and flops are kit cells that no listed block may use, so
+            # the kit library follows the cells; ngspice keeps the first definition of each.
+            self.netlist = (pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+                            + f"\n.include {cellsim.STDCELLS}\n")
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.vlogic = float(os.environ["SIGNOFF_VLOGIC"])
@@ -164,6 +168,20 @@ def initial_conditions(settled, path):
     prefix = f"{path}." if path else ""
     return "\n".join(f".ic v({prefix}{node})={value:.6g}" for node, value in sorted(settled.items())
                      if "#" not in node)
+
+
+def bench_arguments():
+    """Options shared by the command benches; under sign-off none is given."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--behavioural", default="", help="design runs only: blocks to run as models")
+    parser.add_argument("--folder", help="run folder outside sign-off (default build/bench/CORNER)")
+    return parser
+
+
+def bench_context(args):
+    return Context(args.corner, folder=args.folder,
+                   behavioural=[name for name in args.behavioural.split(",") if name])
 
 
 def run_bench(name, main):

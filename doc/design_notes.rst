@@ -57,7 +57,10 @@ Line range at the corners
    With the 5u tail the line spanned 0.68 to 1.37 ns at tt, 0.79 to 1.53 ns at ss_hot and 0.61 to
    1.24 ns at ff_cold (``cml_line.sp``, 100 to 240 uA). The ff_cold end needs about 85 uA, so about
    3:1 in current rather than the 2.2:1 that the V-to-I's floor allows. The sign-off ``line`` bench
-   at tt now gives 0.578 to 1.256 ns with a preset of 0.897 ns.
+   gave 0.578 to 1.256 ns at tt with a preset of 0.897 ns when it started from an operating point;
+   started from ``uic`` (below) it gives 0.558 to 1.243 ns at tt and 0.551 to 1.217 ns at ff_cold,
+   with presets of 0.776 and 0.741 ns, because vpre is still settling with the bias when the
+   preset is released.
 
 cmos2cml overshoot
    With one inverter of skew between the two gate drives, Cgd kicked the idle output 170 mV above
@@ -241,3 +244,9 @@ Pump dead after a cold start
    PMOS senses nref and, while nref is below about 0.3 V, pulls vbpc down. From a cold start the
    pump carries current about 25 ns after vtail comes up, and the same deck then charges vctl with
    the right sign for leads and lags of 380 ps.
+
+Controller stops at the corners
+   In the CI sign-off run the controller gave one edge after the relaunch and then stopped at
+   ss_hot and ff_cold (code 0, 1.2 V), and at tt with a 1.26 V tile supply. At tt and 1.2 V it runs
+   with whole-tap periods. The cause is not found yet; the loop and ctrl rows at those corners stay
+   open.

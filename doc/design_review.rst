@@ -77,7 +77,10 @@ the sign-off benches; ``benches/cells/NAME.sp`` are the block design decks, run 
      - serious
      - Constant-swing PMOS loads set by a swing replica, delay times current constant within 10%
      - ``benches/cells/cml_cell.sp`` at tt: delay times current 8.66 to 10.25 fC from 100 to
-       250 uA (within 8.4%). The ``line`` bench runs at every corner in sign-off; at tt it gives 0.578 to 1.256 ns.
+       250 uA (within 8.4%). ``line`` bench in the CI sign-off run: 0.558 to 1.243 ns at tt and 0.551 to 1.217 ns at
+       ff_cold, so the slow end misses 1.25 ns by 7 and 33 ps. At ss_hot the bias had not settled
+       within the bench's 48 ns preset and the pump moved vctl by only 11 mV, so the 0.555 and
+       1.731 ns printed there are not a range of the line.
    * - DR-8
      - With an rppd-set transconductance the bandwidth leaves 15 to 25 MHz at ff_cold
      - serious
@@ -91,9 +94,11 @@ the sign-off benches; ``benches/cells/NAME.sp`` are the block design decks, run 
      - serious
      - Loop from a preset near T with the droop and step in one run; the two-run form where a corner
        would exceed 30 minutes
-     - The CPU minutes of each bench and corner from a whole sign-off run are kept in the README. The
-       loop bench costs about 20 CPU-minutes at tt, above the plan's 20-minute share once the
-       start-up from ``uic`` is added.
+     - CPU minutes of each bench and corner from the CI sign-off run are kept in the README: loop
+       26.9 at tt (over its 20-minute share, because the run starts from ``uic`` and holds the
+       preset for 48 ns while the bias restarts), line 4.3 to 5.7, ctrl about 9.5 a run. The
+       whole run, with the fault's three line runs, took 36 minutes on 8 cores. The loop at
+       ss_hot and ff_cold stopped early, so their cost is not known yet.
    * - DR-10
      - The watchdog fires during calibration and puts a second edge in flight; a constant clk_pre
        aliases; the rate check trips on a legitimate supply ramp
