@@ -89,44 +89,80 @@ def phase_errors(p0_edges, p16_edges, period):
     return errors
 
 
-def held_cycles(errors, limit, before):
-    """Consecutive cycles, ending at the last one before time 'before', whose |error| <= limit."""
-    count = 0
-    for time, error in errors:
-        if time >= before:
-            break
-        count = count + 1 if abs(error) <= limit else 0
-    return count
+def held_run(errors, limit, release, before, period):
+    """Samples of the run of reference cycles held within limit that ends at the last cycle before 'before'.
+
+    Only samples after the release count. The first of them must lie outside the window and the
+    error must then move toward zero, so a preset that starts inside the window or a loop that
+    corrects the wrong way shows no lock. A reference cycle with no sample (a missing P0 or P16
+    edge) or a jump of a quarter period (a slipped pairing) starts the count again."""
+    samples = sorted((time, error) for time, error in errors if release <= time < before)
+    if not samples:
+        raise MeasureError("no phase error sample lies between the release and the end of the count")
+    first = samples[0][1]
+    if abs(first) <= limit:
+        raise MeasureError(f"the first error after the release is {first * 1e12:.1f} ps, already inside "
+                           f"the {limit * 1e12:g} ps window, so the run shows no acquisition")
+
+    # first correction
+    # A step away from zero smaller than half the window (the preset switch's charge, for one) is
+    # not taken as the direction of the correction.
+    moved = next((index for index, (_, error) in enumerate(samples)
+                  if abs(error) <= limit or abs(error - first) > limit / 2), None)
+    if moved is None:
+        return []
+    if (samples[moved][1] - first) * first > 0:
+        raise MeasureError(f"the first correction after the release moved the error away from zero "
+                           f"({first * 1e12:.1f} ps to {samples[moved][1] * 1e12:.1f} ps)")
+
+    run = []
+    previous = samples[moved - 1]
+    for time, error in samples[moved:]:
+        spacing = time - previous[0]
+        if not 0.5 * period < spacing < 1.5 * period or abs(error - previous[1]) > period / 4:
+            run = []
+        run = run + [(time, error)] if abs(error) <= limit else []
+        previous = (time, error)
+    if before - samples[-1][0] > 1.5 * period:
+        return []
+    return run
+
+
+def held_cycles(errors, limit, release, before, period):
+    """Reference cycles held within limit before 'before', counted as held_run does."""
+    return len(held_run(errors, limit, release, before, period))
 
 
 def interval_errors(phase_edges, period, start, stop):
-    """Worst |interval - period/16| over every tap interval, the wrap included.
+    """Worst |interval - period/16| over every single tap interval in the window, the wrap included.
 
-    phase_edges lists the rising-edge times of P1 .. P16 in order. Each cycle k contributes
-    the intervals P1->P2 ... P15->P16 and the wrap P16(k) -> P1(k+1)."""
+    phase_edges lists the rising-edge times of P1 .. P16 in order. Each cycle k gives the intervals
+    P1->P2 ... P15->P16 and the wrap P16(k) -> P1(k+1). Returns the worst single interval, the worst
+    of the intervals' means over the window (for printing) and those sixteen means."""
     if len(phase_edges) != 16:
         raise MeasureError(f"expected 16 phases, got {len(phase_edges)}")
     tap = period / 16
+    launches = [edge for edge in phase_edges[0] if start <= edge <= stop]
+    if not launches:
+        raise MeasureError("no P1 edge lies in the interval window")
+    if launches[0] - start > period or stop - launches[-1] > period:
+        raise MeasureError("a P1 edge is missing at an end of the interval window")
+
     intervals = [[] for _ in range(16)]
-    first = [edge for edge in phase_edges[0] if start <= edge <= stop]
-    for launch in first:
+    for launch in launches:
         chain = [launch]
-        for edges in phase_edges[1:]:
-            later = [edge for edge in edges if chain[-1] < edge <= chain[-1] + 3 * tap]
-            if not later:
-                break
-            chain.append(later[0])
-        if len(chain) != 16:
-            continue
-        following = [edge for edge in phase_edges[0] if chain[-1] < edge <= chain[-1] + 3 * tap]
-        for index in range(15):
+        for step, edges in enumerate(phase_edges[1:] + phase_edges[:1], start=2):
+            following = [edge for edge in edges if chain[-1] < edge <= chain[-1] + 3 * tap]
+            if not following:
+                raise MeasureError(f"no P{step if step <= 16 else 1} edge within three taps of "
+                                   f"P{step - 1} in the cycle from {launch * 1e9:.3f} ns")
+            chain.append(following[0])
+        for index in range(16):
             intervals[index].append(chain[index + 1] - chain[index])
-        if following:
-            intervals[15].append(following[0] - chain[-1])
-    if any(not values for values in intervals):
-        raise MeasureError("some tap interval was never seen in the window")
+
+    worst = max(abs(value - tap) for values in intervals for value in values)
     means = [sum(values) / len(values) for values in intervals]
-    return max(abs(mean - tap) for mean in means), means
+    return worst, max(abs(value - tap) for value in means), means
 
 
 def quantised(period_value, tap=TAP_PS * 1e-12, tolerance=6e-12):
@@ -156,10 +192,19 @@ def average_power(time, currents_by_rail, volts_by_rail, start, stop):
     Currents are the ngspice source branch currents, negative when the source delivers."""
     if stop <= start:
         raise MeasureError("power window is empty")
-    total = 0.0
-    for rail, current in currents_by_rail.items():
+    if len(time) < 2 or start < time[0] or stop > time[-1]:
+        raise MeasureError("the power window is not inside the run")
+    for rail in set(currents_by_rail) | set(volts_by_rail):
+        current = currents_by_rail.get(rail)
         if rail not in volts_by_rail:
             raise MeasureError(f"no voltage for rail {rail}")
+        if current is None or len(current) != len(time):
+            raise MeasureError(f"rail {rail} has no current vector of the run's length")
+        if not any(current):
+            raise MeasureError(f"rail {rail} carries no current at all, so its source was not saved")
+
+    total = 0.0
+    for rail, current in currents_by_rail.items():
         energy = 0.0
         for index in range(1, len(time)):
             left, right = max(time[index - 1], start), min(time[index], stop)

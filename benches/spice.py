@@ -1,5 +1,6 @@
 """Deck assembly and ngspice runs for the project's command benches."""
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -102,9 +103,18 @@ def parse_figures(stdout, names):
     """Values printed by .meas or print as 'name = value'; every name must be there once."""
     found = {}
     for line in stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = float(match.group(2))
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        if name in found:
+            raise measure.MeasureError(f"{name} was printed twice")
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise measure.MeasureError(f"{name} = {text} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise measure.MeasureError(f"{name} = {text} is not a number")
     missing = [name for name in names if name not in found]
     if missing:
         raise measure.MeasureError("not measured: " + ", ".join(missing))
@@ -116,15 +126,16 @@ def read_raw_ascii(path):
     lines = pathlib.Path(path).read_text().splitlines()
     try:
         count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points")))
         start = lines.index("Variables:") + 1
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError):
         raise measure.MeasureError(f"{path}: not an ASCII raw file") from None
     names = [lines[start + index].split()[1] for index in range(count)]
     numbers = " ".join(lines[values_at:]).split()
-    points = len(numbers) // (count + 1)
-    if points == 0:
-        raise measure.MeasureError(f"{path}: no points")
+    if points == 0 or len(numbers) != points * (count + 1):
+        raise measure.MeasureError(f"{path}: {len(numbers)} numbers where {points} points of {count} vectors "
+                                   f"need {points * (count + 1)}, so the file is cut short")
     vectors = {name: [] for name in names}
     for point in range(points):
         row = numbers[point * (count + 1) + 1:(point + 1) * (count + 1)]
@@ -136,14 +147,17 @@ def read_raw_ascii(path):
 def settled_bias(context, settle=150e-9):
     """Node voltages of the bias block after it has started up on the reference clock.
 
-    The switched-capacitor bias takes about 50 ns to start at tt, so closed-loop decks begin from
-    these voltages instead of from power-up."""
+    With the clock stopped, the switched-capacitor resistor is an open circuit, and the bias's only
+    DC state is the start-up's trickle. Closed-loop decks hold these voltages during their operating
+    point instead, so the bias is running when the transient begins."""
     import decks
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, settle, delay=0.2e-9)
     body = "\n".join([
         decks.supplies(),
         decks.driven_clock("ref", "ref_in", reference),
         "xbias ref_in vbn vpre vdda vddl 0 bias",
+        # the input converter loads ref_in as in the IP, so the switches see the same edges
+        "xin ref_in xp xn vbn vdda vddl 0 cmos2cml",
         ".control",
         "set filetype=ascii",
         f"tran 10p {settle * 1e9:.1f}n {settle * 1e9 - 2:.1f}n",
@@ -168,6 +182,33 @@ def initial_conditions(settled, path):
     prefix = f"{path}." if path else ""
     return "\n".join(f".ic v({prefix}{node})={value:.6g}" for node, value in sorted(settled.items())
                      if "#" not in node)
+
+
+def start_lines(bias, path, vctl="vctl"):
+    """Deck lines that let a closed-loop deck start from its operating point, so its transient needs no uic.
+
+    path is the instance path of the bias and the filter (empty at the top level). The filter
+    capacitor is held at vpre too, because its preset switch is still open at time zero while the
+    preset flop is reset.
+
+    The divider's latches get no state. With the reference stopped each holding latch sits at its
+    symmetric point, and a transient leaves it within the first nanosecond. Holding one side of a
+    latch with .ic sent the whole IP's operating point to NaN at tt, and a .nodeset is dropped by
+    the gmin stepping that the whole IP needs."""
+    prefix = f"{path}." if path else ""
+    vpre = bias["vpre"]
+    return "\n".join([initial_conditions(bias, path),
+                       f".ic v({vctl})={vpre:.6g} v({prefix}xfilter.xcf.1)={vpre:.6g}"])
+
+
+def convergence(log):
+    """How ngspice reached a transient's operating point, from its log: the last method that completed."""
+    if (re.search(r"operating point could not be simulated|op failed|no convergence|timestep too small",
+                  log, re.I) or "Initial Transient Solution" not in log):
+        raise SimulationError("no operating point")
+    steps = re.findall(r"^Note: (Dynamic gmin stepping|True gmin stepping|Source stepping|Transient op)"
+                       r" (?:completed|finished)", log, re.I | re.M)
+    return steps[-1].lower() if steps else "newton"
 
 
 def bench_arguments():

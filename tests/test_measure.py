@@ -1,6 +1,8 @@
+import csv
 import math
 import pathlib
 import sys
+import tomllib
 
 import pytest
 
@@ -66,31 +68,143 @@ def test_phase_error_without_pairs_fails():
         measure.phase_errors([1e-9], [3e-9], 1e-9)
 
 
-def test_held_cycles_counts_the_last_run_before_the_droop():
-    errors = [(k * 1e-9, e) for k, e in enumerate([40e-12, 20e-12, 10e-12, 5e-12, 30e-12, 2e-12, 1e-12, 3e-12, 50e-12])]
-    assert measure.held_cycles(errors, 15e-12, 8e-9) == 3
-    assert measure.held_cycles(errors, 15e-12, 4e-9) == 2
-    assert measure.held_cycles(errors, 60e-12, 9e-9) == 9
+def settle(start, factor, cycles, release=10, before_release=0.0, first_edge=0.3e-9):
+    """(time, error) samples one a cycle: a preset error held until the release, then e(k+1) = factor * e(k)."""
+    samples = [(first_edge + k * 1e-9, before_release) for k in range(release)]
+    error = start
+    for k in range(release, cycles):
+        samples.append((first_edge + k * 1e-9, error))
+        error *= factor
+    return samples
 
 
-def ideal_phases(stop, skew=None):
+def test_held_cycles_counts_an_exponential_settle():
+    # 40 ps * 0.8^k is inside 15 ps from k = 5, so cycles 15 .. 39 are held before 40 ns
+    errors = settle(40e-12, 0.8, 50)
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 40e-9, 1e-9) == 25
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 30e-9, 1e-9) == 15
+    run = measure.held_run(errors, 15e-12, 10e-9, 40e-9, 1e-9)
+    assert run[0][0] == pytest.approx(15.3e-9)
+
+
+def test_held_cycles_allow_a_small_kick_at_the_release():
+    errors = settle(40e-12, 0.8, 50)
+    errors[11] = (errors[11][0], 44e-12)
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 40e-9, 1e-9) == 25
+
+
+def test_held_cycles_count_a_preset_just_outside_the_window():
+    errors = settle(16e-12, 0.5, 50)
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 40e-9, 1e-9) == 29
+
+
+def test_held_cycles_ignore_cycles_before_the_release():
+    # a quiet error before the release must not add to the count
+    errors = settle(-40e-12, 0.8, 50, before_release=1e-12)
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 40e-9, 1e-9) == 25
+
+
+def test_held_cycles_reject_a_preset_inside_the_window_with_a_dead_pump():
+    errors = settle(10e-12, 1.0, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.held_cycles(errors, 15e-12, 10e-9, 40e-9, 1e-9)
+
+
+def test_held_cycles_give_nothing_for_a_dead_pump_outside_the_window():
+    assert measure.held_cycles(settle(30e-12, 1.0, 50), 15e-12, 10e-9, 40e-9, 1e-9) == 0
+
+
+@pytest.mark.parametrize("start", [20e-12, -20e-12])
+def test_held_cycles_reject_a_correction_of_the_wrong_sign(start):
+    # The error grows away from zero until the line sits at a clamp a whole period (less 5 ps)
+    # away, where the measured error is 5 ps and would look like lock.
+    clamp = 1005e-12 if start > 0 else -995e-12
+    errors = []
+    for k in range(80):
+        delay = start * (1 + max(k - 10, 0))
+        delay = min(delay, clamp) if start > 0 else max(delay, clamp)
+        errors.append((0.3e-9 + k * 1e-9, (delay + 0.5e-9) % 1e-9 - 0.5e-9))
+    assert all(abs(error) <= 15e-12 for _, error in errors[-20:])
+    with pytest.raises(measure.MeasureError):
+        measure.held_cycles(errors, 15e-12, 10e-9, 80e-9, 1e-9)
+
+
+def test_held_cycles_end_at_every_missing_p16():
+    period = 1e-9
+    p0 = [0.3e-9 + k * period for k in range(60)]
+    p16 = [p0[k + 1] + 40e-12 * 0.8 ** max(k + 1 - 10, 0) for k in range(59) if (k + 1) % 3]
+    errors = measure.phase_errors(p0, p16, period)
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 50e-9, period) <= 2
+
+
+def test_held_cycles_end_at_a_missing_p0():
+    period = 1e-9
+    p0 = [0.3e-9 + k * period for k in range(60)]
+    p16 = [p0[k + 1] + 40e-12 * 0.8 ** max(k + 1 - 10, 0) for k in range(59)]
+    errors = measure.phase_errors(p0[:45] + p0[46:], p16, period)
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 50e-9, period) == 4
+
+
+def test_held_cycles_end_when_the_samples_stop_before_the_count_ends():
+    errors = settle(40e-12, 0.8, 40)
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 40e-9, 1e-9) == 25
+    assert measure.held_cycles(errors, 15e-12, 10e-9, 45e-9, 1e-9) == 0
+
+
+def test_held_cycles_need_samples_after_the_release():
+    with pytest.raises(measure.MeasureError):
+        measure.held_cycles(settle(40e-12, 0.8, 10), 15e-12, 10e-9, 40e-9, 1e-9)
+
+
+def ideal_phases(stop, skew=None, cycle_skew=None):
+    """P1 .. P16 rising edges; skew shifts tap k in every cycle, cycle_skew(k, n) in cycle n alone."""
     skew = skew or {}
-    return [[0.5e-9 + k * TAP + n * 1e-9 + skew.get(k, 0.0) for n in range(int(stop / 1e-9))] for k in range(1, 17)]
+    cycle_skew = cycle_skew or (lambda k, n: 0.0)
+    return [[0.5e-9 + k * TAP + n * 1e-9 + skew.get(k, 0.0) + cycle_skew(k, n) for n in range(int(stop / 1e-9))]
+            for k in range(1, 17)]
 
 
 def test_interval_errors_zero_on_an_ideal_line():
-    worst, means = measure.interval_errors(ideal_phases(10e-9), 1e-9, 1e-9, 8e-9)
+    worst, worst_mean, means = measure.interval_errors(ideal_phases(10e-9), 1e-9, 1e-9, 8e-9)
     assert worst == pytest.approx(0.0, abs=1e-15)
+    assert worst_mean == pytest.approx(0.0, abs=1e-15)
     assert means == pytest.approx([TAP] * 16)
 
 
 @pytest.mark.parametrize("tap, shift", [(5, 7e-12), (9, -7e-12), (16, 4e-12)])
 def test_interval_errors_find_a_skewed_tap_either_way(tap, shift):
-    worst, means = measure.interval_errors(ideal_phases(10e-9, {tap: shift}), 1e-9, 1e-9, 8e-9)
+    worst, worst_mean, means = measure.interval_errors(ideal_phases(10e-9, {tap: shift}), 1e-9, 1e-9, 8e-9)
     assert worst == pytest.approx(abs(shift), abs=1e-15)
+    assert worst_mean == pytest.approx(abs(shift), abs=1e-15)
     # a late tap widens the interval before it and narrows the one after
     assert means[tap - 2] == pytest.approx(TAP + shift)
     assert means[tap - 1 if tap < 16 else 15] == pytest.approx(TAP - shift)
+
+
+def test_interval_errors_see_a_skew_in_one_cycle_of_four():
+    # At a 250 MHz output the select pattern repeats every fourth reference cycle.
+    def every_fourth(k, n):
+        return 12e-12 if k == 6 and n % 4 == 1 else 0.0
+    worst, worst_mean, _ = measure.interval_errors(ideal_phases(20e-9, cycle_skew=every_fourth), 1e-9, 2e-9, 17e-9)
+    assert worst == pytest.approx(12e-12, abs=1e-15)
+    assert worst_mean < 4e-12
+
+
+@pytest.mark.parametrize("order", [(3, 11), (11, 3)])
+def test_interval_errors_take_the_worst_in_either_order(order):
+    early, late = order
+    def two_cycles(k, n):
+        return {(4, early): 7e-12, (9, late): -9e-12}.get((k, n), 0.0)
+    worst, _, _ = measure.interval_errors(ideal_phases(16e-9, cycle_skew=two_cycles), 1e-9, 1e-9, 14e-9)
+    assert worst == pytest.approx(9e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("tap, cycle", [(7, 5), (16, 5), (1, 5), (1, 1)])
+def test_interval_errors_fail_on_a_missing_edge(tap, cycle):
+    phases = ideal_phases(10e-9)
+    del phases[tap - 1][cycle]
+    with pytest.raises(measure.MeasureError):
+        measure.interval_errors(phases, 1e-9, 1e-9, 8e-9)
 
 
 def test_interval_errors_need_sixteen_phases():
@@ -122,6 +236,24 @@ def test_average_power_needs_every_rail_and_a_window():
         measure.average_power(time, {"vdda": [-1e-3, -1e-3]}, {}, 0.0, 1e-9)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, {"vdda": [-1e-3, -1e-3]}, {"vdda": 1.8}, 1e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, {"vdda": [-1e-3, -1e-3]}, {"vdda": 1.8}, 0.0, 2e-9)
+
+
+@pytest.mark.parametrize("current", [None, [], [0.0, 0.0, 0.0, 0.0], [-2e-3, -2e-3]])
+def test_average_power_fails_on_a_rail_without_current(current):
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    currents = {"vdda": [-1e-3] * 4}
+    if current is not None:
+        currents["vddl"] = current
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, currents, {"vdda": 1.8, "vddl": 1.2}, 0.5e-9, 2.5e-9)
+
+
+def test_average_power_fails_on_a_nan_current():
+    time = [0.0, 1e-9, 2e-9]
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, {"vdda": [-1e-3, float("nan"), -1e-3]}, {"vdda": 1.8}, 0.0, 2e-9)
 
 
 def test_chain_delay_follows_the_wavefront_past_a_period():
@@ -152,3 +284,102 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(empty)
     with pytest.raises(FileNotFoundError):
         measure.read_wrdata(tmp_path / "missing.txt")
+
+
+# results table: figures judged against their limits
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+import results_table  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def limits():
+    return tomllib.loads((CASES / "results_limits.toml").read_text())
+
+
+@pytest.fixture
+def values():
+    with open(CASES / "results_values.csv", newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def statuses(limits, values, pending=()):
+    return {row["name"]: results_table.status(row, values, limits["corner"], list(pending)) for row in limits["spec"]}
+
+
+def test_results_table_judges_each_row_at_its_corners(limits, values):
+    assert statuses(limits, values) == {
+        "lock": "met",
+        "period": "missed",
+        "power": "met",
+        "span": "missed",
+        "mismatch": "met",
+        "bandwidth": "missed",
+        "interval_stretch": "met (stretch)",
+    }
+
+
+def test_results_table_keeps_pending_rows_open_and_met_rows_met(limits, values):
+    found = statuses(limits, values, ["period", "band*", "lock"])
+    assert found["period"] == "open"
+    assert found["bandwidth"] == "open"
+    assert found["lock"] == "met"
+    assert found["span"] == "missed"
+
+
+@pytest.mark.parametrize("pair", [("21", "19"), ("19", "21")])
+def test_results_table_takes_the_worst_of_two_values_either_way(limits, values, pair):
+    values = [record for record in values if not (record["row"] == "lock" and record["where"] == "ss_hot")]
+    values += [{"row": "lock", "where": "ss_hot", "value": value, "unit": "cycles", "netlist": "configured"}
+               for value in pair]
+    assert statuses(limits, values)["lock"] == "missed"
+
+
+@pytest.mark.parametrize("change", ["missing", "no value", "nan", "below"])
+def test_results_table_needs_a_good_figure_at_every_corner(limits, values, change):
+    values = [record for record in values if not (record["row"] == "lock" and record["where"] == "ff_cold")]
+    if change != "missing":
+        values.append({"row": "lock", "where": "ff_cold", "value": {"below": "12"}.get(change, change),
+                       "unit": "cycles", "netlist": "configured"})
+    assert statuses(limits, values)["lock"] == "missed"
+
+
+def test_results_table_needs_every_sample_inside(limits, values):
+    outside = [dict(record, value="10.5") if record["where"] == "tt sample 2" else record for record in values]
+    assert statuses(limits, outside)["mismatch"] == "missed"
+    short = [record for record in values if record["where"] != "tt sample 3"]
+    assert statuses(limits, short)["mismatch"] == "missed"
+
+
+def test_results_table_names_source_and_runs(limits, values):
+    text = results_table.table(values, limits, [])
+    bandwidth = next(line for line in text.splitlines() if line.startswith("| bandwidth |"))
+    lock = next(line for line in text.splitlines() if line.startswith("| lock |"))
+    assert "| model |" in bandwidth and "| schematic |" in lock
+    assert "6.1, " not in text and "9.9 (worst of 3)" in text
+    runs = results_table.run_table([dict(record, run="signoff run, commit abc1234") for record in values],
+                                   limits["corner"])
+    assert "| ss_hot | signoff run, commit abc1234 |" in runs
+
+
+def test_results_table_reads_command_logs(tmp_path, limits):
+    first, second = tmp_path / "run" / "spec", tmp_path / "sim" / "spec"
+    logs = {
+        (first, "loop", "tt"): "lock_cycles = 27\nperiod_ns = 4.0000\n# cpu 26.9 min\n",
+        (first, "loop", "ss_hot"): "loop: the droop window holds too few output periods\n",
+        (first, "ctrl", "tt_vtile_0.9"): "glitches = 0\n# cpu 9.2 min\n",
+        (second, "loop", "ss_hot"): "lock_cycles = 22\nperiod_ns = 4.0000\n# cpu 30.1 min\n",
+    }
+    for (folder, bench, where), text in logs.items():
+        (folder / bench / where).mkdir(parents=True)
+        (folder / bench / where / "command.log").write_text(text)
+    figures, cpu, origin = results_table.read_logs([first, second], ["signoff run", "signoff sim loop"])
+    assert cpu[("loop", "ss_hot")] == "30.1"
+    found = results_table.records(figures, origin, limits["spec"], limits["corner"])
+    lock = {record["where"]: (record["value"], record["run"]) for record in found if record["row"] == "lock"}
+    assert lock == {"tt": ("27", "signoff run"), "ss_hot": ("22", "signoff sim loop")}
+    span = [record for record in found if record["row"] == "span"]
+    assert [(record["where"], record["value"]) for record in span] == [("tt vtile=0.9", "0")]
+    assert statuses(limits, found)["lock"] == "missed"

@@ -1,0 +1,261 @@
+import pathlib
+import sys
+import types
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import ctrl  # noqa: E402
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+T = 1e-9
+TAP = T / 16
+EDGE = 20e-12
+VLOGIC = 1.2
+STOP = loop.STOP
+CONVERTER = 0.1e-9
+# an output edge well inside the static window
+MIDDLE_EDGE = loop.RELEASE + 46.3e-9
+
+# reference edges at the line's input, one a nanosecond
+P0 = [0.3e-9 + m * T for m in range(int(STOP / T) - 1)]
+RELEASED = next(m for m, edge in enumerate(P0) if edge >= loop.RELEASE)
+PRESET_FALL = loop.RELEASE + 0.2e-9
+
+
+def settling(m, start=40e-12, residual=2e-12, factor=0.8, released=RELEASED):
+    """Error of P16 against P0(m): held at the preset until the release, then an exponential settle."""
+    if m < released:
+        return start
+    return residual + (start - residual) * factor ** (m - released)
+
+
+def expected_lock(residual=2e-12, start=40e-12, factor=0.8, released=RELEASED):
+    """Lock count and lock time of the settle above, worked out from its formula."""
+    first = next(m for m in range(released, len(P0))
+                 if residual + (start - residual) * factor ** (m - released) <= loop.LOCK_WINDOW)
+    last = max(m for m, edge in enumerate(P0) if edge < loop.DROOP)
+    return last - first + 1, P0[first]
+
+
+def output_edges(static=4e-9, droop_extra=200e-12, later=4.1875e-9):
+    """Rising edges of Q: the off-grid relaunched edge, the static period, then the droop."""
+    edges = [loop.RELEASE + 10.37e-9]
+    edge = loop.RELEASE + 14.3e-9
+    while edge < loop.DROOP:
+        edges.append(edge)
+        edge += static
+    edge = edges[-1] + static + droop_extra
+    while edge < STOP - later:
+        edges.append(edge)
+        edge += later
+    return edges
+
+
+def ramps(rises, falls, low, high):
+    """Breakpoints of a trapezoid wave whose midpoints cross at the given times."""
+    events = sorted([(time, high) for time in rises] + [(time, low) for time in falls])
+    times, values = [0.0], [low]
+    for time, level in events:
+        times += [time - EDGE / 2, time + EDGE / 2]
+        values += [values[-1], level]
+    times.append(STOP)
+    values.append(values[-1])
+    return times, values
+
+
+def preset(fall):
+    if fall >= STOP:
+        return [0.0, STOP], [VLOGIC, VLOGIC]
+    return [0.0, fall - EDGE / 2, fall + EDGE / 2, STOP], [VLOGIC, VLOGIC, 0.0, 0.0]
+
+
+def clock(rises, low=0.0, high=VLOGIC):
+    """A wave that falls half way to its next rise (half a reference period after the last)."""
+    falls = [(rise + following) / 2 for rise, following in zip(rises, rises[1:])] + [rises[-1] + T / 2]
+    return ramps(rises, falls, low, high)
+
+
+def synthetic_waves(error=settling, q_edges=None, skew=None, pfd_offset=1e-12, drop_p16=(), pfd=True,
+                    supplies=(-5e-3, -4e-3, -1e-3), release=PRESET_FALL):
+    skew = skew or {}
+    q_edges = output_edges() if q_edges is None else q_edges
+    p16 = [edge + error(m) for m, edge in enumerate(P0) if m > 0 and m not in drop_p16]
+    shapes = {
+        "p0": clock(P0, 0.0, 0.3),
+        "p16": clock(p16, 0.0, 0.3),
+        "v(q)": clock(q_edges),
+    }
+    if release is not None:
+        shapes[loop.PRESET] = preset(release)
+    for k in range(1, 17):
+        shapes[loop.PHASES[k - 1]] = clock([edge + CONVERTER + k * TAP + skew.get(k, 0.0) for edge in P0])
+    if pfd:
+        shapes[loop.PFD_INPUTS[0]] = clock([edge + CONVERTER for edge in P0])
+        shapes[loop.PFD_INPUTS[1]] = clock([edge + CONVERTER + pfd_offset for edge in p16])
+
+    grid = numpy.unique(numpy.concatenate([numpy.array(times) for times, _ in shapes.values()]))
+    waves = {"time": grid.tolist()}
+    for name, (times, values) in shapes.items():
+        waves[name] = numpy.interp(grid, times, values).tolist()
+
+    # differential CML legs
+    for tap in ("p0", "p16"):
+        positive = waves.pop(tap)
+        waves[f"v(xdut.xdll.{tap}p)"] = positive
+        waves[f"v(xdut.xdll.{tap}n)"] = [0.3 - value for value in positive]
+    for rail, current in zip(("i(vdda)", "i(vddl)", "i(vtile)"), supplies):
+        waves[rail] = [current] * len(grid)
+    return waves
+
+
+def analyse(tmp_path, waves, static_low=4.25e-9):
+    context = types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8)
+    return dict(loop.analyse(context, waves, 1.2, static_low))
+
+
+@pytest.fixture(scope="module")
+def good_waves():
+    return synthetic_waves(skew={7: 4e-12})
+
+
+def test_analyse_gives_the_known_figures(tmp_path, good_waves, capsys):
+    figures = loop.analyse(types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8), good_waves, 1.2, 4.25e-9)
+    count, _ = expected_lock()
+    assert [name for name, _ in figures] == ["lock_cycles", "period_ns", "spe_ps", "interval_err_ps",
+                                             "droop_first_ps", "droop_later_ps", "power_mw"]
+    assert dict(figures) == {
+        "lock_cycles": count,
+        "period_ns": "4.0000",
+        "spe_ps": "2.000",
+        "interval_err_ps": "4.000",
+        "droop_first_ps": "200.00",
+        "droop_later_ps": "62.50",
+        "power_mw": "15.000",
+    }
+    printed = capsys.readouterr().out
+    assert "3.000 ps at the PFD inputs" in printed
+    assert f"preset released at {PRESET_FALL * 1e9:.2f} ns" in printed
+    assert (tmp_path / "phase_error.csv").read_text().startswith("time_ns,error_ps\n")
+
+
+def test_lock_count_matches_the_settle(tmp_path, good_waves):
+    count, _ = expected_lock()
+    assert count == 71
+    assert analyse(tmp_path, good_waves)["lock_cycles"] == count
+
+
+def test_lock_is_counted_from_the_latest_release_without_the_preset_node(tmp_path, capsys):
+    latest = next(m for m, edge in enumerate(P0) if edge >= loop.RELEASE + loop.LOGIC_PERIOD)
+    figures = analyse(tmp_path, synthetic_waves(error=lambda m: settling(m, released=latest), release=None))
+    assert figures["lock_cycles"] == expected_lock(released=latest)[0]
+    assert f"{loop.PRESET} not saved" in capsys.readouterr().out
+
+
+def test_a_preset_that_never_falls_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        analyse(tmp_path, synthetic_waves(release=STOP + 1e-9))
+
+
+def test_phase_error_at_the_pfd_needs_its_vectors(tmp_path, capsys):
+    analyse(tmp_path, synthetic_waves(pfd=False))
+    assert "p0a and p16a not saved" in capsys.readouterr().out
+
+
+def test_negative_static_error_is_reported_as_its_size(tmp_path):
+    figures = analyse(tmp_path, synthetic_waves(error=lambda m: settling(m, start=-40e-12, residual=-3e-12)))
+    assert figures["spe_ps"] == "3.000"
+
+
+def test_doubled_period_is_reported_or_fails(tmp_path):
+    waves = synthetic_waves(q_edges=output_edges(static=8e-9, droop_extra=200e-12, later=8.375e-9))
+    try:
+        figures = analyse(tmp_path, waves)
+    except measure.MeasureError:
+        return
+    assert figures["period_ns"] == "8.0000"
+
+
+def test_halved_period_is_reported_or_fails(tmp_path):
+    waves = synthetic_waves(q_edges=output_edges(static=2e-9, droop_extra=100e-12, later=2.09375e-9))
+    try:
+        figures = analyse(tmp_path, waves)
+    except measure.MeasureError:
+        return
+    assert figures["period_ns"] == "2.0000"
+    assert float(figures["droop_later_ps"]) > 2000
+
+
+def test_missing_output_edge_before_the_droop_fails(tmp_path):
+    edges = [edge for edge in output_edges() if abs(edge - MIDDLE_EDGE) > 1e-12]
+    with pytest.raises(measure.MeasureError):
+        analyse(tmp_path, synthetic_waves(q_edges=edges))
+
+
+def test_missing_output_edge_in_the_droop_fails(tmp_path):
+    edges = output_edges()
+    droop_edge = next(edge for edge in edges if edge > loop.DROOP)
+    with pytest.raises(measure.MeasureError):
+        analyse(tmp_path, synthetic_waves(q_edges=[edge for edge in edges if edge != droop_edge]))
+
+
+def test_period_off_the_grid_fails(tmp_path):
+    shifted = [edge + 8e-12 if abs(edge - MIDDLE_EDGE) < 1e-12 else edge for edge in output_edges()]
+    with pytest.raises(measure.MeasureError):
+        analyse(tmp_path, synthetic_waves(q_edges=shifted))
+
+
+def test_period_within_the_grid_tolerance_passes(tmp_path):
+    shifted = [edge + 5e-12 if abs(edge - MIDDLE_EDGE) < 1e-12 else edge for edge in output_edges()]
+    assert analyse(tmp_path, synthetic_waves(q_edges=shifted))["period_ns"] == "4.0000"
+
+
+def test_too_few_periods_after_a_late_lock_fails(tmp_path):
+    late = RELEASED + 58
+    waves = synthetic_waves(error=lambda m: settling(m, released=late))
+    _, locked = expected_lock(released=late)
+    assert loop.DROOP - locked < loop.LEAST_PERIODS * 4e-9
+    with pytest.raises(measure.MeasureError):
+        analyse(tmp_path, waves)
+
+
+def test_dead_supply_current_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        analyse(tmp_path, synthetic_waves(supplies=(-5e-3, 0.0, -1e-3)))
+
+
+def test_missing_reference_cycle_ends_the_lock_count(tmp_path):
+    count, _ = expected_lock()
+    dropped = RELEASED + 40
+    figures = analyse(tmp_path, synthetic_waves(drop_p16=(dropped,)))
+    last = max(m for m, edge in enumerate(P0) if edge < loop.DROOP)
+    assert figures["lock_cycles"] == last - dropped
+    assert figures["lock_cycles"] < count
+
+
+def test_unsaved_vector_fails(tmp_path, good_waves):
+    waves = dict(good_waves)
+    del waves["v(q)"]
+    with pytest.raises(measure.MeasureError):
+        analyse(tmp_path, waves)
+
+
+# ctrl.settled_periods, as the controller bench uses it
+
+def test_settled_periods_skip_the_relaunched_edge():
+    edges = [0.5e-9, 9.3e-9, 13.3e-9, 17.3e-9, 21.55e-9]
+    assert ctrl.settled_periods(edges, 9e-9) == pytest.approx([4e-9, 4.25e-9])
+
+
+def test_settled_periods_show_a_missing_edge_as_a_long_period():
+    edges = [9.3e-9, 13.3e-9, 21.3e-9, 25.3e-9]
+    assert max(ctrl.settled_periods(edges, 9e-9)) == pytest.approx(8e-9)
+
+
+def test_settled_periods_need_three_edges_after_the_relaunch():
+    with pytest.raises(measure.MeasureError):
+        ctrl.settled_periods([0.5e-9, 9.3e-9, 13.3e-9], 9e-9)
+    with pytest.raises(measure.MeasureError):
+        ctrl.settled_periods([], 9e-9)
