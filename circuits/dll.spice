@@ -29,7 +29,7 @@ xconv15 p15p p15n p15c p15a vbn vdda vddl vss cml2cmos
 xconv16 p16p p16n p16c p16a vbn vdda vddl vss cml2cmos
 
 * P0's first stage carries no controller load, so a sampler-sized dummy takes its place
-xdummy0 p0dummy p0o vddl vss sg13g2_inv_2
+xdummy0 p0o vddl vss dummy_load
 
 * loop
 xpfd p0a p16a pfd_en up upb dn dnb vddl vss pfd
