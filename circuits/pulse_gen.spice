@@ -1,41 +1,59 @@
 * replica arrival pulse
 .subckt pulse_gen in q ck tp vddl vss
-* ck is not used. tp falls when q toggles, which is already after ck has fired and after
-* clock_ff's pulse has passed.
+* tp rises when the shifted replica output reaches Q's level and falls as soon as ck fires. Ending
+* tp on Q's own toggle left it high for about 570 ps after Q at ss_hot, and at code 0 the next
+* arrival came back before the mux and samplers had been cleared, so the loop stopped.
 
 * input complements
-xm1 in_b in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm2 in_b in vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm3 q_b q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm4 q_b q vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xin_n in_b in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives one 4u tp_b leg
+xin_p in_b in vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ drives one 4u tp_b leg
+xq_n q_b q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ settled long before an arrival
+xq_p q_b q vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ settled long before an arrival
 
-* arrival = in xnor q
-xm5 arrive in n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm6 n1 q_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm7 arrive in_b n2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm8 n2 q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm9 n3 in vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm10 n3 q_b vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm11 arrive in_b n3 vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm12 arrive q n3 vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* arrive = in xnor q, for the timer and the re-arm
+* At code 0 and ss_hot the next arrival follows Q by about 450 ps, and armed must be set again before it.
+xarrive1 arrive in n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ re-arms within 200 ps of Q at ss_hot
+xarrive2 n1 q_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ re-arms within 200 ps of Q at ss_hot
+xarrive3 arrive in_b n2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ re-arms within 200 ps of Q at ss_hot
+xarrive4 n2 q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ re-arms within 200 ps of Q at ss_hot
+xarrive5 n3 in vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ times the arrival for the timer only
+xarrive6 n3 q_b vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ times the arrival for the timer only
+xarrive7 arrive in_b n3 vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ times the arrival for the timer only
+xarrive8 arrive q n3 vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ times the arrival for the timer only
 
 * timeout
-* The slow node falls through a starved long nmos and rises through a wide pmos, so the timer
-* restarts at once when arrive drops. About 2.5 ns at tt, 1.5 ns at ff_cold, so never under
-* the 750 ps a late ck can need.
-xm13 slow arrive vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-xm14 slow arrive vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The slow node falls through a starved long nmos while arrive is high and recharges through a wide
+* pmos, so the timer restarts within about 100 ps of Q moving. About 2.5 ns at tt.
+xm13 slow arrive vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 ad=0.05p as=0.05p pd=1u ps=1u $ sets the timeout with c1
+xm14 slow arrive vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ recharges c1 in about 100 ps
 xc1 slow vss cap_cmim w=5u l=5u
-xm15 slow_b slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-xm16 slow_b slow vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm17 live slow_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm18 live slow_b vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm15 slow_b slow vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ threshold sense only
+xm16 slow_b slow vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ threshold sense only
 
-* tp = arrive and live
-xm19 tp_b arrive n4 vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.4u
-xm20 n4 live vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.4u
-xm21 tp_b arrive vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm22 tp_b live vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* armed latch
+* Cleared by ck or by the timeout and set again while arrive is low, so each launched edge gives
+* one tp at most. The timeout pull-down goes through arrive so that it never fights the set.
+xset armed arrive vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ re-arms within 200 ps of Q at ss_hot
+xfire armed ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.28u ps=3.28u $ ends tp within 100 ps of ck
+xexpire1 armed slow_b n5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ overrides the keeper
+xexpire2 n5 arrive vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ overrides the keeper
+xarmed_n armed_b armed vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u $ keeper sense
+xarmed_p armed_b armed vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeper sense
+xkeep_n armed armed_b vss vss sg13_lv_nmos w=0.2u l=0.5u ng=1 ad=0.07p as=0.07p pd=1.08u ps=1.08u $ weak keeper
+xkeep_p armed armed_b vddl vddl sg13_lv_pmos w=0.2u l=0.5u ng=1 ad=0.07p as=0.07p pd=1.08u ps=1.08u $ weak keeper
+
+* tp_b = not (in xnor q and armed)
+* Only in or in_b switches on an arrival, so armed sits at the foot and the legs are wide.
+xleg1 tp_b in leg1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ about 30 fF of tp driver gate
+xleg2 leg1 q foot vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ about 30 fF of tp driver gate
+xleg3 tp_b in_b leg2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ about 30 fF of tp driver gate
+xleg4 leg2 q_b foot vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ about 30 fF of tp driver gate
+xfoot foot armed vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u $ shared by both legs
+xend tp_b armed vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ the fast end of tp
+xdiffer1 n4 in vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.28u ps=3.28u $ ends tp when q moves without ck
+xdiffer2 n4 q vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.28u ps=3.28u $ ends tp when q moves without ck
+xdiffer3 tp_b in_b n4 vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.28u ps=3.28u $ ends tp when q moves without ck
+xdiffer4 tp_b q_b n4 vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.28u ps=3.28u $ ends tp when q moves without ck
 
 * tp driver, about 170 fF of sampler clocks, mux precharge and wire
 xm23 tp tp_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u

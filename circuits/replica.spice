@@ -82,6 +82,8 @@ xstage8 out node7 vtile vss sg13g2_inv_1
 * Each load hangs on a transmission gate driven from both shifter outputs, so it counts on both edges at any VTILE.
 * A load on an odd node slows the falling output edge more, and one on an even node the rising edge, so bits 7 and 8 are
 * spread over both. The adjacent nodes of bits 7 and 8 add more than their sum, so their loads are smaller per unit.
+* Gates of 0.9u and wider have two fingers around a drain shared on the chain node, which halves the junction that
+* the open bits leave on the chain at code 0.
 
 * fine bank
 xpass_fine0_n node1 select0 fine0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ R well below inv_1 at this load
@@ -90,36 +92,36 @@ xcap_fine0 fine0 vss cap_cmim w=1.54u l=1.54u $ 4 fF, fine LSB
 xpass_fine1_n node1 select1 fine1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ R well below inv_1 at this load
 xpass_fine1_p node1 select1_n fine1 vtile sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ R well below inv_1 at this load
 xcap_fine1 fine1 vss cap_cmim w=2.18u l=2.18u $ 7 fF
-xpass_fine2_n node1 select2 fine2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ R well below inv_1 at this load
-xpass_fine2_p node1 select2_n fine2 vtile sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ R well below inv_1 at this load
+xpass_fine2_n node1 select2 fine2 vss sg13_lv_nmos w=0.9u l=0.13u ng=2 ad=0.153p as=0.306p pd=1.58u ps=3.16u $ R well below inv_1 at this load
+xpass_fine2_p node1 select2_n fine2 vtile sg13_lv_pmos w=0.9u l=0.13u ng=2 ad=0.153p as=0.306p pd=1.58u ps=3.16u $ R well below inv_1 at this load
 xcap_fine2 fine2 vss cap_cmim w=3.09u l=3.09u $ 14 fF
-xpass_fine3_n node1 select3 fine3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ R well below inv_1 at this load
-xpass_fine3_p node1 select3_n fine3 vtile sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ R well below inv_1 at this load
+xpass_fine3_n node1 select3 fine3 vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u $ R well below inv_1 at this load
+xpass_fine3_p node1 select3_n fine3 vtile sg13_lv_pmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u $ R well below inv_1 at this load
 xcap_fine3 fine3 vss cap_cmim w=4.37u l=4.37u $ 29 fF, the bank spans two units
 
 * coarse bank, 82 ps a unit per edge at tt
-xpass_coarse1_n node1 select4 coarse1 vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ R well below inv_1 at this load
-xpass_coarse1_p node1 select4_n coarse1 vtile sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ R well below inv_1 at this load
+xpass_coarse1_n node1 select4 coarse1 vss sg13_lv_nmos w=1.0u l=0.13u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u $ R well below inv_1 at this load
+xpass_coarse1_p node1 select4_n coarse1 vtile sg13_lv_pmos w=1.0u l=0.13u ng=2 ad=0.17p as=0.34p pd=1.68u ps=3.36u $ R well below inv_1 at this load
 xcap_coarse1 coarse1 vss cap_cmim w=5.14u l=5.14u $ 40 fF, one unit
-xpass_coarse2_n node1 select5 coarse2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ R well below inv_1 at this load
-xpass_coarse2_p node1 select5_n coarse2 vtile sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ R well below inv_1 at this load
+xpass_coarse2_n node1 select5 coarse2 vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u $ R well below inv_1 at this load
+xpass_coarse2_p node1 select5_n coarse2 vtile sg13_lv_pmos w=1.5u l=0.13u ng=2 ad=0.255p as=0.51p pd=2.18u ps=4.36u $ R well below inv_1 at this load
 xcap_coarse2 coarse2 vss cap_cmim w=7.27u l=7.27u $ 79 fF, two units
-xpass_coarse4_n node2 select6 coarse4 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ R well below inv_1 at this load
-xpass_coarse4_p node2 select6_n coarse4 vtile sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ R well below inv_1 at this load
+xpass_coarse4_n node2 select6 coarse4 vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.425p as=0.85p pd=3.18u ps=6.36u $ R well below inv_1 at this load
+xpass_coarse4_p node2 select6_n coarse4 vtile sg13_lv_pmos w=2.5u l=0.13u ng=2 ad=0.425p as=0.85p pd=3.18u ps=6.36u $ R well below inv_1 at this load
 xcap_coarse4 coarse4 vss cap_cmim w=10.3u l=10.3u $ 159 fF, four units
-xpass_coarse8a_n node3 select7 coarse8a vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
-xpass_coarse8a_p node3 select7_n coarse8a vtile sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
+xpass_coarse8a_n node3 select7 coarse8a vss sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
+xpass_coarse8a_p node3 select7_n coarse8a vtile sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
 xcap_coarse8a coarse8a vss cap_cmim w=8.39u l=8.39u $ 106 fF, four units
-xpass_coarse8b_n node4 select7 coarse8b vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
-xpass_coarse8b_p node4 select7_n coarse8b vtile sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
+xpass_coarse8b_n node4 select7 coarse8b vss sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
+xpass_coarse8b_p node4 select7_n coarse8b vtile sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
 xcap_coarse8b coarse8b vss cap_cmim w=8.39u l=8.39u $ 106 fF, four units
-xpass_coarse16a_n node5 select8 coarse16a vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
-xpass_coarse16a_p node5 select8_n coarse16a vtile sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
+xpass_coarse16a_n node5 select8 coarse16a vss sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
+xpass_coarse16a_p node5 select8_n coarse16a vtile sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
 xcap_coarse16a coarse16a vss cap_cmim w=9.49u l=9.49u $ 135 fF, 16/3 units
-xpass_coarse16b_n node6 select8 coarse16b vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
-xpass_coarse16b_p node6 select8_n coarse16b vtile sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
+xpass_coarse16b_n node6 select8 coarse16b vss sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
+xpass_coarse16b_p node6 select8_n coarse16b vtile sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
 xcap_coarse16b coarse16b vss cap_cmim w=9.49u l=9.49u $ 135 fF, 16/3 units
-xpass_coarse16c_n node7 select8 coarse16c vss sg13_lv_nmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
-xpass_coarse16c_p node7 select8_n coarse16c vtile sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ R well below inv_1 at this load
+xpass_coarse16c_n node7 select8 coarse16c vss sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
+xpass_coarse16c_p node7 select8_n coarse16c vtile sg13_lv_pmos w=2.0u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ R well below inv_1 at this load
 xcap_coarse16c coarse16c vss cap_cmim w=9.49u l=9.49u $ 135 fF, 16/3 units
 .ends

@@ -1,4 +1,4 @@
-* pulse_gen arrival, release on q and timeout
+* pulse_gen arrival, release on q, on ck and by timeout
 .include corner.spice
 .include cells.spice
 .csparam vhalf={vlogic/2}
@@ -15,7 +15,8 @@ vq qsrc 0 pwl(0 0 1.6n 0 1.63n {vlogic})
 xq1 q_b qsrc vddl 0 sg13g2_inv_2
 xq2 q q_b vddl 0 sg13g2_inv_2
 xpg in q ck tp vddl 0 pulse_gen
-vck ck 0 0
+* ck fires 450 ps after the third arrival and must end tp at once
+vck ck 0 pwl(0 0 7n 0 7.03n {vlogic} 7.2n {vlogic} 7.23n 0)
 * sixteen sampler clocks, the mux precharge and wire
 ctp tp 0 170f
 
@@ -26,5 +27,6 @@ meas tran q_to_tp_fall trig v(q) val=vhalf rise=1 targ v(tp) val=vhalf fall=1
 meas tran tp_rise trig v(tp) val=vlow rise=1 targ v(tp) val=vhigh rise=1
 meas tran timeout trig v(tp) val=vhalf rise=2 targ v(tp) val=vhalf fall=2
 meas tran restart trig v(in) val=vhalf rise=2 targ v(tp) val=vhalf rise=3
+meas tran ck_to_tp_fall trig v(ck) val=vhalf rise=1 targ v(tp) val=vhalf fall=3
 .endc
 .end
