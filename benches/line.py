@@ -1,30 +1,114 @@
 #!/usr/bin/env python3
-"""line bench: the CML line under its own bias, V-to-I, pump and filter, pump held up, held down and preset."""
+"""line bench: the CML line under its own bias, V-to-I, pump and filter, preset, pump held up, then held down."""
+import os
+import sys
 
 import decks
 import measure
-from spice import bench_arguments, bench_context, run_bench, initial_conditions, settled_bias
+from spice import bench_arguments, bench_context, run_bench, initial_conditions, read_raw_ascii
 
-# schedule (s): preset, then the pump held up, then held down
+# schedule (s)
 # The run starts without an operating point (see loop.py), so the preset also covers the bias restart.
-PRESET_END = 48e-9
-UP_END = 72e-9
-STOP = 100e-9
+# Near either end the pump's current fades, so each held phase is long enough for vctl to stop.
+PRESET_END = 72e-9
+UP_END = 104e-9
+STOP = 132e-9
+BIAS_SETTLE = 150e-9
 WINDOW = 4e-9
 TAPS = [0, 4, 8, 12, 16]
+
+# settling limits
+BIAS_TOLERANCE = 0.01
+CONTROL_STEP = 2e-3
+
+
+def window_means(time, trace, start, stop, period=decks.REFERENCE_PERIOD):
+    """Means of trace over each whole reference period in [start, stop]."""
+    if len(time) != len(trace) or len(time) < 2:
+        raise measure.MeasureError("a trace needs matching time and value vectors")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise measure.MeasureError(f"the trace does not cover {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    means = []
+    left = start
+    while left + period <= stop + 1e-15:
+        right = left + period
+        points = [value for moment, value in zip(time, trace) if left <= moment <= right]
+        if not points:
+            raise measure.MeasureError(f"no sample between {left * 1e9:.2f} and {right * 1e9:.2f} ns")
+        means.append(sum(points) / len(points))
+        left = right
+    if not means:
+        raise measure.MeasureError("the window is shorter than one reference period")
+    return means
+
+
+def check_settled(name, time, trace, start, stop, tolerance, target=None):
+    """Fail unless every period mean of trace in the window lies within tolerance (relative) of target.
+
+    Without a target the last period mean of the window stands for the settled value."""
+    means = window_means(time, trace, start, stop)
+    reference = means[-1] if target is None else target
+    if reference == 0:
+        raise measure.MeasureError(f"{name}: settled value is zero")
+    worst = max(abs(mean - reference) for mean in means) / abs(reference)
+    if worst > tolerance:
+        raise measure.MeasureError(f"{name} not settled between {start * 1e9:.1f} and {stop * 1e9:.1f} ns: "
+                                   f"{worst * 100:.2f}% from {reference:.4f} V")
+    return worst
+
+
+def check_stopped(name, time, trace, start, stop, step):
+    """Fail unless trace moves less than step (V) over the window."""
+    points = [value for moment, value in zip(time, trace) if start <= moment <= stop]
+    if len(points) < 2 or time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise measure.MeasureError(f"{name}: no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    moved = max(points) - min(points)
+    if moved >= step:
+        raise measure.MeasureError(f"{name} still moving between {start * 1e9:.1f} and {stop * 1e9:.1f} ns: "
+                                   f"{moved * 1e3:.1f} mV")
+    return moved
+
+
+def bias_state(context):
+    """Every node of the bias block and its clock driver at the end of a bias-only run.
+
+    The run ends at the same phase of the reference clock as the line run begins, so the switched
+    capacitors and clock phases start where they were. Without them the core restarted and took
+    about 40 ns to settle again at tt. The reference driver is named clock because driven_clock
+    names its resistor node NAME_in, which would short the last inverter to ref_in."""
+    reference = decks.clock_pwl(decks.REFERENCE_PERIOD, BIAS_SETTLE, delay=0.2e-9)
+    body = "\n".join([
+        decks.supplies(),
+        decks.driven_clock("clock", "ref_in", reference),
+        "xbias ref_in vbn vpre vdda vddl 0 bias",
+        ".options klu method=trap reltol=2e-3 trtol=10 abstol=1e-10 vntol=1e-5",
+        ".control",
+        "set filetype=ascii",
+        f"tran 5p {BIAS_SETTLE * 1e9:.1f}n {BIAS_SETTLE * 1e9 - 2:.1f}n 10p",
+        "write bias.raw",
+        ".endc",
+    ])
+    context.run("bias", body)
+    values = read_raw_ascii(context.folder / "bias.raw")
+    state = {}
+    for name, trace in values.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node.startswith(("xbias.", "clock_")) or node in ("vbn", "vpre", "ref_in"):
+            state[node] = trace[-1]
+    if "vbn" not in state or "vpre" not in state or not any(node.startswith("xbias.") for node in state):
+        raise measure.MeasureError("the bias run saved none of the bias nodes")
+    return state
 
 
 def line_deck(bias):
     taps = " ".join(f"p{k}p p{k}n" for k in range(17))
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, STOP, delay=0.2e-9)
-    up = decks.level_points([(0, 0), (PRESET_END, 1), (UP_END, 0)])
-    down = decks.level_points([(0, 0), (UP_END, 1)])
     lines = [
         decks.supplies(),
-        decks.driven_clock("ref", "ref_in", reference),
-        decks.pwl_source("vpreset", "preset", decks.level_points([(0, 1), (PRESET_END, 0)])),
-        decks.pwl_source("vup", "up", up),
-        decks.pwl_source("vdn", "dn", down),
+        decks.driven_clock("clock", "ref_in", reference),
+        decks.driven_clock("preset", "preset", decks.level_points([(0, 1), (PRESET_END, 0)])),
+        decks.driven_clock("up", "up", decks.level_points([(0, 0), (PRESET_END, 1), (UP_END, 0)])),
+        decks.driven_clock("dn", "dn", decks.level_points([(0, 0), (UP_END, 1)])),
         "xupb upb up vbench 0 sg13g2_inv_1",
         "xdnb dnb dn vbench 0 sg13g2_inv_1",
         "xbias ref_in vbn vpre vdda vddl 0 bias",
@@ -42,29 +126,42 @@ def line_deck(bias):
 
 
 def main():
+    # Sign-off runs the bench bare; a design option there would change what the row measures.
+    if os.environ.get("SIGNOFF_HEADER") and len(sys.argv) > 1:
+        raise measure.MeasureError("options are for design runs only: " + " ".join(sys.argv[1:]))
     parser = bench_arguments()
     args = parser.parse_args()
     context = bench_context(args)
 
-    vectors = [f"v(p{k}{side})" for k in TAPS for side in "pn"] + [f"v(p{k}c)" for k in range(17)] + ["v(vctl)"]
-    context.run("line", line_deck(settled_bias(context)) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n", uic=True))
+    bias = bias_state(context)
+    vectors = ([f"v(p{k}{side})" for k in TAPS for side in "pn"] + [f"v(p{k}c)" for k in range(17)]
+               + ["v(vctl)", "v(vbn)", "v(vtail)"])
+    context.run("line", line_deck(bias) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n", uic=True))
     waves = context.waves("line")
     time = waves["time"]
     taps = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0) for k in TAPS]
 
     figures = {}
     for name, end in (("delay_preset_ns", PRESET_END), ("delay_min_ns", UP_END), ("delay_max_ns", STOP)):
-        figures[name] = measure.chain_delay(taps, end - WINDOW, end - 1e-9, 0.6e-9)
-        vctl = waves["v(vctl)"][min(range(len(time)), key=lambda index: abs(time[index] - end + 1e-9))]
-        print(f"# {name}: vctl {vctl:.3f} V")
+        start, stop = end - WINDOW, end - 1e-9
+        bias_error = check_settled("vbn", time, waves["v(vbn)"], start, stop, BIAS_TOLERANCE, target=bias["vbn"])
+        tail_error = check_settled("vtail", time, waves["v(vtail)"], start, stop, BIAS_TOLERANCE)
+        moved = 0.0
+        if name != "delay_preset_ns":
+            moved = check_stopped("vctl", time, waves["v(vctl)"], start, stop, CONTROL_STEP)
+        figures[name] = measure.chain_delay(taps, start, stop, 0.6e-9)
+        control = measure.mean([value for moment, value in zip(time, waves["v(vctl)"]) if start <= moment <= stop])
+        print(f"# {name}: vctl {control:.3f} V (moved {moved * 1e3:.2f} mV), vbn within {bias_error * 100:.2f}%, "
+              f"vtail within {tail_error * 100:.2f}%")
 
     converters = []
     for k in TAPS:
         cml = [edge for edge in taps[TAPS.index(k)] if PRESET_END - WINDOW <= edge <= PRESET_END - 1e-9]
         cmos = measure.crossings(time, waves[f"v(p{k}c)"], context.vlogic / 2)
         pairs = [pair for pair in measure.pair_after(cml, cmos, 0.3e-9) if pair[1] is not None]
-        delays = [late - early for early, late in pairs]
-        converters.append(f"{measure.mean(delays) * 1e12:.1f}" if delays else "none")
+        if not pairs:
+            raise measure.MeasureError(f"converter P{k} gave no edge at the preset")
+        converters.append(f"{measure.mean([late - early for early, late in pairs]) * 1e12:.1f}")
     print("# converter delay ps at the preset (P0 P4 P8 P12 P16): " + " ".join(converters))
 
     for name in ("delay_min_ns", "delay_max_ns", "delay_preset_ns"):

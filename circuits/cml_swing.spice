@@ -5,7 +5,7 @@
 xqrep rep vdda rtail vss npn13G2 Nx=1 le=0.96u selft=0    $ copy of the cell's on-side transistor
 xtail rtail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2    $ unit tail, same drain voltage as in the cell
 xload rep vpl vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4    $ copy of one cell load
-xshunt vdda rep vss rppd w=1u l=15u    $ copy of the cell's shunt resistor
+xshunt vdda rep vss rppd w=1u l=22u    $ copy of the cell's shunt resistor
 
 * swing reference, vdda/6 below vdda
 * Six equal rppd segments make the swing a resistor ratio. It follows vdda by 1/6, which is 15 mV over the rail range.

@@ -12,17 +12,24 @@ xcomplement drive_n passed vddl vss sg13g2_inv_4    $ matched to xtrue
 
 * steering pair
 * hv devices because the drains sit at vdda while the gates can be at 0 V.
-xpair1 outn drive_p common vss sg13_hv_nmos w=10u l=0.45u ng=2    $ switches 150 uA fully with 1.14 V of gate drive at ss_hot
-xpair2 outp drive_n common vss sg13_hv_nmos w=10u l=0.45u ng=2    $ matched to xpair1
+xpair1 outn drive_p common vss sg13_hv_nmos w=40u l=0.45u ng=8    $ wide for a low Vgs, the gate drive is only VDDL
+xpair2 outp drive_n common vss sg13_hv_nmos w=40u l=0.45u ng=8    $ matched to xpair1
 
 * neutralization
 * Each cap copies the gate-drain overlap of the pair device on the other side. The gate steps are about
 * 1.2 V and would otherwise kick the idle output above vdda.
-xneutral1 drive_n outn cap_cmim w=1.65u l=1.65u    $ about 4 fF, the overlap of xpair1
-xneutral2 drive_p outp cap_cmim w=1.65u l=1.65u    $ matched to xneutral1
+xneutral1 drive_n outn cap_cmim w=3.3u l=3.3u    $ about 16 fF, the overlap of xpair1
+xneutral2 drive_p outp cap_cmim w=3.3u l=3.3u    $ matched to xneutral1
 
 * tail
-xtail common vbn vss vss sg13_hv_nmos w=5u l=1u ng=1 m=3    $ three bias units, 150 uA
+* An hv tail needs about 0.3 V, and with the pair driven from VDDL the common node sits near 0.25 V at ss.
+* The tail is lv and in weak inversion, fed through a PMOS mirror from one bias unit, so it saturates
+* at 0.2 V at 125 C and lower when cold. A half-width sink carried 40% more than half a unit.
+xtailsink tailmirror vbn vss vss sg13_hv_nmos w=5u l=1u ng=1    $ one bias unit, 50 uA
+xtailmirror tailmirror tailmirror vdda vdda sg13_hv_pmos w=10u l=0.5u
+xtailsource tailref tailmirror vdda vdda sg13_hv_pmos w=10u l=0.5u
+xtaildiode tailref tailref vss vss sg13_lv_nmos w=20u l=1u
+xtail common tailref vss vss sg13_lv_nmos w=20u l=1u m=3    $ three times the diode, 150 uA
 
 * loads
 xload1 vdda outp vss rppd w=1u l=7.5u    $ 2 kohm, 300 mV at 150 uA

@@ -2,45 +2,51 @@
 .subckt vtoi vctl vtail vbn vdda vss
 
 * reference current
-xmref pref vbn vss vss sg13_hv_nmos w=5u l=1u
-xmpref pref pref vdda vdda sg13_hv_pmos w=40u l=0.5u
-* wide hv pmos keeps Vsg near 1 V, so the copies into vtail still
-* saturate with vtail at 1.5 V
+xmref pref vbn vss vss sg13_hv_nmos w=5u l=1u    $ one bias unit, 50 uA at tt
+xmpref pref pref vdda vdda sg13_hv_pmos w=40u l=0.5u    $ wide, keeps Vsg near 0.8 V for output headroom
 
 * floor current
-xmfloor vtail pref vdda vdda sg13_hv_pmos w=40u l=0.5u m=2
-* 100 uA floor is the low clamp
+* The bias unit grows about 2 times from ff_cold to ss_hot, and the line's 1 ns current much less,
+* so part of the floor comes from a resistor on vdda, which falls at ss_hot and rises at ff_cold.
+xmfloor vtail pref vdda vdda sg13_hv_pmos w=51.2u l=0.5u m=2    $ 2.56 units into the double diode
+xmsupply prefv prefv vdda vdda sg13_hv_pmos w=10u l=0.5u
+xrsupply prefv vss vss rppd w=0.5u l=110u    $ 59 kohm
+xmfloorv vtail prefv vdda vdda sg13_hv_pmos w=10u l=0.5u m=6    $ 100 uA at tt, 50 uA a tail
+
+* cascode gate
+* The divider needs no bias, so the cascodes guard the lv pair before the reference runs. It gets
+* no capacitor, because with 0.15 pF and 4 uA it took 20 ns to settle and slowed every restart.
+xrcastop vdda vcas vss rhigh w=0.5u l=8.6u    $ vcas at 0.87 of vdda, keeps the pair out of triode at ss_hot
+xrcasbot vcas vss vss rhigh w=0.5u l=57.4u    $ about 10 uA, settles in 4 ns with the cascode gates
 
 * reference gate for the pair
-xmrefsrc vref pref vdda vdda sg13_hv_pmos w=10u l=0.5u
-xmvref vref vref vss vss sg13_lv_nmos w=0.75u l=2u
-* about 0.7 V at 12.5 uA, which puts 150 uA near vctl 0.63 V
+xmrefsrc vref pref vdda vdda sg13_hv_pmos w=10u l=0.5u    $ quarter unit, 12.5 uA
+xmvref vref vref vss vss sg13_lv_nmos w=1u l=3u    $ long, so the pair's source sits high enough for its tail at ss_hot
 
 * pair tail
-xmtsrc ntail pref vdda vdda sg13_hv_pmos w=10u l=0.5u
-xmtdiode ntail ntail vss vss sg13_lv_nmos w=4u l=1u
-xmtail source ntail vss vss sg13_lv_nmos w=4u l=1u m=12
-* 150 uA steering range is the high clamp, Vds near 0.1 V
+xmtsrc ntail pref vdda vdda sg13_hv_pmos w=10u l=0.5u    $ quarter unit, 12.5 uA
+xmtdiode ntail ntail vss vss sg13_lv_nmos w=16u l=1u
+xmtail source ntail vss vss sg13_lv_nmos w=16u l=1u m=12    $ 3 units steered, wide so it saturates with the source near 0.2 V
 
 * input pair
-xmin na vctl source vss sg13_lv_nmos w=2u l=1u m=4
-xmvrefin nb vref source vss sg13_lv_nmos w=2u l=1u m=4
-* same unit and current density as the bias gm device, so gm
-* follows f*C_R
-xmloada na na vdda vdda sg13_hv_pmos w=40u l=0.5u m=3
-xmloadb nb nb vdda vdda sg13_hv_pmos w=40u l=0.5u m=3
-xbleeda na vbn vss vss sg13_hv_nmos w=0.5u l=2u
-xbleedb nb vbn vss vss sg13_hv_nmos w=0.5u l=2u
-* a few uA of bleed keeps each load on when its side is steered off,
-* so the lv pair drains stay near 1.1 V at VDDA 1.89 V
+xmin da vctl source vss sg13_lv_nmos w=2u l=1u m=4    $ same unit as the bias gm device, so gm follows f*C_R
+xmvrefin db vref source vss sg13_lv_nmos w=2u l=1u m=4    $ matched to xmin
 
-* steered current into vtail
-xmout vtail na vdda vdda sg13_hv_pmos w=40u l=0.5u m=3
+* cascodes
+* The lv drains sit at 0.6 to 0.85 V in operation (vtoi.sp). A side that is off would let its drain float up to
+* vcas less a subthreshold Vgs, so each drain has a resistor bleed that keeps its cascode on.
+xcasa na vcas da vss sg13_hv_nmos w=40u l=0.45u ng=4    $ wide, a low Vgs leaves the pair out of triode
+xcasb vdda vcas db vss sg13_hv_nmos w=40u l=0.45u ng=4    $ the reference side needs only its drain voltage
+xbleeda da vss vss rhigh w=0.5u l=180u    $ about 1.5 uA, also keeps the load on when vctl is low
+xbleedb db vss vss rhigh w=0.5u l=180u
 
-* output diode, one line tail
-xmdiode vtail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2
-xcdec vtail vss cap_cmim w=18u l=18u
-* 0.5 pF against tail kicks; with the diode and 20 gates it is a pole
-* near 60 MHz, three times the loop bandwidth
+* load and steered current into vtail
+xmload na na vdda vdda sg13_hv_pmos w=40u l=0.5u    $ one unit only, a light na node
+xmout vtail na vdda vdda sg13_hv_pmos w=40u l=0.5u m=2    $ 1:2 into the double diode
+
+* output diode
+* Two units carry twice the tail current, so with 20 tail gates on the node the vtail pole stays
+* above 100 MHz at every corner (115 MHz at ss_hot in vtoi.sp). No extra capacitor is placed here.
+xmdiode vtail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2 m=2
 
 .ends vtoi

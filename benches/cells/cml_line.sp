@@ -1,4 +1,4 @@
-* cml_line delay from P0 to P16 at three tail currents
+* cml_line delay from P0 to P16 against tail current, and the swing loop pole
 .include corner.spice
 .include cells.spice
 
@@ -6,7 +6,7 @@
 vdda vdda 0 {vdd}
 vline line_vdda 0 {vdd}
 itail vdda vtail 150u
-xdiode vtail vtail 0 0 sg13_hv_nmos w=5u l=1u ng=1
+xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
 
 * 1 GHz differential drive into the input dummy
 vinp inp 0 pulse({vdd-0.3} {vdd} 0.2n 40p 40p 460p 1n)
@@ -20,6 +20,7 @@ xline inp inn
 
 * converter inputs
 * Each tap drives one npn13G2 emitter follower at 100 uA, a stand-in for the converter input.
+* The line bench, with the real converters, is about 20% slower at the same tail current.
 .subckt follower p n vdda vss
 xfollowp vdda p ep vss npn13G2 Nx=1 selft=0
 xfollown vdda n en vss npn13G2 Nx=1 selft=0
@@ -44,17 +45,28 @@ xload14 p14p p14n vdda 0 follower
 xload15 p15p p15n vdda 0 follower
 xload16 p16p p16n vdda 0 follower
 
+* swing replica alone for its loop response, vpl loaded like the line's 36 cell loads
+vtailstep tailstep 0 dc 1.0 ac 1
+xswingstep tailstep vplstep vdda 0 cml_swing
+xloadstep loaddrain vplstep vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4 m=36
+vloaddrain loaddrain 0 {vdd-0.15}
+
 * The VBIC devices need a starting point at ff_cold, or the operating point goes to NaN.
 .nodeset v(vtail)=1.3 v(vpl)=0.8 v(xline.xswing.rep)={vdd-0.3} v(xline.xswing.common)=0.65
 .nodeset v(xline.xswing.sense_mirror)=0.9 v(xline.xswing.ref_mirror)=0.9 v(xline.xswing.sink)=0.7
+.nodeset v(vplstep)=0.8 v(xswingstep.rep)={vdd-0.3} v(xswingstep.common)=0.65
+.nodeset v(xswingstep.sense_mirror)=0.9 v(xswingstep.ref_mirror)=0.9 v(xswingstep.sink)=0.7
 
 .control
-let currents = vector(3)
-let currents[0] = 100u
-let currents[1] = 150u
-let currents[2] = 240u
+let currents = vector(6)
+let currents[0] = 80u
+let currents[1] = 100u
+let currents[2] = 130u
+let currents[3] = 170u
+let currents[4] = 220u
+let currents[5] = 280u
 let k = 0
-while k < 3
+while k < 6
   let current = currents[k]
   alter itail dc = $&current
   let rise_first = -1
@@ -88,6 +100,25 @@ while k < 3
   echo "swing_v = $&swing"
   echo "line_power_w = $&power"
   let k = k + 1
+end
+
+* swing loop pole, vpl against a tail gate step at 150 uA
+alter itail dc = 150u
+op
+let gate = v(vtail)
+alter vtailstep dc = $&gate
+ac dec 40 1e5 1e10
+let response = mag(v(vplstep))
+let flat = response[0]
+let corner_level = flat/sqrt(2)
+meas ac swing_pole_hz when response=corner_level fall=1
+meas ac peak max response
+let peaking_db = 20*log10(peak/flat)
+let swing_pole_mhz = swing_pole_hz/1e6
+echo "swing_pole_mhz = $&swing_pole_mhz"
+echo "swing_peaking_db = $&peaking_db"
+if swing_pole_mhz < 100
+  echo "FAILED: swing loop pole below 100 MHz"
 end
 .endc
 .end

@@ -20,7 +20,7 @@ xdut ref outp outn vbn dut_vdda dut_vddl 0 cmos2cml
 * loads: the line's input dummy and the divider's clock followers
 xlineload outp outn d0p d0n vtail vpl vdda 0 cml_cell
 itail vdda vtail 150u
-xdiode vtail vtail 0 0 sg13_hv_nmos w=5u l=1u ng=1
+xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
 xswing vtail vpl vdda 0 cml_swing
 xfollowp vdda outp ep 0 npn13G2 Nx=1 selft=0
 xfollown vdda outn en 0 npn13G2 Nx=1 selft=0
@@ -46,7 +46,7 @@ meas tran slew_start when diff=-0.18 rise=3
 meas tran slew_end when diff=0.18 rise=3
 let drawn = -i(vdut)*v(dut_vdda)-i(vdutl)*v(dut_vddl)
 meas tran power avg drawn from=2n to=4n
-meas tran node min v(xdut.common) from=2n to=4n
+meas tran node avg v(xdut.common) from=2n to=4n
 let swing = high-low
 let delay_rise = cross_rise-ref_rise
 let delay_fall = cross_fall-ref_fall
@@ -58,6 +58,47 @@ echo "delay_fall_s = $&delay_fall"
 echo "edge_20_80_s = $&edge"
 echo "power_w = $&power"
 echo "low_v = $&low"
-echo "tail_drain_min_v = $&node"
+echo "tail_drain_v = $&node"
+
+* tail saturation with the input held, at this corner and both temperature ends
+* A pulse source sits at its first value in an operating point.
+op
+let drain = @n.xdut.xtail.nsg13_lv_nmos[vds]
+let saturation = @n.xdut.xtail.nsg13_lv_nmos[vdss]
+let margin = drain - saturation
+echo "tail_vds_v = $&drain tail_vdsat_v = $&saturation"
+if margin < 0.01
+  echo "FAILED: the tail has no headroom"
+end
+foreach temperature -40 125
+  option temp=$temperature
+  op
+  let drain = @n.xdut.xtail.nsg13_lv_nmos[vds]
+  let saturation = @n.xdut.xtail.nsg13_lv_nmos[vdss]
+  let margin = drain - saturation
+  echo "temp $temperature: tail_vds_v = $&drain tail_vdsat_v = $&saturation"
+  if margin < 0.01
+    echo "FAILED: the tail has no headroom"
+  end
+  tran 1p 4n
+  meas tran high max v(outp) from=2n to=4n
+  meas tran low min v(outp) from=2n to=4n
+  let swing = high-low
+  echo "temp $temperature: swing_v = $&swing"
+end
+
+* lv tail and common node, bias alive and dead, from -40 to 125 C at this corner's supply
+foreach bias 50u 0
+  alter ibias dc=$bias
+  dc temp -40 125 82.5
+  let nodes = vector(2)
+  let nodes[0] = vecmax(v(xdut.common))
+  let nodes[1] = vecmax(v(xdut.tailref))
+  let high = vecmax(nodes)
+  echo "lv_high_v = $&high with bias $bias"
+  if high > 1.32
+    echo "FAILED: an lv terminal pair above 1.32 V"
+  end
+end
 .endc
 .end

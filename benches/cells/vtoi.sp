@@ -1,40 +1,82 @@
-* vtoi transfer curve
+* vtoi transfer curve, output pole and lv device voltages
 .include corner.spice
 .include cells.spice
 
 vdda vdda 0 {vdd}
 ibias vdda vbn 50u
 xunit vbn vbn 0 0 sg13_hv_nmos w=5u l=1u
-vctl vctl 0 0.6
+vctl vctl 0 dc 0.6 ac 1
 xdut vctl vtail vbn vdda 0 vtoi
 
-* one line tail as the load
-xtail tail vtail 0 0 sg13_hv_nmos w=5u l=1u
-vtail tail 0 1.0
+* the tail gates on vtail: 18 cells, the swing replica and the pump's copy
+xtails tails vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=19
+vtails tails 0 0.8
+xtail tail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+vtail tail 0 0.8
 vlogic logic 0 {vlogic}
 
 .control
 op
 let rail = v(logic)
 set railtext = "$&rail"
-dc vctl 0 1.27 5m
+
+* transfer curve, one tail
+dc vctl 0 1.3 5m
 let itail = -i(vtail)*1e6
 let gm = deriv(itail)
 let ictl = -i(vctl)*1e9
 meas dc i_low_ua find itail at=0
 meas dc i_high_ua find itail at=$railtext
-meas dc i_030_ua find itail at=0.3
-meas dc i_090_ua find itail at=0.9
-meas dc vctl_150 when itail=150 cross=1
-meas dc gm_150_uav find gm when itail=150 cross=1
 meas dc i_min_ua min itail
 meas dc i_max_ua max itail
+meas dc gm_max_uav max gm
 meas dc gm_min min gm
 meas dc ictl_max_na max ictl
-let lock = vctl_150
-echo "vctl at 150 uA = $&lock"
+let middle = (i_low_ua + i_high_ua)/2
+meas dc vctl_mid when itail=middle cross=1
+meas dc gm_mid_uav find gm when itail=middle cross=1
+let range = i_high_ua/i_low_ua
+echo "range = $&range"
 if gm_min < -1
   echo "FAILED: transfer curve not monotonic"
+end
+
+* output pole at the middle of the curve
+let centre = vctl_mid
+alter vctl dc=$&centre
+op
+let drain_a = v(xdut.da)
+let drain_b = v(xdut.db)
+echo "pair drains at the middle: $&drain_a $&drain_b V"
+ac dec 40 1e6 1e10
+let gain = mag(i(vtail))
+let flat = gain[0]
+let corner_level = flat/sqrt(2)
+meas ac pole_hz when gain=corner_level fall=1
+let pole_mhz = pole_hz/1e6
+echo "pole_mhz = $&pole_mhz"
+if pole_mhz < 100
+  echo "FAILED: V-to-I pole below 100 MHz"
+end
+
+* lv devices with vctl at 0, bias alive and dead, from -40 to 125 C at this corner's supply
+* Every lv device here has its bulk at vss and no node below it, so the highest lv node is the
+* largest terminal pair.
+alter vctl dc=0
+foreach bias 50u 0
+  alter ibias dc=$bias
+  dc temp -40 125 82.5
+  let nodes = vector(5)
+  let nodes[0] = vecmax(v(xdut.da))
+  let nodes[1] = vecmax(v(xdut.db))
+  let nodes[2] = vecmax(v(xdut.source))
+  let nodes[3] = vecmax(v(xdut.vref))
+  let nodes[4] = vecmax(v(xdut.ntail))
+  let high = vecmax(nodes)
+  echo "lv_high_v = $&high with bias $bias"
+  if high > 1.32
+    echo "FAILED: an lv terminal pair above 1.32 V"
+  end
 end
 .endc
 .end
