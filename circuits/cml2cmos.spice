@@ -1,33 +1,42 @@
 * CML phase to 1.2 V CMOS converter
 .subckt cml2cmos inp inn out aux vbn vdda vddl vss
 
-* emitter followers on VDDA
+* HBT preamplifier on VDDA
 * Self-heating is off, as in cml_cell: the VBIC thermal node went to NaN in the full-line decks.
-xfollow_p vdda inp emit_p vss npn13G2 Nx=1 selft=0 $ smallest HBT keeps the line load light and equal, Vce 1.13 V max (ff_cold)
-xfollow_n vdda inn emit_n vss npn13G2 Nx=1 selft=0 $ same as xfollow_p
-xsink_p emit_p vbn vss vss sg13_hv_nmos w=5u l=1u ad=1.7p as=1.7p pd=10.7u ps=10.7u $ bias unit, 50 uA slews the pair gates faster than the input edge
-xsink_n emit_n vbn vss vss sg13_hv_nmos w=5u l=1u ad=1.7p as=1.7p pd=10.7u ps=10.7u $ same as xsink_p
+* The kit draws each npn13G2 area with 10% sigma whatever its Nx, so matching improves only with
+* the number of instances. Two per side is where the line's extra load stops paying for itself.
+xpre_p1 pre_n inp pre_tail vss npn13G2 Nx=1 selft=0 $ Nx=1, each instance adds about 1 fF of Cbc to the phase
+xpre_p2 pre_n inp pre_tail vss npn13G2 Nx=1 selft=0 $ second instance halves the area variance
+xpre_n1 pre_p inn pre_tail vss npn13G2 Nx=1 selft=0 $ matches xpre_p1
+xpre_n2 pre_p inn pre_tail vss npn13G2 Nx=1 selft=0 $ matches xpre_p2
+xpre_tail pre_tail vbn vss vss sg13_hv_nmos w=5u l=1u m=2 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ two bias units, 100 uA
+xload_p vdda pre_p vss rppd w=1u l=11u $ about 3 kohm, 300 mV swing like the line, gain 5.8 at the crossing
+xload_n vdda pre_n vss rppd w=1u l=11u $ matches xload_p
+
+* emitter followers
+xfollow_p vdda pre_p emit_p vss npn13G2 Nx=1 selft=0 $ Vce 1.19 V at most (ss, -40 C)
+xfollow_n vdda pre_n emit_n vss npn13G2 Nx=1 selft=0 $ matches xfollow_p
+xsink_p emit_p vbn vss vss sg13_hv_nmos w=5u l=1u ad=1.7p as=1.7p pd=10.7u ps=10.7u $ one bias unit
+xsink_n emit_n vbn vss vss sg13_hv_nmos w=5u l=1u ad=1.7p as=1.7p pd=10.7u ps=10.7u $ matches xsink_p
+
+* emitter clamps
+* With the bias dead the followers float their emitters to 1.72 V at ff and 125 C, above the lv
+* pair's 1.32 V. These PMOS turn on only when vbn falls and hold the emitters near one threshold.
+xclamp_p vss vbn emit_p emit_p sg13_hv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ off while vbn is up, Vsg 0.23 V at most
+xclamp_n vss vbn emit_n emit_n sg13_hv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches xclamp_p
 
 * pair with mirror load on VDDL
-* The emitters sit near 0.88 V, so the tail is left with about 0.2 V and
-* carries about 150 uA of its nominal 200 uA. We keep the pair small and short
-* for speed and pay for it in offset. Pelgrom with 3.9 mV*um gives 8.8 mV for
-* the pair, about 1.9 ps at the 4.7 mV/ps pin slope. The kit's mismatch models
-* give about 3.4 ps sigma for the whole converter, in similar parts from the
-* pair, the mirror, the driver and the followers.
-xpair_p amp emit_p tail vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ Vgs 0.67 V at 75 uA, small drain on amp
-xpair_n mirror emit_n tail vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matches xpair_p
-xtail tail vbn vss vss sg13_hv_nmos w=5u l=1u m=4 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ m=4, the fourth unit brings the ss_hot rise delay under 120 ps
+xpair_p amp emit_p tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ wide for a low Vgs at ss and -40 C
+xpair_n mirror emit_n tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u $ matches xpair_p
+xtail tail vbn vss vss sg13_hv_nmos w=5u l=1u m=6 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ six units, 23 ps faster than four at tt
 xload_diode mirror mirror vddl vddl sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ narrow so the mirror node is light and turns off fast
 xload_out amp mirror vddl vddl sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matches xload_diode
 
 * output stage
-* The trip point is set near 0.7 V, well above amp at balance (0.40 V), so out
-* rises early in the fall of amp. The phase consumers use the rising edge. The
-* falling edge comes through the mirror and lags it by about 60 ps at tt and
-* 130 ps at ss_hot.
-xdrive_n out amp vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak pull-down raises the trip point
-xdrive_p out amp vddl vddl sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 7 fF of phase loads plus the aux input
+* The trip point sits well above amp at balance, so out rises early in the fall of amp. The phase
+* consumers use only the rising edge. The falling one comes 354 ps after its input edge at ss_hot.
+xdrive_n out amp vss vss sg13_lv_nmos w=0.6u l=0.26u ad=0.2p as=0.2p pd=1.88u ps=1.88u $ weak pull-down raises the trip point, 4x the area of 0.3u/0.13u for matching
+xdrive_p out amp vddl vddl sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ 7 fF of phase loads plus the aux input
 
 * aux stage, present in every converter
 xaux1_n aux_mid out vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.14p as=0.14p pd=1.48u ps=1.48u $ small input, about 1.5 fF on out
