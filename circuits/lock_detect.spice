@@ -2,9 +2,8 @@
 .subckt lock_detect p0c p12c p16c up dn slow fast vddl vss
 
 * input buffers
-* Each phase sees the same inverter. p12c carries only this load, because its edge sits 250 ps
-* before P0 in lock and cannot resolve two taps. Both flags come from p16c, and up and dn are
-* not used.
+* Both thresholds come from p16c. P12 sampled on P0 changes state only at line delays of 2/3 and 4/3
+* of the period, so it cannot flag a line two taps off, and p12c carries only a dummy load here.
 xpi1 clock_early p0c vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ 2 fF, same on every phase
 xni1 clock_early p0c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u $ 2 fF, same on every phase
 xpi2 data_early p16c vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ 2 fF, same on every phase
@@ -52,15 +51,63 @@ xpf4 fast_late fast_second vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 
 xnf4 fast_late sample_clock fast_late_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
 xnf5 fast_late_stack fast_second vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
 
+* side sampler
+* A line at either clamp has P16 about 0.45 ns from P0 and sets both p16c samples, which then do not
+* tell the side. The PFD does: dn sampled on the rising edge of up is low for a slow line (UP leads)
+* and high for a fast one, with about 400 ps to spare at a clamp. It is used only when both samples
+* are set, so its own flip point near lock never moves a threshold.
+xpd0 up_first up vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ same small load on up and dn
+xnd0 up_first up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u    $ same small load on up and dn
+xpd6 up_second up_first vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xnd6 up_second up_first vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+xpd7 up_third up_second vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xnd7 up_third up_second vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+xpd8 side_clock up_third vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408e-12 as=0.408e-12 pd=3.08u ps=3.08u    $ drives the four sampler clock gates
+xnd8 side_clock up_third vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ drives the four sampler clock gates
+xpd9 dn_first dn vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ same small load on up and dn
+xnd9 dn_first dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u    $ same small load on up and dn
+xpd10 side_data dn_first vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xnd10 side_data dn_first vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
+xpd1 side_hold side_data vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u    $ TSPC on the rising edge of up
+xpd2 side_first side_clock side_hold vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xnd1 side_first side_data vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u
+xpd3 side_second side_clock vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xnd2 side_second side_first side_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xnd3 side_stack side_clock vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xpd4 side_late side_second vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u    $ high when dn was still low, the slow side
+xnd4 side_late side_clock side_late_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+xnd5 side_late_stack side_second vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
+
+* side keeper
+* up pulses are about 100 ps wide, so side_late is left floating for most of the cycle and leaks
+* at 125 C. A weak keeper holds it.
+xpk side_late side_late_n vddl vddl sg13_lv_pmos w=0.22u l=1u ng=1 ad=0.0748e-12 as=0.0748e-12 pd=1.12u ps=1.12u    $ weak, the sampler overrides it
+xnk side_late side_late_n vss vss sg13_lv_nmos w=0.22u l=1u ng=1 ad=0.0748e-12 as=0.0748e-12 pd=1.12u ps=1.12u    $ weak, the sampler overrides it
+
 * flags
-* Near the fast clamp p16c has fallen again by the sampling edge, so the slow sampler reads that
-* line as slow too. slow is gated by the fast sample to avoid it.
-xpo1 slow_n slow_late vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ light load on the dynamic sampler node
-xpo2 slow_n fast_late vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ light load on the dynamic sampler node
-xno1 slow_n slow_late slow_n_stack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ light load on the dynamic sampler node
-xno2 slow_n_stack fast_late vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ light load on the dynamic sampler node
-xpo3 slow slow_n vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ synchroniser flop and its wire, 5 fF
-xno3 slow slow_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u $ synchroniser flop and its wire, 5 fF
-xpo4 fast fast_late vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ synchroniser flop and its wire, 5 fF
-xno4 fast fast_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u $ synchroniser flop and its wire, 5 fF
+* slow = slow_late and (fast_late or side_late), fast = not fast_late and not (slow_late and side_late)
+xpo1 fast_late_n fast_late vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ light load on the dynamic sampler node
+xno1 fast_late_n fast_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u    $ light load on the dynamic sampler node
+xpo4 side_late_n side_late vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ drives the keeper and two gates
+xno4 side_late_n side_late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u    $ drives the keeper and two gates
+xpo2 either fast_late_n vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xpo3 either side_late_n vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xno2 either fast_late_n either_stack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xno3 either_stack side_late_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xpo5 slow_n slow_late vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ light load on the dynamic sampler node
+xpo6 slow_n either vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xno5 slow_n slow_late slow_stack_n vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ light load on the dynamic sampler node
+xno6 slow_stack_n either vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xpo7 both_slow_n slow_late vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ light load on the dynamic sampler node
+xpo8 both_slow_n side_late vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xno7 both_slow_n slow_late both_stack vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u    $ light load on the dynamic sampler node
+xno8 both_stack side_late vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xpo11 fast_n both_slow_n vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xpo12 fast_n fast_late_n vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xno11 fast_n both_slow_n fast_stack_n vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xno12 fast_stack_n fast_late_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
+xpo9 slow slow_n vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u    $ synchroniser flop and its wire, 5 fF
+xno9 slow slow_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u    $ synchroniser flop and its wire, 5 fF
+xpo10 fast fast_n vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u    $ synchroniser flop and its wire, 5 fF
+xno10 fast fast_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68u ps=1.68u    $ synchroniser flop and its wire, 5 fF
 .ends lock_detect

@@ -18,11 +18,15 @@ ren en_source en 200
 
 xpfd ref fb en up upb dn dnb vddl 0 pfd
 
-* pump switch gates
-cup up 0 10f
-cupb upb 0 10f
-cdn dn 0 10f
-cdnb dnb 0 10f
+* the pump as load, tail biased as in the line at 150 uA
+vdda vdda 0 {vdd}
+itail vdda vtail 150u
+xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+vctl ctl 0 0.6
+xpump up upb dn dnb ctl vtail vddl 0 pump
+
+* the latch outputs need a start for the transient's operating point
+.nodeset v(up)=0 v(dn)=0 v(upb)={vlogic} v(dnb)={vlogic}
 
 .control
 * zero offset: overlap and reset cycle at cycle 8
@@ -32,25 +36,33 @@ let half = supply/2
 set half = "$&half"
 let t_ref = -1
 let t_fb = -1
-let t_up_rise = -1
+let t_upb_fall = -1
+let t_upb_rise = -1
 let t_dn_rise = -1
-let t_up_fall = -1
 let t_dn_fall = -1
+let t_up_rise = -1
+let t_dnb_fall = -1
 let t_reset_fall = -1
 meas tran t_ref when v(ref)=$half rise=1 td=7.8n
 meas tran t_fb when v(fb)=$half rise=1 td=7.8n
 meas tran t_up_rise when v(up)=$half rise=1 td=7.8n
+meas tran t_upb_fall when v(upb)=$half fall=1 td=7.8n
+meas tran t_upb_rise when v(upb)=$half rise=1 td=7.8n
+meas tran t_dnb_fall when v(dnb)=$half fall=1 td=7.8n
 meas tran t_dn_rise when v(dn)=$half rise=1 td=7.8n
-meas tran t_up_fall when v(up)=$half fall=1 td=7.8n
 meas tran t_dn_fall when v(dn)=$half fall=1 td=7.8n
 meas tran t_reset_fall when v(xpfd.reset)=$half fall=1 td=7.8n
-let later_rise = (t_up_rise + t_dn_rise + abs(t_up_rise - t_dn_rise))/2
-let earlier_fall = (t_up_fall + t_dn_fall - abs(t_up_fall - t_dn_fall))/2
-let later_input = (t_ref + t_fb + abs(t_ref - t_fb))/2
-let overlap_ps = (earlier_fall - later_rise)*1e12
+
+* overlap of the two on-switch drives (upb low, dn high), and the reset cycle with recovery
+let overlap_ps = (min(t_upb_rise, t_dn_fall) - max(t_upb_fall, t_dn_rise))*1e12
+let later_input = max(t_ref, t_fb)
 let reset_ps = (t_reset_fall - later_input)*1e12
-let skew_ps = (t_dn_rise - t_up_rise)*1e12
-print overlap_ps reset_ps skew_ps
+let up_lag_ps = (t_upb_fall - t_up_rise)*1e12
+let dn_lag_ps = (t_dn_rise - t_dnb_fall)*1e12
+print overlap_ps reset_ps up_lag_ps dn_lag_ps
+if overlap_ps < 60 or overlap_ps > 120 or reset_ps > 500
+  echo "overlap or reset cycle failed its window"
+end
 
 * opening of the PFD after the enable edge
 let t_open = -1
@@ -60,7 +72,7 @@ meas tran t_sample when v(ref)=$half rise=1 td=2.43n
 let open_ps = (t_open - t_sample)*1e12
 print open_ps
 
-* offsets: steady widths, and the first pulses after enable
+* offsets: steady widths of the on-switch drives, and the first pulses after enable
 foreach case 5p 20p -20p 200p -200p
   alterparam offset=$case
   reset
@@ -69,9 +81,9 @@ foreach case 5p 20p -20p 200p -200p
   let dn_ps = -1
   let first_up_ps = -1
   let first_dn_ps = -1
-  meas tran up_ps trig v(up) val=$half rise=1 td=7.8n targ v(up) val=$half fall=1 td=7.8n
+  meas tran up_ps trig v(upb) val=$half fall=1 td=7.8n targ v(upb) val=$half rise=1 td=7.8n
   meas tran dn_ps trig v(dn) val=$half rise=1 td=7.8n targ v(dn) val=$half fall=1 td=7.8n
-  meas tran first_up_ps trig v(up) val=$half rise=1 td=2.43n targ v(up) val=$half fall=1 td=2.43n
+  meas tran first_up_ps trig v(upb) val=$half fall=1 td=2.43n targ v(upb) val=$half rise=1 td=2.43n
   meas tran first_dn_ps trig v(dn) val=$half rise=1 td=2.43n targ v(dn) val=$half fall=1 td=2.43n
   let up_ps = up_ps*1e12
   let dn_ps = dn_ps*1e12

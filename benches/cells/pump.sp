@@ -1,11 +1,18 @@
-* pump current match and pulse charge
+* pump: start-up release, k and UP/DN match
 .include corner.spice
 .include cells.spice
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vlogic}
+
+* tail bias: the V-to-I's output diode, one line cell and its swing replica on vtail
 itail vdda vtail 150u
-xtail vtail vtail 0 0 sg13_hv_nmos w=5u l=1u
+xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+vinp inp 0 {vdd}
+vinn inn 0 {vdd-0.3}
+xcell inp inn outp outn vtail vpl vdda cell_ground cml_cell
+vcellground cell_ground 0 0
+xswing vtail vpl vdda 0 cml_swing
 
 * held on, one direction each, on one swept vctl
 vhigh high 0 {vlogic}
@@ -15,54 +22,96 @@ vsensedn ctl ctldn 0
 xholdup high 0 0 high ctlup vtail vddl 0 pump
 xholddn 0 high high 0 ctldn vtail vddl 0 pump
 
-* 100 ps pulses, both together and one at a time
-vup up 0 pulse(0 {vlogic} 0.4n 20p 20p 100p 1n)
-vupb upb 0 pulse({vlogic} 0 0.4n 20p 20p 100p 1n)
-vctlboth ctlboth 0 0.6
-vctlup ctlone 0 0.6
-vctldn ctlother 0 0.6
-xboth up upb up upb ctlboth vtail vddl 0 pump
-xupone up upb 0 high ctlone vtail vddl 0 pump
-xdnone 0 high up upb ctlother vtail vddl 0 pump
+* cold start: the held-on pump starts from its dead state, vbpc at the rail
+.ic v(xholdup.vbpc)={vlogic} v(xholdup.nref)=0 v(xholdup.pref)=0
 
 .control
+let failures = 0
+
+* operating point
 op
-let icp = -i(vsenseup)*1e6
-set icptext = "$&icp"
 let rail = v(vddl)
 set railtext = "$&rail"
-echo "icp_ua = $icptext at vctl 0.6 V"
+let icell = i(vcellground)*1e6
+let iup = -i(vsenseup)*1e6
+let idn = i(vsensedn)*1e6
+let icp = (iup + idn)/2
+set icptext = "$&icp"
+let k_cell = icp/icell
+let k_diode = icp/150
+echo "tail_ua = $&icell in a line cell, 150 in the diode"
+echo "icp_ua = $&icp at vctl 0.6 V, up $&iup, down $&idn"
+echo "k_cell = $&k_cell k_diode = $&k_diode"
+if abs(k_cell/0.8 - 1) > 0.02
+  echo "k outside 0.8 +- 2 %"
+  let failures = failures + 1
+end
 
-* dc match at the corner rail and at 1.14 V
+* start-up must let go
+let kick_v = v(xholdup.kick)
+let nref_v = v(xholdup.nref)
+let vbpc_v = v(xholdup.vbpc)
+let kick_ua = @n.xholdup.xmkick.nsg13_lv_nmos[ids]*1e6
+echo "startup: kick = $&kick_v V, kick current = $&kick_ua uA, nref = $&nref_v V, vbpc = $&vbpc_v V"
+if kick_ua > 0.1
+  echo "start-up has not let go"
+  let failures = failures + 1
+end
+if icell < 50
+  echo "line cell tail not biased"
+  let failures = failures + 1
+end
+
+* k over the tail range
+foreach current 100u 200u 250u
+  alter itail dc=$current
+  op
+  let icell = i(vcellground)*1e6
+  let icp = (-i(vsenseup) + i(vsensedn))*1e6/2
+  let k_cell = icp/icell
+  echo "tail $current: tail_ua = $&icell icp_ua = $&icp k_cell = $&k_cell"
+  if abs(k_cell/0.8 - 1) > 0.02
+    echo "k outside 0.8 +- 2 %"
+    let failures = failures + 1
+  end
+end
+alter itail dc=150u
+
+* mismatch against vctl at the corner rail and at 1.14 V
 foreach supply $railtext 1.14
   alter vddl dc=$supply
   alter vhigh dc=$supply
-  dc vctl 0.35 0.85 0.01
-  let iup = -i(vsenseup)*1e6
-  let idn = i(vsensedn)*1e6
-  let mismatch = 200*(iup - idn)/(iup + idn)
-  meas dc mismatch_max max mismatch
-  meas dc mismatch_min min mismatch
-  meas dc mismatch_mid find mismatch at=0.6
-  echo "vddl $supply: mismatch from $&mismatch_min to $&mismatch_max %"
+  echo "vddl $supply V"
+  foreach level 0.35 0.45 0.55 0.65 0.75 0.85
+    alter vctl dc=$level
+    op
+    let iup = -i(vsenseup)*1e6
+    let idn = i(vsensedn)*1e6
+    let mismatch = 200*(iup - idn)/(iup + idn)
+    echo "  vctl $level: up_ua = $&iup dn_ua = $&idn mismatch_pct = $&mismatch"
+    if abs(mismatch) > 1
+      echo "  mismatch over 1 %"
+      let failures = failures + 1
+    end
+  end
 end
 alter vddl dc=$railtext
 alter vhigh dc=$railtext
+alter vctl dc=0.6
 
-* pulse charge per cycle at three control voltages
-foreach level 0.35 0.6 0.85
-  alter vctlboth dc=$level
-  alter vctlup dc=$level
-  alter vctldn dc=$level
-  tran 1p 6n
-  meas tran qboth integ i(vctlboth) from=2n to=6n
-  meas tran qup integ i(vctlup) from=2n to=6n
-  meas tran qdn integ i(vctldn) from=2n to=6n
-  let qnet_fc = qboth*1e15/4
-  let qup_fc = qup*1e15/4
-  let qdn_fc = -qdn*1e15/4
-  let offset_ps = qnet_fc/$icptext*1e3
-  echo "vctl $level: qnet_fc = $&qnet_fc qup_fc = $&qup_fc qdn_fc = $&qdn_fc static_offset_ps = $&offset_ps"
+* cold start at the corner rail
+tran 0.1n 120n uic
+meas tran icp_start avg i(vsenseup) from=100n to=120n
+let icp_start = -icp_start*1e6
+let icp_ratio = icp_start/$icptext
+echo "cold start: icp_ua = $&icp_start after 100 ns, $&icp_ratio of the operating point"
+if abs(icp_ratio - 1) > 0.02
+  echo "pump did not start"
+  let failures = failures + 1
+end
+
+if failures > 0
+  echo "pump deck: $&failures checks failed"
 end
 .endc
 .end
