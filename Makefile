@@ -3,13 +3,16 @@ PYTHON ?= python3
 VENV := build/venv
 CORNER ?= tt
 
-.PHONY: loop line ctrl test tables check-tables results signoff corners clean
+.PHONY: loop line ctrl logic test tables check-tables results signoff corners clean
 
 loop:
 	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
 
 line ctrl:
 	signoff sim signoff/clockgen.toml $@ --corner $(CORNER)
+
+logic: $(VENV)/ready
+	$(VENV)/bin/python benches/logic.py --folder build/logic
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -26,8 +29,9 @@ check-tables: $(VENV)/ready
 	$(VENV)/bin/python tools/device_tables.py --folder build/tables --out build/tables/out
 	diff -r --exclude='*.sp' doc/tables build/tables/out
 
+RUN ?= signoff run, commit $(shell git rev-parse --short HEAD)
 results:
-	$(PYTHON) tools/results_table.py build/signoff/clockgen/spec
+	$(PYTHON) tools/results_table.py build/signoff/clockgen/spec --run "$(RUN)"
 
 signoff:
 	signoff run signoff/clockgen.toml

@@ -42,8 +42,8 @@ def pwl_source(name, node, points, scale="{vlogic}"):
 
 def driven_clock(name, node, points, stages=2, rail="vbench"):
     """A clock through 200 Ohm into kit inverters, so the block sees real edges and impedance."""
-    lines = [pwl_source(f"v{name}", f"{name}_src", points), f"r{name} {name}_src {name}_in 200"]
-    previous = f"{name}_in"
+    lines = [pwl_source(f"v{name}", f"{name}_src", points), f"r{name} {name}_src {name}_drive 200"]
+    previous = f"{name}_drive"
     for stage in range(stages):
         output = node if stage == stages - 1 else f"{name}_s{stage}"
         lines.append(f"x{name}_inv{stage} {output} {previous} {rail} 0 sg13g2_inv_2")
