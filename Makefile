@@ -3,12 +3,12 @@ PYTHON ?= python3
 VENV := build/venv
 CORNER ?= tt
 
-.PHONY: loop line ctrl logic test tables check-tables results signoff corners clean
+.PHONY: loop line ctrl model logic test tables check-tables results signoff corners clean
 
 loop:
 	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
 
-line ctrl:
+line ctrl model:
 	signoff sim signoff/clockgen.toml $@ --corner $(CORNER)
 
 logic: $(VENV)/ready

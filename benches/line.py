@@ -74,8 +74,7 @@ def bias_state(context):
 
     The run ends at the same phase of the reference clock as the line run begins, so the switched
     capacitors and clock phases start where they were. Without them the core restarted and took
-    about 40 ns to settle again at tt. The reference driver is named clock because driven_clock
-    names its resistor node NAME_in, which would short the last inverter to ref_in."""
+    about 40 ns to settle again at tt."""
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, BIAS_SETTLE, delay=0.2e-9)
     body = "\n".join([
         decks.supplies(),

@@ -55,12 +55,21 @@ Tail unit too small at ss_hot
 
 Line range at the corners
    With the 5u tail the line spanned 0.68 to 1.37 ns at tt, 0.79 to 1.53 ns at ss_hot and 0.61 to
-   1.24 ns at ff_cold (``cml_line.sp``, 100 to 240 uA). The ff_cold end needs about 85 uA, so about
-   3:1 in current rather than the 2.2:1 that the V-to-I's floor allows. The sign-off ``line`` bench
-   gave 0.578 to 1.256 ns at tt with a preset of 0.897 ns when it started from an operating point;
-   started from ``uic`` (below) it gives 0.558 to 1.243 ns at tt and 0.551 to 1.217 ns at ff_cold,
-   with presets of 0.776 and 0.741 ns, because vpre is still settling with the bias when the
-   preset is released.
+   1.24 ns at ff_cold (``cml_line.sp``, 100 to 240 uA), so the ff_cold end needed about 3:1 in
+   current. Part of the V-to-I's floor current now comes from an rppd on VDDA, because the bias unit
+   moves 37 to 73 uA from ff_cold to ss_hot, more than the line's 1 ns current. The ``line`` bench
+   gives 0.649 to 1.412 ns at tt, 0.621 to 1.304 ns at ff_cold and 0.921 to 1.486 ns at ss_hot, with
+   presets of 0.970, 0.949 and 1.003 ns.
+
+Line still slow at ss_hot
+   At ss_hot the V-to-I's pair steers only about 75% of its tail with vctl at VDDL 1.14 V, so the
+   ``line`` bench's shortest delay is 0.921 ns against 0.8 ns. A 2u/1u vref diode with 3.5 steered
+   units gave 0.867 ns, but it made the tt preset 0.799 ns and pushed Gm at tt to about 420 uA/V, so
+   it was reverted. The ss_hot clamp end is 1.486 ns, over the plan's 1.45 ns.
+
+Shunt resistor
+   The cell's and swing replica's shunt rppd went from 15u to 22u with the 20u tail unit, which
+   keeps delay times current within the cell law at the new floor current.
 
 cmos2cml overshoot
    With one inverter of skew between the two gate drives, Cgd kicked the idle output 170 mV above
@@ -86,10 +95,58 @@ Starved tail
    Wider pairs added capacitance and were slower, so the tail got a fourth unit instead.
 
 Mismatch over budget
-   A 40-seed run with the kit's mismatch libraries gave a rise-delay sigma of 3.4 to 4.1 ps against
-   the plan's 1.1 ps. Splitting by device group: followers 1.0 ps, sinks 0.7, pair 1.8, mirror 1.8,
-   driver 1.7. The followers alone use most of the budget with Nx=1, so the converter needs a
-   different input stage; it stays open with the phase-interval mismatch row.
+   A 40-seed run with the kit's mismatch libraries gave the first converter a rise-delay sigma of
+   3.4 to 4.1 ps against the plan's 1.1 ps, with a 2 kOhm and 30 fF source. The design deck now
+   drives the converter from two ``cml_cell`` stages at 150 uA with a third as the next load. The
+   line's differential slope at the crossing is 2.5 mV/ps, about half of what the old source gave,
+   and on it the old converter spread by 5.0 ps at tt and 8.0 ps at ss_hot
+   (``cml2cmos_mismatch_*.sp``, 20 samples).
+
+HBT preamplifier ahead of the followers
+   An npn13G2 pair (two Nx=1 per side, 100 uA, 3 kOhm, gain 5.8) now drives the followers. The lv
+   pair is 6u with a six-unit tail and the pull-down is 0.6u/0.26u. ``cml2cmos.sp`` gives rise
+   delays of 105 ps at tt, 104 ps at ss_hot and 101 ps at ff_cold. ``cml2cmos_mismatch_*.sp`` (30
+   samples) gives 3.3 ps at tt, 7.5 ps at ss_hot, 2.9 ps at ff_cold and 3.6 ps at ss and -40 C,
+   against 1.1 ps. The tt spread splits into preamplifier 1.8 ps, lv pair 1.3, mirror 1.3, output
+   stage 1.0 and followers 0.8, so no single group carries it. Each converter draws 0.58 to
+   0.76 mW, against 0.3 mW in the plan.
+
+Kit HBT mismatch does not scale with Nx
+   The kit draws each npn13G2 instance's area with a 10% sigma whatever its Nx, about 2.6 mV of
+   Vbe per device at 25 C, so only the number of instances helps. Four Nx=1 devices per side added
+   11 ps to the driving cell at tt and spread by 3.4 ps against 3.0 ps with two
+   (``cml2cmos_mismatch_tt.sp``, 20 samples), so the preamplifier keeps two.
+
+Mismatch libraries with a second npn13G2
+   Loading ``hbt_typ_mismatch`` ahead of the plain HBT section stopped ngspice with "Mismatch: 9
+   formal but 8 actual params" on every npn13G2, because the plain library defines the subcircuit
+   again. The mismatch decks carry their own corner lines with the ``_mismatch`` sections, one
+   deck per corner, and draw each sample with ``setseed`` and ``mc_source``.
+
+Converter spread at ss_hot
+   At ss_hot the amp node reaches only 0.88 V because the 300 mV follower swing does not switch the
+   lv pair fully on a six-unit tail, so the output trips on a slow part of the ramp (7.5 ps). A
+   four-unit tail gave 3.8 ps but a 141 ps rise delay (20 samples), and a 4u driver PMOS with five
+   units gave 5.9 ps at 116 ps.
+
+Emitters float with the bias dead
+   With vbn at 0 the follower sinks are off and the emitters rose to 1.72 V at ff and 125 C, above
+   what the lv pair's gates may see. A 2u/0.5u hv PMOS from each emitter to ground, gated by vbn,
+   holds them at 1.25 V with the bias dead and stays off in operation (``cml2cmos_op.sp``).
+
+Converter at the slow-cold crossing
+   At ss, -40 C and 1.71/1.14 V the followers' Vbe of about 1.0 V leaves the lv pair's tail at
+   20 mV, and the rise delay is 144 ps against 120 ps (``cml2cmos.sp`` with that corner written by
+   hand). It stays open.
+
+Converters load the line
+   The preamplifier's four bases and their Miller capacitance add about 10 ps to each cell at
+   150 uA and tt (59.6 to 69.9 ps in ``cml2cmos.sp``), about 0.17 ns on the whole line.
+
+P0 converter heavier than the others
+   In the ``dll`` bench at tt without mismatch the P0 converter's first stage took 97.9 ps against
+   94.8 to 95.1 ps for P1 to P16, because its inv_2 dummy loads more than one sampler and one mux
+   leg.
 
 Slow falling edge
    The falling edge lags the rising one by 58 ps at tt and 132 ps at ss_hot, because it goes through
@@ -118,13 +175,75 @@ Pump switching at 100 ps
    Switching the sources of the wide weak-inversion current sources gave no UP charge and 37 fC of
    DN charge per 100 ps pulse. The pump now steers the current at the cascode drains between vctl
    and a dummy node held at vctl by a follower. UP/DN mismatch is within 0.9% at tt and 2.7% at
-   ss_hot; the net charge of equal pulses near lock (about -0.7 fC) is worth about 6 ps of static
-   phase error at tt.
+   ss_hot on the first deck.
+
+Pump start-up held on
+   The kick inverter senses nref through a short NMOS and, at the operating nref of 0.37 V, loses
+   to its PMOS, so at tt it sinks 65 uA and holds vbpc at 15 mV, which alone puts the UP/DN
+   mismatch at -2.3% (``pump.sp``, tt, on the 20u tail unit; the old deck ran the pump from a 5 um
+   diode at four times the tail unit's current and hid it). A kick inverter that senses pref lets go
+   at every corner (kick at 1.4 to 3.5 mV, and 0.99 of the operating current 100 ns after a dead
+   start), and with 8u DN switches the mismatch over vctl 0.35 to 0.85 V at VDDL 1.14 V became +0.51
+   to -1.21% at tt, +1.71 to -3.56% at ss_hot and +0.26 to -0.71% at ff_cold. In the closed loop at
+   tt with the first-cut PFD, that pump settled at -26 ps (8u DN switches) and -31 ps (4u) of
+   static error, against -8 ps with the first-cut pump, because the first-cut PFD's switching
+   charge had been balanced against the stuck start-up. The first-cut pump stays in, and the
+   start-up, the pump's match at VDDL 1.14 V and its k of 0.73 to 0.78 against 4/5 stay open.
+
+Switching charge from the PFD outputs
+   In the first-cut PFD upb crosses about 50 ps after up while dn leads dnb, so UP breaks before
+   make and DN makes before break. ``pump_charge.sp`` gave 2.6 fC a cycle at tt and vctl 0.6 V,
+   which is -22.6 ps of static error, and the stored charge follows the headroom at each vctl.
+   The earlier estimate of 6 ps came from a deck that ran the pump at about four times its current
+   with ideal complementary pulses, and the loop's 0.27 ps came from the CML taps, where the
+   converters' load offset adds to the error at the PFD inputs.
+
+lv input pair over-voltage in the V-to-I
+   With vctl at 0 the lv pair's drain followed its diode load to 1.56 V at ff, 125 C and 1.89 V,
+   and to 1.67 V with the bias dead, because the bleed hung on vbn. Each drain now sits under an hv
+   cascode whose gate comes from an rhigh divider at 0.87 of VDDA, with a resistor bleed that needs
+   no bias. ``vtoi.sp`` sweeps -40 to 125 C with the bias alive and dead and gives at most 1.03 V at
+   ff_cold's 1.89 V.
+
+Bias core over-voltage with the reference stopped
+   The K = 4 device and the vpre replica's input saw 1.41 to 1.51 V with the clock stopped. Both
+   drains now sit under hv cascodes on a divider at 2/3 of VDDA. ``bias.sp`` holds the clock and
+   sweeps -40 to 125 C, and the highest lv node is 0.87 V at ff_cold.
+
+Slow switched-capacitor phases at ss_hot
+   The nor2_1 phase gates reached only 0.92 V in a 300 ps phase at ss_hot, so the switches stayed
+   half on. Each phase is now buffered by a buf_2 with the non-overlap taken after the buffer, and
+   the switches are 8u. ``bias.sp`` gives a charge fraction of 0.983 and a Gm at vpre of 245 uA/V
+   per tail at ss_hot (199 before). The remaining 1.6% is the lag of the capacitor behind vsrc
+   while the core current flows, and the deck's 1% check still fails.
+
+Cascode divider slowed the bias
+   The first cascode dividers carried 4 uA into 0.15 pF, and the bias was still 15% off its final
+   current at 50 ns at tt (``bias.sp``). Without the capacitor and at about 10 uA, it is within 1%
+   by 50 ns at tt and ff_cold and within 0.03% at ss_hot.
+
+vbn slewing after a restart
+   The converters hang about 170 unit gates on vbn. In the ``line`` bench vbn fell to 0.55 V at the
+   start and recovered with an 18 ns time constant through one 5u/1u diode. The diode is now three
+   units.
+
+cmos2cml tail without headroom
+   At ss and -40 C the hv pair, driven only to VDDL, left the common node at 0.15 V with the hv tail
+   in triode. The pair is now 40u/0.45u and the tail is lv, fed from one bias unit through a PMOS
+   mirror. ``cmos2cml.sp`` gives a tail Vds of 0.254 V against 0.124 V of saturation at ss and
+   -40 C.
+
+Extra poles near the loop bandwidth
+   The V-to-I's pole is now 115 MHz at ss_hot, 163 MHz at tt and 203 MHz at ff_cold (``vtoi.sp``
+   AC), and the swing loop's pole 119 MHz with 0.35 dB of peaking (``cml_line.sp`` AC at tt, run
+   before the last V-to-I and bias changes, which that deck does not include).
 
 Loop gain
-   With Gm = 268 uA/V, Icp = 113 uA at I_tail = 154 uA and C_F = 1.68 pF, beta is 0.117 at tt. At
-   ss_hot the V-to-I's output headroom limits Gm to 151 uA/V and beta to 0.055; at ff_cold beta is
-   0.157. Both leave the 0.09 to 0.145 window.
+   From ``bias.sp``'s Gm at vpre, the pump deck's k at 200 uA and C_F, with delay taken as 1/I,
+   beta is about 0.14 at tt, 0.100 at ss_hot and 0.158 at ff_cold. The spread comes from the bias
+   Gm per unit C_R, which is 22% lower at ss_hot than at ff_cold. C_F simulates 1.68 pF at tt,
+   1.84 pF at ss_hot and 1.51 pF at ff_cold (``loop_filter.sp``). The model bench, which takes the
+   PFD's own gain into the loop, gives higher figures (see Model bench).
 
 PFD and lock detector
 ---------------------
@@ -137,17 +256,31 @@ PFD gain near zero
    swapped stacks give 1.1.
 
 Overlap over budget
-   The reset loop is three loaded stages, about 160 ps at tt and 229 ps at ss_hot, against 60 to
-   120 ps. A faster loop reached 119 ps at tt but raised the gain near zero to 1.45, so the linear
-   version is kept and the overlap stays open.
+   The reset loop of the first-cut PFD is three loaded stages, 163 ps at tt and 229 ps at ss_hot,
+   against 60 to 120 ps. A faster loop reached 119 ps at tt but raised the gain near zero to 1.45.
+
+Faster PFD limit-cycles the loop
+   A PFD with rebuilt output chains (each on-switch driven one stage after its off-switch) and a
+   resized reset gate gave an overlap of 60.3, 83.1 and 120.05 ps at ff_cold, tt and ss_hot, a
+   reset cycle of 247 to 467 ps (``pfd.sp`` on that circuit), and 0.04 fC of net charge a cycle at
+   tt and 0.6 V (``pump_charge.sp``). Its gain near zero was 1.7 to 1.8, against 1.1. In the closed
+   loop at tt with code 156 it limit-cycled at about plus and minus 30 ps with a 25 ns period, and
+   with the first-cut PFD and the new pump's 8u DN switches the error stayed at -26 ps. With the
+   first-cut PFD and pump the same run settled to -7 ps. The first-cut PFD is kept, so its overlap
+   stays open, and the redesign waits until its gain near zero is back near 1.
 
 Enable opened late
    The first enable chain used l = 0.5 um stages and opened the PFD 0.83 ns after P0. Plain inverters
    open it after 0.35 ns at tt and 0.49 ns at ss_hot.
 
-P12 cannot flag two taps
-   P12 sampled on P0 changes only at line delays of 2/3 and 4/3 ns. Both flags are taken from p16c:
-   slow when p16c is still low at P0's edge, fast when p16c delayed by about 120 ps is already high.
+Lock detector at the slow clamp
+   At either clamp P16 is about 0.45 ns from P0, so both p16c samples are set and the slow clamp
+   read as fast at ss_hot (``lock_detect.sp``). When both samples are set, the side now comes from
+   the PFD, as dn sampled on the rising edge of up, with a keeper because up pulses leave that node
+   floating. Every clamp and line reads correctly at tt, ss_hot and ff_cold, and the thresholds are
+   +81.5/-71.8 ps at ss_hot, +59.1/-50.3 ps at tt and +45.4/-33.7 ps at ff_cold
+   (``lock_detect_threshold.sp``). P12 sampled on P0 changes only at line delays of 2/3 and 4/3 ns,
+   so p12c keeps its dummy load.
 
 Replica, shifter, buffer and prescaler
 --------------------------------------
@@ -178,6 +311,60 @@ Runt pulses from a stop
    Lowering run, or stepping codes during calibration, would gate Q at an arbitrary instant and
    clock the tile with every trial code. clock_buf now has an enable sampled on Q's falling edge,
    so it changes only while Q is low.
+
+Controller stops after the relaunched edge
+   pulse_gen ended tp only when Q's toggle reached its XNOR, and the mux holds ck until tp falls. In
+   the ``ctrl`` bench at ss_hot, code 0, tp stayed high 575 ps after Q fell while the replica
+   brought the next arrival back 580 ps after Q, so tp was low for about 230 ps and the mux group
+   whose phase was still high did not precharge. The runt ck did not toggle Q, and with Q and the
+   replica at one level nothing fired again. ff_cold and tt at 1.26 V hit the same race. tp now
+   ends on ck through an armed latch that is set again while the replica output differs from Q,
+   and the ``ctrl`` bench gives no glitch at tt and ff_cold at 1.2 and 1.26 V.
+
+Re-arming after ck
+   With the armed latch and a 0.5 um XNOR, arrive fell 255 ps after Q at ss_hot and armed took
+   another 200 ps to set, as long as a fast code 0 replica, so the loop stopped again at tt. The
+   XNOR (1 um and 2 um) and the set device (2 um) were widened.
+
+Six-stage replica rejected
+   Six stages with bit 7 as one 333 fF load and bit 8 as two 218 fF loads put code 0 at 432 ps at
+   ss_hot against 508 ps. An inv_1 node with 333 fF does not settle in a 2.2 ns half period, so at
+   tt code 173 the rising delay fell from 1045 ps on the first edge to 727 ps on later ones, and
+   the ``ctrl`` bench counted short periods at n = 32. The replica keeps eight stages.
+
+Pass gates share their drain
+   Replica pass gates of 0.9 um and wider have two fingers around a drain on the chain node, which
+   took code 0 from 423 to 388 ps at tt (replica and shifter into 12 fF).
+
+Replica delay follows the half period
+   The large loads settle only partly in short half periods. At ss_hot, code 73 with 2.1 ns halves
+   falls through in 1042 ps against 1157 ps from rest, so the ``ctrl`` bench measures the replica
+   alone while toggling it. At 0.9 V the toggling rate is still too slow, and the bench counts two
+   periods one tap short at tt (n = 40) and at ff_cold (n = 32) that the circuit does not make.
+
+First fall after the relaunch
+   clock_buf enables the tile clock on Q's first fall, after which Q drives a switching nand and
+   falls 13 to 20 ps later. The tile's first edge is the second rise, so the ``ctrl`` bench counts
+   periods from the second rise and the second fall.
+
+Slow samplers at the boundary
+   A phase moving at the sampling instant leaves its sampler undecided. In the ``ctrl`` bench's
+   n = 24 staircase at ss_hot and 1.2 V, sel6 and sel7 both sat near mid-rail for about 600 ps, Q
+   fell 474 ps after its phase instead of about 235 ps, and the period was 58 taps against 50 to
+   52. The samplers need faster regeneration or a buffered decode, and tile_span at ss_hot stays
+   open.
+
+Period at code 0 and ss_hot
+   tp now ends on ck, tp_b comes from one wide gate, the shifter's output stage is doubled and the
+   replica pass gates share drains. The ``ctrl`` bench at ss_hot still gives 2.9372 ns (47 taps)
+   against 2.5 ns. Each half period needs about 125 ps less: D_o is 230 to 295 ps, the replica and
+   shifter about 555 ps, pulse_gen about 180 ps and the sampler about 40 ps.
+
+Replica not monotonic in code
+   The replica and shifter sweep in the model bench at tt gave 1395 ps at coarse 7 and 1124 ps at
+   coarse 8, with similar drops at 15 to 16 and 23 to 24, and load-bank bit 3 adds less than bits 0
+   to 2 together. The calibration search assumes a count that falls with the code, so it can settle
+   on the wrong side of a drop.
 
 Controller core
 ---------------
@@ -224,15 +411,42 @@ Phase offsets do not exercise the sampler
 Closing the loop on transistors
 -------------------------------
 
-No operating point for the whole IP
-   ngspice finds no operating point for the DLL on transistors: gmin stepping, source stepping and
-   the transient operating point all fail in the CML divider's level-shift followers or in the
-   swing replica, with or without nodesets on the replica and the divider latches, and with
-   rshunt or a larger gmin. The line bench, which has no divider, PFD or lock detector, does
-   converge. The closed-loop runs therefore start with ``uic`` from the bias block's settled
-   voltages and the preset control on the filter capacitor. Every other node starts at zero, so the
-   bias still restarts and the line settles about 25 ns into the run at tt; the preset is held
-   until 30 ns to cover it.
+Operating point of the whole IP
+   ngspice found no operating point for the DLL on transistors. With the reference stopped the
+   bias's switched-capacitor node (vsrc) touches only capacitors, so the gm device carries nothing
+   and the bias rests on its start-up trickle (vbn 0.69 V against 1.06 V running), and the whole
+   IP's operating point failed from there. The benches now hold the bias's quasi-static nodes at the
+   values of a bias-only run, and vctl at vpre, during the operating point (``.ic`` without
+   ``uic``, ``spice.start_lines``). The ``start`` deck (``benches/start.py``) converges at tt,
+   ss_hot and ff_cold by gmin stepping, and the line sits within 2 ps of its final delay by 1.4 ns
+   at tt and ss_hot. The loop releases its preset on the divider's first regular edge, 6.7 to 6.9
+   ns into the run.
+
+Divider latches at the operating point
+   With the clock stopped every holding latch of cml_div8 lands on its symmetric point. Holding
+   one side of the first stage worked at ss_hot and ff_cold but sent the whole IP to NaN at tt, as
+   did holding all three stages, and ``.nodeset`` is dropped by the gmin stepping that the IP
+   needs. The latches start symmetric and take a state within 1 ns, and clk_logic settles to 8 ns
+   from 6.69 to 6.89 ns (``start`` deck at the three corners), after an early runt edge at tt and
+   ff_cold.
+
+Divider tails starved at slow-cold
+   At ss, -40 C and 1.71 V the clock followers and clock pair left VDDA - 2 VBE for the latch
+   tails, 55 mV with 143 mV of swing (``cml_div8.sp`` at -40 C). Each follower output is now pulled
+   back up by 3/10 of its drop through a 70/30 kOhm rhigh divider with 35 fF across it, so the clock
+   pair runs about 0.25 V forward on its collector-base junction. The tails sit at 261 to 290 mV
+   with 371 mV of swing there, the divider divides at every corner from -40 to 125 C, and it draws
+   1.00 mW at tt.
+
+Divider output gates with the bias dead
+   With vbn at zero the output followers floated to 1.74 V on the comparator's lv gates at ff and
+   125 C (``div8_stress.sp``). A 65 kOhm rhigh bleed on each follower output holds them at 1.26 V.
+
+Reference driver shorted by its own name
+   ``decks.driven_clock`` named its resistor's node NAME_in, so a driver called ref with output
+   ref_in tied the source resistor straight onto its own last inverter's output, a latch fighting
+   the 200 Ohm source. Every bench that drove ref_in this way (``loop``, ``model``, the bias-only
+   run) saw that reference. The resistor node is now NAME_drive.
 
 Pump dead after a cold start
    The first closed loop on transistors drove vctl down while the PFD's UP pulses were three times
@@ -245,8 +459,132 @@ Pump dead after a cold start
    pump carries current about 25 ns after vtail comes up, and the same deck then charges vctl with
    the right sign for leads and lags of 380 ps.
 
-Controller stops at the corners
-   In the CI sign-off run the controller gave one edge after the relaunch and then stopped at
-   ss_hot and ff_cold (code 0, 1.2 V), and at tt with a 1.26 V tile supply. At tt and 1.2 V it runs
-   with whole-tap periods. The cause is not found yet; the loop and ctrl rows at those corners stay
-   open.
+Closed loop at tt after the corner repairs
+   With every block of this round in place, the loop from the operating point at code 156
+   limit-cycled at about plus and minus 30 ps with a 25 ns period (design runs of the loop deck at
+   tt, 86 ns each). Swapping blocks back one at a time showed the cause in the PFD and pump: with
+   the first-cut PFD and pump and every other new block the loop settles, and the ``loop`` bench run
+   by hand at tt (code 154 from the model's search, 4.0002 ns on the transistor controller) held 56
+   cycles, with
+   a static error of -8.1 ps at the CML taps and -17.1 ps at the PFD inputs, a worst interval of
+   9.5 ps, 23.9 mW, and a closed-loop period of 4.0625 ns (65 taps). The converters' delay in the
+   closed loop moves the sampling point against the ideal phase sources of the controller run, so
+   the loop now takes the middle of the run of codes that the model gives the searched period. In
+   the CI run that gave code 151 at tt and 266 at ff_cold, and closed-loop periods of 4.0000 and
+   4.0002 ns.
+
+Measurements
+------------
+
+Lock counted before the release
+   The lock count started at time zero and counted list entries, so a preset already inside 15 ps
+   with a dead pump counted as lock and a missing P16 edge did not end the count. In a tt loop run
+   at code 155 the error passed 10.4 ps at 44.4 ns while the preset was still held. The count now
+   starts when the preset falls. The first error after that must lie outside the window, and the
+   first correction must move the error toward zero. Every reference cycle without a P0 and P16
+   pair restarts the count.
+
+Correction sign taken from the preset's drift
+   A first sign rule took any 1.5 ps move after the release as the direction of the correction. In
+   the same run the error rose from 45.5 to 53.0 ps after the release, because the flopped preset
+   falls on the next clk_logic edge and the line was still drifting, so the bench stopped. The count
+   now starts at the measured fall of the preset, and moves under half the window are not taken as
+   the direction of the correction.
+
+Phase intervals judged on their means
+   The interval error averaged each interval over the window before taking the worst, and skipped
+   cycles whose chain broke. In the same run the wrap interval was 6.40 ps long in one cycle while
+   the worst mean over ten cycles was 2.15 ps. interval_err_ps is now the worst single interval,
+   and a missing edge fails the bench.
+
+Glitches judged against their own mean
+   The ``ctrl`` bench compared each period with the mean of the periods it judged, so a doubled or
+   halved period moved the reference with it. Each period is now compared with an expectation from
+   the replica-alone delay at that tile supply through n = ceil((D_o + D_s)/tau) + 6.
+
+Logic
+-----
+
+Figures from the ``logic`` bench (cocotb on Icarus against ``model.params.typical()``).
+
+Search steps aligned with the model
+   The first cut of clockgen_search kept the largest code whose count still reached the target and
+   stopped there, while model.search goes on to measure the next code and keeps the nearer of the
+   two, so the RTL would have diverged from the model on the last trial of every search. A final
+   stage now measures the next code and compares twice the target with the sum of the two counts.
+   The logic bench shows the same 11 trials as the model for 4 ns, with code 218 and count 512.
+
+Reset release and time zero in the logic bench
+   The first bench run failed four cases. The plant read the outputs at time zero, before the reset
+   had taken effect, and it wrote registers right after rst_n rose, while clockgen_reset releases
+   the logic two edges later. The plant now starts rst_n high, lowers it at 1 ns, checks the
+   outputs before the first clock edge, and waits out the release.
+
+Watchdog hold after a relaunch not exercised
+   The idle rule is held off after every relaunch until the first clk_pre edge, with a retry after
+   twice the threshold. Under the model's typical parameters the first clk_pre edge comes within
+   about 5 cycles even at the top code and 0.9 V (8.1 ns period), so a build without the hold-off
+   passes every case of the logic bench. A case for it needs a model corner whose first edge comes
+   later than the threshold.
+
+Model bench
+-----------
+
+Figures from ``benches/model_fit.py`` (the ``model`` bench) at the corner named.
+
+Line sweep has no operating point
+   ngspice found no operating point for the line, converters and V-to-I deck of the model bench
+   (the swing replica failed in every method), so the sweep starts from zero with uic and takes vbn
+   from the bias-only run. vpl slews down from the rail for about 30 ns at tt, so the first control
+   level is held 36 ns.
+
+Swing loop rings after a control step
+   After a 0.15 V step of vctl the line delay overshot and moved by 1 to 1.5% for about 10 ns (tt
+   and ff_cold, with 12 ns levels). Levels are now 16 ns long, and the three levels that the K_line
+   fit uses must have settled to 0.4%. The line sweep is most of the bench's 7.6 CPU-minutes at tt.
+
+Loop bandwidth above its window
+   The model bench gives K_line 1.61 ns/V at vctl 0.564 V, Icp 139 uA held but 237 uA from PFD
+   and pump pulses (PFD gain 1.71), and C_F 1.675 pF, so beta is 0.228 and bw_mhz 41.2 at tt. At
+   ff_cold bw_mhz is 32.9 (PFD gain 1.40, Gm 303 uA/V per tail). Beta is about twice the 0.118 it
+   was sized for, because of the PFD gain and a V-to-I gain of 300 to 320 uA/V against 268. These
+   runs were made with the redesigned PFD and pump that the loop did not keep (see Closing the
+   loop on transistors).
+
+Line cannot reach 1 ns at ss_hot
+   The sweep at ss_hot gave 1.475, 1.335, 1.160 and 1.017 ns at vctl 0.45, 0.6, 0.75 and 0.9 V,
+   so no control in the sweep's range locks the line and the bench fails there.
+
+Model a tap short at code 0
+   With a 5 ps sampler aperture the model gave 2.3125 ns at code 0 against 2.3751 ns on the
+   transistor controller at tt, and the searched code ran 125 ps long, because a phase due 27 ps
+   after tp already counted as risen. The bench now fits the aperture from the controller's half
+   periods at code 0 (32.3 ps at tt, the 25 ps default at ff_cold).
+
+Half periods are not whole taps
+   D_o is 209 ps after Q rises and 163 ps after it falls (code-0 controller run, tt), so the high
+   and low times are 1145.8 and 1229.3 ps although the period is 38 taps. The aperture fit compares
+   the grid spacing (the half period plus the D_o difference) with ceil((D_s + D_o)/tau) + L.
+
+Kick transient stalls
+   The jitter kick deck stopped with "timestep too small" in the next cell's npn at a PWL edge of
+   the CML drive whenever the cell's output was kicked. Pulse sources for the CML drive and a 2 ps
+   flat top on each kick fixed it.
+
+No noise bias point for the clock buffer
+   A DC sweep of clock_buf's input never crossed mid-rail, because its enable flop has no state at
+   DC (a ``.nodeset`` on en_q did not hold). The buffer is left out of jitter_ps, which comes from
+   the line cell and converter only (0.825 ps at tt, 0.867 ps at ff_cold).
+
+DLL bench
+---------
+
+DLL does not settle on transistors
+   An early ``dll`` run at tt without mismatch held still from about 120 ns and gave an
+   interval_err_ps of 9.07, a wrap interval of 71.5 ps and static errors of -10.0 ps at the CML
+   nodes and -22.2 ps at the PFD inputs. With the redesigned PFD and pump both the nominal run and
+   two mismatch samples limit-cycled at 30 to 50 ps with a period of about 25 ns and the bench
+   failed its settle check. In those windows the line's CML intervals spread by 2.2 to 2.9 ps and
+   the converters' delays by 2.9 to 3.8 ps, against shares of 0.5 and 1.1 ps. The bench costs 12.5
+   to 12.7 CPU-minutes a run, a third of it the 48 ns bias restart that the operating-point start
+   removes; it is not yet in the sign-off configuration.

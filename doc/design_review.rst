@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification with
 concrete cases at the worst corner. Ten faults were found and the plan was changed for each. A second
-reading of the revised plan found three more cases (R2-1 to R2-3). The table keeps each finding with
-the test or run that covers it and the result so far. Runs named ``line``, ``ctrl`` and ``loop`` are
-the sign-off benches; ``benches/cells/NAME.sp`` are the block design decks, run with
-``benches/cellsim.py``.
+reading of the revised plan found three more cases (R2-1 to R2-3), and a review of the first loop on
+transistors found nine repairs to the benches (B-1 to B-9) and nine to the circuits (R-1 to R-9).
+The table keeps each finding with the test or run that covers it and the result so far. Runs named
+``line``, ``ctrl``, ``model``, ``loop`` and ``logic`` are the sign-off benches, and "the CI run" is
+the clean-clone ``bash .ci/run`` named in the README. ``benches/cells/NAME.sp`` are the block design
+decks, run with ``benches/cellsim.py``.
 
 .. list-table::
    :header-rows: 1
@@ -23,109 +25,234 @@ the sign-off benches; ``benches/cells/NAME.sp`` are the block design decks, run 
      - serious
      - Sense-amplifier samplers cleared while tp is low, mux legs enabled only by the new sel,
        bubble-tolerant decode, L = 6
-     - ``benches/cells/core_offset.sp``, ``core_duty.sp`` and ``core_delay.sp`` at tt, with a kit
-       inverter chain in place of the replica: eight phase offsets across one tap, 48% and 52% duty,
-       and the loop delay stepped in quarter taps all gave whole-tap periods and no glitch. sel is
-       valid 176 / 242 / 130 ps after tp at tt / ss_hot / ff_cold (220 ps missed at ss_hot). The
-       ``ctrl`` bench runs codes 0 and top at every corner; the sweep with codes for n = 24, 32 and
-       40 is not built yet and is on the open list.
+     - ``benches/cells/core_offset.sp``, ``core_duty.sp`` and ``core_delay.sp`` at tt with a kit
+       inverter chain in place of the replica gave whole-tap periods and no glitch. The ``ctrl``
+       bench now runs codes for n = 24, 32 and 40 and a tile-supply staircase across more than a tap
+       at n = 24 with 48% and 52% phase duty, and judges each period against the replica's own delay
+       through the half-period rule. In the CI run it gave no glitch at tt and ff_cold at 1.2 V and
+       at tt at 1.26 V, and period_max_ns of 7.06 ns at ff_cold. At ss_hot it counted 5 glitches at
+       1.2 V and 8 at 0.9 V: a sampler whose phase moves at the sampling instant takes up to 600 ps
+       to decide, so sel is late (open, tile_span). At 0.9 V the bench's own expectation is one tap
+       long at tt and ff_cold (2 glitches each), because the replica-alone run toggles more slowly
+       than the loop.
    * - DR-2
      - Kit-flop PFD overlaps UP and DN for 0.3 to 0.46 ns, so pump mismatch gives 6 to 9 ps of
        static phase error and the reset cycle outlasts a reference period at ss_hot
      - serious
      - Custom TSPC PFD with a short reset path
-     - ``benches/cells/pfd.sp``: overlap 163 / 229 / 121 ps and reset cycle 379 / 523 / 281 ps at
-       tt / ss_hot / ff_cold. The 60 to 120 ps overlap and the 0.5 ns reset at ss_hot are missed;
-       the reset loop is three loaded stages. ``loop.spe_ps`` is printed at every corner.
+     - ``benches/cells/pfd.sp``: the first-cut PFD's overlap is 163 / 229 / 121 ps at tt / ss_hot /
+       ff_cold. A redesigned PFD gave 83.1 / 120.05 / 60.3 ps and a reset cycle of 336 / 467 / 247
+       ps, but its gain near zero of 1.7 to 1.8 limit-cycled the closed loop at tt, so the first cut
+       stays in and the overlap stays open (design notes, Faster PFD limit-cycles the loop).
+       ``loop.spe_ps`` in the CI run: 7.75 ps at tt and 5.87 ps at ff_cold, against 5 ps (open).
    * - DR-3
      - PFD enable retimed on P0's falling edge opens after P16(k), so the first comparison pairs the
        wrong edges and the loop runs to the fast clamp
      - serious
      - Enable retimed on P0's rising edge; preset of 0.9 to 1.1 ns
-     - ``benches/cells/pfd.sp``: the PFD opens 352 / 493 / 255 ps after P0, and with line delays of
-       0.8 and 1.2 ns the first pulse has the right sign at every corner. The dll bench from presets
-       of 0.80 to 1.20 ns is not built yet and is on the open list.
+     - ``benches/cells/pfd.sp``: the first-cut PFD opens 352 / 493 / 255 ps after P0 at tt / ss_hot / ff_cold.
+       The ``dll`` bench (``benches/dll.py``) runs the closed DLL from the IP's own preset; presets
+       of 0.80 to 1.20 ns at three corners are not run yet and stay on the open list. In the CI run
+       the ``loop`` bench's first error after the release had the right sign and the loop held lock
+       at tt and ff_cold.
    * - DR-4
      - Lock sampler blind (P1 at P0) and inside the flop aperture in true lock, so the sequencer
        never locks or accepts a line at the fast clamp
      - serious
      - Flags for a line more than two taps slow or fast, with 30 ps from threshold to aperture
-     - ``benches/cells/lock_detect.sp`` at three corners: clean at 1.0 ns, flagged from 0.55 to
-       0.875 ns and from 1.125 to 1.45 ns. Thresholds +59 / -51 ps at tt, +82 / -74 ps at ss_hot,
-       +44 / -34 ps at ff_cold. Both flags come from p16c because P12 sampled at P0 only moves at
-       line delays of 2/3 and 4/3 ns. The logic-bench case at the fast clamp waits for the logic.
+     - ``benches/cells/lock_detect.sp`` (with the redesigned PFD driving up and dn) read every line
+       from clamp to clamp correctly at the three corners (0.55, 0.8, 0.85, 0.97, 1.0, 1.03, 1.15,
+       1.2 and 1.45 ns), after the first circuit read the slow clamp as fast at ss_hot. Thresholds
+       +81.5 / -71.8 ps at ss_hot, +59.1 / -50.3 ps at tt and +45.4 / -33.7 ps at ff_cold
+       (``lock_detect_threshold.sp``). These decks were not rerun with the first-cut PFD that the
+       loop keeps. The ``logic`` bench's case with the line at a clamp presets again and does not
+       declare lock (passed in the CI run).
    * - DR-5
      - An 8 ns relaunch ORed with ck masks the next ck, or toggles twice
      - serious
      - 100 to 150 ps one-shot on relaunch's rising edge inside clock_ff
      - ``benches/cells/clock_ff_timing.sp``: one-shot 116 / 169 / 85 ps at tt / ss_hot / ff_cold,
-       outside 100 to 150 ps at the two extremes; ``core_relaunch.sp``: one relaunch gives exactly
-       one Q edge. The ``ctrl`` bench relaunches from a kit flop on a 125 MHz clock at every corner;
-       at tt the period after the relaunched one was 6.4 ps off the grid (ctrl, tt, 1 glitch).
+       outside 100 to 150 ps at the two extremes (open). The ``ctrl`` and ``loop`` benches relaunch
+       from a kit flop on a 125 MHz clock; in the CI run the controller kept running after the
+       relaunch at every corner and tile supply, and the tt loop's periods before the droop were all
+       64 taps (period_ns 4.0000).
    * - DR-6
      - P0's converter carries the PFD, two sampler clocks and the retime flop, so it is about 8 ps
        late and the wrap interval is 5.6 ps short
      - serious
      - Equal first-stage loads on every converter; extra clock loads behind the second stage (aux)
-     - ``line`` bench at tt prints each converter's delay under equal loads: 105.8, 104.6, 104.8,
-       104.6 and 105.2 ps for P0, P4, P8, P12 and P16. P0's and P16's aux loads still differ (PFD
-       input and two sampler clocks against a PFD input and one sampler); the dll bench without
-       mismatch is not built yet.
+     - The ``dll`` bench at tt without mismatch prints each converter's delay: P0's first stage 97.9
+       ps against 94.8 to 95.1 ps for P1 to P16, because its inv_2 dummy loads more than one sampler
+       and one mux leg (open). The loop's wrap interval is inside phase_interval: 7.08 ps at tt and
+       7.17 ps at ff_cold in the CI run.
    * - DR-7
      - A fixed-resistor load cannot follow the tail current, so the line misses 0.8 ns at ss_hot and
        1.25 ns at ff_cold
      - serious
      - Constant-swing PMOS loads set by a swing replica, delay times current constant within 10%
-     - ``benches/cells/cml_cell.sp`` at tt: delay times current 8.66 to 10.25 fC from 100 to
-       250 uA (within 8.4%). ``line`` bench in the CI sign-off run: 0.558 to 1.243 ns at tt and 0.551 to 1.217 ns at
-       ff_cold, so the slow end misses 1.25 ns by 7 and 33 ps. At ss_hot the bias had not settled
-       within the bench's 48 ns preset and the pump moved vctl by only 11 mV, so the 0.555 and
-       1.731 ns printed there are not a range of the line.
+     - ``benches/cells/cml_cell.sp`` at tt: delay times current 8.66 to 10.25 fC from 100 to 250 uA
+       (within 8.4%, first cut; not rerun on the 22u shunt). ``line`` bench in the CI run: 0.648 to
+       1.412 ns at tt, 0.610 to 1.304 ns at ff_cold and 0.921 to 1.483 ns at ss_hot, with every
+       window's bias within 1% and the control stopped. The ss_hot short end misses 0.8 ns (open,
+       line_delay_min).
    * - DR-8
      - With an rppd-set transconductance the bandwidth leaves 15 to 25 MHz at ff_cold
      - serious
      - V-to-I transconductance from a constant-gm bias whose resistor is a switched cap_cmim
-     - ``benches/cells/vtoi.sp`` and ``pump.sp``: beta 0.117 at tt, 0.055 at ss_hot and 0.157 at
-       ff_cold at the preset control. The bias runs in moderate inversion, so gm is only roughly
-       constant, and at ss_hot the V-to-I's output headroom limits its Gm. ``model.bw_mhz`` waits
-       for the model.
+     - ``model`` bench in the CI run, with the first-cut PFD and pump: bw_mhz 16.8 at tt and 19.7 at
+       ff_cold, inside 15 to 25 MHz, with K_line, Icp and C_F printed beside it. At ss_hot the bench
+       stops at its line sweep, whose top control of 0.9 V gives 1.019 ns (open). With the
+       redesigned PFD (gain near zero 1.7) the same bench had given 41.2 MHz at tt. The fault
+       model_filter_cap (C_F at half its size) moves bw_mhz to 34.6 MHz at tt (model bench by hand
+       on a patched copy).
    * - DR-9
      - The full loop costs 33 to 45 CPU-minutes a corner, 180 to 230 for the whole run
      - serious
      - Loop from a preset near T with the droop and step in one run; the two-run form where a corner
        would exceed 30 minutes
-     - CPU minutes of each bench and corner from the CI sign-off run are kept in the README: loop
-       26.9 at tt (over its 20-minute share, because the run starts from ``uic`` and holds the
-       preset for 48 ns while the bias restarts), line 4.3 to 5.7, ctrl about 9.5 a run. The
-       whole run, with the fault's three line runs, took 36 minutes on 8 cores. The loop at
-       ss_hot and ff_cold stopped early, so their cost is not known yet.
+     - CPU minutes of each bench and corner from the CI run are in the README. The loop starts from
+       the IP's operating point now and costs 21.1 CPU-minutes at tt and 21.7 at ff_cold, with the
+       model's search and its confirming controller runs, over its 20-minute share; the ctrl bench
+       costs 11 to 16 a run for nine runs. The ``dll`` bench (12.7 CPU-minutes a run) is not in the
+       sign-off configuration, because its ten samples would take most of the 200-minute budget.
    * - DR-10
      - The watchdog fires during calibration and puts a second edge in flight; a constant clk_pre
        aliases; the rate check trips on a legitimate supply ramp
      - serious
      - pulse_gen accepts only the edge that Q launched; watchdog held clear while run is low; no
        rate check
-     - pulse_gen's level rule is in the transistor controller. The logic-bench cases wait for the
-       logic.
+     - pulse_gen accepts only the edge that Q launched, in the transistor controller. The ``logic``
+       bench in the CI run passed its cases for calibration to 4 ns with one relaunch per step and
+       counts equal to the model's, a calibration at 0.9 V followed by a ramp to 1.26 V with no
+       restart, and the watchdog held clear while run is low. A second edge injected at 250 MHz is
+       not a case yet, because the plant models a single edge chain.
    * - R2-1
      - A relaunch that is itself lost leaves the watchdog held clear for good, because it waits for a
        clk_pre edge that never comes
      - serious
      - The watchdog restarts its count after each relaunch and relaunches again when it expires
-     - Not built yet: the rule is part of the logic's description in ``doc/logic.rst``, and the case
-       stands on the open list.
+     - The ``logic`` bench's case of a lost relaunch, retried by the watchdog, passed in the CI run
+       (``rtl/clockgen_watchdog.sv``).
    * - R2-2
      - A timeout of 8 taps on tp can end tp before a late ck at ss_hot, losing the toggle
      - serious
      - Timeout of at least 12 taps at every corner; tp swept across one tap in ctrl
-     - pulse_gen's timeout is 2.48 / 3.19 / 1.52 ns at tt / ss_hot / ff_cold
-       (``benches/cells/pulse_gen_timeout.sp``). ``core_delay.sp`` steps the loop delay in quarter
-       taps at tt with no lost pulse; the same sweep on the replica in the ``ctrl`` bench is not
-       built yet and is on the open list.
+     - pulse_gen now ends tp on ck, with its timeout kept as a backstop
+       (``benches/cells/pulse_gen_timeout.sp`` measures ck to tp's fall; not rerun on the new
+       circuit). The ``ctrl`` bench's tile-supply staircase moves the sample across more than a tap
+       at n = 24: no lost pulse at tt and ff_cold in the CI run, and late samplers at ss_hot (DR-1).
    * - R2-3
      - Calibration forces Q low at an arbitrary instant and clocks the tile with every trial code
      - serious
      - An enable on clock_buf that changes only while Q is low and is set only in the run state
-     - clock_buf has an enable retimed on Q's falling edge (``benches/cells/clock_buf.sp``, slew 53
-       and 44 ps at tt with the gate in place). The logic's planned stop, which lowers the enable
-       before run, is part of ``doc/logic.rst``; the logic is not built yet.
+     - clock_buf has an enable retimed on Q's falling edge (``benches/cells/clock_buf.sp``). The
+       logic lowers tile_en before run, and the ``logic`` bench's planned stop gave no runt pulse in
+       the CI run.
+   * - B-1
+     - The loop's code gave 4.250 ns (68 taps), not 250 MHz
+     - serious
+     - The loop bench takes the model's search, confirms it on the transistor controller and moves
+       the target by whole taps; it uses the middle of the codes that the model gives the period
+     - ``loop`` bench in the CI run: period_ns 4.0000 at tt and 4.0002 at ff_cold (row
+       output_period).
+   * - B-2
+     - held_cycles counted from time zero and counted list entries
+     - serious
+     - Count from the preset's fall, first error outside the window, correction of the right sign, a
+       missing P0 or P16 ends the count
+     - ``tests/test_measure.py`` and ``tests/test_loop.py``: a 10 ps preset with a dead pump, every
+       third P16 missing and a correction of the wrong sign fail; an exponential settle counts
+       exactly.
+   * - B-3
+     - interval_errors took the worst of the means and skipped broken chains
+     - serious
+     - Worst single interval, mean-based figure printed beside it, a broken chain fails
+     - ``tests/test_measure.py``: a 12 ps skew in one cycle of four gives 12 ps, a missing edge
+       fails.
+   * - B-4
+     - The line bench could report a range before its bias settled or its control stopped
+     - serious
+     - Fail unless vbn and vtail are within 1% in every window and vctl moves less than 2 mV
+     - ``tests/test_line.py``; ``line`` bench in the CI run at every corner, bias within 0.07% and
+       vctl within 1.02 mV.
+   * - B-5
+     - glitches compared periods with their own mean, so a doubled or halved period counted as none
+     - serious
+     - Each period judged against the replica-alone delay through the half-period rule
+     - ``tests/test_ctrl.py``: doubled, halved, off-grid and missing edges are counted or fail.
+   * - B-6
+     - average_power passed a rail with no current; parsing passed nan, truncated and repeated
+       figures
+     - moderate
+     - Power, parse_figures and read_raw_ascii fail on each
+     - ``tests/test_measure.py``, ``tests/test_spice_parsing.py`` and ``tests/test_loop.py`` (known
+       droop and period).
+   * - B-7
+     - cml_div8 and dll held devices of their own; benches took design options under sign-off
+     - moderate
+     - Devices moved into the leaves div_output and dummy_load; the benches refuse --code and their
+       other design options under sign-off
+     - Both leaves are listed cells of ``signoff/clockgen.toml``. cml_line still holds its estimated
+       wire capacitors (open).
+   * - B-8
+     - The results table called every unlisted row met
+     - moderate
+     - tools/results_table.py judges each figure against its limit and names the run of each column
+     - ``tests/test_measure.py`` results-table cases; the README's table comes from the CI run.
+   * - B-9
+     - The loop's accuracy settings were not checked
+     - moderate
+     - Rerun at tt with reltol 5e-4 and a 5 ps step limit
+     - Not run yet (open).
+   * - R-1
+     - V-to-I lv pair saw 1.56 V at ff, 125 C, 1.89 V, and 1.67 V with the bias dead
+     - serious
+     - hv cascodes on the lv pair with gates from an rhigh divider, and a resistor bleed
+     - ``benches/cells/vtoi.sp`` from -40 to 125 C, bias alive and dead: at most 1.03 V.
+   * - R-2
+     - Bias K = 4 device and vpre replica saw 1.41 to 1.51 V before the reference ran
+     - serious
+     - hv cascodes on both drains from a divider at 2/3 of VDDA
+     - ``benches/cells/bias.sp`` with the clock held, -40 to 125 C: at most 0.87 V.
+   * - R-3
+     - The pump's start-up never let go at tt and ff_cold
+     - serious
+     - A kick inverter sensing pref lets go at every corner (``pump.sp``)
+     - Not in the loop: with the first-cut PFD the released pump settled the tt loop at -26 to -31
+       ps (design notes). Open.
+   * - R-4
+     - Pump mismatch 3.5% at VDDL 1.14 V at ss_hot
+     - serious
+     - Keep lock inside the pump's window, or equalise the pump
+     - ``pump.sp`` on the released pump: +1.71 to -3.56% at ss_hot. Open; the loop keeps the
+       first-cut pump.
+   * - R-5
+     - Bias switches charged the capacitors to 82% in a phase at ss_hot
+     - serious
+     - Buffered phases and 8u switches
+     - ``bias.sp``: charge fraction 0.983 and Gm 245 uA/V at ss_hot (199 before); its 1% check still
+       fails (open).
+   * - R-6
+     - Slow-cold crossing: div2 tails at 58 mV, converter tail at 57 mV, cmos2cml common node at
+       0.15 V
+     - serious
+     - Divider followers shifted by a resistor divider; cmos2cml with a wider pair and an lv tail
+     - ``cml_div8.sp`` at -40 C: tails 261 to 290 mV. ``cmos2cml.sp``: tail Vds 0.254 V against
+       0.124 V saturation. Converter: tail at 20 mV and 144 ps (open).
+   * - R-7
+     - Design decks still used the 5u tail unit
+     - moderate
+     - Decks brought up to the 20u/1u unit
+     - vtoi, bias, cmos2cml, cml_line and pump decks rerun; ``cml_cell.sp`` not rerun.
+   * - R-8
+     - Ratios against their comments (pump k, C_F, drain voltages)
+     - moderate
+     - Comments made true from simulation
+     - C_F 1.68 pF at tt (``loop_filter.sp``); vtoi drains 0.61 to 0.84 V; pump k 0.73 to 0.78
+       against 4/5 (open).
+   * - R-9
+     - Swing replica and V-to-I poles near the loop bandwidth
+     - serious
+     - Poles pushed to at least 100 MHz
+     - ``vtoi.sp`` AC: 115 / 163 / 203 MHz at ss_hot / tt / ff_cold; ``cml_line.sp`` AC at tt: swing
+       loop 119 MHz. The model comparison of the lock transient is not built yet (open).

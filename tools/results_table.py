@@ -24,7 +24,8 @@ def limit_text(row):
 
 
 def source(row):
-    return "model" if row["figure"].split(".")[0] == "model" else "schematic"
+    bench = row["figure"].split(".")[0]
+    return {"model": "model", "logic": "RTL"}.get(bench, "schematic")
 
 
 def row_corners(row, corners):
@@ -59,7 +60,7 @@ def read_logs(folders, runs):
                 values.setdefault(name, []).append(value)
             figures[key] = values
             match = re.search(r"^# cpu ([0-9.]+) min", text, re.M)
-            cpu[key] = match.group(1) if match else "failed"
+            cpu[key] = match.group(1) if match else ("not printed" if values else "failed")
             origin[key] = run
     return figures, cpu, origin
 
