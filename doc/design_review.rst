@@ -256,3 +256,13 @@ decks, run with ``benches/cellsim.py``.
      - Poles pushed to at least 100 MHz
      - ``vtoi.sp`` AC: 115 / 163 / 203 MHz at ss_hot / tt / ff_cold; ``cml_line.sp`` AC at tt: swing
        loop 119 MHz. The model comparison of the lock transient is not built yet (open).
+   * - F-1
+     - Planted faults: the swing replica's reference moved one tap (swing_tap), C_F drawn at half
+       its length (model_filter_cap), and a Gray-decode bit swapped in the logic (logic_gray_decode)
+     - test
+     - Each is a patch in ``tests/faults/`` that sign-off applies to a copy
+     - swing_tap is judged by preset_delay (the line bench on a patched copy at ff_cold gave a preset
+       of 1.553 ns and a shortest delay of 1.023 ns), logic_gray_decode by logic_failures (3 cases
+       fail). model_filter_cap moved bw_mhz from 16.8 to 34.6 MHz at tt on a patched copy, but
+       dll_bandwidth has no ss_hot figure without the fault, so sign-off cannot judge the catch and
+       the fault stands on the open list.
