@@ -110,7 +110,7 @@ decks, run with ``benches/cellsim.py``.
      - serious
      - Loop from a preset near T with the droop and step in one run; the two-run form where a corner
        would exceed 30 minutes
-     - CPU minutes of each bench and corner from the CI run are in the README. The loop starts from
+     - CPU minutes of each bench and corner from the CI run are in the README, about 250 for the whole run, faults included. The loop starts from
        the IP's operating point now and costs 21.1 CPU-minutes at tt and 21.7 at ff_cold, with the
        model's search and its confirming controller runs, over its 20-minute share; the ctrl bench
        costs 11 to 16 a run for nine runs. The ``dll`` bench (12.7 CPU-minutes a run) is not in the

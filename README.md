@@ -87,8 +87,10 @@ preparation (the replica sweep's half period is shorter than the top codes' dela
 sweep's top control gives 1.019 ns), so no ss_hot closed-loop figure exists yet; the controller misses
 2.5 ns at code 0 there and its samplers decide late. The `dll` bench (`benches/dll.py`) is built but
 not in the sign-off configuration, so the mismatch rows have no figure. The logic bench is not timed,
-so its CPU minutes read "not printed"; it takes well under a minute. The whole run, faults included,
-took about 270 CPU-minutes against the plan's 200.
+so its CPU minutes read "not printed"; it takes well under a minute. The timed bench runs of that
+CI run add up to 206 CPU-minutes, and with the runs that stopped early and the filter-capacitor
+fault's three model runs the whole sign-off is about 250 CPU-minutes against the plan's 200. It took
+42 minutes on 8 cores.
 
 ## Getting started
 
