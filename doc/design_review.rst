@@ -261,8 +261,10 @@ decks, run with ``benches/cellsim.py``.
        its length (model_filter_cap), and a Gray-decode bit swapped in the logic (logic_gray_decode)
      - test
      - Each is a patch in ``tests/faults/`` that sign-off applies to a copy
-     - swing_tap is judged by preset_delay (the line bench on a patched copy at ff_cold gave a preset
-       of 1.553 ns and a shortest delay of 1.023 ns), logic_gray_decode by logic_failures (3 cases
+     - swing_tap is aimed at preset_delay. In the CI run's fault copy the line bench gave a preset
+       of 1.557 ns and a shortest delay of 1.010 ns at ff_cold, but found no wavefront across the
+       chain at tt and ss_hot and stopped, which sign-off counts as an error rather than a catch,
+       so the fault stands on the open list. logic_gray_decode is caught by logic_failures (3 cases
        fail). model_filter_cap moved bw_mhz from 16.8 to 34.6 MHz at tt on a patched copy, but
        dll_bandwidth has no ss_hot figure without the fault, so sign-off cannot judge the catch and
        the fault stands on the open list.
