@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := build/venv
 CORNER ?= tt
 
-.PHONY: loop line ctrl model logic test tables check-tables results signoff corners clean
+.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs clean
 
 loop:
 	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
@@ -44,6 +44,15 @@ corners:
 	    $(PYTHON) benches/$$bench.py --corner $$corner > build/corners/$$bench.$$corner.txt 2>&1 || echo "$$bench $$corner failed"; \
 	  done; \
 	done
+
+# Cold start, calibration and a long run on the model fitted at CORNER, and the lock-transient plot
+# beside the transistors; both benches run first, outside sign-off.
+model-runs: $(VENV)/ready
+	$(VENV)/bin/pip install --quiet -r requirements-plots.txt
+	$(VENV)/bin/python benches/model_fit.py --corner $(CORNER) --folder build/model_runs/model
+	$(VENV)/bin/python benches/loop.py --corner $(CORNER) --folder build/model_runs/loop
+	$(VENV)/bin/python tools/model_runs.py --params build/model_runs/model/model_params.json \
+	  --loop build/model_runs/loop --png doc/plots/lock_transient.png | tee build/model_runs/model_runs.txt
 
 clean:
 	rm -rf build spec

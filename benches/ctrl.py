@@ -21,6 +21,12 @@ STAIR_STEPS = 8
 SWEEP_TAPS = (24, 32, 40)
 # Stop-time guess for the code 0 run, before the rest of the half period has been measured.
 REST_GUESS = 0.5e-9
+# Stop-time margins on a replica delay measured from rest and on one predicted from the bit weights.
+STOP_MARGIN = {True: 1.05, False: 1.25}
+# replica basis windows: bits 0 to 6, bits 7 and 8, the top code
+SHORT_WINDOW = 2.5e-9
+LONG_WINDOW = 6e-9
+TOP_WINDOW = 13e-9
 
 
 def relaunch_time(logic_period=LOGIC_PERIOD):
@@ -43,7 +49,29 @@ def flop(name, node, points):
     ])
 
 
-def controller_deck(code, stop, vtile="{vtile}", offset=0.0, duty=0.5, logic_period=LOGIC_PERIOD):
+def phase_sources(offset=0.0, duty=0.5):
+    """P1 .. P16 at 1 GHz, 62.5 ps apart, each a sine through 200 Ohm and two kit inverters.
+
+    The inverters square the sine into the edges a converter would give. A PWL corner is a
+    breakpoint, after which ngspice restarts with a tenth-size step, so sixteen trapezoids put 64
+    breakpoints in every nanosecond and cost twice the time points of the sines."""
+    lines = []
+    for k in range(1, 17):
+        # mid-rail crossing of the sine where the trapezoid had its mid-ramp
+        rise = 0.5e-9 + offset + k * TAP + decks.EDGE / 2
+        shift = math.sin(math.pi * (duty - 0.5))
+        phase = math.degrees(-math.pi * (duty - 0.5) - 2 * math.pi * rise / decks.REFERENCE_PERIOD) % 360
+        source = f"sin({{vlogic * {0.5 + 0.5 * shift:.5f}}} {{vlogic / 2}} {1 / decks.REFERENCE_PERIOD:.6g} 0 0 {phase:.4f})"
+        lines += [
+            f"vph{k} ph{k}_src 0 {source}",
+            f"rph{k} ph{k}_src ph{k}_drive 200",
+            f"xph{k}_inv0 ph{k}_s0 ph{k}_drive vbench 0 sg13g2_inv_2",
+            f"xph{k}_inv1 p{k}c ph{k}_s0 vbench 0 sg13g2_inv_2",
+        ]
+    return "\n".join(lines)
+
+
+def controller_deck(code, stop, vtile="{vtile}", offset=0.0, duty=0.5, logic_period=LOGIC_PERIOD, sines=False):
     ph = " ".join(decks.PHASES)
     bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
     launch = 0.7e-9
@@ -51,7 +79,7 @@ def controller_deck(code, stop, vtile="{vtile}", offset=0.0, duty=0.5, logic_per
     return "\n".join([
         decks.supplies(vtile),
         "vctrl_rst ctrl_rst_b 0 pwl(0 0 0.1n 0 0.13n {vlogic})",
-        decks.phase_sources(stop, offset=offset, duty=duty),
+        phase_sources(offset, duty) if sines else decks.phase_sources(stop, offset=offset, duty=duty),
         decks.code_sources(code),
         decks.driven_clock("clk_logic", "clk_logic", logic_clock(logic_period, stop)),
         flop("run", "run", decks.level_points([(0, 1)])),
@@ -110,18 +138,61 @@ def count_glitches(edges, allowed, tap=TAP, tolerance=6e-12):
 
 # Replica alone
 
-def replica_alone(context, jobs, name="replica", halves=None, width=4e-9):
-    """Rise and fall delay (s) of the replica through its level shifter into the pulse generator, for
-    (code, vtile) jobs. q carries the controller's own loads, which slow its edges as in the loop.
+def basis_timeline(jobs):
+    """Start of each job's segment (s) and the run's end; each segment is three windows long."""
+    starts, now = [], 0.0
+    for _code, _vtile, window in jobs:
+        starts.append(now)
+        now += 3 * window
+    return starts, now
 
-    Without halves each job takes the first edges from rest. With halves (the expected half period
-    of each job) q toggles at that rate and the second edges count, because the large loads do not
-    settle within a short half period and the replica is then up to a tap quicker than from rest."""
+
+def segment_delays(q_edges, rs_edges, starts, jobs):
+    """Replica delay (q to rs, s) of the one q rise and one q fall in each job's segment.
+
+    The q rise is due one window into the segment and the fall two windows in; rs must follow
+    each within one window."""
+    delays = []
+    for start, (code, vtile, window) in zip(starts, jobs):
+        found = []
+        for edge, due in (("rise", start + window), ("fall", start + 2 * window)):
+            launched = [time for time in q_edges[edge] if due - 0.1e-9 < time < due + 0.2e-9]
+            if len(launched) != 1:
+                raise measure.MeasureError(f"replica code {code} at {vtile} V: {len(launched)} q {edge}s where one was due")
+            arrived = [time for time in rs_edges[edge] if launched[0] < time < launched[0] + window]
+            if not arrived:
+                raise measure.MeasureError(f"replica code {code} at {vtile} V: no rs {edge} within the window")
+            found.append(arrived[0] - launched[0])
+        delays.append(tuple(found))
+    return delays
+
+
+def replica_basis(context, jobs, name="replica", maxstep=100e-12):
+    """Rise and fall delay (s) of the replica through its level shifter, from rest, for (code,
+    vtile, window) jobs, all in one transient. q carries the controller's own loads.
+
+    Each job sets its code and tile supply while q is low, then q rises after one window and
+    falls after two. These figures only choose codes, the staircase and stop times, so a 100 ps
+    step limit serves; the judged delays come from the controller runs themselves."""
+    starts, stop = basis_timeline(jobs)
     bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
+
+    # codes and tile supply per segment, q as a pulse train
+    codes = {bit: [] for bit in range(decks.CODE_BITS)}
+    supply, pulses = [], []
+    for start, (code, vtile, window) in zip(starts, jobs):
+        for bit in range(decks.CODE_BITS):
+            codes[bit].append((start, (code >> bit) & 1))
+        supply.append((start, vtile))
+        pulses += [(start + window, 1), (start + 2 * window, 0)]
+    tile_points = [f"0 {supply[0][1]:.4f}"]
+    for (when, level), (_, previous) in zip(supply[1:], supply):
+        tile_points += [f"{when * 1e9:.4f}n {previous:.4f}", f"{(when + 0.2e-9) * 1e9:.4f}n {level:.4f}"]
     lines = [
-        decks.supplies(f"{jobs[0][1]:.4f}"),
-        decks.code_sources(0),
-        "vin in_src 0 pulse(0 {vlogic} 0.5n 30p 30p 4n 8n)",
+        decks.supplies(f"pwl({' '.join(tile_points)})"),
+        "\n".join(decks.pwl_source(f"vcode{bit}", f"code{bit}", decks.level_points(codes[bit]))
+                  for bit in range(decks.CODE_BITS)),
+        decks.pwl_source("vin", "in_src", decks.level_points(pulses)),
         "rin in_src in_in 200",
         "xin_inv0 in_s0 in_in vbench 0 sg13g2_inv_2",
         "xin_inv1 q in_s0 vbench 0 sg13g2_inv_2",
@@ -133,33 +204,15 @@ def replica_alone(context, jobs, name="replica", halves=None, width=4e-9):
         "xbuf q vddl alone_clk vtile vddl 0 clock_buf",
         "calone_clk alone_clk 0 0.5p",
         "xprescale q alone_pre vddl 0 prescale4",
-        ".options klu reltol=2e-3",
-        ".control",
     ]
+    body = "\n".join(lines) + "\n" + decks.save_and_write(name, ["v(q)", "v(rs)"], stop=f"{stop * 1e9:.3f}n",
+                                                          maxstep=f"{maxstep * 1e12:.0f}p")
+    context.run(name, body)
+    waves = context.waves(name)
     half = context.vlogic / 2
-    windows = {}
-    for index, job in enumerate(jobs):
-        code, vtile = job
-        window, edge = (halves[job], 2) if halves else (width, 1)
-        windows[job] = window
-        lines += [f"alter vcode{bit} dc={context.vlogic * ((code >> bit) & 1)}" for bit in range(decks.CODE_BITS)]
-        lines += [
-            f"alter vtile dc={vtile:.4f}",
-            f"alter @vin[pulse] = [ 0 {context.vlogic} 0.5n 30p 30p {(window - 30e-12) * 1e9:.4f}n {2 * window * 1e9:.4f}n ]",
-            f"tran 5p {(0.6e-9 + (2 * edge + 1) * window) * 1e9:.3f}n 0 10p",
-            f"meas tran rise_{index} trig v(q) val={half} rise={edge} targ v(rs) val={half} rise={edge}",
-            f"meas tran fall_{index} trig v(q) val={half} fall={edge} targ v(rs) val={half} fall={edge}",
-        ]
-    lines.append(".endc")
-    output = context.run(name, "\n".join(lines))
-    values = parse_figures(output, [f"{edge}_{index}" for index in range(len(jobs)) for edge in ("rise", "fall")])
-    delays = {}
-    for index, job in enumerate(jobs):
-        rise, fall = values[f"rise_{index}"], values[f"fall_{index}"]
-        if not 0 < rise < windows[job] or not 0 < fall < windows[job]:
-            raise measure.MeasureError(f"replica code {job[0]} at {job[1]} V: edges outside the window")
-        delays[job] = (rise, fall)
-    return delays
+    edges = {node: {edge: measure.crossings(waves["time"], waves[f"v({node})"], half, edge) for edge in ("rise", "fall")}
+             for node in ("q", "rs")}
+    return dict(zip([(code, vtile) for code, vtile, _ in jobs], segment_delays(edges["q"], edges["rs"], starts, jobs)))
 
 
 # Controller runs
@@ -224,6 +277,41 @@ def loop_delays(waves, rises, falls, half):
             {name: measure.mean(values) for name, values in output.items()})
 
 
+def replica_delays(waves, rises, falls, half):
+    """Replica and shifter delay (q edge to the rs edge of the same sense) of every q edge whose rs
+    edge arrived before the next q edge, keyed by the q edge."""
+    time = waves["time"]
+    rs = {edge: measure.crossings(time, waves["v(xctrl.rs)"], half, edge) for edge in ("rise", "fall")}
+    edges = sorted([(edge, "rise") for edge in rises] + [(edge, "fall") for edge in falls])
+    delays = {}
+    for (edge, sense), following in zip(edges, [edge for edge, _ in edges[1:]] + [time[-1]]):
+        arrived = [arrival for arrival in rs[sense] if edge < arrival < following]
+        if arrived:
+            delays[edge] = arrived[0] - edge
+    return delays
+
+
+def period_expectation(rises, falls, replica, pulse, output):
+    """allowed(start, end) for count_glitches: the tap counts of the period from start to end,
+    from the loop delay of each of its two halves. A half launched by a q rise takes the rising
+    replica and pulse delays and ends on a falling q edge, so it takes the falling output delay."""
+    opposite = {"rise": "fall", "fall": "rise"}
+    sense = {edge: "rise" for edge in rises} | {edge: "fall" for edge in falls}
+    edges = sorted(sense)
+
+    def loop_delay(edge):
+        if edge not in replica:
+            raise measure.MeasureError(f"q edge at {edge * 1e9:.3f} ns has no replica arrival before the next q edge")
+        return replica[edge] + pulse[sense[edge]] + output[opposite[sense[edge]]]
+
+    def allowed(start, end):
+        middle = [edge for edge in edges if start < edge < end]
+        if len(middle) != 1 or sense[middle[0]] == sense[start]:
+            raise measure.MeasureError(f"{len(middle)} q edges inside the period from {start * 1e9:.3f} ns, one expected")
+        return {high + low for high in half_taps(loop_delay(start)) for low in half_taps(loop_delay(middle[0]))}
+    return allowed
+
+
 def bisect_time(time, when):
     low, high = 0, len(time) - 1
     while low < high:
@@ -242,10 +330,10 @@ class Run:
         self.label, self.code, self.levels, self.hold, self.duty = label, code, levels, hold, duty
         self.periods, self.needed = periods, needed
 
-    def level_at(self, when):
+    def step_at(self, when):
         if len(self.levels) == 1 or when < relaunch_time():
-            return self.levels[0]
-        return self.levels[min(len(self.levels) - 1, int((when - relaunch_time()) // self.hold))]
+            return 0
+        return min(len(self.levels) - 1, int((when - relaunch_time()) // self.hold))
 
     def supply(self):
         if len(self.levels) == 1:
@@ -257,20 +345,15 @@ class Run:
         return f"pwl({' '.join(points)})"
 
 
-def judge(context, run, replica, stop, needed=2):
-    """Periods and glitches of one run against the replica-alone delays at its tile supply."""
-    body = controller_deck(run.code, stop, run.supply(), duty=run.duty)
+def judge(context, run, stop, needed=2):
+    """Periods and glitches of one run, each period against the loop delays of its own two halves."""
+    body = controller_deck(run.code, stop, run.supply(), duty=run.duty, sines=True)
     half = context.vlogic / 2
     waves = waves_of(context, f"ctrl_{run.label}", body, stop)
     rises, falls = launched_edges(waves, half)
     pulse, output = loop_delays(waves, rises, falls, half)
-
-    def allowed(start, end):
-        taps = set()
-        for level in {run.level_at(start), run.level_at(end)}:
-            rise, fall = replica[(run.code, level)]
-            taps |= allowed_taps(output["rise"] + rise + pulse["rise"], output["fall"] + fall + pulse["fall"])
-        return taps
+    replica = replica_delays(waves, rises, falls, half)
+    allowed = period_expectation(rises, falls, replica, pulse, output)
 
     # The relaunched rise is off the grid by design. The first fall is on the grid but about 15 ps
     # quicker, because clock_buf only enables the tile clock on it, so the tile's first edge is the
@@ -280,12 +363,16 @@ def judge(context, run, replica, stop, needed=2):
     if len(periods) < needed:
         raise measure.MeasureError(f"{run.label}: {len(periods)} whole periods after the relaunch, {needed} needed")
     bad = sum(count_glitches(edges, allowed) for edges in sequences if len(edges) > 1)
-    expected = sorted(allowed(rises[1], rises[1]))
+    first = next(edges for edges in sequences if len(edges) > 1)
+    expected = sorted(allowed(first[0], first[1]))
+    launched = {sense: [replica[edge] for edge in edges[1:] if edge in replica] for sense, edges in
+                (("rise", rises), ("fall", falls))}
     print(f"# {run.label}: code {run.code}, {len(periods)} periods, mean {measure.mean(periods) * 1e9:.4f} ns, "
           f"{min(periods) / TAP:.0f} to {max(periods) / TAP:.0f} taps against {expected[0]} to {expected[-1]}, "
+          f"replica {measure.mean(launched['rise']) * 1e12:.0f}/{measure.mean(launched['fall']) * 1e12:.0f} ps, "
           f"pulse {pulse['rise'] * 1e12:.0f}/{pulse['fall'] * 1e12:.0f} ps, "
           f"output {output['rise'] * 1e12:.0f}/{output['fall'] * 1e12:.0f} ps, glitches {bad}")
-    return measure.mean(periods), bad, (pulse, output)
+    return measure.mean(periods), bad, (pulse, output), (rises, falls, replica)
 
 
 def longest_period(high_delay, low_delay):
@@ -311,6 +398,20 @@ def staircase(vtile, delay, slope):
     return [round(min(1.26, max(0.9, vtile + direction * index * step)), 4) for index in range(STAIR_STEPS)]
 
 
+def staircase_moves(run, rises, falls, replica):
+    """How far (taps) the in-loop replica delay moved from the first arrival of each sense to the
+    arrivals on the last level of a staircase run. The relaunched rise starts from rest and is
+    left out."""
+    moved = []
+    for edges in (rises[1:], falls):
+        timed = [edge for edge in edges if edge in replica]
+        late = [replica[edge] for edge in timed if run.step_at(edge) == len(run.levels) - 1]
+        if not timed or not late or run.step_at(timed[0]) == len(run.levels) - 1:
+            raise measure.MeasureError(f"{run.label}: no replica arrival before or on the last level of the staircase")
+        moved.append(abs(measure.mean(late) - replica[timed[0]]) / TAP)
+    return moved
+
+
 def main():
     parser = bench_arguments()
     if os.environ.get("SIGNOFF_HEADER") and len(sys.argv) > 1:
@@ -319,62 +420,74 @@ def main():
     context = bench_context(args)
     vtile = round(context.vtile, 4)
 
-    # replica bit weights at this tile supply, and its slope for the staircase
-    basis = [0] + [1 << bit for bit in range(decks.CODE_BITS)]
+    # replica bit weights at this tile supply, its slope for the staircase, and the top code
     probe = round(vtile + (0.05 if vtile < 1.08 else -0.05), 4)
-    alone = replica_alone(context, [(code, vtile) for code in basis] + [(0, probe), (1 << 7, probe)], width=8e-9)
+    jobs = [(code, vtile, SHORT_WINDOW if code < 1 << 7 else LONG_WINDOW)
+            for code in [0] + [1 << bit for bit in range(decks.CODE_BITS)]]
+    jobs += [(0, probe, SHORT_WINDOW), (1 << 7, probe, LONG_WINDOW), (decks.TOP_CODE, vtile, TOP_WINDOW)]
+    alone = replica_basis(context, jobs)
     mean = {job: sum(value) / 2 for job, value in alone.items()}
-    weights = {bit: mean[(1 << bit, vtile)] - mean[(0, vtile)] for bit in range(decks.CODE_BITS)}
     slope = (mean[(1 << 7, probe)] / mean[(1 << 7, vtile)] - 1) / (probe - vtile)
 
+    # Loads on adjacent nodes add more than their sum, so the bit weights are scaled to give the
+    # top code's own delay. In the loop the middle codes still come out up to a fifth slower.
+    bare = {bit: mean[(1 << bit, vtile)] - mean[(0, vtile)] for bit in range(decks.CODE_BITS)}
+    excess = max(1.0, (mean[(decks.TOP_CODE, vtile)] - mean[(0, vtile)]) / sum(bare.values()))
+    weights = {bit: weight * excess for bit, weight in bare.items()}
+
+    def predicted(code):
+        return mean[(0, vtile)] + sum(weights[bit] for bit in range(decks.CODE_BITS) if (code >> bit) & 1)
+
+    def replica_guess(run):
+        lowest = min(1 + slope * (level - vtile) for level in run.levels)
+        highest = max(1 + slope * (level - vtile) for level in run.levels)
+        measured = (run.code, vtile) in alone
+        scale = max(lowest, highest, 1.0) * STOP_MARGIN[measured]
+        return [edge * scale for edge in (alone[(run.code, vtile)] if measured else (predicted(run.code),) * 2)]
+
     # fastest code
-    rise, fall = alone[(0, vtile)]
-    shortest = Run("short", 0, [vtile], 0)
-    period_short, bad, (pulse, output) = judge(context, shortest, alone,
-                                               stop_time(3.6, rise + REST_GUESS, fall + REST_GUESS), needed=4)
+    shortest = Run("short", 0, [vtile], 0, periods=3.6, needed=4)
+    rise, fall = replica_guess(shortest)
+    period_short, bad, (pulse, output), _ = judge(context, shortest,
+                                                  stop_time(shortest.periods, rise + REST_GUESS, fall + REST_GUESS),
+                                                  shortest.needed)
     rest = (pulse["rise"] + pulse["fall"] + output["rise"] + output["fall"]) / 2
 
     # codes for 24, 32 and 40 taps a half period, with the tile supply stepped across a tap at 24
     wanted = {taps: (taps - LEAD - 0.5) * TAP - rest for taps in SWEEP_TAPS}
     codes = {taps: code_for(weights, mean[(0, vtile)], wanted[taps]) for taps in SWEEP_TAPS}
     first = codes[SWEEP_TAPS[0]]
-    levels = staircase(vtile, mean[(0, vtile)] + sum(weights[bit] for bit in range(decks.CODE_BITS) if (first >> bit) & 1),
-                       slope)
+    levels = staircase(vtile, predicted(first), slope)
+    print(f"# tile {vtile} V: replica {mean[(0, vtile)] * 1e9:.4f} ns at code 0 and {mean[(decks.TOP_CODE, vtile)] * 1e9:.4f} ns "
+          f"at the top code from rest, rest of the half period {rest * 1e9:.4f} ns, codes {codes}, "
+          f"staircase {levels[0]} to {levels[-1]} V")
+
     # Each level of the staircase holds for a little over one half period, so every level times at
     # least one arrival. The first half period after the relaunch starts from rest and can be up to
-    # 6 taps longer than the rest, so each run has about a third of a period to spare.
+    # 6 taps longer than the rest. The staircase run ends a little over one period after its last
+    # step, a run of two periods needs its third fall, and one of one period its third rise.
     hold = 0.55 * 2 * SWEEP_TAPS[0] * TAP
     runs = [
-        Run(f"n{SWEEP_TAPS[0]}_steps", first, levels, hold, duty=0.48, periods=STAIR_STEPS * 0.55 + 1, needed=4),
-        Run(f"n{SWEEP_TAPS[1]}", codes[SWEEP_TAPS[1]], [vtile], duty=0.52),
-        Run(f"n{SWEEP_TAPS[2]}", codes[SWEEP_TAPS[2]], [vtile]),
-        Run("long", decks.TOP_CODE, [vtile], periods=2.6, needed=1),
+        Run(f"n{SWEEP_TAPS[0]}_steps", first, levels, hold, duty=0.48, needed=4),
+        Run(f"n{SWEEP_TAPS[1]}", codes[SWEEP_TAPS[1]], [vtile], duty=0.52, periods=2.55),
+        Run(f"n{SWEEP_TAPS[2]}", codes[SWEEP_TAPS[2]], [vtile], periods=2.55),
+        Run("long", decks.TOP_CODE, [vtile], periods=2.03, needed=1),
     ]
-    alone.update(replica_alone(context, [(decks.TOP_CODE, vtile)], "replica_top", width=20e-9))
-
-    # The sum of the bit weights is up to a third short of the replica at the upper codes, so the
-    # toggling rate allows for that.
-    def expected_half(code, level):
-        delay = mean[(0, vtile)] + sum(weights[bit] for bit in range(decks.CODE_BITS) if (code >> bit) & 1)
-        return (math.ceil((1.5 * delay + rest) / TAP) + LEAD) * TAP
-
-    jobs = sorted({(run.code, level) for run in runs[:-1] for level in run.levels})
-    toggled = replica_alone(context, jobs, "replica_toggled", halves={job: expected_half(*job) for job in jobs})
-    alone.update(toggled)
-    moved = [abs(alone[(first, levels[-1])][edge] - alone[(first, levels[0])][edge]) / TAP for edge in (0, 1)]
-    # One edge of the replica moving across a whole tap takes its half period's sample across one.
-    if max(moved) < 1:
-        raise measure.MeasureError(f"the tile staircase moves the replica by only {max(moved):.2f} tap")
-    print(f"# tile {vtile} V: replica {mean[(0, vtile)] * 1e9:.4f} ns at code 0, rest of the half period "
-          f"{rest * 1e9:.4f} ns, codes {codes}, staircase {levels[0]} to {levels[-1]} V "
-          f"moving the replica {moved[0]:.2f}/{moved[1]:.2f} taps")
-
     results = {}
     for run in runs:
-        rise, fall = max(alone[(run.code, level)] for level in run.levels)
-        stop = stop_time(run.periods, output["rise"] + rise + pulse["rise"], output["fall"] + fall + pulse["fall"])
-        results[run.label], glitches, _ = judge(context, run, alone, stop, run.needed)
+        rise, fall = replica_guess(run)
+        high, low = rise + pulse["rise"] + output["fall"], fall + pulse["fall"] + output["rise"]
+        stop = stop_time(run.periods, high, low)
+        if len(run.levels) > 1:
+            stop = relaunch_time() + len(run.levels) * run.hold + 1.2 * longest_period(high, low)
+        results[run.label], glitches, _, edges = judge(context, run, stop, run.needed)
         bad += glitches
+        if len(run.levels) > 1:
+            moved = staircase_moves(run, *edges)
+            print(f"# {run.label}: the staircase moved the replica {moved[0]:.2f}/{moved[1]:.2f} taps")
+            # One edge of the replica moving across a whole tap takes its half period's sample across one.
+            if max(moved) < 1:
+                raise measure.MeasureError(f"the tile staircase moves the replica by only {max(moved):.2f} tap")
 
     print(f"period_min_ns = {period_short * 1e9:.4f}")
     print(f"period_max_ns = {results['long'] * 1e9:.4f}")

@@ -59,8 +59,20 @@ def phase_sources(stop, offset=0.0, duty=0.5):
                      for k in range(1, 17))
 
 
-def code_sources(code):
-    return "\n".join(f"vcode{bit} code{bit} 0 {{vlogic * {(code >> bit) & 1}}}" for bit in range(CODE_BITS))
+# the logic's code register after reset (RESET_CODE in rtl/clockgen_logic.sv)
+RESET_CODE = 0x108
+
+
+def code_sources(code, written=None):
+    """Code bits held at code, or at the reset code until a register write at time written (s)."""
+    if written is None:
+        return "\n".join(f"vcode{bit} code{bit} 0 {{vlogic * {(code >> bit) & 1}}}" for bit in range(CODE_BITS))
+    lines = []
+    for bit in range(CODE_BITS):
+        start, end = (RESET_CODE >> bit) & 1, (code >> bit) & 1
+        lines.append(pwl_source(f"vcode{bit}", f"code{bit}", [(0.0, start), (written, start), (written + EDGE, end)])
+                     if start != end else f"vcode{bit} code{bit} 0 {{vlogic * {start}}}")
+    return "\n".join(lines)
 
 
 def flopped_control(name, node, clock, points):

@@ -14,8 +14,15 @@ PRESET_END = 72e-9
 UP_END = 104e-9
 STOP = 132e-9
 BIAS_SETTLE = 150e-9
-WINDOW = 4e-9
 TAPS = [0, 4, 8, 12, 16]
+
+# measurement window, in reference periods before the end of each phase
+# A slow line needs a wider window for its wavefronts to reach P16 before the control moves on,
+# so the window grows a period at a time until WAVEFRONTS of them arrive, up to WIDEST.
+NARROWEST = 4
+WIDEST = 12
+WAVEFRONTS = 2
+CELL_STEP = 0.5
 
 # settling limits
 BIAS_TOLERANCE = 0.01
@@ -67,6 +74,46 @@ def check_stopped(name, time, trace, start, stop, step):
         raise measure.MeasureError(f"{name} still moving between {start * 1e9:.1f} and {stop * 1e9:.1f} ns: "
                                    f"{moved * 1e3:.1f} mV")
     return moved
+
+
+def follow_wavefronts(tap_edges, start, end, period=decks.REFERENCE_PERIOD):
+    """Delays of the wavefronts launched at the first tap in [start, end) that reach the last tap by end.
+
+    tap_edges holds the edge times of every tap in order. A step from one tap to the next must be
+    shorter than CELL_STEP of a period, so a wavefront is never taken for its neighbour. Also returns
+    the furthest tap that any of these wavefronts reached."""
+    if len(tap_edges) < 2:
+        raise measure.MeasureError("a chain needs two taps or more")
+    delays = []
+    furthest = 0
+    for launch in (edge for edge in tap_edges[0] if start <= edge < end):
+        current = launch
+        reached = 0
+        for index, edges in enumerate(tap_edges[1:], start=1):
+            following = [edge for edge in edges if current < edge <= current + CELL_STEP * period]
+            if not following or following[0] > end:
+                break
+            current = following[0]
+            reached = index
+        furthest = max(furthest, reached)
+        if reached == len(tap_edges) - 1:
+            delays.append(current - launch)
+    return delays, furthest
+
+
+def line_window(name, tap_edges, end, period=decks.REFERENCE_PERIOD):
+    """Start of the narrowest window before end in which WAVEFRONTS wavefronts cross the chain, and their mean delay."""
+    for periods in range(NARROWEST, WIDEST + 1):
+        start = end - periods * period
+        delays, furthest = follow_wavefronts(tap_edges, start, end, period)
+        if len(delays) >= WAVEFRONTS:
+            return start, sum(delays) / len(delays)
+    launched = len([edge for edge in tap_edges[0] if start <= edge < end])
+    if not launched:
+        raise measure.MeasureError(f"{name}: no edge at P0 between {start * 1e9:.1f} and {end * 1e9:.1f} ns")
+    raise measure.MeasureError(f"{name}: {len(delays)} of {launched} wavefronts launched between {start * 1e9:.1f} "
+                               f"and {end * 1e9:.1f} ns reached P{len(tap_edges) - 1} in time, "
+                               f"{WAVEFRONTS} needed; the furthest tap reached was P{furthest}")
 
 
 def bias_state(context):
@@ -133,29 +180,30 @@ def main():
     context = bench_context(args)
 
     bias = bias_state(context)
-    vectors = ([f"v(p{k}{side})" for k in TAPS for side in "pn"] + [f"v(p{k}c)" for k in range(17)]
+    vectors = ([f"v(p{k}{side})" for k in range(17) for side in "pn"] + [f"v(p{k}c)" for k in range(17)]
                + ["v(vctl)", "v(vbn)", "v(vtail)"])
     context.run("line", line_deck(bias) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n", uic=True))
     waves = context.waves("line")
     time = waves["time"]
-    taps = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0) for k in TAPS]
+    taps = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0)
+            for k in range(17)]
 
     figures = {}
     for name, end in (("delay_preset_ns", PRESET_END), ("delay_min_ns", UP_END), ("delay_max_ns", STOP)):
-        start, stop = end - WINDOW, end - 1e-9
+        start, figures[name] = line_window(name, taps, end)
+        stop = end - 1e-9
         bias_error = check_settled("vbn", time, waves["v(vbn)"], start, stop, BIAS_TOLERANCE, target=bias["vbn"])
         tail_error = check_settled("vtail", time, waves["v(vtail)"], start, stop, BIAS_TOLERANCE)
         moved = 0.0
         if name != "delay_preset_ns":
             moved = check_stopped("vctl", time, waves["v(vctl)"], start, stop, CONTROL_STEP)
-        figures[name] = measure.chain_delay(taps, start, stop, 0.6e-9)
         control = measure.mean([value for moment, value in zip(time, waves["v(vctl)"]) if start <= moment <= stop])
-        print(f"# {name}: vctl {control:.3f} V (moved {moved * 1e3:.2f} mV), vbn within {bias_error * 100:.2f}%, "
-              f"vtail within {tail_error * 100:.2f}%")
+        print(f"# {name}: {figures[name] * 1e9:.4f} ns from {start * 1e9:.0f} ns, vctl {control:.3f} V "
+              f"(moved {moved * 1e3:.2f} mV), vbn within {bias_error * 100:.2f}%, vtail within {tail_error * 100:.2f}%")
 
     converters = []
     for k in TAPS:
-        cml = [edge for edge in taps[TAPS.index(k)] if PRESET_END - WINDOW <= edge <= PRESET_END - 1e-9]
+        cml = [edge for edge in taps[k] if PRESET_END - NARROWEST * decks.REFERENCE_PERIOD <= edge <= PRESET_END - 1e-9]
         cmos = measure.crossings(time, waves[f"v(p{k}c)"], context.vlogic / 2)
         pairs = [pair for pair in measure.pair_after(cml, cmos, 0.3e-9) if pair[1] is not None]
         if not pairs:

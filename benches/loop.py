@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """loop bench: the 250 MHz code from the transistor controller, then the whole IP closed at one corner."""
 
+import math
 import os
 
 import ctrl
@@ -8,7 +9,8 @@ import decks
 import measure
 import model_fit as model_bench
 from model_fit import model_period
-from spice import bench_arguments, bench_context, run_bench, settled_bias, start_lines
+from model import dll as model_dll  # noqa: E402  (model_fit puts the project root on the path)
+from spice import SimulationError, bench_arguments, bench_context, run_bench, settled_bias, start_lines
 
 TARGET = 4e-9
 TAP = decks.REFERENCE_PERIOD / 16
@@ -17,7 +19,9 @@ LOGIC_PERIOD = 8e-9
 
 SEARCH_CLOCK = 2e-9
 SEARCH_STEPS = 3
-SEARCH_STOP = 22e-9
+NEAR = 3
+NUDGES = 4
+SEARCH_STOP = model_bench.SEARCH_STOP
 
 # schedule of the closed-loop run (s)
 # The run starts from the IP's operating point with the bias held at a bias-only run's values. The
@@ -25,64 +29,95 @@ SEARCH_STOP = 22e-9
 RELEASE = 4e-9
 DROOP = 80e-9
 STEP = DROOP + 20e-9
-STOP = STEP + 10e-9
-PHASE_STEP = 50e-12
+# A 100 ps step leaves a tail of beta * 100 ps, 10 ps at tt, and stays inside the lock detector's two taps.
+PHASE_STEP = 100e-12
+# Where the whole IP finds no operating point with the searched code in the replica (at ss_hot
+# codes 61 and 0 fail, 200 and 264 converge), the code starts at the logic's reset value and is
+# written long before the release, as the logic does through its register port.
+CODE_WRITE = 1e-9
+STEP_CYCLES = 25
+STOP = STEP + (STEP_CYCLES + 3) * decks.REFERENCE_PERIOD
 POWER_WINDOW = (DROOP - 16e-9, DROOP)
 
 PHASES = [f"v(xdut.p{k}c)" for k in range(1, 17)]
 CML = ["v(xdut.xdll.p0p)", "v(xdut.xdll.p0n)", "v(xdut.xdll.p16p)", "v(xdut.xdll.p16n)"]
 
 
-def find_code(context, vtile, target=TARGET):
+def find_code(context, params, vtile, target=TARGET):
     """Replica code for a 64-tap period: the model's search, confirmed on the transistor controller.
 
     When the transistors give another whole number of taps, the model's target moves by the
-    difference and the search runs again, at most SEARCH_STEPS times."""
-    params, _ = model_bench.period_model(context, vtile)
-    aim = target
-    for step in range(SEARCH_STEPS):
-        code = centred(params, model_bench.search_code(params, vtile, aim), vtile)
-        edges = ctrl.run_controller(context, code, SEARCH_STOP, f"confirm{step}", vtile=vtile,
+    difference and the search runs again, at most SEARCH_STEPS times. A code within NEAR taps is
+    stepped one code at a time toward the target on transistors instead, at most NUDGES times,
+    because near a coarse tap the fine bank moves the period in steps the model does not resolve."""
+    wanted = round(target / TAP)
+    tries = 0
+
+    def confirm(code):
+        nonlocal tries
+        edges = ctrl.run_controller(context, code, SEARCH_STOP, f"confirm{tries}", vtile=vtile,
                                     logic_period=SEARCH_CLOCK)
+        tries += 1
         measured = measure.mean(ctrl.settled_periods(edges, ctrl.relaunch_time(SEARCH_CLOCK)))
-        taps = round(measured / TAP)
-        print(f"# code {code}: {measured * 1e9:.4f} ns ({taps} taps) on the transistor controller")
-        if taps == round(target / TAP):
+        print(f"# code {code}: {measured * 1e9:.4f} ns ({round(measured / TAP)} taps) on the transistor controller")
+        return round(measured / TAP)
+
+    aim = target
+    for _ in range(SEARCH_STEPS):
+        code = centred(params, model_bench.search_code(params, vtile, aim), vtile)
+        taps = confirm(code)
+        if taps == wanted:
             return code
-        aim -= (taps - round(target / TAP)) * TAP
+        if abs(taps - wanted) <= NEAR:
+            direction = 1 if taps < wanted else -1
+            for _ in range(NUDGES):
+                code += direction
+                if not 0 <= code <= decks.TOP_CODE:
+                    break
+                nudged = confirm(code)
+                if nudged == wanted:
+                    return code
+                if (nudged - wanted) * direction > 0:
+                    break
+        aim -= (taps - wanted) * TAP
     raise measure.MeasureError(f"no code gave {target * 1e9:.1f} ns on transistors in {SEARCH_STEPS} searches")
 
 
-def centred(params, code, vtile):
-    """The middle code of the run of neighbours that the model gives the same period.
+def centred(params, code, vtile, reach=32):
+    """Of the codes within reach of the searched one that the model gives the same period, the one
+    whose half periods sit farthest from a tap boundary.
 
-    The search ends at the edge of that run, so the replica delay sits at a tap boundary, and the
-    converters' delay in the closed loop can push a half period over it."""
+    The search ends at the edge of that set, so the replica delay sits at a tap boundary, and the
+    converters' delay in the closed loop can push a half period over it (at tt, code 155 ran 65 taps
+    closed although the controller alone ran it at 64)."""
     period = model_period.period(params, code, vtile)
+    aperture = params.aperture / params.tap
 
-    def same(candidate):
-        return 0 <= candidate <= decks.TOP_CODE and model_period.period(params, candidate, vtile) == period
+    def margin(candidate):
+        synth = model_period.Synth(params, candidate, vtile)
+        distances = []
+        for level in (0, 1):
+            x = (synth.d_s(level) + synth.d_o(level)) / params.tap + aperture
+            distances.append(min(x - math.floor(x), math.ceil(x) - x))
+        return min(distances) * params.tap
 
-    low, high = code, code
-    while same(low - 1):
-        low -= 1
-    while same(high + 1):
-        high += 1
-    middle = (low + high) // 2
-    print(f"# codes {low} to {high} give {period * 1e9:.4f} ns in the model; code {middle} is their middle")
-    return middle
+    candidates = [candidate for candidate in range(max(0, code - reach), min(decks.TOP_CODE, code + reach) + 1)
+                  if model_period.period(params, candidate, vtile) == period]
+    best = max(candidates, key=lambda candidate: (round(margin(candidate), 15), -abs(candidate - code)))
+    print(f"# {len(candidates)} codes near {code} give {period * 1e9:.4f} ns in the model; code {best} has "
+          f"its half periods {margin(best) * 1e12:.1f} ps from a tap boundary")
+    return best
 
 
-def loop_deck(code, vtile, bias):
+def loop_deck(code, vtile, bias, written=None):
     bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
-    droop = f"pwl(0 {vtile} {DROOP * 1e9}n {vtile} {(DROOP + 1e-9) * 1e9}n {vtile - 0.1})"
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, STOP, delay=0.2e-9, steps=[(STEP, PHASE_STEP)])
     # preset from the flop's QN, so it is asserted from reset until the first logic clock edge after RELEASE
     release = decks.level_points([(0, 0), (RELEASE, 1)])
     relaunch = decks.level_points([(0, 0), (RELEASE + LOGIC_PERIOD, 1), (RELEASE + 2 * LOGIC_PERIOD, 0)])
     return "\n".join([
-        decks.supplies(droop),
-        decks.code_sources(code),
+        decks.supplies(f"pwl(0 {vtile} {DROOP * 1e9}n {vtile} {(DROOP + 1e-9) * 1e9}n {vtile - 0.1})"),
+        decks.code_sources(code, written=written),
         decks.driven_clock("ref", "ref_in", reference),
         decks.flopped_control("preset", "preset_q", "clk_logic", release),
         decks.flopped_control("enable", "pfd_en", "clk_logic", release),
@@ -104,7 +139,14 @@ def main():
     context = bench_context(args)
     vtile = context.vtile
 
-    code = find_code(context, vtile) if args.code is None else args.code
+    # model fitted to the blocks at this corner
+    bias = settled_bias(context)
+    points, _, _, pumps, c_f = model_bench.dll_blocks(context, bias)
+    response = model_bench.line_step_response(context.waves("line_sweep"))
+    period_params, _ = model_bench.period_model(context, vtile)
+    params = model_bench.fit(points, c_f, pumps, period_params, response)
+
+    code = find_code(context, params, vtile) if args.code is None else args.code
     print(f"# 250 MHz code {code}")
     low_edges = ctrl.run_controller(context, code, SEARCH_STOP, "static_low", vtile=vtile - 0.1,
                                     logic_period=SEARCH_CLOCK)
@@ -112,9 +154,19 @@ def main():
 
     vectors = (PHASES + CML + PFD_INPUTS
                + [PRESET, "v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"])
-    body = loop_deck(code, vtile, settled_bias(context)) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
-    context.run("loop", body)
-    for name, value in analyse(context, context.waves("loop"), vtile, static_low):
+    control = decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
+    try:
+        context.run("loop", loop_deck(code, vtile, bias) + "\n" + control)
+    except SimulationError as error:
+        if "operating point" not in str(error):
+            raise
+        print(f"# no operating point with code {code} from time zero; the code is written at "
+              f"{CODE_WRITE * 1e9:.0f} ns over the reset code {decks.RESET_CODE}")
+        context.run("loop", loop_deck(code, vtile, bias, written=CODE_WRITE) + "\n" + control)
+    waves = context.waves("loop")
+    figures = analyse(context, waves, vtile, static_low)
+    figures += compare_with_model(context, waves, params)
+    for name, value in figures:
         print(f"{name} = {value}")
 
 
@@ -188,7 +240,9 @@ def analyse(context, waves, vtile, static_low):
     q = measure.crossings(time, trace(waves, "v(q)"), threshold)
     if not held:
         raise measure.MeasureError("the loop held no lock before the droop, so there is no static period")
-    locked = held[0][0]
+    # A lock counted while the line still slews a few ps a cycle inside the window can leave one
+    # period off the grid, so the static periods are the last few before the droop.
+    locked = max(held[0][0], DROOP - (LEAST_PERIODS + 1.5) * TARGET)
     launched = [edge for edge in q if edge > RELEASE][1:]
     before = [edge for edge in launched if locked <= edge <= DROOP]
     if len(before) < LEAST_PERIODS + 1:
@@ -205,9 +259,10 @@ def analyse(context, waves, vtile, static_low):
     static_high = measure.mean(static)
 
     # droop
+    begun = DROOP
     spans = list(zip(q, q[1:]))
-    first = [b - a for a, b in spans if a <= DROOP < b]
-    later = [b - a for a, b in spans if a > DROOP and b < STEP]
+    first = [b - a for a, b in spans if a <= begun < b]
+    later = [b - a for a, b in spans if a > begun and b < STEP]
     if not first or len(later) < 3:
         raise measure.MeasureError("the droop window holds too few output periods")
     longest = max(first + later)
@@ -230,6 +285,121 @@ def analyse(context, waves, vtile, static_low):
         ("droop_later_ps", f"{max(abs(value - static_low) for value in later) * 1e12:.2f}"),
         ("power_mw", f"{power * 1e3:.3f}"),
     ]
+
+
+# comparison with the model
+STEP_BASE = 10
+
+
+def consecutive(errors, period):
+    """Fail unless the samples come one a reference period, so cycle k of both sequences is the same edge."""
+    for (first, _), (second, _) in zip(errors, errors[1:]):
+        if abs(second - first - period) > 0.3 * period:
+            raise measure.MeasureError(f"no phase error sample for a cycle between {first * 1e9:.2f} and "
+                                       f"{second * 1e9:.2f} ns")
+
+
+def step_tail(errors, step, shift, period, cycles=STEP_CYCLES):
+    """(error before the step, index of the cycle that sees the step, tail after it less the error before).
+
+    The cycle that sees the step must show about -shift, and the loop must answer with a late P16,
+    so a step of the wrong sign or a correction of the wrong sign fails."""
+    before = [error for when, error in errors if step - STEP_BASE * period <= when < step]
+    if len(before) < STEP_BASE - 1:
+        raise measure.MeasureError(f"only {len(before)} phase error samples in the {STEP_BASE} cycles before the step")
+    base = measure.mean(before)
+    index = next((i for i, (when, _) in enumerate(errors) if when >= step), None)
+    if index is None or index + cycles >= len(errors):
+        raise measure.MeasureError(f"fewer than {cycles} reference cycles after the phase step")
+    consecutive(errors[index - 1:index + cycles + 1], period)
+    seen = errors[index][1] - base
+    if abs(seen + shift) > 0.3 * shift:
+        raise measure.MeasureError(f"the cycle of the phase step shows {seen * 1e12:.1f} ps against "
+                                   f"{-shift * 1e12:.1f} ps")
+    tail = [error - base for _, error in errors[index + 1:index + 1 + cycles]]
+    if sum(tail) <= 0:
+        raise measure.MeasureError(f"the loop answers a {shift * 1e12:.0f} ps step with a tail that sums to "
+                                   f"{sum(tail) * 1e12:+.2f} ps, the wrong sign")
+    return base, index, tail
+
+
+def settling_factor(tail, floor=0.1):
+    """(r, peak, rms misfit) of the tail after a step: the per-cycle factor by which it decays from
+    its peak, a log-linear fit over the samples after the peak that stay above floor times it.
+
+    For one exponential this is exactly 1 - beta. When the line follows the control late (the
+    transistor line's step response, see model_fit.line_step_response), the tail first rises to a
+    peak, and the decay after it is the loop's slowest mode. The misfit against one exponential
+    from the first sample says how far the tail is from a first-order loop."""
+    if len(tail) < 3:
+        raise measure.MeasureError("the tail after the phase step is too short to fit")
+    peak_index = max(range(len(tail)), key=lambda k: tail[k])
+    peak = tail[peak_index]
+    if peak < 1e-12:
+        raise measure.MeasureError(f"the tail after the phase step peaks at {peak * 1e12:.2f} ps, "
+                                   "too small to fit, or the loop corrects with the wrong sign")
+    decay = []
+    for k in range(peak_index, len(tail)):
+        if tail[k] < floor * peak:
+            break
+        decay.append((k, math.log(tail[k])))
+    if len(decay) < 4:
+        raise measure.MeasureError(f"the tail after the phase step falls below {floor:.0%} of its peak "
+                                   f"within {len(decay)} cycles, too few to fit")
+    mean_k = sum(k for k, _ in decay) / len(decay)
+    mean_y = sum(y for _, y in decay) / len(decay)
+    slope = (sum((k - mean_k) * (y - mean_y) for k, y in decay)
+             / sum((k - mean_k) ** 2 for k, _ in decay))
+    factor = math.exp(slope)
+    if factor > 0.998:
+        raise measure.MeasureError("the error after the phase step does not decay")
+    misfit = math.sqrt(sum((value - tail[0] * factor ** k) ** 2 for k, value in enumerate(tail)) / len(tail))
+    return factor, peak, misfit
+
+
+def compare_with_model(context, waves, params):
+    """model_err_pct from the response to the reference phase step, with the rms difference of the two
+    error sequences over the lock transient and the step."""
+    time = trace(waves, "time")
+    period = decks.REFERENCE_PERIOD
+    p0 = measure.crossings(time, measure.difference(trace(waves, CML[0]), trace(waves, CML[1])), 0.0)
+    p16 = measure.crossings(time, measure.difference(trace(waves, CML[2]), trace(waves, CML[3])), 0.0)
+    errors = measure.phase_errors(p0, p16, period)
+    release = preset_release(time, waves, context.vlogic / 2)
+    after = [(when, error) for when, error in errors if when > release + period]
+    consecutive(after, period)
+
+    base, index, tail = step_tail(after, STEP, PHASE_STEP, period)
+    # The first cycle after the step also carries the pump pulse's kick on the tail bias that the pump
+    # shares with the line (9 ps at tt, gone a cycle later), which the model leaves out.
+    factor, peak, misfit = settling_factor(tail[1:])
+    model = model_dll.response(params, after[0][1], index + 1 + STEP_CYCLES, {index: PHASE_STEP})
+    model_base, model_index, model_tail = step_tail(list(zip([when for when, _ in after], model)), STEP,
+                                                    PHASE_STEP, period)
+    model_factor, _, _ = settling_factor(model_tail[1:])
+    beta, beta_model = 1 - factor, 1 - model_factor
+
+    with open(context.folder / "model_error.csv", "w") as handle:
+        handle.write("time_ns,transistors_ps,model_ps\n")
+        handle.writelines(f"{when * 1e9:.4f},{error * 1e12:.3f},{value * 1e12:.3f}\n"
+                          for (when, error), value in zip(after, model))
+
+    def rms(start, stop):
+        pairs = [(error, value) for (when, error), value in zip(after, model) if start <= when < stop]
+        return math.sqrt(sum((a - b) ** 2 for a, b in pairs) / len(pairs))
+
+    print(f"# phase step {PHASE_STEP * 1e12:.0f} ps: tail peaks at {peak * 1e12:.2f} ps and decays by {factor:.4f} "
+          f"a cycle on transistors, beta {beta:.4f}; model beta {beta_model:.4f} from its own tail "
+          f"({params.beta:.4f} at its settled control)")
+    print(f"# first cycle after the step: {tail[0] * 1e12:.2f} ps on transistors, {model_tail[0] * 1e12:.2f} ps "
+          "in the model")
+    if misfit > 0.1 * peak:
+        print(f"# the transistors' tail is not one exponential: {misfit * 1e12:.2f} ps rms from one through its "
+              f"first sample, against a {peak * 1e12:.2f} ps peak")
+    print(f"# model against transistors, rms difference {rms(release, DROOP) * 1e12:.2f} ps over the lock transient "
+          f"and {rms(STEP - period, STOP) * 1e12:.2f} ps over the step; static error {model_base * 1e12:.2f} ps "
+          f"in the model, {base * 1e12:.2f} ps on transistors")
+    return [("model_err_pct", f"{100 * abs(beta_model - beta) / beta:.2f}")]
 
 
 if __name__ == "__main__":

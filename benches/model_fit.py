@@ -26,8 +26,9 @@ VTILE = 1.2
 # the first level is held while the line, the swing loop and the tails come up (about 30 ns at tt,
 # where vpl slews down from the rail). The swing loop rings for about 10 ns after each step, so a
 # 0.15 V step is given 16 ns, and the levels that the fit uses must have settled to 0.4%.
-# The settled control moves from about 0.5 V at ff_cold to above 0.85 V at ss_hot.
-LEVELS = [0.45, 0.6, 0.75, 0.9]
+# The settled control moves from about 0.5 V at ff_cold to above 0.9 V at ss_hot, where 0.9 V still
+# gives 1.02 ns.
+LEVELS = [0.45, 0.6, 0.75, 0.9, 1.05]
 FIRST_LEVEL_TIME = 36e-9
 LEVEL_TIME = 16e-9
 RAMP = 0.5e-9
@@ -37,6 +38,7 @@ LAUNCH_EARLY = (4e-9, 2.75e-9)
 LAUNCH_LATE = (2.75e-9, 1.5e-9)
 SETTLE_TOLERANCE = 0.004
 SEARCH_CLOCK = 2e-9
+SEARCH_STOP = 22e-9
 # pump run: the pumps' start-up takes about 25 ns after their tail bias comes up
 PUMP_STOP = 40e-9
 PUMP_WINDOWS = ((31e-9, 35e-9), (35e-9, 39e-9))
@@ -185,6 +187,42 @@ def line_sweep(context, bias):
     return points
 
 
+# line step response: cycles after a control step that the model carries
+RESPONSE_CYCLES = 12
+
+
+def line_step_response(waves):
+    """Line delay after the control steps of the sweep, one value a reference cycle, as a fraction of
+    the steps' settled change.
+
+    Cycle k is the wavefront launched k periods after the first one that leaves P0 during the
+    control's ramp, which is where a pump correction meets the line in the loop."""
+    time = waves["time"]
+    edges = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0)
+             for k in (0, 4, 8, 12, 16)]
+    p0 = edges[0]
+
+    def delay(launch):
+        # followed through the taps, so a slow line is not paired with the next wavefront
+        return measure.chain_delay(edges, launch, launch, 0.6e-9)
+
+    # Each step is weighted by its settled change, so a step near the end of the range, where the
+    # line hardly moves, does not blow up its fractions.
+    moves, changes = [], []
+    for step, following in zip(level_ends(), level_ends()[1:]):
+        before = [delay(edge) for edge in p0 if step - 3.5e-9 < edge < step]
+        after = [edge for edge in p0 if step <= edge < following - 1e-9]
+        if len(before) < 3 or len(after) < RESPONSE_CYCLES + 3:
+            raise measure.MeasureError(f"too few wavefronts around the control step at {step * 1e9:.1f} ns")
+        start = measure.mean(before)
+        end = measure.mean([delay(edge) for edge in after[-3:]])
+        moves.append([delay(edge) - start for edge in after[:RESPONSE_CYCLES]])
+        changes.append(end - start)
+    response = tuple(sum(values) / sum(changes) for values in zip(*moves))
+    print("# line step response by cycle: " + " ".join(f"{value:.2f}" for value in response))
+    return response
+
+
 def replica_codes():
     """Coarse taps swept with the load bank at mid-range; the load bank's bits one at a time at coarse 16."""
     fine_mid = 1 << (model_params.FINE_BITS - 1)
@@ -193,7 +231,11 @@ def replica_codes():
     return coarse, fine
 
 
-def replica_sweep(context, codes, vtile):
+# Q's high time in the replica sweep: the top codes' delay reaches about 4.4 ns at ss_hot.
+REPLICA_HIGH = 6e-9
+
+
+def replica_sweep(context, codes, vtile, name="replica"):
     """Rise and fall delay (s) of the replica into its level shifter at each code."""
     codes = sorted(set(codes))
     bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
@@ -201,7 +243,7 @@ def replica_sweep(context, codes, vtile):
     lines = [
         decks.supplies(vtile),
         decks.code_sources(0),
-        decks.driven_clock("in", "q", [(0.2e-9, 0), (0.23e-9, 1), (4.3e-9, 1), (4.33e-9, 0)]),
+        decks.driven_clock("in", "q", [(0.2e-9, 0), (0.23e-9, 1), (REPLICA_HIGH + 0.2e-9, 1), (REPLICA_HIGH + 0.23e-9, 0)]),
         f"xreplica q {bits} rt vtile vddl 0 replica",
         "xshift rt rs vtile vddl 0 level_shift",
         "xload rsl rs vddl 0 sg13g2_inv_1",
@@ -211,12 +253,12 @@ def replica_sweep(context, codes, vtile):
     for code in codes:
         lines += [f"alter vcode{bit} dc={context.vlogic * ((code >> bit) & 1)}" for bit in range(decks.CODE_BITS)]
         lines += [
-            "tran 5p 8.6n 0 20p",
+            f"tran 5p {2 * REPLICA_HIGH * 1e9 + 0.4:.1f}n 0 20p",
             f"meas tran rise_{code} trig v(q) val={half} rise=1 targ v(rs) val={half} rise=1",
             f"meas tran fall_{code} trig v(q) val={half} fall=1 targ v(rs) val={half} fall=1",
         ]
     lines.append(".endc")
-    output = context.run("replica", "\n".join(lines))
+    output = context.run(name, "\n".join(lines))
     names = [f"{edge}_{code}" for code in codes for edge in ("rise", "fall")]
     values = parse_figures(output, names)
     return {code: (values[f"rise_{code}"], values[f"fall_{code}"]) for code in codes}
@@ -226,7 +268,7 @@ def replica_table(sweep):
     """D_s of the replica and shifter, and its rise less fall, at every code.
 
     The coarse taps and the load bank are taken as separable, and the load bank's bits as
-    additive, so 37 runs stand for all 512 codes."""
+    additive, so 37 runs stand for all 512 codes. A code that was measured is taken as measured."""
     fine_mid = 1 << (model_params.FINE_BITS - 1)
     base = 16 << model_params.FINE_BITS
 
@@ -237,6 +279,9 @@ def replica_table(sweep):
             return sum(weight for bit, weight in enumerate(weights) if (load >> bit) & 1)
         table = []
         for code in range(model_params.TOP_CODE + 1):
+            if code in sweep:
+                table.append(value(code))
+                continue
             tap, load = model_params.split(code)
             table.append(value((tap << model_params.FINE_BITS) | fine_mid) + load_bank(load) - load_bank(fine_mid))
         return tuple(table)
@@ -356,11 +401,12 @@ def at(points, column, vctl):
     return model_params.interpolate(sorted((point[0], point[column]) for point in points), vctl)
 
 
-def fit(points, c_f, pumps, period_params):
+def fit(points, c_f, pumps, period_params, line_response=()):
     """Model parameters at this corner: the DLL from the block runs, the period synthesis as fitted."""
     vctl, k_line = lock_point(points)
     return dataclasses.replace(
         period_params,
+        line_response=tuple(line_response),
         beta=k_line * pumps["gain"] / c_f,
         k_line=k_line,
         icp=(pumps["up"] + pumps["down"]) / 2,
@@ -371,30 +417,57 @@ def fit(points, c_f, pumps, period_params):
     )
 
 
-def fit_period(params, replica, skew, launch, output):
-    """Period synthesis fitted to the replica table and one controller run at code 0.
+def fit_period(params, replica, skew, launches, output):
+    """Period synthesis fitted to the replica table and controller runs.
 
-    The controller run gives D_o for each level of Q, and the part of D_s after the replica and
-    shifter (pulse generator, its load) as an offset to the replica table."""
-    rise, fall = measure.mean(launch[1]), measure.mean(launch[0])
-    offset_rise = rise - (replica[0] + skew[0] / 2)
-    offset_fall = fall - (replica[0] - skew[0] / 2)
+    launches maps a code to the Q-to-tp delays of a controller run at that code, and output holds
+    D_o for each level of Q from the code-0 run. The replica table, taken alone, is moved onto the
+    controller's D_s by an offset from the code-0 run and, with a second code, a scale as well; the
+    rise less fall comes from code 0."""
+    def mean_delay(code):
+        return (measure.mean(launches[code][1]) + measure.mean(launches[code][0])) / 2
+
+    rise, fall = measure.mean(launches[0][1]), measure.mean(launches[0][0])
+    others = [code for code in launches if code != 0]
+    scale = 1.0
+    if others:
+        code = others[0]
+        scale = (mean_delay(code) - mean_delay(0)) / (replica[code] - replica[0])
+    offset = mean_delay(0) - scale * replica[0]
     return dataclasses.replace(
         params,
         d_o=(measure.mean(output[1]) + measure.mean(output[0])) / 2,
         d_o_skew=measure.mean(output[1]) - measure.mean(output[0]),
-        replica=tuple(delay + (offset_rise + offset_fall) / 2 for delay in replica),
-        replica_skew=tuple(value + offset_rise - offset_fall for value in skew),
+        replica=tuple(scale * delay + offset for delay in replica),
+        replica_skew=tuple(value + (rise - fall) - skew[0] for value in skew),
     )
 
 
 def period_model(context, vtile):
     """The period synthesis at this corner and tile supply, and the code-0 controller run behind it."""
     coarse, fine = replica_codes()
-    table, skew = replica_table(replica_sweep(context, coarse + fine, vtile))
+    sweep = replica_sweep(context, coarse + fine, vtile)
     edges0, launch0, output0, halves0 = controller_timing(context, 0, 12e-9, "ctrl_code0", vtile)
-    params = fit_aperture(fit_period(model_params.typical(), table, skew, launch0, output0), halves0)
-    return params, (edges0, launch0, output0)
+
+    launches = {0: launch0}
+
+    def fitted():
+        table, skew = replica_table(sweep)
+        return fit_aperture(fit_period(model_params.typical(), table, skew, launches, output0), halves0)
+
+    # The load bank's weights change along the coarse taps, so the whole bank is measured at the
+    # tap the search ends on and the next.
+    tap = search_code(fitted(), vtile) >> model_params.FINE_BITS
+    near = [(coarse_tap << model_params.FINE_BITS) | load for coarse_tap in (tap, tap + 1)
+            if coarse_tap < 1 << model_params.COARSE_BITS for load in range(1 << model_params.FINE_BITS)]
+    sweep.update(replica_sweep(context, near, vtile, name="replica_near"))
+
+    # In the controller the replica path runs shorter than alone by more at long codes (at ss_hot
+    # two taps at code 57 with the code-0 offset alone), so a run at the searched code sets a scale.
+    code = search_code(fitted(), vtile)
+    if code:
+        _, launches[code], _, _ = controller_timing(context, code, SEARCH_STOP, "ctrl_fit", vtile)
+    return fitted(), (edges0, launch0, output0)
 
 
 def search_code(params, vtile, target=TARGET):
@@ -615,19 +688,13 @@ def jitter_estimate(context, bias, cml, vtile):
     return sigmas, rows
 
 
-def main():
-    parser = bench_arguments()
-    args = parser.parse_args()
-    context = bench_context(args)
-
-    # DLL blocks
-    bias = settled_bias(context)
+def dll_blocks(context, bias):
+    """Line sweep, pump and filter at this corner: (points, vctl at a 1 ns line, K_line, pumps, C_F)."""
     points = line_sweep(context, bias)
     vctl, k_line = lock_point(points)
     pumps = pump_charge(context, bias, vctl)
     c_f = filter_capacitance(context, vctl)
 
-    # loop figures
     print(f"# K_line {k_line * 1e9:.4f} ns/V at vctl {vctl:.4f} V")
     held = (pumps["up"] + pumps["down"]) / 2
     print(f"# Icp {pumps['up'] * 1e6:.2f} uA up and {pumps['down'] * 1e6:.2f} uA down held, "
@@ -638,11 +705,22 @@ def main():
     beta = k_line * pumps["gain"] / c_f
     offset = k_line * pumps["offset"] / c_f
     print(f"# beta {beta:.4f}, pump offset {offset * 1e12:.3f} ps a cycle (static error {offset / beta * 1e12:.2f} ps)")
-    print(f"bw_mhz = {model_params.bandwidth(beta) / 1e6:.3f}")
+    return points, vctl, k_line, pumps, c_f
+
+
+def main():
+    parser = bench_arguments()
+    args = parser.parse_args()
+    context = bench_context(args)
+
+    # DLL blocks
+    bias = settled_bias(context)
+    points, vctl, k_line, pumps, c_f = dll_blocks(context, bias)
+    print(f"bw_mhz = {model_params.bandwidth(k_line * pumps['gain'] / c_f) / 1e6:.3f}")
 
     # replica and controller
     period_params, (edges0, launch0, output0) = period_model(context, VTILE)
-    params = fit(points, c_f, pumps, period_params)
+    params = fit(points, c_f, pumps, period_params, line_step_response(context.waves("line_sweep")))
     (context.folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1))
 
     measured0 = measure.mean(ctrl.settled_periods(edges0, ctrl.relaunch_time(SEARCH_CLOCK)))

@@ -24,7 +24,7 @@ class SimulationError(RuntimeError):
 class Context:
     """Where a bench runs: under sign-off ($SIGNOFF_*) or by hand at a corner."""
 
-    def __init__(self, corner=None, folder=None, behavioural=()):
+    def __init__(self, corner=None, folder=None, behavioural=(), vtile=None):
         if os.environ.get("SIGNOFF_HEADER"):
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
             self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -47,7 +47,7 @@ class Context:
             self.corner = corner
             self.vdd = setting["vdd"]
             self.vlogic = setting["params"]["vlogic"]
-            self.vtile = setting["params"]["vtile"]
+            self.vtile = vtile if vtile is not None else setting["params"]["vtile"]
         # Design runs only: blocks named here run as their behavioural models.
         self.behavioural = tuple(behavioural)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -217,11 +217,14 @@ def bench_arguments():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--behavioural", default="", help="design runs only: blocks to run as models")
     parser.add_argument("--folder", help="run folder outside sign-off (default build/bench/CORNER)")
+    parser.add_argument("--vtile", type=float, help="design runs only: tile supply (V), default the corner's")
     return parser
 
 
 def bench_context(args):
-    return Context(args.corner, folder=args.folder,
+    if os.environ.get("SIGNOFF_HEADER") and (args.behavioural or args.vtile is not None):
+        raise SystemExit("--behavioural and --vtile are for design runs only, never under sign-off")
+    return Context(args.corner, folder=args.folder, vtile=args.vtile,
                    behavioural=[name for name in args.behavioural.split(",") if name])
 
 

@@ -21,21 +21,23 @@ xm14 shot rel_dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=
 
 * clock = run and (ck or shot)
 * run gates the clock rather than fighting the clear, so the clear is never contested.
-xm15 clk_b ck n2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xm15 clk_b ck n2 vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
 xm16 clk_b shot n2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm17 n2 run vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.4u
+xm17 n2 run vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=1.53p as=2.55p pd=9.84u ps=14.8u
 xm18 n3 ck vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm19 clk_b shot n3 vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm20 clk_b run vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm21 clk clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm22 clk clk_b vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* output stage, drives the 15 fF on q
+* output stage, drives about 25 fF on q
+* The rising q is two gates after ck and ends the longer half period at ss_hot, so its pmos pair and the
+* pull-down of clk_b are wider than the falling side needs.
 * A clocked inverter from the held copy of q toggles q on every clock. ck and shot reach the
 * pull-down directly, so a falling q is one gate after ck. With run low this pull-down only
 * agrees with the clear.
-xm23 n4 held vddl vddl sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
-xm24 q clk_b n4 vddl sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u
+xm23 n4 held vddl vddl sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.53p as=2.55p pd=9.84u ps=14.8u
+xm24 q clk_b n4 vddl sg13_lv_pmos w=12u l=0.13u ng=4 ad=1.53p as=2.55p pd=9.84u ps=14.8u
 xm25 q ck n5 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 xm26 q shot n5 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm27 n5 held vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.4u

@@ -59,13 +59,15 @@ xmp16 leg16 p16c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 * ck output
 * One pull-up per group and a reset that is on only while tp is low, so nothing fights the
 * rising edge. A static nand made the delay depend on the group's place in its series stack
-* by up to 9 ps.
-xmi1 tp_b tp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmi2 tp_b tp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmr ck tp_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmo1 ck dyn1 vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmo2 ck dyn2 vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmo3 ck dyn3 vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmo4 ck dyn4 vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* by up to 9 ps. The reset overpowers a pull-up whose group is still held low by its leg, so
+* ck ends with tp. With a 1u reset ck stayed high until sel cleared, 220 ps after tp at
+* ss_hot, and held pulse_gen's armed latch clear past the next arrival at code 0.
+xmi1 tp_b tp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmi2 tp_b tp vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmr ck tp_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+xmo1 ck dyn1 vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xmo2 ck dyn2 vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xmo3 ck dyn3 vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xmo4 ck dyn4 vddl vddl sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 .ends

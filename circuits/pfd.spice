@@ -22,38 +22,52 @@ xnd3 stack_dn x_dn stack_dn_low vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85e-12
 xnd3b stack_dn_low reset_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
 
 * UP outputs
-* up is driven straight from y to keep the pulse short and clean. upb takes one stage more and
-* crosses about 50 ps after up at tt. The weak cross-coupled pair keeps the two complementary.
-xpu4 up y_up vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ 10 fF switch gate
-xnu4 up y_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ 10 fF switch gate
-xpu5 upb_early y_up vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u $ small, keeps y light
-xnu5 upb_early y_up vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u $ small, keeps y light
-xpu6 upb upb_early vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u $ same driver as up
-xnu6 upb upb_early vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u $ same driver as up
-xpu7 upb up vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48u ps=1.48u $ weak, a fifth of the drivers
-xnu7 upb up vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068e-12 as=0.068e-12 pd=1.08u ps=1.08u $ weak, a fifth of the drivers
-xpu8 up upb vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48u ps=1.48u $ weak, a fifth of the drivers
-xnu8 up upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068e-12 as=0.068e-12 pd=1.08u ps=1.08u $ weak, a fifth of the drivers
+* Each pump's two switches must conduct together while they hand over, so that the cascode drain they
+* share never floats. The on and off drives come from one node through two paths of equal delay (two
+* inverters, or a pass gate and an inverter) and cross together. Each final driver is skewed so the
+* pair crosses where both switches are still on: low for the PMOS UP switches, high for the NMOS DN
+* switches. Unskewed pairs crossed at mid-rail, where both DN switches are off, and the DN drain
+* dipped by 0.15 V on each handover (21 ps of balance in pfd_balance.sp at tt).
+xpou1 u_mid y_up vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 $ same load on y as the DN side
+xnou1 u_mid y_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same load on y as the DN side
+xpou2 u_next u_mid vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 $ light, as slow as the pass gate
+xnou2 u_next u_mid vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light, as slow as the pass gate
+xpou3 up u_next vddl vddl sg13_lv_pmos w=0.8u l=0.13u ng=1 $ slow rise, fast fall
+xnou3 up u_next vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ slow rise, fast fall
+xpou4 u_pass vss u_mid vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 $ one inverter delay
+xnou4 u_pass vddl u_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one inverter delay
+xpou5 upb u_pass vddl vddl sg13_lv_pmos w=0.8u l=0.13u ng=1 $ as xpou3
+xnou5 upb u_pass vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as xnou3
+xpou6 upb up vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 $ weak, keeps up and upb complementary
+xnou6 upb up vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ weak, keeps up and upb complementary
+xpou7 up upb vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 $ weak, keeps up and upb complementary
+xnou7 up upb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 $ weak, keeps up and upb complementary
 
-* DN outputs, sized as UP
-xpd4 dn y_dn vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
-xnd4 dn y_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
-xpd5 dnb_early y_dn vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204e-12 as=0.204e-12 pd=1.88u ps=1.88u
-xnd5 dnb_early y_dn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102e-12 as=0.102e-12 pd=1.28u ps=1.28u
-xpd6 dnb dnb_early vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68u ps=4.68u
-xnd6 dnb dnb_early vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68u ps=2.68u
-xpd7 dnb dn vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48u ps=1.48u
-xnd7 dnb dn vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068e-12 as=0.068e-12 pd=1.08u ps=1.08u
-xpd8 dn dnb vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136e-12 as=0.136e-12 pd=1.48u ps=1.48u
-xnd8 dn dnb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068e-12 as=0.068e-12 pd=1.08u ps=1.08u
+* DN outputs, sized as UP with the skew reversed
+xpod1 d_mid y_dn vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
+xnod1 d_mid y_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpod2 d_next d_mid vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+xnod2 d_next d_mid vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpod3 dn d_next vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 $ fast rise, slow fall
+xnod3 dn d_next vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ fast rise, slow fall
+xpod4 d_pass vss d_mid vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xnod4 d_pass vddl d_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpod5 dnb d_pass vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 $ as xpod3
+xnod5 dnb d_pass vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ as xnod3
+xpod6 dnb dn vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1
+xnod6 dnb dn vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+xpod7 dn dnb vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1
+xnod7 dn dnb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+* the 4u NMOS DN switches load less than the 8u PMOS UP switches
+xcdn vss dn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ gate as load
+xcdnb vss dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ gate as load
 
 * reset gate
 * reset_b falls when both flops have fired, or while disabled is high. The series pull-down is built
 * twice with the inputs swapped, so both flops see the same load and either order of arrival gives
 * the same delay.
-* The loop through up_sense, reset_b and y is sized for about 160 ps of overlap at tt. A faster
-* loop (120 ps) leaves the outputs still settling when reset arrives, and the gain for small phase
-* errors then rises to 1.45 against 1.1 here.
+* The loop through up_sense, reset_b and y sets the overlap. A faster loop (120 ps at tt) left the
+* outputs still settling when reset arrived, and the gain for small phase errors rose to 1.45.
 xpr1 up_sense y_up vddl vddl sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544e-12 as=0.544e-12 pd=3.88u ps=3.88u $ keeps the reset gate off y
 xnr1 up_sense y_up vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272e-12 as=0.272e-12 pd=2.28u ps=2.28u $ keeps the reset gate off y
 xpr2 dn_sense y_dn vddl vddl sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544e-12 as=0.544e-12 pd=3.88u ps=3.88u $ same as up_sense

@@ -30,11 +30,12 @@ xmbncs vbnc pref vddl vddl sg13_lv_pmos w=60u l=1u
 xcvbpc vbpc vddl cap_cmim w=12u l=12u
 
 * start-up
-* The cascode bias loop also rests with vbpc at the rail and nref near 0.2 V, where both pump
-* currents are dead; a closed loop started cold stayed there. While nref is below about 0.3 V the
-* kick node is high and pulls vbpc down until the loop carries current.
-xmkickp kick nref vddl vddl sg13_lv_pmos w=0.3u l=2u    $ weak, so the trip point sits near 0.3 V
-xmkickn kick nref vss vss sg13_lv_nmos w=2u l=0.13u    $ strong, holds kick low once nref is alive
+* The cascode bias loop also rests with vbpc at the rail, where the reference cascode is off and the
+* tail copy pulls pref to ground. While pref is low the kick node is high and pulls vbpc down until
+* the reference carries current. The kick senses pref rather than nref because nref runs at 0.37 V,
+* on the trip point, and held the kick half on. pref runs at 0.5 to 0.6 V.
+xmkickp kick pref vddl vddl sg13_lv_pmos w=0.3u l=2u    $ weak, so the trip point sits near 0.3 V
+xmkickn kick pref vss vss sg13_lv_nmos w=2u l=0.13u    $ strong, holds kick low once pref is alive
 xmkick vbpc kick vss vss sg13_lv_nmos w=4u l=0.13u    $ pulls vbpc down only while kick is high
 xcvbnc vbnc vss cap_cmim w=12u l=12u
 

@@ -8,10 +8,12 @@ xmpref pref pref vdda vdda sg13_hv_pmos w=40u l=0.5u    $ wide, keeps Vsg near 0
 * floor current
 * The bias unit grows about 2 times from ff_cold to ss_hot, and the line's 1 ns current much less,
 * so part of the floor comes from a resistor on vdda, which falls at ss_hot and rises at ff_cold.
-xmfloor vtail pref vdda vdda sg13_hv_pmos w=51.2u l=0.5u m=2    $ 2.56 units into the double diode
+* The split between the two gives ss_hot as much floor as its 1.28 ns end allows, while the floor at
+* ff_cold, whose end has the least margin, stays near 112 uA.
+xmfloor vtail pref vdda vdda sg13_hv_pmos w=66.9u l=0.5u m=2    $ 3.35 units into the double diode
 xmsupply prefv prefv vdda vdda sg13_hv_pmos w=10u l=0.5u
 xrsupply prefv vss vss rppd w=0.5u l=110u    $ 59 kohm
-xmfloorv vtail prefv vdda vdda sg13_hv_pmos w=10u l=0.5u m=6    $ 100 uA at tt, 50 uA a tail
+xmfloorv vtail prefv vdda vdda sg13_hv_pmos w=7.5u l=0.5u m=6    $ 75 uA at tt, 37 uA a tail
 
 * cascode gate
 * The divider needs no bias, so the cascodes guard the lv pair before the reference runs. It gets
@@ -24,16 +26,18 @@ xmrefsrc vref pref vdda vdda sg13_hv_pmos w=10u l=0.5u    $ quarter unit, 12.5 u
 xmvref vref vref vss vss sg13_lv_nmos w=1u l=3u    $ long, so the pair's source sits high enough for its tail at ss_hot
 
 * pair tail
-xmtsrc ntail pref vdda vdda sg13_hv_pmos w=10u l=0.5u    $ quarter unit, 12.5 uA
-xmtdiode ntail ntail vss vss sg13_lv_nmos w=16u l=1u
-xmtail source ntail vss vss sg13_lv_nmos w=16u l=1u m=12    $ 3 units steered, wide so it saturates with the source near 0.2 V
+* The tail gates hold about 1.7 pF and sit in weak inversion, so the diode's own current sets how fast
+* they charge from zero. A quarter unit took over 40 ns at ff_cold (vtoi_start.sp), so it gets half a unit.
+xmtsrc ntail pref vdda vdda sg13_hv_pmos w=20u l=0.5u    $ half unit, 25 uA
+xmtdiode ntail ntail vss vss sg13_lv_nmos w=16u l=1u m=2    $ two fingers, a single 32u device does not match the tail's 16u
+xmtail source ntail vss vss sg13_lv_nmos w=16u l=1u m=14    $ 3.5 units steered, the most that keeps ff_cold's top end above 0.55 ns
 
 * input pair
 xmin da vctl source vss sg13_lv_nmos w=2u l=1u m=4    $ same unit as the bias gm device, so gm follows f*C_R
 xmvrefin db vref source vss sg13_lv_nmos w=2u l=1u m=4    $ matched to xmin
 
 * cascodes
-* The lv drains sit at 0.6 to 0.85 V in operation (vtoi.sp). A side that is off would let its drain float up to
+* The lv drains sit at 0.55 to 0.85 V in operation (vtoi.sp). A side that is off would let its drain float up to
 * vcas less a subthreshold Vgs, so each drain has a resistor bleed that keeps its cascode on.
 xcasa na vcas da vss sg13_hv_nmos w=40u l=0.45u ng=4    $ wide, a low Vgs leaves the pair out of triode
 xcasb vdda vcas db vss sg13_hv_nmos w=40u l=0.45u ng=4    $ the reference side needs only its drain voltage
@@ -46,7 +50,7 @@ xmout vtail na vdda vdda sg13_hv_pmos w=40u l=0.5u m=2    $ 1:2 into the double 
 
 * output diode
 * Two units carry twice the tail current, so with 20 tail gates on the node the vtail pole stays
-* above 100 MHz at every corner (115 MHz at ss_hot in vtoi.sp). No extra capacitor is placed here.
+* above 100 MHz at every corner (141 MHz at ss_hot in vtoi.sp). No extra capacitor is placed here.
 xmdiode vtail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2 m=2
 
 .ends vtoi

@@ -62,10 +62,42 @@ Line range at the corners
    presets of 0.970, 0.949 and 1.003 ns.
 
 Line still slow at ss_hot
-   At ss_hot the V-to-I's pair steers only about 75% of its tail with vctl at VDDL 1.14 V, so the
-   ``line`` bench's shortest delay is 0.921 ns against 0.8 ns. A 2u/1u vref diode with 3.5 steered
+   At ss_hot the V-to-I's pair steered only about 75% of its tail with vctl at VDDL 1.14 V, so the
+   ``line`` bench's shortest delay was 0.921 ns against 0.8 ns. A 2u/1u vref diode with 3.5 steered
    units gave 0.867 ns, but it made the tt preset 0.799 ns and pushed Gm at tt to about 420 uA/V, so
    it was reverted. The ss_hot clamp end is 1.486 ns, over the plan's 1.45 ns.
+
+More floor and tail for ss_hot
+   The V-to-I floor now takes 3.35 bias units into the double diode and 37 uA a tail from the VDDA
+   resistor at tt (was 2.56 units and 50 uA), which raises the ss_hot floor by 17 uA and keeps
+   ff_cold's at 112 uA. The steered tail went from 3 to 3.5 units, with the bias replica's tail to
+   match and its vpre source trimmed from 27u to 25u. The ``line`` bench by hand gives 0.8895,
+   1.3486 and 1.0448 ns (shortest, longest, preset) at ss_hot, 0.6069, 1.3424 and 0.9565 ns at tt
+   and 0.5889, 1.3108 and 0.9662 ns at ff_cold, so ss_hot still misses 0.8 ns. The V-to-I's gain at
+   the 1 ns control is 308, 262 and 318 uA/V at tt, ss_hot and ff_cold (``vtoi.sp``), its pole
+   169.7, 138.5 and 199.0 MHz, and the model bench's lock at ss_hot moved from above 0.9 V to
+   0.81 V.
+
+Cell load runs out at ss_hot
+   Above about 270 uA at ss_hot the cell's PMOS load has no gate drive left (vpl 0.15 V at 269 uA
+   and 0.05 V at 360 uA), so the swing grows from 305 to 455 mV and the line stops getting faster.
+   ``cml_line.sp`` at ss_hot with its currents changed gives 0.794, 0.729, 0.702 and 0.698 ns at
+   226, 269, 320 and 360 uA, and the ``line`` bench runs about 1.26 times slower than that deck, so
+   no V-to-I brings ss_hot below about 0.88 ns with this load. A 16u load in the cell and the swing
+   replica gave 0.674 ns at 300 uA and 0.626 ns at 360 uA, but 5 to 8% more delay at every current
+   at ff_cold. That is the next attempt on line_delay_min.
+
+Tail gates slow to charge at ff_cold
+   With 3.5 steered units the model bench stopped at ff_cold, because at its first level the line
+   delay still moved by 0.46% between two windows 36 ns after a start from zero. The pair's tail
+   gates hold about 1.7 pF in weak inversion and were charged by a quarter unit. The tail diode now
+   takes half a unit on two 16u fingers, and the current is within 0.5% by 25 ns
+   (``vtoi_start.sp``).
+
+V-to-I deck on an ideal unit
+   ``vtoi.sp`` ran the V-to-I from an ideal 50 uA unit, while the bias gives 37, 53 and 73 uA at
+   ff_cold, tt and ss_hot, so its ss_hot curve read 107 to 231 uA where the real one is 135 to
+   269 uA. The deck now copies vbn from a bias run at the corner.
 
 Shunt resistor
    The cell's and swing replica's shunt rppd went from 15u to 22u with the 20u tail unit, which
@@ -245,6 +277,48 @@ Loop gain
    1.84 pF at ss_hot and 1.51 pF at ff_cold (``loop_filter.sp``). The model bench, which takes the
    PFD's own gain into the loop, gives higher figures (see Model bench).
 
+Pump start-up held on
+   The kick inverter sensed nref, which runs at 0.37 V right on its trip point, so at tt it sank
+   65 uA and held vbpc at 15 mV. It now senses pref, which falls to ground only in the dead state
+   and runs at 0.5 to 0.6 V. ``pump.sp`` gives a kick current of 6e-5, 5e-4 and 1.4e-5 uA at tt,
+   ss_hot and ff_cold, and 0.996, 0.997 and 0.994 of the operating current 100 ns after a dead
+   start.
+
+Switch handover in the PFD outputs
+   With the start-up released, the first-cut PFD and pump balanced at -27 to -32 ps over vctl 0.45
+   to 0.75 V at tt (``pfd_balance.sp``). UP's off switch opened 50 ps before its on switch closed,
+   so the cascode drain charged up and then emptied into vctl. Driving each on switch one stage
+   ahead of its off switch gave +5.4 ps at 0.65 V, but the balance then fell by about 50 ps per volt,
+   because a switch that turns alone does so at a threshold set by its source, which follows vctl.
+   Drives that cross together were flat in vctl (+21 ps) but crossed at mid-rail, where both DN
+   switches are off. The final drivers are skewed so that each pair hands over while both switches
+   conduct: -2.8, -1.0 and +2.0 ps at 0.45, 0.6 and 0.75 V at tt, and -1.6 to -0.4 ps at ff_cold.
+
+Dummy follower offset
+   The one-stage follower holds the pump's dummy from +14 to -14 mV of vctl over 0.35 to 0.85 V at
+   tt, because its input pair runs at unequal drain voltages. A two-stage follower held it within
+   1.1 mV, but the charge gain rose from 1.05 to 1.35 to 1.55 of Icp (``pfd_balance.sp``), so the
+   one-stage follower stays.
+
+P0 converter dummy heavier than the controller
+   In the ``loop`` runs the path from CML crossing to PFD input was 7.2 ps longer for P0 than for
+   P16 at tt and 7.0 ps at ff_cold, so the taps settled 7 ps away from the PFD's balance. P0's
+   inv_2 dummy made its first stage 3.1 ps slower than P16's under the controller's gates. The
+   dummy is now built from the controller's own per-phase gates (detector inverter, sampler input
+   and mux leg), and in loop runs with the new PFD and pump on a frozen tree the taps settled at
+   0.13 ps at tt and 0.23 ps at ff_cold, against 6.2 and 5.8 ps with the inv_2 dummy.
+
+Balance at ss_hot
+   ``pfd_balance.sp`` at ss_hot gives -11.1, -3.8 and +12.9 ps at vctl 0.45, 0.6 and 0.75 V,
+   against 3 ps in the plan's budget.
+
+PFD overlap still long
+   With the skewed drivers the mid-rail overlap of the on drives is 182, 254 and 135 ps at tt,
+   ss_hot and ff_cold (``pfd.sp``), against 60 to 120 ps, and the reset cycle is 519 ps at ss_hot
+   (525 ps on the first cut by the same deck). The loop now rings once before it settles (15, 3.5,
+   7.0 and 6.1 ps over 30 to 80 ns at tt), as the detector's charge gain is 1.1 to 1.3 against
+   about 1.05 before.
+
 PFD and lock detector
 ---------------------
 
@@ -408,6 +482,48 @@ Phase offsets do not exercise the sampler
    taps (``core_delay.sp``) is the case that moves the sample across a tap; every period stayed a
    whole number of taps.
 
+Period at code 0 and ss_hot, second attempt
+   pulse_gen now has 8 um legs and a 28 um tp driver with Q's and in's slow loads moved to local
+   copies, clock_ff's rising pull-up is 12 um, and edge_mux has a 3 um ck reset and 4 um pull-ups.
+   With these the ``ctrl`` bench gives 2.2501, 2.7500 and 1.8748 ns at code 0 at tt, ss_hot and
+   ff_cold (by hand, 1.2 V), so ss_hot still misses 2.5 ns by four taps. A replica with seven
+   stages and a one-stage inverting shifter, with pass gates at 0.7 of their width, gave 2.4999 ns
+   (40 taps) at ss_hot, but its coarse taps then moved the period by up to 11 taps against a fine
+   bank of 6. Even with the fine capacitors doubled (7 to 57 fF) the loop bench's search found no
+   64-tap code at tt (codes 189 and 190 gave 63 taps on the transistor controller, where the
+   ``ctrl`` bench's own runs had given 64 at code 190), so that replica and shifter were set back.
+   A replica whose fine bank spans a coarse step at every corner is the next attempt.
+
+Re-arm waited for ck
+   With the faster replica the code-0 arrival at ss_hot came before pulse_gen had re-armed. ck stays
+   high until its reset wins, and the 1 um reset could not pull it down while the selected leg still
+   held its group low, so ck fell 505 ps after it rose and armed was set at 515 ps, after the falling
+   arrival at 491 ps. A 3 um reset ends ck with tp and took the falling pulse delay from 176 to
+   145 ps (``ctrl`` short run at ss_hot, 1.2 V).
+
+Sampler decode
+   The pmos nor3 decode on the latch outputs took about 140 ps at ss_hot and loaded the latches, so
+   sel came 290 to 330 ps after tp. Each latch output now drives one small inverter into a nand3 and
+   an inverter, with a 4 um tail and 1.5 um latch nmos, and sel comes 263 to 276 ps after tp in the
+   ``ctrl`` short run at ss_hot, against the plan's 220 ps.
+
+Slow samplers at the boundary
+   A phase that crosses mid-rail within a few picoseconds of the sampling instant, about 40 ps after
+   tp's mid-rail crossing at ss_hot, leaves its sampler undecided for 300 to 500 ps, so sel follows
+   the selected phase and ck is 40 to 90 ps late. With the shorter replica that was later set back
+   the ``ctrl`` bench counted 1, 7 and 2 glitches at ss_hot and 1.2, 0.9 and 1.26 V (code 0 at
+   0.9 V had sel at 474 and 512 ps after tp), and none at tt and ff_cold. With the replica kept it
+   counts 0, 0 and 7 at ss_hot, none at ff_cold and tt 1.2 and 1.26 V, and at tt and 0.9 V it stops
+   with two sel lines high at one ck (``ctrl`` bench by hand). A decode that does not wait for the middle sample (sel(m+6) from sample m-1 high,
+   m not high and m+1 low) gave 6 glitches in the code-0 run at 0.9 V, because the late sample then
+   moves sel by a tap. A faster-regenerating sampler is the next step.
+
+ck group nodes above VDDL
+   While ck is high the edge_mux keepers are off, and ck's rising edge couples into the unselected
+   group nodes through their pull-up gates. They reach 1.30 V at ss_hot with VDDL at 1.14 V in the
+   ``ctrl`` short run, before and after the changes above. ff_cold, where VDDL is 1.26 V, has not
+   been checked against the 1.32 V device limit.
+
 Closing the loop on transistors
 -------------------------------
 
@@ -473,6 +589,53 @@ Closed loop at tt after the corner repairs
    the CI run that gave code 151 at tt and 266 at ff_cold, and closed-loop periods of 4.0000 and
    4.0002 ns.
 
+Line bench on a slow line
+   The ``line`` bench followed every fourth tap with a 0.6 ns step limit and took arrivals after the
+   phase had ended, while vctl was already moving. With the swing_tap fault the edges then died at
+   P13 (tt) and P14 (ss_hot) at the bottom of the control and the bench stopped. It now follows
+   every tap with a step limit of half a period, counts only wavefronts that reach P16 before the
+   phase ends, and widens its window a period at a time from 4 to 12 until two arrive, checking the
+   settling over the window it used. On a patched copy the fault now gives a preset of 1.472 ns at
+   tt and 1.474 ns at ss_hot (1.557 ns at ff_cold with the previous V-to-I), against the row's
+   1.2 ns.
+
+Integration accuracy of the loop
+   The tt loop deck of the clean-clone CI run of commit 3080297 was run again with reltol 5e-4
+   (against 2e-3) and a 5 ps step limit (against 10 ps), and measured with ``loop.analyse``. The
+   static phase error moved from 7.751 to 8.068 ps and the worst interval from 7.078 to 7.191 ps,
+   lock stayed at 60 cycles, the period at 4.0000 ns and the power at 23.94 mW. Both moves are
+   under 1 ps, so the bench keeps its tolerances.
+
+No operating point at ss_hot for some codes
+   The whole IP found no operating point at ss_hot with code 61 (the 250 MHz code there) or code 0
+   in the replica, and found one with codes 200 and 264 (loop deck's first 20 ps, by hand). The
+   loop bench now starts the code at the logic's reset code 264 and writes the searched code at
+   1 ns, long before the release, as the logic does through its register port.
+
+Droop begun after its period's replica edge
+   The droop started at a fixed 80 ns. In the ss_hot loop run that was 0.4 ns before a rising edge
+   of Q, after that period's replica edge had already arrived, so droop_first_ps was 0.15 and the
+   whole stretch (311 ps) fell into the next period, which then counted as a later period 124 ps
+   from the static period at 1.1 V (droop_later_ps 123.76, loop bench by hand at ss_hot). The
+   droop is now begun by a kit flop on the first rising edge of tile_clk after 80 ns, so it starts
+   with a period, as the row means it. The flop and its ramp are bench parts.
+
+Loop not first order on transistors
+   A 100 ps reference phase step leaves a tail that is nothing like (1 - beta)^k. At tt the error
+   is 9 ps in the first cycle, back to zero in the next, then rises to 9.6 ps after nine cycles and
+   decays by about 0.83 a cycle. At ff_cold it peaks at 11 ps and undershoots by 2.7 ps (loop bench
+   by hand, HEAD circuits). The line sweep's control steps show why: the line's delay follows a
+   vctl step only after three to five reference cycles, and at ff_cold it overshoots by 30% (V-to-I
+   and swing replica loop, the second pole of R-9). A first-order fit of the tail gave a beta of
+   0.70 at ss_hot. The model now carries the line's step response measured in the same bench, and
+   the loop bench compares the per-cycle decay after each tail's peak. Offline, with the tt and
+   ff_cold tails above, that put model and transistors within 6 and 7%. In the loop bench run by
+   hand at tt on the final blocks the transistors' tail decays by 0.807 a cycle and the model's by
+   0.839, so model_err_pct is 16.2, with an rms difference of 5.35 ps over the lock transient and
+   3.57 ps over the step. The first cycle after the step carries the pump pulse's kick on the tail
+   bias that the pump shares with the line (9.7 ps); the model leaves it out and the bench prints
+   it apart.
+
 Measurements
 ------------
 
@@ -502,6 +665,31 @@ Glitches judged against their own mean
    halved period moved the reference with it. Each period is now compared with an expectation from
    the replica-alone delay at that tile supply through n = ceil((D_o + D_s)/tau) + 6.
 
+ctrl bench time points
+   Every corner of a PWL source is a breakpoint, and ngspice restarts after each one with a tenth of
+   the step, so sixteen trapezoid phases put 64 breakpoints in every nanosecond. The code-0 deck of
+   the ``ctrl`` bench at ss_hot took 1776 time points and 31.6 s of transient for 12.3 ns. The
+   bench's phases are now sines through the same 200 Ohm and two kit inverters, which took 678
+   points and 16.4 s. Against a 4 ps step reference the mean period moved from 2937.50 to 2937.43 ps
+   and single periods by at most 1.4 ps.
+
+Replica basis in one transient
+   The replica runs from rest (twelve basis jobs with 8 ns windows, a toggled run and a 20 ns
+   top-code run) cost 3.5 to 4.5 CPU-minutes of the ``ctrl`` bench, most of it in twelve operating
+   points. The basis is now one transient that steps the code and tile supply between windows with
+   a 100 ps step limit, 12 to 21 s. Those figures only choose codes, the staircase and stop times.
+   The weights are scaled so that they add up to the top code's own delay, and at tt the n = 24, 32
+   and 40 codes are 58, 137 and 229. A ctrl run now takes 2.8 to 5.1 CPU-minutes, about 36 for the
+   nine runs of CI against about 117 before.
+
+Replica delay taken in the loop
+   The replica-alone expectation was toggled at a guessed half period, which at 0.9 V was slower
+   than the loop, so at tt (n = 40) and ff_cold (n = 32) it asked for one tap more than the circuit
+   makes and counted 2 glitches. The ``ctrl`` bench now takes each half period's replica delay from
+   q to rs in the judged run and adds that run's mean pulse and output delays. Each period is judged
+   against its own two halves, which also follows the tile staircase step by step, and tt and
+   ff_cold show no glitch at any tile supply.
+
 Logic
 -----
 
@@ -526,6 +714,45 @@ Watchdog hold after a relaunch not exercised
    about 5 cycles even at the top code and 0.9 V (8.1 ns period), so a build without the hold-off
    passes every case of the logic bench. A case for it needs a model corner whose first edge comes
    later than the threshold.
+
+Logic in the closed loop through d_cosim
+   ``benches/cosim.py`` compiles ``rtl/*.sv`` under the bench wrapper ``benches/cosim_top.sv`` with
+   Icarus and gives the netlist lines of one d_cosim instance. It reads clk_logic, slow, fast and
+   clk_pre through kit buffers and drives preset, pfd_en, run, relaunch, tile_en and code0 to code8
+   through kit cells, and the wrapper writes the code register and then the control register after
+   reset. In a design run of the closed loop at tt (code 155, 300 ns, circuits of 19:37 on the day
+   of this change) preset fell at 71.1 ns, run rose at 231.1 ns, relaunch ran from 239.1 to
+   247.1 ns and tile_en rose at 271.1 ns, with slow and fast low from 1.9 ns on and -6.9 ps at the
+   CML taps before the launch. That is 30 clk_logic edges from the reset release to run: 2 of reset
+   synchroniser, 8 of preset and 20 to lock and launch. The loop run then grows from 128 to about
+   360 ns, about 30 CPU-minutes more a corner, so the sign-off loop bench still takes its controls
+   from flopped bench sources.
+
+Bridge delays in ngspice 45
+   The first hand deck gave rise_delay and fall_delay to the dac_bridge, which ngspice 45 ignores
+   there with a "MIF: unrecognized parameter" warning, and d_cosim's own ``delay`` of 1 ns set the
+   output delay, so preset fell 1.0 ns after its clock edge. The instance now sets ``delay`` to
+   200 ps, the clock to Q of sg13g2_dfrbp_1 at light load, and the dac_bridge keeps only its 30 ps
+   ramps.
+
+Logic outputs at zero in the operating point
+   d_cosim gives zero on every output at the operating point, and a power-on reset from an initial
+   block in the wrapper changed nothing. The tt run above therefore started with code 0 and preset
+   low, and the whole IP finds no operating point at ss_hot with code 0. The outputs whose reset
+   value is one (preset, code3, code8) now leave the wrapper inverted and pass a kit inverter, so
+   the operating point sees preset high and the reset code 0x108, and the closed loop at ss_hot
+   converged by dynamic gmin stepping.
+
+trtol with XSPICE devices
+   Any XSPICE device makes ngspice lower trtol to 1 for the whole circuit. ``cosim.keep_trtol`` sets
+   xtrtol so that a deck keeps its own trtol. Over the first 40 ns of the tt loop deck the two
+   settings gave the same 4507 points and phase errors within 0.26 ps.
+
+Logic-driven start at ss_hot
+   At ss_hot with code 61 the divider gives no runt edge, so the sequence ran one clk_logic edge
+   later than at tt: preset fell at 79.3 ns, run rose at 239.3 ns, relaunch ran from 247.3 to
+   255.3 ns and tile_en rose at 279.3 ns. The output ran at 3.249 ns (52 taps), because code 61 was
+   the 250 MHz code of a replica that had been shortened since; that replica change is not kept.
 
 Model bench
 -----------
@@ -553,7 +780,25 @@ Loop bandwidth above its window
 
 Line cannot reach 1 ns at ss_hot
    The sweep at ss_hot gave 1.475, 1.335, 1.160 and 1.017 ns at vctl 0.45, 0.6, 0.75 and 0.9 V,
-   so no control in the sweep's range locks the line and the bench fails there.
+   so no control in the sweep's range locks the line and the bench fails there. A fifth level at
+   1.05 V gives 942.8 ps (model bench by hand at ss_hot), and the line locks at vctl 0.927 V.
+   There K_line is only 0.65 ns/V, the V-to-I's Gm 201 uA/V, and the pump gives 143 uA up against
+   173 uA down, so beta is 0.068 and bw_mhz 11.2, under the row's 15 MHz.
+
+Replica sweep shorter than the replica at ss_hot
+   The replica sweep held Q high for 4.1 ns, and at ss_hot the top codes' delay is longer, so
+   their falling edge was measured against the wrong rise and the bench stopped. Q is now held
+   high for 6 ns.
+
+Search two taps off at ss_hot
+   The replica table takes the coarse taps and the load bank as separable and moves the
+   replica-alone delays onto the controller by the code-0 offset. At ss_hot the model's search gave
+   code 57 for 4 ns, and the transistor controller ran it at 3.875 ns (search_err_ps 125.03, model
+   bench by hand). Measuring the whole load bank at the searched coarse tap and the next did not
+   move the code. The replica in the controller runs shorter than alone by more at long codes, so
+   the bench now runs the controller at the first searched code as well and fits a scale with the
+   offset. The search then gives code 61, which the controller runs at 4.0001 ns (search_err_ps
+   0.08 at ss_hot, model bench by hand), and the loop bench confirms that code at its first try.
 
 Model a tap short at code 0
    With a 5 ps sampler aperture the model gave 2.3125 ns at code 0 against 2.3751 ns on the

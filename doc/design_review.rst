@@ -203,7 +203,8 @@ decks, run with ``benches/cellsim.py``.
      - The loop's accuracy settings were not checked
      - moderate
      - Rerun at tt with reltol 5e-4 and a 5 ps step limit
-     - Not run yet (open).
+     - The tt loop deck of the CI run of 3080297 with both settings: static error 7.751 to 8.068 ps,
+       worst interval 7.078 to 7.191 ps, both under 1 ps, so the tolerances stay (design notes).
    * - R-1
      - V-to-I lv pair saw 1.56 V at ff, 125 C, 1.89 V, and 1.67 V with the bias dead
      - serious
@@ -217,15 +218,17 @@ decks, run with ``benches/cellsim.py``.
    * - R-3
      - The pump's start-up never let go at tt and ff_cold
      - serious
-     - A kick inverter sensing pref lets go at every corner (``pump.sp``)
-     - Not in the loop: with the first-cut PFD the released pump settled the tt loop at -26 to -31
-       ps (design notes). Open.
+     - A kick inverter sensing pref lets go at every corner (``pump.sp``), with PFD drivers skewed so
+       that each pump's switches hand over while both conduct
+     - ``pump.sp``: kick current under 1 nA and 0.994 to 0.997 of the operating current 100 ns after a
+       dead start at the three corners. ``pfd_balance.sp``: -2.8 to +2.0 ps at tt, but +12.9 ps at
+       0.75 V and a PFD gain of 0.25 at the 0.81 V lock at ss_hot (open).
    * - R-4
      - Pump mismatch 3.5% at VDDL 1.14 V at ss_hot
      - serious
      - Keep lock inside the pump's window, or equalise the pump
-     - ``pump.sp`` on the released pump: +1.71 to -3.56% at ss_hot. Open; the loop keeps the
-       first-cut pump.
+     - ``pump.sp``: within 1% over 0.45 to 0.75 V at ss_hot (+2.92% at 0.35 V, -3.24% at 0.85 V);
+       the V-to-I now puts the ss_hot lock at 0.81 V (model bench). Open.
    * - R-5
      - Bias switches charged the capacitors to 82% in a phase at ss_hot
      - serious
@@ -254,17 +257,18 @@ decks, run with ``benches/cellsim.py``.
      - Swing replica and V-to-I poles near the loop bandwidth
      - serious
      - Poles pushed to at least 100 MHz
-     - ``vtoi.sp`` AC: 115 / 163 / 203 MHz at ss_hot / tt / ff_cold; ``cml_line.sp`` AC at tt: swing
-       loop 119 MHz. The model comparison of the lock transient is not built yet (open).
+     - ``vtoi.sp`` AC: 138.5 / 169.7 / 199.0 MHz at ss_hot / tt / ff_cold. The line still follows a
+       control step three to five reference cycles late (line sweep of the model bench), so the
+       model carries the measured step response, and the loop bench compares it with the
+       transistors on a 100 ps reference step (model_agreement, ``tests/test_loop.py``).
    * - F-1
      - Planted faults: the swing replica's reference moved one tap (swing_tap), C_F drawn at half
        its length (model_filter_cap), and a Gray-decode bit swapped in the logic (logic_gray_decode)
      - test
      - Each is a patch in ``tests/faults/`` that sign-off applies to a copy
-     - swing_tap is aimed at preset_delay. In the CI run's fault copy the line bench gave a preset
-       of 1.557 ns and a shortest delay of 1.010 ns at ff_cold, but found no wavefront across the
-       chain at tt and ss_hot and stopped, which sign-off counts as an error rather than a catch,
-       so the fault stands on the open list. logic_gray_decode is caught by logic_failures (3 cases
-       fail). model_filter_cap moved bw_mhz from 16.8 to 34.6 MHz at tt on a patched copy, but
-       dll_bandwidth has no ss_hot figure without the fault, so sign-off cannot judge the catch and
-       the fault stands on the open list.
+     - swing_tap is aimed at preset_delay. With the line bench that widens its window for a slow
+       line, a patched copy gives presets of 1.472, 1.474 and 1.580 ns at tt, ss_hot and ff_cold
+       against the row's 1.2 ns (line bench by hand), so it is caught. logic_gray_decode is caught
+       by logic_failures (3 cases fail). model_filter_cap moved bw_mhz from 16.8 to 34.6 MHz at tt
+       on a patched copy, but dll_bandwidth fails at ss_hot without the fault (2.658 MHz), so
+       sign-off cannot judge the catch and the fault stands on the open list.

@@ -214,5 +214,7 @@ inferred. They take about a second. The fault ``tests/faults/logic_gray_decode.p
 each Gray bit from the bit above it. With it applied, the three cases that calibrate fail
 (``failures = 3``).
 
-The OpenROAD flow has not been run on this logic yet, and the logic has not yet been run inside
-the transistor loop through d_cosim.
+The OpenROAD flow has not been run on this logic yet. The logic has been run in the transistor
+loop through d_cosim at tt and ss_hot (design runs, see the design notes), and
+``benches/cosim.py`` with its test checks the start-up sequence and the code write on a kit-driven
+clock. The loop bench does not use it yet.

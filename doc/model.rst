@@ -47,6 +47,23 @@ detector flags them.
 The closed-loop bandwidth follows from beta as bw = -ln(1 - beta) f_ref / (2 pi). For example
 beta = 0.118 gives 20.0 MHz, and the 15 to 25 MHz window is beta = 0.090 to 0.145.
 
+The transistor line does not follow the control at once. After a step of vctl the V-to-I and the
+swing replica's loop take three to five reference cycles to move the delay, and at ff_cold it
+overshoots by about 30% before it settles. The bench measures this step response per reference
+cycle from the control steps of its line sweep (``line_response``), and a correction made in cycle
+j then reaches the line as h[k - j] of itself in cycle k:
+
+   e[k+1] = e[0] + sum over j of (-beta e[j] + offset) h[k - j]
+
+With an empty ``line_response`` this is the first-order recursion above. The loop bench compares
+the two on a 100 ps reference phase step. It takes the per-cycle factor by which each error tail
+decays after its peak as 1 - beta (for a first-order loop that is exactly beta), and prints
+model_err_pct from the two. In a loop bench run by hand at tt the model's tail decays by 0.839 a
+cycle and the transistors' by 0.807 (beta 0.162 against 0.193, model_err_pct 16.2).
+``doc/plots/lock_transient.png`` shows both error sequences from that run, written by
+``make model-runs`` (``tools/model_runs.py``), which also runs a cold start, the calibration at
+three tile supplies and a 20 us run with a rippling tile supply on the model.
+
 Period synthesis
 ----------------
 

@@ -49,6 +49,9 @@ class Params:
     # line delay (s) against vctl (V); sets how beta moves with the control
     line: tuple = ()
     pump_offset: float = 0.0
+    # line delay after a control step, as a fraction of the step's settled change, one value a
+    # reference cycle; empty for a line that follows at once
+    line_response: tuple = ()
     preset_error: float = -0.1e-9
     clamp_min: float = 0.55e-9
     clamp_max: float = 1.45e-9

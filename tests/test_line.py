@@ -115,3 +115,86 @@ def test_signoff_refuses_design_options(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["line.py", "--behavioural", "pump"])
     with pytest.raises(measure.MeasureError):
         line.main()
+
+
+# wavefronts along the chain
+PERIOD = 1e-9
+END = 40e-9
+
+
+def chain(cell_delay, taps=17, first=0.5e-9, stop=END + 5e-9, dead_from=None):
+    """Edge times of every tap of a line with equal cells, launched once a period."""
+    launches = [first + index * PERIOD for index in range(int(stop / PERIOD))]
+    edges = [[launch + tap * cell_delay for launch in launches] for tap in range(taps)]
+    if dead_from is not None:
+        edges = [tap_edges if tap < dead_from else [] for tap, tap_edges in enumerate(edges)]
+    return edges
+
+
+def test_line_delay_known_value():
+    start, delay = line.line_window("delay", chain(0.09e-9), END)
+    assert delay == pytest.approx(1.44e-9, abs=1e-14)
+    assert start == pytest.approx(END - line.NARROWEST * PERIOD)
+
+
+def test_fast_line_known_value():
+    start, delay = line.line_window("delay", chain(0.04e-9), END)
+    assert delay == pytest.approx(0.64e-9, abs=1e-14)
+
+
+def test_slow_line_widens_the_window():
+    # 3.2 ns: the narrowest window holds one whole wavefront, one period more holds two
+    start, delay = line.line_window("delay", chain(0.2e-9), END)
+    assert delay == pytest.approx(3.2e-9, abs=1e-14)
+    assert start == pytest.approx(END - (line.NARROWEST + 1) * PERIOD)
+
+
+def test_line_longer_than_four_periods_is_not_aliased():
+    # four cells take 1.2 ns here, so following every fourth tap would land on the wavefront before
+    start, delay = line.line_window("delay", chain(0.3e-9), END)
+    assert delay == pytest.approx(4.8e-9, abs=1e-14)
+
+
+def test_wavefront_must_arrive_before_the_end():
+    delays, furthest = line.follow_wavefronts(chain(0.09e-9), END - 2 * PERIOD, END)
+    assert len(delays) == 1
+    assert furthest == 16
+
+
+def test_dead_line_fails_with_the_furthest_tap():
+    with pytest.raises(measure.MeasureError, match="furthest tap reached was P12"):
+        line.line_window("delay_max_ns", chain(0.09e-9, dead_from=13), END)
+
+
+def test_no_launch_fails():
+    edges = chain(0.09e-9)
+    edges[0] = []
+    with pytest.raises(measure.MeasureError, match="no edge at P0"):
+        line.line_window("delay", edges, END)
+
+
+def test_cell_slower_than_half_a_period_fails():
+    with pytest.raises(measure.MeasureError, match="furthest tap reached was P0"):
+        line.line_window("delay", chain(0.55e-9), END)
+
+
+def test_line_stopping_before_the_end_fails():
+    # every wavefront launched in the widest window dies before P16
+    cutoff = END - line.WIDEST * PERIOD
+    edges = [[edge for edge in tap_edges if edge < cutoff] for tap_edges in chain(0.09e-9)]
+    edges[0] = chain(0.09e-9)[0]
+    with pytest.raises(measure.MeasureError, match="wavefronts launched"):
+        line.line_window("delay", edges, END)
+
+
+def test_swapped_tap_stops_the_chain():
+    # a tap with its legs swapped crosses half a period off its neighbours
+    edges = chain(0.09e-9)
+    edges[8] = [edge + PERIOD / 2 for edge in edges[8]]
+    with pytest.raises(measure.MeasureError, match="P7"):
+        line.line_window("delay", edges, END)
+
+
+def test_single_tap_fails():
+    with pytest.raises(measure.MeasureError):
+        line.follow_wavefronts(chain(0.09e-9)[:1], END - 4 * PERIOD, END)

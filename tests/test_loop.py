@@ -17,10 +17,10 @@ VLOGIC = 1.2
 STOP = loop.STOP
 CONVERTER = 0.1e-9
 # an output edge well inside the static window
-MIDDLE_EDGE = loop.RELEASE + 46.3e-9
+MIDDLE_EDGE = loop.RELEASE + 66.3e-9
 
 # reference edges at the line's input, one a nanosecond
-P0 = [0.3e-9 + m * T for m in range(int(STOP / T) - 1)]
+P0 = [0.3e-9 + m * T for m in range(round(STOP / T) - 1)]
 RELEASED = next(m for m, edge in enumerate(P0) if edge >= loop.RELEASE)
 PRESET_FALL = loop.RELEASE + 0.2e-9
 
@@ -259,3 +259,137 @@ def test_settled_periods_need_three_edges_after_the_relaunch():
         ctrl.settled_periods([0.5e-9, 9.3e-9, 13.3e-9], 9e-9)
     with pytest.raises(measure.MeasureError):
         ctrl.settled_periods([], 9e-9)
+
+
+# phase step and the model
+STEP_INDEX = next(m for m, edge in enumerate(P0) if edge >= loop.STEP)
+
+
+def first_order(beta, start=10e-12, base=2e-12, shift=loop.PHASE_STEP, sign=1.0):
+    """Error of a first-order DLL with its own beta: settle from the release, then the phase step."""
+    def error(m):
+        if m < STEP_INDEX:
+            return settling(m, start=start, residual=base, factor=1 - beta)
+        if m == STEP_INDEX:
+            return base - shift
+        return base + sign * beta * shift * (1 - beta) ** (m - STEP_INDEX - 1)
+    return error
+
+
+def model_params(beta):
+    from model import params
+    return params.Params(beta=beta, replica=params.linear_replica(0.55e-9, 62e-12, 6.2e-12))
+
+
+def compare(tmp_path, error, beta_model=0.1):
+    context = types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8)
+    return dict(loop.compare_with_model(context, synthetic_waves(error=error), model_params(beta_model)))
+
+
+def test_model_with_the_loop_own_beta_agrees(tmp_path, capsys):
+    assert float(compare(tmp_path, first_order(0.1))["model_err_pct"]) < 0.5
+    assert "beta 0.1000" in capsys.readouterr().out
+    assert (tmp_path / "model_error.csv").read_text().startswith("time_ns,transistors_ps,model_ps\n")
+
+
+def test_doubled_beta_is_a_large_model_error(tmp_path):
+    # transistors at beta 0.2, model at 0.1: |0.1 - 0.2| / 0.2
+    assert float(compare(tmp_path, first_order(0.2))["model_err_pct"]) == pytest.approx(50, abs=0.5)
+
+
+def test_halved_beta_is_a_large_model_error(tmp_path):
+    assert float(compare(tmp_path, first_order(0.05, start=2e-12))["model_err_pct"]) == pytest.approx(100, abs=1)
+
+
+def test_correction_of_the_wrong_sign_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        compare(tmp_path, first_order(0.1, sign=-1.0))
+
+
+def test_uncorrected_error_fails(tmp_path):
+    # the line moves once and the loop never takes the error back
+    def error(m):
+        if m == STEP_INDEX:
+            return 2e-12 - loop.PHASE_STEP
+        return 2e-12 + (5e-12 if m > STEP_INDEX else 0.0)
+    with pytest.raises(measure.MeasureError, match="does not decay"):
+        compare(tmp_path, error)
+
+
+def test_dead_loop_after_the_step_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="too small to fit"):
+        compare(tmp_path, first_order(0.0001, start=2e-12))
+
+
+def test_late_line_in_the_model_follows_a_late_transistor_line(tmp_path):
+    import dataclasses
+    late = (0.0, 0.0, 0.3, 0.8, 1.1, 1.05)
+    model = dataclasses.replace(model_params(0.1), line_response=late)
+    from model import dll
+    reference = dll.response(model, 0.0, len(P0), {STEP_INDEX: loop.PHASE_STEP})
+
+    def error(m):
+        return 2e-12 + reference[m]
+    context = types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8)
+    waves = synthetic_waves(error=error)
+    figures = dict(loop.compare_with_model(context, waves, model))
+    assert float(figures["model_err_pct"]) < 1
+    # the same transistors against a model whose line follows at once
+    assert float(dict(loop.compare_with_model(context, waves, model_params(0.1)))["model_err_pct"]) > 20
+
+
+def test_step_that_is_not_seen_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="phase step shows"):
+        compare(tmp_path, first_order(0.1, shift=-loop.PHASE_STEP))
+
+
+def test_missing_cycle_after_the_step_fails(tmp_path):
+    context = types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8)
+    waves = synthetic_waves(error=first_order(0.1), drop_p16=(STEP_INDEX + 3,))
+    with pytest.raises(measure.MeasureError, match="no phase error sample"):
+        loop.compare_with_model(context, waves, model_params(0.1))
+
+
+def test_settling_factor_of_a_known_tail():
+    factor, peak, misfit = loop.settling_factor([10e-12 * 0.85 ** k for k in range(25)])
+    assert misfit < 1e-14
+    assert factor == pytest.approx(0.85, abs=0.001)
+    assert peak == pytest.approx(10e-12, rel=0.01)
+
+
+def test_code_starts_at_the_reset_code_and_is_written_once():
+    import decks
+    lines = decks.code_sources(61, written=1e-9).splitlines()
+    for bit, line in enumerate(lines):
+        reset, code = (decks.RESET_CODE >> bit) & 1, (61 >> bit) & 1
+        if reset == code:
+            assert line.endswith(f"{{vlogic * {code}}}")
+        else:
+            levels = line.split("pwl(")[1].rstrip(")").split()[1::2]
+            assert levels == [("{vlogic}" if reset else "0")] * 2 + ["{vlogic}" if code else "0"]
+
+
+def test_tail_of_two_time_constants_is_flagged(tmp_path, capsys):
+    # a correction that reaches the line late rises to a peak before it decays
+    def error(m):
+        if m < STEP_INDEX:
+            return 2e-12
+        if m == STEP_INDEX:
+            return 2e-12 - loop.PHASE_STEP
+        k = m - STEP_INDEX - 1
+        return 2e-12 + 10e-12 * (1 - 0.6 ** k) * 0.85 ** k
+    compare(tmp_path, error)
+    assert "not one exponential" in capsys.readouterr().out
+
+
+
+def test_centred_code_keeps_the_period_and_moves_off_the_boundary(capsys):
+    from model import period as model_period
+    params = model_params(0.1)
+    searched = 100
+    chosen = loop.centred(params, searched, 1.2)
+    assert model_period.period(params, chosen, 1.2) == model_period.period(params, searched, 1.2)
+    printed = capsys.readouterr().out
+    margin = float(printed.split("half periods ")[1].split(" ps")[0])
+    # a linear replica of 6.2 ps a code puts the best code within half a step of mid-tap (31.25 ps)
+    assert margin >= 28

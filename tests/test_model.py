@@ -24,6 +24,25 @@ def test_error_shrinks_by_one_minus_beta():
         assert after == pytest.approx(0.9 * before, rel=1e-9)
 
 
+def test_line_that_follows_at_once_matches_the_plain_recursion():
+    plain = dll.Dll(flat(beta=0.1, preset_error=-80e-12))
+    immediate = dll.Dll(flat(beta=0.1, preset_error=-80e-12, line_response=(1.0,)))
+    first = [plain.preset()] + [plain.cycle(True) for _ in range(6)]
+    second = [immediate.preset()] + [immediate.cycle(True) for _ in range(6)]
+    assert second == pytest.approx(first, rel=1e-12)
+
+
+def test_late_line_takes_the_correction_two_cycles_on():
+    model = dll.Dll(flat(beta=0.1, line_response=(0.0, 0.0, 1.0)))
+    model.enabled = True
+    model.force_delay(1.1e-9)
+    errors = [model.cycle(True) for _ in range(4)]
+    # nothing moves for two cycles, then the first correction lands whole
+    assert errors[0] == pytest.approx(100e-12) and errors[1] == pytest.approx(100e-12)
+    assert errors[2] == pytest.approx(90e-12)
+    assert errors[3] == pytest.approx(80e-12)
+
+
 def test_slow_line_is_corrected_downwards():
     model = dll.Dll(flat(beta=0.2))
     model.force_delay(1.1e-9)

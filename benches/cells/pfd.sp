@@ -41,14 +41,18 @@ let t_upb_rise = -1
 let t_dn_rise = -1
 let t_dn_fall = -1
 let t_up_rise = -1
+let t_up_fall = -1
 let t_dnb_fall = -1
+let t_dnb_rise = -1
 let t_reset_fall = -1
 meas tran t_ref when v(ref)=$half rise=1 td=7.8n
 meas tran t_fb when v(fb)=$half rise=1 td=7.8n
 meas tran t_up_rise when v(up)=$half rise=1 td=7.8n
+meas tran t_up_fall when v(up)=$half fall=1 td=7.8n
 meas tran t_upb_fall when v(upb)=$half fall=1 td=7.8n
 meas tran t_upb_rise when v(upb)=$half rise=1 td=7.8n
 meas tran t_dnb_fall when v(dnb)=$half fall=1 td=7.8n
+meas tran t_dnb_rise when v(dnb)=$half rise=1 td=7.8n
 meas tran t_dn_rise when v(dn)=$half rise=1 td=7.8n
 meas tran t_dn_fall when v(dn)=$half fall=1 td=7.8n
 meas tran t_reset_fall when v(xpfd.reset)=$half fall=1 td=7.8n
@@ -57,9 +61,13 @@ meas tran t_reset_fall when v(xpfd.reset)=$half fall=1 td=7.8n
 let overlap_ps = (min(t_upb_rise, t_dn_fall) - max(t_upb_fall, t_dn_rise))*1e12
 let later_input = max(t_ref, t_fb)
 let reset_ps = (t_reset_fall - later_input)*1e12
-let up_lag_ps = (t_upb_fall - t_up_rise)*1e12
-let dn_lag_ps = (t_dn_rise - t_dnb_fall)*1e12
-print overlap_ps reset_ps up_lag_ps dn_lag_ps
+
+* handover of each switch pair at mid-rail, on drive against off drive, at the start and the end
+let up_start_ps = (t_upb_fall - t_up_rise)*1e12
+let up_end_ps = (t_upb_rise - t_up_fall)*1e12
+let dn_start_ps = (t_dn_rise - t_dnb_fall)*1e12
+let dn_end_ps = (t_dn_fall - t_dnb_rise)*1e12
+print overlap_ps reset_ps up_start_ps up_end_ps dn_start_ps dn_end_ps
 if overlap_ps < 60 or overlap_ps > 120 or reset_ps > 500
   echo "overlap or reset cycle failed its window"
 end

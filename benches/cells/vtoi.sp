@@ -3,10 +3,19 @@
 .include cells.spice
 
 vdda vdda 0 {vdd}
-ibias vdda vbn 50u
-xunit vbn vbn 0 0 sg13_hv_nmos w=5u l=1u
 vctl vctl 0 dc 0.6 ac 1
 xdut vctl vtail vbn vdda 0 vtoi
+
+* vbn held at the bias block's own level at this corner
+* The switched-capacitor bias has no DC state, so a short transient settles it first and vbn is copied.
+* The bias is then switched off, because its stopped core would only slow or break the DC analyses.
+vddl vddl 0 {vlogic}
+vclk clk 0 pulse(0 {vlogic} 0.5n 30p 30p 470p 1n)
+vddab vddab 0 {vdd}
+xbias clk vbnbias vpre vddab vddl 0 bias
+xunit unit vbnbias 0 0 sg13_hv_nmos w=5u l=1u
+vunit unit 0 1.0
+vhold vbn 0 1.0
 
 * the tail gates on vtail: 18 cells, the swing replica and the pump's copy
 xtails tails vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=19
@@ -16,6 +25,17 @@ vtail tail 0 0.8
 vlogic logic 0 {vlogic}
 
 .control
+tran 10p 150n 130n
+meas tran vbn_v avg v(vbnbias) from=130n to=150n
+meas tran vpre_v avg v(vpre) from=130n to=150n
+meas tran iunit_ua avg i(vunit) from=130n to=150n
+let iunit_ua = -iunit_ua*1e6
+echo "unit current $&iunit_ua uA"
+alter vhold dc=$&vbn_v
+alter vddab dc=0
+alter vddl dc=0
+set vbntext = "$&vbn_v"
+set vpretext = "$&vpre_v"
 op
 let rail = v(logic)
 set railtext = "$&rail"
@@ -35,6 +55,12 @@ meas dc ictl_max_na max ictl
 let middle = (i_low_ua + i_high_ua)/2
 meas dc vctl_mid when itail=middle cross=1
 meas dc gm_mid_uav find gm when itail=middle cross=1
+meas dc i_pre_ua find itail at=$vpretext
+* the pair's source sits lowest with the whole tail on the reference side
+meas dc tail_drain_v find v(xdut.source) at=0
+meas dc tail_gate_v find v(xdut.ntail) at=0
+meas dc gm_pre_uav find gm at=$vpretext
+wrdata vtoi_curve.txt itail gm
 let range = i_high_ua/i_low_ua
 echo "range = $&range"
 if gm_min < -1
@@ -63,8 +89,8 @@ end
 * Every lv device here has its bulk at vss and no node below it, so the highest lv node is the
 * largest terminal pair.
 alter vctl dc=0
-foreach bias 50u 0
-  alter ibias dc=$bias
+foreach bias $vbntext 0
+  alter vhold dc=$bias
   dc temp -40 125 82.5
   let nodes = vector(5)
   let nodes[0] = vecmax(v(xdut.da))
