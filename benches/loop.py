@@ -143,7 +143,7 @@ def main():
     bias = settled_bias(context)
     points, _, _, pumps, c_f = model_bench.dll_blocks(context, bias)
     response = model_bench.line_step_response(context.waves("line_sweep"))
-    period_params, _ = model_bench.period_model(context, vtile)
+    period_params, _, _ = model_bench.period_model(context, vtile)
     params = model_bench.fit(points, c_f, pumps, period_params, response)
 
     code = find_code(context, params, vtile) if args.code is None else args.code
@@ -191,6 +191,13 @@ def settled_error(errors):
     return measure.mean([error for when, error in errors if SETTLED[0] <= when < SETTLED[1]])
 
 
+def tap_errors(time, waves):
+    """Phase error samples at the CML taps, P16 against the next P0."""
+    p0 = measure.crossings(time, measure.difference(trace(waves, CML[0]), trace(waves, CML[1])), 0.0)
+    p16 = measure.crossings(time, measure.difference(trace(waves, CML[2]), trace(waves, CML[3])), 0.0)
+    return measure.phase_errors(p0, p16, decks.REFERENCE_PERIOD)
+
+
 def preset_release(time, waves, threshold):
     """Time at which the flopped preset falls."""
     # The flop passes the fall on the first clk_logic edge after RELEASE. Without the saved node the
@@ -212,9 +219,7 @@ def analyse(context, waves, vtile, static_low):
     threshold = context.vlogic / 2
 
     # lock and static phase error at the CML taps
-    p0 = measure.crossings(time, measure.difference(trace(waves, CML[0]), trace(waves, CML[1])), 0.0)
-    p16 = measure.crossings(time, measure.difference(trace(waves, CML[2]), trace(waves, CML[3])), 0.0)
-    errors = measure.phase_errors(p0, p16, period)
+    errors = tap_errors(time, waves)
     with open(context.folder / "phase_error.csv", "w") as handle:
         handle.write("time_ns,error_ps\n")
         handle.writelines(f"{t * 1e9:.4f},{e * 1e12:.3f}\n" for t, e in errors)
@@ -362,9 +367,7 @@ def compare_with_model(context, waves, params):
     error sequences over the lock transient and the step."""
     time = trace(waves, "time")
     period = decks.REFERENCE_PERIOD
-    p0 = measure.crossings(time, measure.difference(trace(waves, CML[0]), trace(waves, CML[1])), 0.0)
-    p16 = measure.crossings(time, measure.difference(trace(waves, CML[2]), trace(waves, CML[3])), 0.0)
-    errors = measure.phase_errors(p0, p16, period)
+    errors = tap_errors(time, waves)
     release = preset_release(time, waves, context.vlogic / 2)
     after = [(when, error) for when, error in errors if when > release + period]
     consecutive(after, period)
@@ -374,7 +377,7 @@ def compare_with_model(context, waves, params):
     # shares with the line (9 ps at tt, gone a cycle later), which the model leaves out.
     factor, peak, misfit = settling_factor(tail[1:])
     model = model_dll.response(params, after[0][1], index + 1 + STEP_CYCLES, {index: PHASE_STEP})
-    model_base, model_index, model_tail = step_tail(list(zip([when for when, _ in after], model)), STEP,
+    model_base, _, model_tail = step_tail(list(zip([when for when, _ in after], model)), STEP,
                                                     PHASE_STEP, period)
     model_factor, _, _ = settling_factor(model_tail[1:])
     beta, beta_model = 1 - factor, 1 - model_factor

@@ -444,7 +444,8 @@ def fit_period(params, replica, skew, launches, output):
 
 
 def period_model(context, vtile):
-    """The period synthesis at this corner and tile supply, and the code-0 controller run behind it."""
+    """The period synthesis at this corner and tile supply, the code-0 controller run behind it, and
+    the output edges of the controller run at the searched code, by code."""
     coarse, fine = replica_codes()
     sweep = replica_sweep(context, coarse + fine, vtile)
     edges0, launch0, output0, halves0 = controller_timing(context, 0, 12e-9, "ctrl_code0", vtile)
@@ -465,9 +466,10 @@ def period_model(context, vtile):
     # In the controller the replica path runs shorter than alone by more at long codes (at ss_hot
     # two taps at code 57 with the code-0 offset alone), so a run at the searched code sets a scale.
     code = search_code(fitted(), vtile)
+    runs = {}
     if code:
-        _, launches[code], _, _ = controller_timing(context, code, SEARCH_STOP, "ctrl_fit", vtile)
-    return fitted(), (edges0, launch0, output0)
+        runs[code], launches[code], _, _ = controller_timing(context, code, SEARCH_STOP, "ctrl_fit", vtile)
+    return fitted(), (edges0, launch0, output0), runs
 
 
 def search_code(params, vtile, target=TARGET):
@@ -719,7 +721,7 @@ def main():
     print(f"bw_mhz = {model_params.bandwidth(k_line * pumps['gain'] / c_f) / 1e6:.3f}")
 
     # replica and controller
-    period_params, (edges0, launch0, output0) = period_model(context, VTILE)
+    period_params, (edges0, launch0, output0), runs = period_model(context, VTILE)
     params = fit(points, c_f, pumps, period_params, line_step_response(context.waves("line_sweep")))
     (context.folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1))
 
@@ -731,8 +733,11 @@ def main():
 
     # search on the model, then the code on transistors
     code = search_code(params, VTILE)
-    stop = ctrl.relaunch_time(SEARCH_CLOCK) + 4.5 * TARGET
-    edges, _, _, _ = controller_timing(context, code, stop, "ctrl_search", VTILE)
+    # the fit's own run at the searched code serves when the search ends on the same code
+    if code in runs:
+        edges = runs[code]
+    else:
+        edges, _, _, _ = controller_timing(context, code, SEARCH_STOP, "ctrl_search", VTILE)
     searched = measure.mean(ctrl.settled_periods(edges, ctrl.relaunch_time(SEARCH_CLOCK)))
     print(f"# search: code {code} gives {searched * 1e9:.4f} ns on transistors")
     print(f"search_err_ps = {abs(searched - TARGET) * 1e12:.2f}")

@@ -354,3 +354,49 @@ def test_lock_point_takes_the_levels_nearest_one_ns():
 def test_lock_point_fails_on_a_level_still_moving():
     with pytest.raises(measure.MeasureError):
         bench.lock_point(line_points([0.6, 0.7, 0.8], lambda v: 1.2e-9 - 1e-9 * (v - 0.5), drift=0.01))
+
+
+# line step response and the replica scale
+
+def stepped_line_waves(response, before=1.2e-9, after=1.0e-9):
+    """Crossings at P0, P4 .. P16 of a line that moves from before to after at the sweep's first
+    control step, following it by response, and holds still at the later steps."""
+    period = 1e-9
+    first_step = bench.level_ends()[0]
+    launches = [0.4e-9 + k * period for k in range(int(bench.level_ends()[-1] / period))]
+
+    def delay(launch):
+        if launch < first_step:
+            return before
+        cycles = int((launch - first_step) // period)
+        fraction = response[cycles] if cycles < len(response) else 1.0
+        return before + (after - before) * fraction
+    return {k: [launch + delay(launch) * k / 16 for launch in launches] for k in (0, 4, 8, 12, 16)}
+
+
+def test_line_step_response_is_read_back(monkeypatch):
+    late = (0.0, 0.1, 0.5, 0.9) + (1.0,) * (bench.RESPONSE_CYCLES - 4)
+    edges = stepped_line_waves(late)
+    taps = iter([edges[k] for k in (0, 4, 8, 12, 16)])
+    monkeypatch.setattr(bench.measure, "crossings", lambda *args, **kwargs: next(taps))
+    monkeypatch.setattr(bench.measure, "difference", lambda a, b: a)
+    waves = {"time": [0.0], **{f"v(p{k}{side})": [0.0] for k in (0, 4, 8, 12, 16) for side in "pn"}}
+    # the later steps move nothing, so they add nothing to either side of the weighted sum
+    response = bench.line_step_response(waves)
+    assert response[:4] == pytest.approx(late[:4], abs=0.02)
+
+
+def test_replica_scale_from_a_second_controller_run():
+    replica = tuple(0.5e-9 + 10e-12 * code for code in range(512))
+    skew = (0.0,) * 512
+    # the controller's D_s runs 0.8 of the replica's growth, plus 50 ps
+    def launch(code):
+        value = 50e-12 + 0.5e-9 + 0.8 * 10e-12 * code
+        return {0: [value], 1: [value]}
+    output = {0: [0.2e-9], 1: [0.2e-9]}
+    one = bench.fit_period(params.typical(), replica, skew, {0: launch(0)}, output)
+    two = bench.fit_period(params.typical(), replica, skew, {0: launch(0), 100: launch(100)}, output)
+    assert two.replica[100] == pytest.approx(launch(100)[1][0], rel=1e-9)
+    assert two.replica[300] == pytest.approx(launch(300)[1][0], rel=1e-9)
+    # the offset alone misses the long codes by the unscaled growth
+    assert one.replica[300] - launch(300)[1][0] == pytest.approx(0.2 * 10e-12 * 300, rel=1e-6)
