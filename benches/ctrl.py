@@ -241,7 +241,11 @@ def launched_edges(waves, half):
 
 def loop_delays(waves, rises, falls, half):
     """Mean pulse generator delay (rs edge to tp) for each rs edge and mean output delay (selected
-    phase to q) for each q edge, measured on the running controller, none of them quantised."""
+    phase to q) for each q edge, measured on the running controller, none of them quantised, and
+    the number of q edges whose ck found other than one sel line high.
+
+    Such an edge has no single phase to measure from, and the mux passes whichever selected phase
+    comes first, so it counts as one glitch of its own, besides any glitch that its period gives."""
     time = waves["time"]
     rs = {edge: measure.crossings(time, waves["v(xctrl.rs)"], half, edge) for edge in ("rise", "fall")}
     tp = measure.crossings(time, waves["v(xctrl.tp)"], half, "rise", start=rises[0])
@@ -256,6 +260,7 @@ def loop_delays(waves, rises, falls, half):
             pulse[name].append(start - edge)
 
     output = {"rise": [], "fall": []}
+    unselected = 0
     for name, edges in (("rise", rises[1:]), ("fall", falls)):
         for edge in edges:
             fired = [clock for clock in ck if edge - 0.5e-9 < clock < edge]
@@ -264,7 +269,9 @@ def loop_delays(waves, rises, falls, half):
             index = bisect_time(time, fired[-1])
             selected = [k for k in range(16) if waves[f"v(xctrl.sel{k + 1})"][index] > half]
             if len(selected) != 1:
-                raise measure.MeasureError(f"{len(selected)} sel lines high at ck {fired[-1] * 1e9:.3f} ns")
+                print(f"# {len(selected)} sel lines high at ck {fired[-1] * 1e9:.3f} ns, counted as a glitch")
+                unselected += 1
+                continue
             launched = [rise for rise in phases[selected[0]] if rise < fired[-1]]
             if not launched:
                 raise measure.MeasureError(f"no edge of the selected phase before ck {fired[-1] * 1e9:.3f} ns")
@@ -274,7 +281,8 @@ def loop_delays(waves, rises, falls, half):
             if not values:
                 raise measure.MeasureError(f"no {name} edge to measure a loop delay on")
     return ({name: measure.mean(values) for name, values in pulse.items()},
-            {name: measure.mean(values) for name, values in output.items()})
+            {name: measure.mean(values) for name, values in output.items()},
+            unselected)
 
 
 def replica_delays(waves, rises, falls, half):
@@ -351,7 +359,7 @@ def judge(context, run, stop, needed=2):
     half = context.vlogic / 2
     waves = waves_of(context, f"ctrl_{run.label}", body, stop)
     rises, falls = launched_edges(waves, half)
-    pulse, output = loop_delays(waves, rises, falls, half)
+    pulse, output, unselected = loop_delays(waves, rises, falls, half)
     replica = replica_delays(waves, rises, falls, half)
     allowed = period_expectation(rises, falls, replica, pulse, output)
 
@@ -362,7 +370,7 @@ def judge(context, run, stop, needed=2):
     periods = [period for edges in sequences if len(edges) > 1 for period in measure.periods(edges)]
     if len(periods) < needed:
         raise measure.MeasureError(f"{run.label}: {len(periods)} whole periods after the relaunch, {needed} needed")
-    bad = sum(count_glitches(edges, allowed) for edges in sequences if len(edges) > 1)
+    bad = sum(count_glitches(edges, allowed) for edges in sequences if len(edges) > 1) + unselected
     first = next(edges for edges in sequences if len(edges) > 1)
     expected = sorted(allowed(first[0], first[1]))
     launched = {sense: [replica[edge] for edge in edges[1:] if edge in replica] for sense, edges in

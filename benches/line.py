@@ -12,7 +12,7 @@ from spice import bench_arguments, bench_context, run_bench, initial_conditions,
 # Near either end the pump's current fades, so each held phase is long enough for vctl to stop.
 PRESET_END = 72e-9
 UP_END = 104e-9
-STOP = 132e-9
+STOP = 140e-9
 BIAS_SETTLE = 150e-9
 TAPS = [0, 4, 8, 12, 16]
 
@@ -39,10 +39,7 @@ def window_means(time, trace, start, stop, period=decks.REFERENCE_PERIOD):
     left = start
     while left + period <= stop + 1e-15:
         right = left + period
-        points = [value for moment, value in zip(time, trace) if left <= moment <= right]
-        if not points:
-            raise measure.MeasureError(f"no sample between {left * 1e9:.2f} and {right * 1e9:.2f} ns")
-        means.append(sum(points) / len(points))
+        means.append(measure.time_mean(time, trace, left, right))
         left = right
     if not means:
         raise measure.MeasureError("the window is shorter than one reference period")
@@ -178,6 +175,7 @@ def main():
     parser = bench_arguments()
     args = parser.parse_args()
     context = bench_context(args)
+    context.cache = True
 
     bias = bias_state(context)
     vectors = ([f"v(p{k}{side})" for k in range(17) for side in "pn"] + [f"v(p{k}c)" for k in range(17)]

@@ -3,6 +3,7 @@
 
 import math
 import os
+from concurrent import futures
 
 import ctrl
 import decks
@@ -137,21 +138,39 @@ def main():
     if args.code is not None and os.environ.get("SIGNOFF_HEADER"):
         parser.error("--code is for design runs only, never under sign-off")
     context = bench_context(args)
+    context.cache = True
     vtile = context.vtile
 
     # model fitted to the blocks at this corner
+    # The DLL's blocks and the controller are measured side by side, two ngspice runs at once.
     bias = settled_bias(context)
-    points, _, _, pumps, c_f = model_bench.dll_blocks(context, bias)
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        dll = pool.submit(model_bench.dll_blocks, context, bias)
+        period = pool.submit(model_bench.period_model, context, vtile)
+        points, _, _, pumps, c_f = dll.result()
+        period_params, _, _ = period.result()
     response = model_bench.line_step_response(context.waves("line_sweep"))
-    period_params, _, _ = model_bench.period_model(context, vtile)
     params = model_bench.fit(points, c_f, pumps, period_params, response)
 
     code = find_code(context, params, vtile) if args.code is None else args.code
     print(f"# 250 MHz code {code}")
-    low_edges = ctrl.run_controller(context, code, SEARCH_STOP, "static_low", vtile=vtile - 0.1,
-                                    logic_period=SEARCH_CLOCK)
-    static_low = measure.mean(ctrl.settled_periods(low_edges, ctrl.relaunch_time(SEARCH_CLOCK)))
 
+    # the static period at the droop's low supply runs beside the closed loop
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        low = pool.submit(ctrl.run_controller, context, code, SEARCH_STOP, "static_low", vtile=vtile - 0.1,
+                          logic_period=SEARCH_CLOCK)
+        closed = pool.submit(closed_loop, context, code, vtile, bias)
+        low_edges = low.result()
+        closed.result()
+    static_low = measure.mean(ctrl.settled_periods(low_edges, ctrl.relaunch_time(SEARCH_CLOCK)))
+    waves = context.waves("loop")
+    figures = analyse(context, waves, vtile, static_low)
+    figures += compare_with_model(context, waves, params)
+    for name, value in figures:
+        print(f"{name} = {value}")
+
+
+def closed_loop(context, code, vtile, bias):
     vectors = (PHASES + CML + PFD_INPUTS
                + [PRESET, "v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"])
     control = decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
@@ -163,11 +182,6 @@ def main():
         print(f"# no operating point with code {code} from time zero; the code is written at "
               f"{CODE_WRITE * 1e9:.0f} ns over the reset code {decks.RESET_CODE}")
         context.run("loop", loop_deck(code, vtile, bias, written=CODE_WRITE) + "\n" + control)
-    waves = context.waves("loop")
-    figures = analyse(context, waves, vtile, static_low)
-    figures += compare_with_model(context, waves, params)
-    for name, value in figures:
-        print(f"{name} = {value}")
 
 
 # figures of the closed-loop run

@@ -1,4 +1,5 @@
 """Edge, interval, period and power measurements on simulated waveforms."""
+import bisect
 import math
 
 TAP_PS = 62.5
@@ -47,6 +48,35 @@ def crossings(time, value, level, edge="rise", start=0.0):
             fraction = before / (before - after)
             found.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
     return found
+
+
+def time_mean(time, value, start, stop):
+    """Mean of value over [start, stop], weighted by time, with the ends interpolated.
+
+    ngspice crowds its time points into the edges, so a plain mean of the samples weights the
+    pulses far above their share of the window."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("a waveform needs matching time and value vectors of two points or more")
+    if not stop > start:
+        raise MeasureError(f"empty window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise MeasureError(f"the waveform does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, stop)
+
+    def at(moment, index):
+        index = min(max(index, 1), len(time) - 1)
+        span = time[index] - time[index - 1]
+        if span <= 0:
+            return value[index]
+        return value[index - 1] + (value[index] - value[index - 1]) * (moment - time[index - 1]) / span
+
+    points = [(start, at(start, first))]
+    points += list(zip(time[first:last], value[first:last]))
+    points.append((stop, at(stop, last)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
 
 
 def difference(first, second):

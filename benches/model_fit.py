@@ -6,6 +6,7 @@ import json
 import math
 import pathlib
 import sys
+from concurrent import futures
 
 import ctrl
 import decks
@@ -113,7 +114,7 @@ def pump_charge(context, bias, vctl):
     time = waves["time"]
     values = {}
     for name, sign in [("i(vsenseup)", -1), ("i(vsensedn)", 1)] + [(f"i(vsensepfd{index})", -1) for index in range(len(PFD_ERRORS))]:
-        early, late = (sign * window_mean(time, waves[name], *window) for window in PUMP_WINDOWS)
+        early, late = (sign * measure.time_mean(time, waves[name], *window) for window in PUMP_WINDOWS)
         if abs(late - early) > 0.02 * abs(late) + 0.2e-6:
             raise measure.MeasureError(f"pump current {name} still moving: {early * 1e6:.2f} then {late * 1e6:.2f} uA")
         values[name] = late
@@ -145,13 +146,6 @@ def line_sweep_control(vectors, stop):
     return "\n".join(lines)
 
 
-def window_mean(time, values, start, stop):
-    chosen = [value for when, value in zip(time, values) if start <= when <= stop]
-    if not chosen:
-        raise measure.MeasureError(f"no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return sum(chosen) / len(chosen)
-
-
 def line_sweep(context, bias):
     """(vctl, line delay, tail current, vtail, vpl, CML high, CML low, drift) at each control level."""
     levels = LEVELS
@@ -173,9 +167,9 @@ def line_sweep(context, bias):
         points.append((
             level,
             (early + late) / 2,
-            -window_mean(time, waves["i(vtailsense)"], start, end),
-            window_mean(time, waves["v(vtail)"], start, end),
-            window_mean(time, waves["v(vpl)"], start, end),
+            -measure.time_mean(time, waves["i(vtailsense)"], start, end),
+            measure.time_mean(time, waves["v(vtail)"], start, end),
+            measure.time_mean(time, waves["v(vpl)"], start, end),
             max(inside),
             min(inside),
             (late - early) / late,
@@ -714,14 +708,17 @@ def main():
     parser = bench_arguments()
     args = parser.parse_args()
     context = bench_context(args)
+    context.cache = True
 
     # DLL blocks
+    # The DLL's blocks and the controller are measured side by side, two ngspice runs at once.
     bias = settled_bias(context)
-    points, vctl, k_line, pumps, c_f = dll_blocks(context, bias)
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        dll = pool.submit(dll_blocks, context, bias)
+        period = pool.submit(period_model, context, VTILE)
+        points, vctl, k_line, pumps, c_f = dll.result()
+        period_params, (edges0, launch0, output0), runs = period.result()
     print(f"bw_mhz = {model_params.bandwidth(k_line * pumps['gain'] / c_f) / 1e6:.3f}")
-
-    # replica and controller
-    period_params, (edges0, launch0, output0), runs = period_model(context, VTILE)
     params = fit(points, c_f, pumps, period_params, line_step_response(context.waves("line_sweep")))
     (context.folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1))
 

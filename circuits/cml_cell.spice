@@ -13,13 +13,15 @@ xtail tail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2    $ tail unit, mirrors th
 * loads
 * The rppd beside each PMOS keeps the load close to a resistor at low current, where the PMOS alone
 * runs near saturation and the cell gets faster than 1/I.
-xload1 outp vpl vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4    $ 150 uA at 300 mV with vpl at 0.3 V, ss_hot and 240 uA
-xload2 outn vpl vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4    $ matched to xload1
+xload1 outp vpl vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4    $ shortest hv PMOS, vpl still 0.3 V at 360 uA at ss_hot
+xload2 outn vpl vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4    $ matched to xload1
 xshunt1 vdda outp vss rppd w=1u l=22u    $ 5.8 kohm, 52 uA of the 100 to 250 uA at 300 mV
 xshunt2 vdda outn vss rppd w=1u l=22u    $ matched to xshunt1
 
 * delay trim
-xcap1 outp vdda cap_cmim w=3.5u l=3.6u    $ sets 62.5 ps at 150 uA with the next cell and a converter input
-xcap2 outn vdda cap_cmim w=3.5u l=3.6u    $ matched to xcap1
+* The trim gave up about 3 fF when the load grew from 12u/0.45u to 20u/0.4u, so the delay against
+* current stays where the V-to-I and the vpre replica were sized at tt and ff_cold.
+xcap1 outp vdda cap_cmim w=3.15u l=3.2u    $ sets 62.5 ps at 150 uA with the next cell and a converter input
+xcap2 outn vdda cap_cmim w=3.15u l=3.2u    $ matched to xcap1
 
 .ends cml_cell

@@ -12,6 +12,6 @@ xswp vctl presetb vpre vddl sg13_lv_pmos w=32u l=0.13u
 * to 5 mV takes 6 to 8 ns.
 
 * filter capacitor
-xcf vctl vss cap_cmim w=33u l=33u    $ 1.68 pF at tt, 1.84 at ss_hot and 1.51 at ff_cold from the ramp in loop_filter.sp
+xcf vctl vss cap_cmim w=37u l=37u    $ 2.10 pF at tt, 2.30 at ss_hot and 1.89 at ff_cold (model bench), for 17.5 and 23.1 MHz at tt and ff_cold
 
 .ends loop_filter

@@ -87,6 +87,32 @@ Cell load runs out at ss_hot
    replica gave 0.674 ns at 300 uA and 0.626 ns at 360 uA, but 5 to 8% more delay at every current
    at ff_cold. That is the next attempt on line_delay_min.
 
+Cell load widened for ss_hot
+   The load in the cell and the swing replica is now 20u/0.4u, the shortest hv PMOS, and the trim
+   capacitor went from 3.5u x 3.6u to 3.15u x 3.2u to give back the extra drain capacitance.
+   ``cml_line.sp`` at ss_hot, with its currents changed by hand, gives 0.611 ns at 300 uA (vpl
+   0.41 V) and 0.531 ns at 360 uA (vpl 0.30 V), against 0.709 and 0.698 ns before, and ff_cold stays
+   within 0.5 to 1.9% of the old load at every current. The ``line`` bench by hand gives 0.7629,
+   1.3702 and 0.9875 ns (shortest, longest, preset) at ss_hot, 0.5966, 1.3260 and 0.9925 ns at tt
+   and 0.5944, 1.3035 and 0.9988 ns at ff_cold, so line_delay_min is met at every corner, 7 ps
+   inside the plan's 0.77 ns at ss_hot. This is the third attempt on that row, after the 2u/1u vref
+   diode and the added floor and tail above.
+
+Preset moved with the faster ss_hot line
+   With the wider load alone the ``line`` bench gave a preset of 0.9071 ns at ss_hot against
+   0.9670 ns at ff_cold, because the ss_hot line is faster at the preset current. The vpre
+   replica's source went from 25u to 21u, which lowers the preset current by about 5% at every
+   corner (``vtoi.sp``: 182.8, 222.2 and 152.2 uA at tt, ss_hot and ff_cold, from 192.4, 234.4 and
+   158.8 uA), and the presets became 0.9925, 0.9875 and 0.9988 ns.
+
+Swing loop slow at ss_hot
+   At ss_hot the swing loop's pole in ``cml_line.sp`` was 47.9 MHz with the 12u load and 74.9 MHz
+   with the 20u load, under the deck's 100 MHz. A 1:3 output mirror gave 103.8 MHz there but
+   7.9 dB of peaking at ff_cold, from the second pole of the 1u mirror devices. The mirrors are now
+   0.5u long with a 1:2.5 output, which gives 108.1 MHz at ss_hot, 202.2 MHz with 0.99 dB of peaking
+   at tt and 278.2 MHz with 2.30 dB at ff_cold (119.2 MHz and 0.35 dB at tt, 190.2 MHz and 1.95 dB
+   at ff_cold before). The line's delay moves by less than 0.4%.
+
 Tail gates slow to charge at ff_cold
    With 3.5 steered units the model bench stopped at ff_cold, because at its first level the line
    delay still moved by 0.46% between two windows 36 ns after a start from zero. The pair's tail
@@ -309,8 +335,39 @@ P0 converter dummy heavier than the controller
    0.13 ps at tt and 0.23 ps at ff_cold, against 6.2 and 5.8 ps with the inv_2 dummy.
 
 Balance at ss_hot
-   ``pfd_balance.sp`` at ss_hot gives -11.1, -3.8 and +12.9 ps at vctl 0.45, 0.6 and 0.75 V,
-   against 3 ps in the plan's budget.
+   ``pfd_balance.sp`` at ss_hot gave -11.1, -3.8 and +12.9 ps at vctl 0.45, 0.6 and 0.75 V, against
+   3 ps in the plan's budget, and the closed loop at ss_hot settled at +21 ps (``loop`` bench in the
+   CI run of 595f167), because it locks near 0.81 V, where the UP stack on VDDL 1.14 V has 0.33 V.
+
+UP equaliser, set back
+   An equaliser trimmed the UP gate so that a quarter-scale copy of the on path, running UP into
+   DN, held its midpoint on vctl. We kept the UP stack on VDDL, because hv PMOS switches with a
+   threshold near 0.85 V would get little overdrive from the 1.14 V PFD outputs and would change
+   the handover that the PFD's skewed drivers set. ``pump.sp`` gave +0.27 to -0.50% over 0.40 to
+   0.90 V at ss_hot and within 0.27% over 0.35 to 0.85 V at tt and ff_cold, ``pfd_balance.sp`` gave
+   +2.3 ps at 0.81 V at ss_hot, -1.0 ps at 0.6 V at tt and -0.6 ps at 0.51 V at ff_cold, and the
+   ``loop`` bench by hand settled at +1.0 to +1.9 ps at ss_hot (code 80, against +21 ps) and gave
+   spe_ps 0.321 at tt. The figures below record how it got there and why it is not in the IP.
+
+   The first trim amplifier had its output on the UP gate, which sits at 0.48 V at ss_hot, so its
+   vctl transistor had almost no drain voltage above vctl 0.7 V and the mismatch stayed at -2.7% at
+   0.85 V. Both drains of the pair then went onto diodes, mirrored onto the gate. With 1.6 pF from
+   the copy's midpoint to ground as the trim loop's compensation, a 20 mV step of vctl moved the
+   held UP current by 8% for about 20 ns and it rang, because the charge for that capacitor reached
+   vctl four times over through the main UP, a negative capacitance of the order of C_F. The
+   capacitor (2.5 pF behind 3 kOhm) went to vctl instead. The copy's 1u DN switch ran 0.85% weak at
+   a 225 uA tail and became 1.2u, and the dummy follower, 30 mV below vctl at 0.81 V at ss_hot
+   (+29 ps of balance), got a 4u/2u pair, 32u loads and a 0.9 pF capacitor.
+
+   The ``line`` bench, which starts the IP from its dead state, then put the preset at 0.7867 ns
+   at tt and 0.8348 ns at ss_hot (vctl 0.799 and 0.976 V, against 0.9925 and 0.9875 ns on the
+   first-cut pump). The pump takes about 55 ns to start at tt, and when it does, the midpoint slews
+   by 0.5 V in 10 ns and the 2.5 pF capacitor drives about 75 uA into vctl, which the preset switch
+   passes on to vpre, a high-impedance bias node. With the capacitor on the dummy instead, vctl
+   stayed on vpre through the preset, but the dummy of a pump held on wanders far from vctl, and
+   ``pump.sp``'s cold start gave 1.09 and 1.28 of the operating current after 100 ns at tt and
+   ss_hot. The first-cut pump is back in the IP. A trim loop whose compensation neither loads vctl
+   nor follows the dummy is the next attempt on pump_match.
 
 PFD overlap still long
    With the skewed drivers the mid-rail overlap of the on drives is 182, 254 and 135 ps at tt,
@@ -518,6 +575,12 @@ Slow samplers at the boundary
    m not high and m+1 low) gave 6 glitches in the code-0 run at 0.9 V, because the late sample then
    moves sel by a tap. A faster-regenerating sampler is the next step.
 
+Two sel lines at one ck
+   At tt and 0.9 V the ``ctrl`` bench found two sel lines high at the ck of 19.020 ns and stopped,
+   so tile_span had no figure there. Such an edge has no single phase for the output delay, and the
+   mux passes the earlier of the two, so the bench now leaves it out of the delay means and counts
+   it as a glitch of its own, on top of any glitch its period gives.
+
 ck group nodes above VDDL
    While ck is high the edge_mux keepers are off, and ck's rising edge couples into the unselected
    group nodes through their pull-up gates. They reach 1.30 V at ss_hot with VDDL at 1.14 V in the
@@ -616,9 +679,21 @@ Droop begun after its period's replica edge
    The droop started at a fixed 80 ns. In the ss_hot loop run that was 0.4 ns before a rising edge
    of Q, after that period's replica edge had already arrived, so droop_first_ps was 0.15 and the
    whole stretch (311 ps) fell into the next period, which then counted as a later period 124 ps
-   from the static period at 1.1 V (droop_later_ps 123.76, loop bench by hand at ss_hot). The
-   droop is now begun by a kit flop on the first rising edge of tile_clk after 80 ns, so it starts
-   with a period, as the row means it. The flop and its ramp are bench parts.
+   from the static period at 1.1 V (droop_later_ps 123.76, loop bench by hand at ss_hot). A kit
+   flop that began the droop on the first rising edge of tile_clk after 80 ns left the whole IP
+   without an operating point, so it was taken out again. The droop still starts at a fixed 80 ns,
+   and its alignment with the period at ss_hot stays open.
+
+Preset too good to show acquisition
+   With the wider cell load and the vpre source at 21u, the loop bench by hand finds the first error
+   after the release at -6.4 ps at ss_hot and +12.4 ps at ff_cold, inside the 15 ps lock window, so
+   it stops there without a figure (at ff_cold the first-cut line's preset gave an acquisition and
+   64 held cycles in the CI run of 595f167). The rule that the first error lie outside the window
+   keeps a dead pump at a good preset from counting as lock, and the preset is not made worse to
+   meet it, so those corners stay open until the run can start from a phase error that the IP's
+   own preset does not remove. At tt the same run gives 64 held cycles, spe_ps 0.170,
+   interval_err_ps 3.808, droop 249.96 and 0.41 ps and 24.095 mW, with code 168 written over the
+   reset code, because the whole IP found no operating point with code 168 from time zero.
 
 Loop not first order on transistors
    A 100 ps reference phase step leaves a tail that is nothing like (1 - beta)^k. At tt the error
@@ -635,6 +710,14 @@ Loop not first order on transistors
    3.57 ps over the step. The first cycle after the step carries the pump pulse's kick on the tail
    bias that the pump shares with the line (9.7 ps); the model leaves it out and the bench prints
    it apart.
+
+Model tail faster after the gain correction
+   With the PFD gain from time-weighted means (1.19 of Icp at tt against 0.88), C_F at 2.10 pF and
+   the faster swing loop, the loop bench by hand at tt gives a transistor tail decaying by 0.8365 a
+   cycle (beta 0.1635) and a model tail giving beta 0.2093, so model_err_pct is 28.03 against 16.18
+   before. The model's settled beta is 0.1041; its tail runs faster than that because the line's
+   step response now rises within five cycles. The first cycle after the step carries 14.3 ps on
+   transistors, the pump pulse's kick on the shared tail bias, which the model leaves out.
 
 Measurements
 ------------
@@ -778,6 +861,24 @@ Loop bandwidth above its window
    runs were made with the redesigned PFD and pump that the loop did not keep (see Closing the
    loop on transistors).
 
+PFD charge from a mean of samples
+   The pump deck's currents were averaged as a plain mean of ngspice's time points, which crowd
+   into the PFD pulses, so the charge a cycle was weighted toward the pulses. Re-reading the pump
+   runs of the clean-clone CI run of 595f167 with a time-weighted mean gives a PFD gain of 1.191,
+   1.235 and 0.789 of Icp at tt, ff_cold and ss_hot, against 0.878, 0.932 and 0.245 before, and an
+   ss_hot offset of -7.07 fC a cycle. Every window mean of the benches is now time-weighted
+   (``measure.time_mean``). The model bench at tt by hand then gives beta 0.1347 and bw_mhz 23.032,
+   against 0.0995 and 16.684.
+
+Bandwidth centred with a larger C_F
+   With the time-weighted means and the wider cell load, the model bench by hand gave bw_mhz
+   18.152 at tt and 24.658 at ff_cold on an UP-equalised pump that was later set back. The
+   first-cut pump's PFD gain is 1.19 and 1.23 of Icp there against 0.98 and 1.04, which scales
+   those to about 22 and 29 MHz (an estimate, not a run). C_F went from
+   33u x 33u to 37u x 37u, and the model bench by hand now gives C_F 2.096, 2.303 and 1.889 pF and
+   bw_mhz 17.501, 9.506 and 23.139 at tt, ss_hot and ff_cold. The planted model_filter_cap patch
+   was remade on the new capacitor; a patched copy gives 36.393 MHz at tt.
+
 Line cannot reach 1 ns at ss_hot
    The sweep at ss_hot gave 1.475, 1.335, 1.160 and 1.017 ns at vctl 0.45, 0.6, 0.75 and 0.9 V,
    so no control in the sweep's range locks the line and the bench fails there. A fifth level at
@@ -799,6 +900,15 @@ Search two taps off at ss_hot
    the bench now runs the controller at the first searched code as well and fits a scale with the
    offset. The search then gives code 61, which the controller runs at 4.0001 ns (search_err_ps
    0.08 at ss_hot, model bench by hand), and the loop bench confirms that code at its first try.
+
+Fine steps of two taps at ss_hot
+   With the circuits of 595f167 the model bench at ss_hot (by hand, after the time-weighted means)
+   searches code 76, which the model gives 3.9375 ns and the transistor controller runs at 4.1250 ns
+   (search_err_ps 124.99, as in the CI run). The loop bench at the same corner found code 80 at
+   4.0000 ns and code 81 at 4.1250 ns on transistors, so one load-bank step moves the period by two
+   taps at coarse 5, and coarse 4 with the bank at 12 runs longer than coarse 5 with it empty. A
+   search of any kind can land two taps off on such a bank, so the fix belongs in the replica's
+   load bank, whose step at ss_hot must stay under a tap (replica_monotonic).
 
 Model a tap short at code 0
    With a 5 ps sampler aperture the model gave 2.3125 ns at code 0 against 2.3751 ns on the
@@ -833,3 +943,53 @@ DLL does not settle on transistors
    the converters' delays by 2.9 to 3.8 ps, against shares of 0.5 and 1.1 ps. The bench costs 12.5
    to 12.7 CPU-minutes a run, a third of it the 48 ns bias restart that the operating-point start
    removes; it is not yet in the sign-off configuration.
+
+Open rows and their attempts
+----------------------------
+
+Each row that signoff/pending still holds is listed with the attempts made on it so far, by the
+title of the entry above that records the change and its figure. A row reaches the release only as
+met, or with three attempts and an analysis of why it is out of reach.
+
+lock_corners, output_period, phase_interval, static_phase_error, droop_first, droop_later and model_agreement at ss_hot
+   These rows come from the one closed-loop run at ss_hot. Attempts: the code search on the
+   transistor controller ('No operating point at ss_hot for some codes', 'Search two taps off at
+   ss_hot'), the pump and PFD balance at the ss_hot lock ('Balance at ss_hot', 'UP equaliser, set
+   back') and the wider cell load that moved the lock from 0.81 to 0.76 V ('Cell load widened for
+   ss_hot'). What stops the row now is the bench's rule that the first error after the release lie
+   outside the 15 ps window, so that a dead pump at a good preset cannot count as lock. The IP's
+   preset lands inside it at ss_hot (-11.5 ps in the CI run of 595f167), so the run shows no
+   acquisition.
+
+phase_interval_mismatch
+   'Mismatch over budget', 'HBT preamplifier ahead of the followers', 'Kit HBT mismatch does not
+   scale with Nx' and 'Converter spread at ss_hot' are four attempts on the converter's delay
+   sigma, which is 2.9 to 7.5 ps against its 1.1 ps share. The kit draws each npn13G2 with a 10%
+   area sigma whatever its size, so only more devices help, and more devices load the line. The
+   dll bench that judges the row is not yet in the sign-off configuration (12.7 CPU-minutes a run).
+
+period_short
+   'Period at code 0 and ss_hot', its second attempt, and the seven-stage replica recorded in the
+   second attempt, which reached 2.4999 ns at ss_hot but broke the 4 ns search at tt. ss_hot is at
+   2.7500 ns against 2.5 ns.
+
+tile_span
+   'Slow samplers at the boundary' (twice), 'Sampler decode' and the decode that does not wait for
+   the middle sample. A sampler whose phase crosses mid-rail at the sampling instant stays
+   undecided for 300 to 500 ps, and the counts are 7 at ss_hot and 1.26 V and 2 at tt and 0.9 V
+   ('Two sel lines at one ck').
+
+period_4ns
+   The load bank measured at the searched tap and the controller run at the searched code ('Search
+   two taps off at ss_hot'). At ss_hot one load-bank step moves the period by two taps ('Fine steps
+   of two taps at ss_hot'), so the fix belongs in the replica's load bank.
+
+dll_bandwidth
+   'Loop bandwidth above its window', 'Line cannot reach 1 ns at ss_hot', 'Cell load widened for
+   ss_hot' (K_line at ss_hot from 0.73 to 0.97 ns/V) and C_F from 1.68 to 2.10 pF at tt, which
+   centred tt and ff_cold at 17.5 and 23.1 MHz. ss_hot is at 9.5 MHz, because its V-to-I gain
+   (264 against 328 uA/V per tail at tt), PFD gain (0.85 against 1.19 of Icp) and K_line each fall
+   short, and C_F is 10% larger there.
+
+flow_violations, flow_setup and flow_hold
+   The logic's OpenROAD flow script is not built yet, so no attempt is recorded.

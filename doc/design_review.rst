@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading it against the specification with
 concrete cases at the worst corner. Ten faults were found and the plan was changed for each. A second
 reading of the revised plan found three more cases (R2-1 to R2-3), and a review of the first loop on
-transistors found nine repairs to the benches (B-1 to B-9) and nine to the circuits (R-1 to R-9).
+transistors found nine repairs to the benches (B-1 to B-9, with B-10 and B-11 found later) and nine to the circuits (R-1 to R-9).
 The table keeps each finding with the test or run that covers it and the result so far. Runs named
 ``line``, ``ctrl``, ``model``, ``loop`` and ``logic`` are the sign-off benches, and "the CI run" is
 the clean-clone ``bash .ci/run`` named in the README. ``benches/cells/NAME.sp`` are the block design
@@ -205,6 +205,21 @@ decks, run with ``benches/cellsim.py``.
      - Rerun at tt with reltol 5e-4 and a 5 ps step limit
      - The tt loop deck of the CI run of 3080297 with both settings: static error 7.751 to 8.068 ps,
        worst interval 7.078 to 7.191 ps, both under 1 ps, so the tolerances stay (design notes).
+   * - B-10
+     - Window means of the benches were plain means of ngspice's time points, which crowd into
+       edges, so the model bench's PFD charge a cycle was weighted toward its pulses
+     - serious
+     - Every window mean is time-weighted with interpolated ends (``measure.time_mean``)
+     - ``tests/test_measure.py``: a 10% pulse sampled 100 times more densely on its edges gives 0.1
+       where the sample mean gives over 0.5. Re-reading the CI run's pump decks gives a PFD gain of
+       1.191 / 0.789 / 1.235 of Icp at tt / ss_hot / ff_cold, against 0.878 / 0.245 / 0.932.
+   * - B-11
+     - The ctrl bench stopped when a ck found two sel lines high, so tile_span had no figure at tt
+       and 0.9 V
+     - moderate
+     - Such an edge is left out of the delay means and counted as a glitch of its own
+     - ``tests/test_ctrl.py``: a double select in a synthetic run counts one glitch and leaves the
+       delay means exact; a run with no single select left fails.
    * - R-1
      - V-to-I lv pair saw 1.56 V at ff, 125 C, 1.89 V, and 1.67 V with the bias dead
      - serious
@@ -222,13 +237,17 @@ decks, run with ``benches/cellsim.py``.
        that each pump's switches hand over while both conduct
      - ``pump.sp``: kick current under 1 nA and 0.994 to 0.997 of the operating current 100 ns after a
        dead start at the three corners. ``pfd_balance.sp``: -2.8 to +2.0 ps at tt, but +12.9 ps at
-       0.75 V and a PFD gain of 0.25 at the 0.81 V lock at ss_hot (open).
+       0.75 V at ss_hot (open). The model bench's PFD gain of 0.25 at ss_hot was a bench error
+       (B-10); with time-weighted means it is 0.853 at the 0.758 V lock.
    * - R-4
      - Pump mismatch 3.5% at VDDL 1.14 V at ss_hot
      - serious
      - Keep lock inside the pump's window, or equalise the pump
-     - ``pump.sp``: within 1% over 0.45 to 0.75 V at ss_hot (+2.92% at 0.35 V, -3.24% at 0.85 V);
-       the V-to-I now puts the ss_hot lock at 0.81 V (model bench). Open.
+     - ``pump.sp``: within 1% over 0.45 to 0.75 V at ss_hot (+2.92% at 0.35 V, -3.24% at 0.85 V).
+       The wider cell load moved the ss_hot lock from 0.81 to 0.76 V (model bench). An UP equaliser
+       gave +0.27 to -0.50% over 0.40 to 0.90 V and settled the ss_hot loop at +1.4 ps, but its
+       start-up pulled the line bench's preset to 0.79 ns at tt, so it was set back (design notes
+       'UP equaliser, set back'). Open.
    * - R-5
      - Bias switches charged the capacitors to 82% in a phase at ss_hot
      - serious
@@ -267,8 +286,9 @@ decks, run with ``benches/cellsim.py``.
      - test
      - Each is a patch in ``tests/faults/`` that sign-off applies to a copy
      - swing_tap is aimed at preset_delay. With the line bench that widens its window for a slow
-       line, a patched copy gives presets of 1.472, 1.474 and 1.580 ns at tt, ss_hot and ff_cold
-       against the row's 1.2 ns (line bench by hand), so it is caught. logic_gray_decode is caught
-       by logic_failures (3 cases fail). model_filter_cap moved bw_mhz from 16.8 to 34.6 MHz at tt
-       on a patched copy, but dll_bandwidth fails at ss_hot without the fault (2.658 MHz), so
-       sign-off cannot judge the catch and the fault stands on the open list.
+       line, a patched copy gave presets of 1.472, 1.474 and 1.580 ns at tt, ss_hot and ff_cold
+       against the row's 1.2 ns in the CI run of 595f167, so it is caught; the patch was remade on
+       the new swing replica. logic_gray_decode is caught by logic_failures (3 cases fail).
+       model_filter_cap gives 36.393 MHz at tt against 17.501 MHz clean (model bench by hand on a
+       patched copy), but dll_bandwidth fails at ss_hot without the fault (9.506 MHz), so sign-off
+       cannot judge the catch and the fault stands on the open list.

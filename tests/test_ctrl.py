@@ -212,3 +212,52 @@ def test_phase_sources_rise_a_tap_apart_at_their_duty():
         # high for duty of the cycle: the level stays above mid-rail for that fraction
         high = 0.5 + math.asin((offset - 0.5) / 0.5) / math.pi
         assert high == pytest.approx(duty, abs=1e-4)
+
+
+def controller_waves(selections, half=0.6):
+    """Waveforms of a running controller: rs, tp, ck, q and the sixteen phases and sel lines, with
+    selections[i] the sel lines high at the i-th ck. The relaunch rise comes first."""
+    step = 1e-12
+    stop = 12e-9
+    time = [index * step for index in range(int(stop / step) + 1)]
+
+    def square(rising, falling):
+        return [2 * half if any(r <= t < f for r, f in zip(rising, falling)) else 0.0 for t in time]
+
+    # q toggles every 2 ns from 1 ns; each q edge after the first has rs 1.2 ns, tp 1.5 ns and
+    # ck 1.9 ns after the previous q edge
+    q_edges = [1e-9 + 2e-9 * k for k in range(len(selections) + 1)]
+    waves = {"time": time}
+    waves["v(q)"] = square(q_edges[0::2], q_edges[1::2] + [stop + 1])
+    waves["v(xctrl.rs)"] = square([e + 1.2e-9 for e in q_edges[0::2]], [e + 1.2e-9 for e in q_edges[1::2]] + [stop + 1])
+    waves["v(xctrl.tp)"] = square([e + 1.5e-9 for e in q_edges], [e + 1.6e-9 for e in q_edges])
+    ck = [e + 1.9e-9 for e in q_edges[:-1]]
+    waves["v(xctrl.ck)"] = square(ck, [c + 0.05e-9 for c in ck])
+    for k in range(16):
+        rising = [c - 0.1e-9 for c in ck]
+        waves[f"v(p{k + 1}c)"] = square(rising, [r + 0.5e-9 for r in rising])
+        high_from = [c - 0.02e-9 for c, chosen in zip(ck, selections) if k + 1 in chosen]
+        waves[f"v(xctrl.sel{k + 1})"] = square(high_from, [h + 0.06e-9 for h in high_from])
+    rises = [e for e in q_edges[0::2]]
+    falls = [e for e in q_edges[1::2]]
+    return waves, rises, falls
+
+
+def test_loop_delays_count_a_double_select():
+    waves, rises, falls = controller_waves([[3], [3, 4], [5], [6]])
+    pulse, output, unselected = ctrl.loop_delays(waves, rises, falls, 0.6)
+    assert unselected == 1
+    assert output["rise"] == pytest.approx(0.2e-9, abs=2e-12)
+    assert output["fall"] == pytest.approx(0.2e-9, abs=2e-12)
+
+
+def test_loop_delays_clean_run_counts_none():
+    waves, rises, falls = controller_waves([[3], [4], [5], [6]])
+    _, _, unselected = ctrl.loop_delays(waves, rises, falls, 0.6)
+    assert unselected == 0
+
+
+def test_loop_delays_with_no_edge_left_fail():
+    waves, rises, falls = controller_waves([[3, 4], [], [5, 6], [1, 2]])
+    with pytest.raises(measure.MeasureError):
+        ctrl.loop_delays(waves, rises, falls, 0.6)

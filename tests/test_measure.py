@@ -383,3 +383,46 @@ def test_results_table_reads_command_logs(tmp_path, limits):
     span = [record for record in found if record["row"] == "span"]
     assert [(record["where"], record["value"]) for record in span] == [("tt vtile=0.9", "0")]
     assert statuses(limits, found)["lock"] == "missed"
+
+
+def crowded_pulse():
+    """A 100 ps, 1.0 pulse in each 1 ns period, sampled every 1 ps on its edges and 100 ps elsewhere."""
+    time, value = [], []
+    for period in range(4):
+        base = period * 1e-9
+        coarse = [base + k * 100e-12 for k in range(3)]
+        fine = [base + 300e-12 + k * 1e-12 for k in range(101)]
+        tail = [base + 500e-12 + k * 100e-12 for k in range(5)]
+        for moment in coarse + fine + tail:
+            time.append(moment)
+            value.append(1.0 if base + 300e-12 < moment < base + 400e-12 else 0.0)
+    time.append(4e-9)
+    value.append(0.0)
+    return time, value
+
+
+def test_time_mean_weights_by_time_not_by_sample():
+    time, value = crowded_pulse()
+    mean = measure.time_mean(time, value, 1e-9, 3e-9)
+    assert mean == pytest.approx(0.1, abs=0.002)
+    samples = [v for t, v in zip(time, value) if 1e-9 <= t <= 3e-9]
+    assert sum(samples) / len(samples) > 0.5
+
+
+def test_time_mean_interpolates_the_window_ends():
+    time = [0.0, 1e-9, 2e-9]
+    value = [0.0, 1.0, 2.0]
+    assert measure.time_mean(time, value, 0.5e-9, 1.5e-9) == pytest.approx(1.0)
+    assert measure.time_mean(time, value, 0.0, 2e-9) == pytest.approx(1.0)
+    assert measure.time_mean(time, value, 1e-9, 2e-9) == pytest.approx(1.5)
+
+
+def test_time_mean_outside_or_empty_window_fails():
+    time = [0.0, 1e-9, 2e-9]
+    value = [0.0, 1.0, 2.0]
+    with pytest.raises(measure.MeasureError):
+        measure.time_mean(time, value, 1e-9, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.time_mean(time, value, 1e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.time_mean(time, value[:2], 0.0, 1e-9)

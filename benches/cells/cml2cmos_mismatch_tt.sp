@@ -27,12 +27,12 @@ xswing vtail vpl vdda 0 cml_swing
 xq1 outn inp tail vss npn13G2 Nx=1 le=0.96u selft=0 mm_ok=0
 xq2 outp inn tail vss npn13G2 Nx=1 le=0.96u selft=0 mm_ok=0
 xtail tail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2 mm_ok=0
-xload1 outp vpl vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4 mm_ok=0
-xload2 outn vpl vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4 mm_ok=0
+xload1 outp vpl vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4 mm_ok=0
+xload2 outn vpl vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4 mm_ok=0
 xshunt1 vdda outp vss rppd w=1u l=22u mm_ok=0
 xshunt2 vdda outn vss rppd w=1u l=22u mm_ok=0
-xcap1 outp vdda cap_cmim w=3.5u l=3.6u mm_ok=0
-xcap2 outn vdda cap_cmim w=3.5u l=3.6u mm_ok=0
+xcap1 outp vdda cap_cmim w=3.15u l=3.2u mm_ok=0
+xcap2 outn vdda cap_cmim w=3.15u l=3.2u mm_ok=0
 .ends cml_cell_nominal
 
 * source

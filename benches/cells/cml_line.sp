@@ -48,7 +48,7 @@ xload16 p16p p16n vdda 0 follower
 * swing replica alone for its loop response, vpl loaded like the line's 36 cell loads
 vtailstep tailstep 0 dc 1.0 ac 1
 xswingstep tailstep vplstep vdda 0 cml_swing
-xloadstep loaddrain vplstep vdda vdda sg13_hv_pmos w=12u l=0.45u ng=4 m=36
+xloadstep loaddrain vplstep vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4 m=36
 vloaddrain loaddrain 0 {vdd-0.15}
 
 * The VBIC devices need a starting point at ff_cold, or the operating point goes to NaN.
@@ -59,12 +59,12 @@ vloaddrain loaddrain 0 {vdd-0.15}
 
 .control
 let currents = vector(6)
-let currents[0] = 80u
-let currents[1] = 100u
-let currents[2] = 130u
-let currents[3] = 170u
-let currents[4] = 220u
-let currents[5] = 280u
+let currents[0] = 100u
+let currents[1] = 130u
+let currents[2] = 170u
+let currents[3] = 220u
+let currents[4] = 260u
+let currents[5] = 300u
 let k = 0
 while k < 6
   let current = currents[k]
