@@ -240,13 +240,19 @@ def bench_context(args):
 
 
 def run_bench(name, main):
-    """Run a bench's main; a failed simulation or measurement exits non-zero, as sign-off requires."""
+    """Run a bench's main; a failed simulation or measurement exits non-zero, as sign-off requires.
+    The CPU time is printed either way, so a failed run still shows its cost."""
     try:
         main()
     except (SimulationError, measure.MeasureError) as error:
+        print_cpu()
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    print_cpu()
+
+
+def print_cpu():
     import resource
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
                for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print(f"# cpu {used / 60:.1f} min")
+    print(f"# cpu {used / 60:.1f} min", flush=True)

@@ -958,8 +958,8 @@ lock_corners, output_period, phase_interval, static_phase_error, droop_first, dr
    back') and the wider cell load that moved the lock from 0.81 to 0.76 V ('Cell load widened for
    ss_hot'). What stops the row now is the bench's rule that the first error after the release lie
    outside the 15 ps window, so that a dead pump at a good preset cannot count as lock. The IP's
-   preset lands inside it at ss_hot (-11.5 ps in the CI run of 595f167), so the run shows no
-   acquisition.
+   preset lands inside it at ss_hot and ff_cold (-6.4 and +12.4 ps in the CI run of 580735f), so
+   the run shows no acquisition.
 
 phase_interval_mismatch
    'Mismatch over budget', 'HBT preamplifier ahead of the followers', 'Kit HBT mismatch does not
