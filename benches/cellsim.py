@@ -47,9 +47,24 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def cells_netlist():
+def cells_netlist(deck):
+    """Includes for the circuits files whose subcircuits the deck reaches, so a block being edited
+    stops only the decks that use it."""
+    import runcache
+    files = {}
+    for path in sorted((ROOT / "circuits").glob("*.spice")):
+        for name in runcache.definitions(path.read_text())[0]:
+            files.setdefault(name, path)
+    reached, pending = set(), runcache.instances(runcache.logical_lines(deck))
+    while pending:
+        name = pending.pop()
+        if name in reached or name not in files:
+            continue
+        reached.add(name)
+        defined = runcache.definitions(files[name].read_text())[0]
+        pending |= runcache.instances(runcache.logical_lines(defined[name]))
     parts = [f".include {STDCELLS}"]
-    parts += [f".include {path}" for path in sorted((ROOT / "circuits").glob("*.spice"))]
+    parts += [f".include {path}" for path in sorted({files[name] for name in reached})]
     return "\n".join(parts) + "\n"
 
 
@@ -66,8 +81,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "corner.spice").write_text(corner_header(corner, args.vtile))
-    (folder / "cells.spice").write_text(cells_netlist())
     deck = (ROOT / "benches/cells" / f"{args.deck}.sp").read_text()
+    (folder / "cells.spice").write_text(cells_netlist(deck))
     (folder / "deck.sp").write_text(deck)
 
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)

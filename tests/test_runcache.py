@@ -84,3 +84,17 @@ def test_failed_run_stores_nothing(tmp_path, monkeypatch):
 def test_relative_include_cannot_be_keyed():
     with pytest.raises(ValueError):
         runcache.key(HEADER, ".include cells.spice\n", "", BODY, "")
+
+
+def test_design_decks_include_only_the_blocks_they_reach(tmp_path, monkeypatch):
+    import cellsim
+    circuits = tmp_path / "circuits"
+    circuits.mkdir()
+    (circuits / "outer.spice").write_text(".subckt outer a b\nxi a b inner\n.ends outer\n")
+    (circuits / "inner.spice").write_text(".subckt inner a b\nr1 a b 1k\n.ends inner\n")
+    (circuits / "half.spice").write_text(".subckt half a b\nr1 a b\n")
+    monkeypatch.setattr(cellsim, "ROOT", tmp_path)
+    text = cellsim.cells_netlist("xo n1 0 outer\n")
+    assert str(circuits / "outer.spice") in text
+    assert str(circuits / "inner.spice") in text
+    assert "half.spice" not in text
