@@ -64,41 +64,41 @@ Runs behind each column:
 
 | Column | Run |
 |---|---|
-| tt | bash .ci/run on a clean clone of commit 580735f |
-| ss_hot | bash .ci/run on a clean clone of commit 580735f |
-| ff_cold | bash .ci/run on a clean clone of commit 580735f |
+| tt | bash .ci/run on a clean clone of commit a6cc6d0 |
+| ss_hot | bash .ci/run on a clean clone of commit a6cc6d0 |
+| ff_cold | bash .ci/run on a clean clone of commit a6cc6d0 |
 
 CPU minutes of each bench run (where names the corner and the tile supply of an `at` run):
 
 | Bench | ff_cold | ff_cold_vtile_0.9 | ff_cold_vtile_1.26 | ss_hot | ss_hot_vtile_0.9 | ss_hot_vtile_1.26 | tt | tt_vtile_0.9 | tt_vtile_1.26 |
 |---|---|---|---|---|---|---|---|---|---|
-| ctrl | 3.5 | 3.7 | 3.0 | 3.4 | 4.6 | 4.0 | 3.1 | 4.3 | 3.6 |
-| line | 6.0 |  |  | 4.4 |  |  | 4.4 |  |  |
+| ctrl | 3.3 | 3.7 | 3.4 | 4.4 | 3.9 | 3.7 | 4.1 | 3.8 | 3.0 |
+| line | 6.9 |  |  | 5.5 |  |  | 5.6 |  |  |
 | logic |  |  |  |  |  |  | not printed |  |  |
-| loop | failed |  |  | failed |  |  | 26.1 |  |  |
-| model | 5.5 |  |  | 3.2 |  |  | 1.0 |  |  |
+| loop | 31.6 |  |  | 28.4 |  |  | 28.1 |  |  |
+| model | 5.8 |  |  | 4.1 |  |  | 1.1 |  |  |
 <!-- end of results -->
 
 In that run the loop at tt started from the IP's operating point, took its code from the model's
 search confirmed on the transistor controller (code 168, 4.0000 ns), locked from the preset and held
 64 reference cycles within 15 ps before the droop, with a static phase error of 0.17 ps, a worst
-phase interval of 3.8 ps and 24.1 mW. At ss_hot and ff_cold the IP's preset now lands 6.4 and
-12.4 ps from T, inside the lock window, so the loop bench shows no acquisition there and stops; the
+phase interval of 3.8 ps and 24.1 mW. At ss_hot and ff_cold the IP's preset now lands 6.4 and 12.4
+ps from T, inside the lock window, so the loop bench shows no acquisition there and stops; the
 preset is not made worse to show one. The wider cell load brought the line's shortest delay at
 ss_hot to 0.76 ns, so the line's three rows are met at every corner. The model's bandwidth is 17.5
 and 23.1 MHz at tt and ff_cold and 9.5 MHz at ss_hot, where the V-to-I gain, the PFD gain and the
-line's slope all fall short. After a correction to the benches' window means the model's PFD gain
-is higher than before, and its answer to a 100 ps reference step is now 28% faster than the
+line's slope all fall short. After a correction to the benches' window means the model's PFD gain is
+higher than before, and its answer to a 100 ps reference step is now 28% faster than the
 transistors' at tt. The controller still gives 2.75 ns at code 0 at ss_hot against 2.5 ns, the
 samplers still decide late at ss_hot and 1.26 V, and one load-bank step at ss_hot moves the period
 by two taps, so the 4 ns search misses there. The `dll` bench (`benches/dll.py`) is built but not in
 the sign-off configuration, so the mismatch rows have no figure, and the logic acts in the closed
 loop only in design runs through d_cosim (`benches/cosim.py`). The logic bench is not timed, so its
-CPU minutes read "not printed"; it takes well under a minute. The loop runs at ss_hot and ff_cold
-stopped before printing their CPU time (each took 22 to 24 minutes of wall time). Block runs that
-the loop and model benches share, and that a planted fault leaves unchanged, are made once and
-reused, so the whole sign-off took 37 minutes on 8 cores (25 for the benches and 10 for the
-faults), against the plan's 45 minutes and its aim of 30.
+CPU minutes read "not printed"; it takes well under a minute. Block runs that the loop and model
+benches share, and that a planted fault leaves unchanged, are made once and reused. The whole
+sign-off took 39 minutes on 8 cores (27 for the benches and 11 for the faults) and 167 CPU-minutes
+besides the logic bench, against the plan's 45 minutes and 200 CPU-minutes; the aim of 30 minutes is
+not met.
 
 ## Getting started
 
