@@ -51,18 +51,12 @@ def cells_netlist(deck):
     """Includes for the circuits files whose subcircuits the deck reaches, so a block being edited
     stops only the decks that use it."""
     import runcache
-    files = {}
+    files, subcircuits = {}, {}
     for path in sorted((ROOT / "circuits").glob("*.spice")):
-        for name in runcache.definitions(path.read_text())[0]:
+        for name, text in runcache.definitions(path.read_text())[0].items():
             files.setdefault(name, path)
-    reached, pending = set(), runcache.instances(runcache.logical_lines(deck))
-    while pending:
-        name = pending.pop()
-        if name in reached or name not in files:
-            continue
-        reached.add(name)
-        defined = runcache.definitions(files[name].read_text())[0]
-        pending |= runcache.instances(runcache.logical_lines(defined[name]))
+            subcircuits.setdefault(name, text)
+    reached = runcache.reached(deck, subcircuits)
     parts = [f".include {STDCELLS}"]
     parts += [f".include {path}" for path in sorted({files[name] for name in reached})]
     return "\n".join(parts) + "\n"

@@ -142,13 +142,8 @@ def main():
     vtile = context.vtile
 
     # model fitted to the blocks at this corner
-    # The DLL's blocks and the controller are measured side by side, two ngspice runs at once.
     bias = settled_bias(context)
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        dll = pool.submit(model_bench.dll_blocks, context, bias)
-        period = pool.submit(model_bench.period_model, context, vtile)
-        points, _, _, pumps, c_f = dll.result()
-        period_params, _, _ = period.result()
+    (points, _, _, pumps, c_f), (period_params, _, _) = model_bench.blocks(context, bias, vtile)
     response = model_bench.line_step_response(context.waves("line_sweep"))
     params = model_bench.fit(points, c_f, pumps, period_params, response)
 

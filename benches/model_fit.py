@@ -704,20 +704,24 @@ def dll_blocks(context, bias):
     return points, vctl, k_line, pumps, c_f
 
 
+def blocks(context, bias, vtile):
+    """dll_blocks and period_model, measured side by side as two ngspice runs at once."""
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        dll = pool.submit(dll_blocks, context, bias)
+        period = pool.submit(period_model, context, vtile)
+        return dll.result(), period.result()
+
+
 def main():
     parser = bench_arguments()
     args = parser.parse_args()
     context = bench_context(args)
     context.cache = True
 
-    # DLL blocks
-    # The DLL's blocks and the controller are measured side by side, two ngspice runs at once.
+    # blocks at this corner
     bias = settled_bias(context)
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        dll = pool.submit(dll_blocks, context, bias)
-        period = pool.submit(period_model, context, VTILE)
-        points, vctl, k_line, pumps, c_f = dll.result()
-        period_params, (edges0, launch0, output0), runs = period.result()
+    (points, vctl, k_line, pumps, c_f), (period_params, (edges0, launch0, output0), runs) = \
+        blocks(context, bias, VTILE)
     print(f"bw_mhz = {model_params.bandwidth(k_line * pumps['gain'] / c_f) / 1e6:.3f}")
     params = fit(points, c_f, pumps, period_params, line_step_response(context.waves("line_sweep")))
     (context.folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1))

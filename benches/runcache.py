@@ -90,20 +90,35 @@ def instances(lines):
     return names
 
 
+def reached(body, subcircuits):
+    """Names of the subcircuits that body instantiates, directly or through other subcircuits."""
+    found, pending = set(), instances(logical_lines(body))
+    while pending:
+        name = pending.pop()
+        if name in found or name not in subcircuits:
+            continue
+        found.add(name)
+        pending |= instances(logical_lines(subcircuits[name]))
+    return found
+
+
+def library_stamps(header):
+    """Size and time of each model library that the header names, so a changed kit changes the key."""
+    stamps = []
+    for match in re.finditer(r"^\s*\.lib\s+['\"]?([^'\"\s]+)", header, re.I | re.M):
+        stat = pathlib.Path(match.group(1)).stat()
+        stamps.append(f"{match.group(1)} {stat.st_size} {stat.st_mtime_ns}")
+    return "\n".join(stamps)
+
+
 def key(header, netlist, levels, body, spiceinit):
     """A digest of all that a run simulates: header, the subcircuits that the body reaches, the body."""
     subcircuits, outside = definitions(expand_includes(netlist) + "\n" + levels)
-    reached, pending = set(), instances(logical_lines(body))
-    while pending:
-        name = pending.pop()
-        if name in reached or name not in subcircuits:
-            continue
-        reached.add(name)
-        pending |= instances(logical_lines(subcircuits[name]))
     digest = hashlib.sha256()
-    for part in [ngspice_version(), spiceinit, expand_includes(header), "\n".join(outside)]:
+    for part in [ngspice_version(), spiceinit, expand_includes(header), library_stamps(header),
+                 "\n".join(outside)]:
         digest.update(part.encode() + b"\0")
-    for name in sorted(reached):
+    for name in sorted(reached(body, subcircuits)):
         digest.update(subcircuits[name].encode() + b"\0")
     digest.update(body.encode())
     return digest.hexdigest()

@@ -63,7 +63,7 @@ xmtail source ntail vss vss sg13_lv_nmos w=56u l=1u    $ 3.5 times the diode, a 
 xmvrefin nbl vref source vss sg13_lv_nmos w=2u l=1u
 xcasr nb vcas nbl vss sg13_hv_nmos w=10u l=0.45u    $ as in the vtoi, guards the drain while nb floats up
 xmload nb nb vdda vdda sg13_hv_pmos w=30u l=0.5u
-xmp6 vpre vbp vdda vdda sg13_hv_pmos w=21u l=0.5u
+xmp6 vpre vbp vdda vdda sg13_hv_pmos w=21u l=0.5u    $ 21u, not 25u, keeps the preset near 1 ns with the 20u cell load at ss_hot
 xmin vpre vpre source vss sg13_lv_nmos w=1u l=1u    $ half a pair unit lifts vpre to the vtoi's 1 ns current
 * About 13 of 44 uA through the vctl side, on half a unit, puts vpre near the vtoi's 1 ns current at tt.
 xcvpre vpre vss cap_cmim w=18u l=18u

@@ -662,6 +662,12 @@ Line bench on a slow line
    tt and 1.474 ns at ss_hot (1.557 ns at ff_cold with the previous V-to-I), against the row's
    1.2 ns.
 
+Held-down phase too short for the larger C_F
+   With C_F at 2.30 pF at ss_hot the ``line`` bench stopped with vctl still moving 4.4 mV between
+   128 and 131 ns, because the held-down pump's current fades as vctl nears ground (24 mV at 124 ns,
+   8 mV at 128 ns). The held-down phase now runs to 140 ns, and the bench by hand at ss_hot gives
+   1.3711 ns with vctl settled, as the CI run of 580735f did.
+
 Integration accuracy of the loop
    The tt loop deck of the clean-clone CI run of commit 3080297 was run again with reltol 5e-4
    (against 2e-3) and a 5 ps step limit (against 10 ps), and measured with ``loop.analyse``. The

@@ -276,7 +276,9 @@ decks, run with ``benches/cellsim.py``.
      - Swing replica and V-to-I poles near the loop bandwidth
      - serious
      - Poles pushed to at least 100 MHz
-     - ``vtoi.sp`` AC: 138.5 / 169.7 / 199.0 MHz at ss_hot / tt / ff_cold. The line still follows a
+     - ``vtoi.sp`` AC: 138.5 / 169.7 / 199.0 MHz at ss_hot / tt / ff_cold. The swing loop, at
+       47.9 MHz at ss_hot before, is 108.1 / 202.2 / 278.2 MHz with a 1:2.5 mirror of 0.5u devices,
+       with 2.30 dB of peaking at ff_cold (``cml_line.sp`` AC). The line still follows a
        control step three to five reference cycles late (line sweep of the model bench), so the
        model carries the measured step response, and the loop bench compares it with the
        transistors on a 100 ps reference step (model_agreement, ``tests/test_loop.py``).

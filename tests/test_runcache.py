@@ -98,3 +98,12 @@ def test_design_decks_include_only_the_blocks_they_reach(tmp_path, monkeypatch):
     assert str(circuits / "outer.spice") in text
     assert str(circuits / "inner.spice") in text
     assert "half.spice" not in text
+
+
+def test_key_follows_the_model_libraries(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text("* corner\n")
+    header = f".lib {library} mos_tt\n"
+    base = runcache.key(header, NETLIST, "", BODY, "")
+    library.write_text("* corner, changed\n")
+    assert runcache.key(header, NETLIST, "", BODY, "") != base
