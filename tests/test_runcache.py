@@ -30,13 +30,19 @@ def test_key_follows_reached_subcircuits_only():
     assert runcache.key(HEADER, NETLIST, "", BODY, "set num_threads=2") != base
 
 
-def test_key_reads_included_files(tmp_path):
+def test_key_reads_the_files_it_names(tmp_path):
     cell = tmp_path / "inner.spice"
     cell.write_text(".subckt inner a b\nr1 a b 1k\n.ends inner\n")
+    library = tmp_path / "models.lib"
+    library.write_text("* corner\n")
+    header = f".lib {library} mos_tt\n"
     netlist = f".include {cell}\n.subckt outer a b\nxi a b inner\n.ends outer\n"
-    base = runcache.key(HEADER, netlist, "", BODY, "")
+    keys = [runcache.key(header, netlist, "", BODY, "")]
     cell.write_text(".subckt inner a b\nr1 a b 5k\n.ends inner\n")
-    assert runcache.key(HEADER, netlist, "", BODY, "") != base
+    keys.append(runcache.key(header, netlist, "", BODY, ""))
+    library.write_text("* corner, changed\n")
+    keys.append(runcache.key(header, netlist, "", BODY, ""))
+    assert len(set(keys)) == 3
 
 
 def test_continuation_and_parameters_do_not_hide_the_subcircuit():
@@ -99,11 +105,3 @@ def test_design_decks_include_only_the_blocks_they_reach(tmp_path, monkeypatch):
     assert str(circuits / "inner.spice") in text
     assert "half.spice" not in text
 
-
-def test_key_follows_the_model_libraries(tmp_path):
-    library = tmp_path / "models.lib"
-    library.write_text("* corner\n")
-    header = f".lib {library} mos_tt\n"
-    base = runcache.key(header, NETLIST, "", BODY, "")
-    library.write_text("* corner, changed\n")
-    assert runcache.key(header, NETLIST, "", BODY, "") != base
