@@ -50,13 +50,13 @@ def spiceinit():
 def cells_netlist(deck):
     """Includes for the circuits files whose subcircuits the deck reaches, so a block being edited
     stops only the decks that use it."""
-    import runcache
+    import netlist
     files, subcircuits = {}, {}
     for path in sorted((ROOT / "circuits").glob("*.spice")):
-        for name, text in runcache.definitions(path.read_text())[0].items():
+        for name, text in netlist.definitions(path.read_text())[0].items():
             files.setdefault(name, path)
             subcircuits.setdefault(name, text)
-    reached = runcache.reached(deck, subcircuits)
+    reached = netlist.reached(deck, subcircuits)
     parts = [f".include {STDCELLS}"]
     parts += [f".include {path}" for path in sorted({files[name] for name in reached})]
     return "\n".join(parts) + "\n"

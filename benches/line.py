@@ -175,7 +175,6 @@ def main():
     parser = bench_arguments()
     args = parser.parse_args()
     context = bench_context(args)
-    context.cache = True
 
     bias = bias_state(context)
     vectors = ([f"v(p{k}{side})" for k in range(17) for side in "pn"] + [f"v(p{k}c)" for k in range(17)]

@@ -138,7 +138,6 @@ def main():
     if args.code is not None and os.environ.get("SIGNOFF_HEADER"):
         parser.error("--code is for design runs only, never under sign-off")
     context = bench_context(args)
-    context.cache = True
     vtile = context.vtile
 
     # model fitted to the blocks at this corner

@@ -8,7 +8,6 @@ import subprocess
 import sys
 
 import measure
-import runcache
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -51,8 +50,6 @@ class Context:
             self.vtile = vtile if vtile is not None else setting["params"]["vtile"]
         # Design runs only: blocks named here run as their behavioural models.
         self.behavioural = tuple(behavioural)
-        # Benches that share block runs reuse a deck already run in this build.
-        self.cache = False
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(cellsim.spiceinit())
 
@@ -77,11 +74,7 @@ class Context:
         ])
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        if not self.cache:
-            return self.simulate(name, timeout)
-        digest = runcache.key(self.header, self.netlist, self.levels(self.behavioural), body,
-                              (self.folder / ".spiceinit").read_text())
-        return runcache.run(self.folder, name, digest, lambda: self.simulate(name, timeout))
+        return self.simulate(name, timeout)
 
     def simulate(self, name, timeout):
         path = self.folder / f"{name}.sp"
