@@ -5,6 +5,7 @@ import math
 import os
 from concurrent import futures
 
+import cosim
 import ctrl
 import decks
 import measure
@@ -16,7 +17,6 @@ from spice import SimulationError, bench_arguments, bench_context, run_bench, se
 TARGET = 4e-9
 TAP = decks.REFERENCE_PERIOD / 16
 LOCK_WINDOW = 15e-12
-LOGIC_PERIOD = 8e-9
 
 SEARCH_CLOCK = 2e-9
 SEARCH_STEPS = 3
@@ -25,17 +25,23 @@ NUDGES = 4
 SEARCH_STOP = model_bench.SEARCH_STOP
 
 # schedule of the closed-loop run (s)
-# The run starts from the IP's operating point with the bias held at a bias-only run's values. The
-# divider's first regular edge comes 6.7 to 6.9 ns in, and it releases the preset.
-RELEASE = 4e-9
-DROOP = 80e-9
+# The run starts from the IP's operating point with the bias held at a bias-only run's values and
+# the logic in reset. The divider's first regular edge comes 6.7 to 6.9 ns in; the logic leaves
+# reset two edges later, writes its registers and lets the preset go at RELEASE.
+RELEASE = 31e-9
+# The start error is a charge on the filter at the release, from a bench current source, so the IP
+# and its preset stay as they are. It flows over CHARGE_TIME from CHARGE_START.
+CHARGE_START = RELEASE + 0.5e-9
+CHARGE_TIME = 1e-9
+START_ERROR = {"ss_hot": -150e-12}
+DEFAULT_START_ERROR = 150e-12
+LEAST_START_ERROR = 100e-12
+# the largest error after the charge, within this many reference cycles, is the start of acquisition
+START_CYCLES = 12
+DROOP = 130e-9
 STEP = DROOP + 20e-9
 # A 100 ps step leaves a tail of beta * 100 ps, 10 ps at tt, and stays inside the lock detector's two taps.
 PHASE_STEP = 100e-12
-# Where the whole IP finds no operating point with the searched code in the replica (at ss_hot
-# codes 61 and 0 fail, 200 and 264 converge), the code starts at the logic's reset value and is
-# written long before the release, as the logic does through its register port.
-CODE_WRITE = 1e-9
 STEP_CYCLES = 25
 STOP = STEP + (STEP_CYCLES + 3) * decks.REFERENCE_PERIOD
 POWER_WINDOW = (DROOP - 16e-9, DROOP)
@@ -44,21 +50,25 @@ PHASES = [f"v(xdut.p{k}c)" for k in range(1, 17)]
 CML = ["v(xdut.xdll.p0p)", "v(xdut.xdll.p0n)", "v(xdut.xdll.p16p)", "v(xdut.xdll.p16n)"]
 
 
-def find_code(context, params, vtile, target=TARGET):
+def find_code(context, params, vtile, runs, target=TARGET):
     """Replica code for a 64-tap period: the model's search, confirmed on the transistor controller.
 
     When the transistors give another whole number of taps, the model's target moves by the
     difference and the search runs again, at most SEARCH_STEPS times. A code within NEAR taps is
     stepped one code at a time toward the target on transistors instead, at most NUDGES times,
-    because near a coarse tap the fine bank moves the period in steps the model does not resolve."""
+    because near a coarse tap the fine bank moves the period in steps the model does not resolve.
+    runs holds this bench's own controller runs by code, made with the same schedule, which serve
+    instead of a second run at the same code."""
     wanted = round(target / TAP)
     tries = 0
 
     def confirm(code):
         nonlocal tries
-        edges = ctrl.run_controller(context, code, SEARCH_STOP, f"confirm{tries}", vtile=vtile,
-                                    logic_period=SEARCH_CLOCK)
-        tries += 1
+        if code not in runs:
+            runs[code] = ctrl.run_controller(context, code, SEARCH_STOP, f"confirm{tries}", vtile=vtile,
+                                             logic_period=SEARCH_CLOCK)
+            tries += 1
+        edges = runs[code]
         measured = measure.mean(ctrl.settled_periods(edges, ctrl.relaunch_time(SEARCH_CLOCK)))
         print(f"# code {code}: {measured * 1e9:.4f} ns ({round(measured / TAP)} taps) on the transistor controller")
         return round(measured / TAP)
@@ -110,24 +120,39 @@ def centred(params, code, vtile, reach=32):
     return best
 
 
-def loop_deck(code, vtile, bias, written=None):
-    bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
+def start_error(corner):
+    return START_ERROR.get(corner, DEFAULT_START_ERROR)
+
+
+def start_charge(points, c_f, vpre, error):
+    """Charge (C) that moves the filter from vpre to the control at which the bench's own line sweep
+    gives a line of one reference period plus error; positive charge raises vctl and speeds the line."""
+    ordered = sorted((point[1], point[0]) for point in points)
+    wanted = decks.REFERENCE_PERIOD + error
+    if not ordered[0][0] <= wanted <= ordered[-1][0]:
+        raise measure.MeasureError(f"the line sweep ({ordered[0][0] * 1e9:.3f} to {ordered[-1][0] * 1e9:.3f} ns) "
+                                   f"does not reach a {wanted * 1e9:.3f} ns line for the start error")
+    index = next(index for index in range(1, len(ordered)) if ordered[index][0] >= wanted)
+    (d0, v0), (d1, v1) = ordered[index - 1], ordered[index]
+    vstart = v0 + (v1 - v0) * (wanted - d0) / (d1 - d0)
+    return c_f * (vstart - vpre), vstart
+
+
+def loop_deck(vtile, vlogic, bias, charge, program=cosim.PROGRAM):
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, STOP, delay=0.2e-9, steps=[(STEP, PHASE_STEP)])
-    # preset from the flop's QN, so it is asserted from reset until the first logic clock edge after RELEASE
-    release = decks.level_points([(0, 0), (RELEASE, 1)])
-    relaunch = decks.level_points([(0, 0), (RELEASE + LOGIC_PERIOD, 1), (RELEASE + 2 * LOGIC_PERIOD, 0)])
+    current = charge / CHARGE_TIME
+    bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
     return "\n".join([
         decks.supplies(f"pwl(0 {vtile} {DROOP * 1e9}n {vtile} {(DROOP + 1e-9) * 1e9}n {vtile - 0.1})"),
-        decks.code_sources(code, written=written),
         decks.driven_clock("ref", "ref_in", reference),
-        decks.flopped_control("preset", "preset_q", "clk_logic", release),
-        decks.flopped_control("enable", "pfd_en", "clk_logic", release),
-        decks.flopped_control("run", "run", "clk_logic", release),
-        decks.flopped_control("relaunch", "relaunch", "clk_logic", relaunch),
-        f"xdut ref_in pfd_en preset_qn {bits} relaunch run run tile_clk clk_pre clk_logic slow fast q vctl "
+        cosim.logic_lines(vlogic, program),
+        f"xdut ref_in pfd_en preset {bits} relaunch run tile_en tile_clk clk_pre clk_logic slow fast q vctl "
         "vdda vddl vtile 0 clockgen",
         "ctile tile_clk 0 0.5p",
         start_lines(bias, "xdut.xdll"),
+        # start error
+        f"istart 0 vctl pwl(0 0 {CHARGE_START * 1e12:.0f}p 0 {(CHARGE_START + 20e-12) * 1e12:.0f}p {current:.6g} "
+        f"{(CHARGE_START + CHARGE_TIME) * 1e12:.0f}p {current:.6g} {(CHARGE_START + CHARGE_TIME + 20e-12) * 1e12:.0f}p 0)",
     ])
 
 
@@ -142,45 +167,45 @@ def main():
 
     # model fitted to the blocks at this corner
     bias = settled_bias(context)
-    (points, _, _, pumps, c_f), (period_params, _, _) = model_bench.blocks(context, bias, vtile)
+    (points, _, _, pumps, c_f), (period_params, _, runs) = model_bench.blocks(context, bias, vtile)
     response = model_bench.line_step_response(context.waves("line_sweep"))
     params = model_bench.fit(points, c_f, pumps, period_params, response)
 
-    code = find_code(context, params, vtile) if args.code is None else args.code
+    code = find_code(context, params, vtile, runs) if args.code is None else args.code
     print(f"# 250 MHz code {code}")
+    error = start_error(context.corner)
+    charge, vstart = start_charge(points, c_f, bias["vpre"], error)
+    print(f"# start error {error * 1e12:+.0f} ps: {charge * 1e15:+.1f} fC into the filter from "
+          f"{CHARGE_START * 1e9:.2f} ns over {CHARGE_TIME * 1e9:.1f} ns, vctl {bias['vpre']:.4f} to {vstart:.4f} V "
+          "on the line sweep")
+    cosim.compile_logic(context.folder, code)
 
     # the static period at the droop's low supply runs beside the closed loop
     with futures.ThreadPoolExecutor(max_workers=2) as pool:
         low = pool.submit(ctrl.run_controller, context, code, SEARCH_STOP, "static_low", vtile=vtile - 0.1,
                           logic_period=SEARCH_CLOCK)
-        closed = pool.submit(closed_loop, context, code, vtile, bias)
+        closed = pool.submit(closed_loop, context, vtile, bias, charge)
         low_edges = low.result()
         closed.result()
     static_low = measure.mean(ctrl.settled_periods(low_edges, ctrl.relaunch_time(SEARCH_CLOCK)))
     waves = context.waves("loop")
-    figures = analyse(context, waves, vtile, static_low)
+    figures = analyse(context, waves, vtile, static_low, error)
     figures += compare_with_model(context, waves, params)
     for name, value in figures:
         print(f"{name} = {value}")
 
 
-def closed_loop(context, code, vtile, bias):
-    vectors = (PHASES + CML + PFD_INPUTS
-               + [PRESET, "v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"])
-    control = decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
-    try:
-        context.run("loop", loop_deck(code, vtile, bias) + "\n" + control)
-    except SimulationError as error:
-        if "operating point" not in str(error):
-            raise
-        print(f"# no operating point with code {code} from time zero; the code is written at "
-              f"{CODE_WRITE * 1e9:.0f} ns over the reset code {decks.RESET_CODE}")
-        context.run("loop", loop_deck(code, vtile, bias, written=CODE_WRITE) + "\n" + control)
+def closed_loop(context, vtile, bias, charge):
+    vectors = (PHASES + CML + PFD_INPUTS + LOGIC
+               + ["v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"])
+    control = cosim.keep_trtol(10) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
+    context.run("loop", loop_deck(vtile, context.vlogic, bias, charge) + "\n" + control)
 
 
 # figures of the closed-loop run
 PFD_INPUTS = ["v(xdut.xdll.p0a)", "v(xdut.xdll.p16a)"]
-PRESET = "v(preset_qn)"
+PRESET = "v(preset)"
+LOGIC = [PRESET, "v(pfd_en)", "v(run)", "v(relaunch)", "v(tile_en)", "v(clk_logic)"]
 SETTLED = (DROOP - 10e-9, DROOP)
 INTERVAL_WINDOW = (DROOP - 12e-9, DROOP - 2e-9)
 LEAST_PERIODS = 5
@@ -207,41 +232,84 @@ def tap_errors(time, waves):
 
 
 def preset_release(time, waves, threshold):
-    """Time at which the flopped preset falls."""
-    # The flop passes the fall on the first clk_logic edge after RELEASE. Without the saved node the
-    # count starts a logic period later, when the preset has surely fallen.
-    if PRESET not in waves:
-        print(f"# {PRESET} not saved, lock counted from {(RELEASE + LOGIC_PERIOD) * 1e9:.1f} ns")
-        return RELEASE + LOGIC_PERIOD
-    falls = measure.crossings(time, waves[PRESET], threshold, "fall", start=RELEASE)
+    """Time at which the logic's preset falls; a preset that rises again later is printed."""
+    falls = measure.crossings(time, trace(waves, PRESET), threshold, "fall")
     if not falls:
         raise measure.MeasureError("the preset never fell")
-    print(f"# preset released at {falls[0] * 1e9:.2f} ns")
+    again = measure.crossings(time, waves[PRESET], threshold, "rise", start=falls[0])
+    if again:
+        print(f"# the sequencer presets again at {again[0] * 1e9:.2f} ns")
     return falls[0]
 
 
-def analyse(context, waves, vtile, static_low):
+def acquisition_start(errors, release, wanted, period=decks.REFERENCE_PERIOD):
+    """(time, error) of the largest error within START_CYCLES after the release: the start error
+    that the charge gave. It must have the sign of wanted and at least LEAST_START_ERROR."""
+    early = [(when, error) for when, error in errors if release <= when < release + START_CYCLES * period]
+    if not early:
+        raise measure.MeasureError("no phase error sample after the release")
+    when, error = max(early, key=lambda sample: abs(sample[1]))
+    if error * wanted <= 0 or abs(error) < LEAST_START_ERROR:
+        raise measure.MeasureError(f"the start error is {error * 1e12:+.1f} ps at {when * 1e9:.2f} ns against "
+                                   f"{wanted * 1e12:+.0f} ps asked, at least {LEAST_START_ERROR * 1e12:.0f} ps")
+    return when, error
+
+
+def logic_events(time, waves, threshold, release):
+    """Edges of the logic's outputs and the flags, printed for the notes; the run's rise is the lock."""
+    flags = {name: measure.crossings(time, trace(waves, f"v({name})"), threshold, "rise", start=release)
+             for name in ("slow", "fast")}
+    for name, edges in flags.items():
+        falls = measure.crossings(time, waves[f"v({name})"], threshold, "fall", start=release)
+        print(f"# {name}: {len(edges)} rises after the release"
+              + (f", first {edges[0] * 1e9:.2f} ns, last fall {falls[-1] * 1e9:.2f} ns" if edges and falls else ""))
+    runs = measure.crossings(time, trace(waves, "v(run)"), threshold, "rise")
+    relaunches = measure.crossings(time, trace(waves, "v(relaunch)"), threshold, "rise")
+    if not runs or not relaunches:
+        raise measure.MeasureError("the logic never ran the output (no rise of run or relaunch)")
+    stops = measure.crossings(time, waves["v(run)"], threshold, "fall", start=runs[0])
+    if stops:
+        raise measure.MeasureError(f"the logic stopped the output at {stops[0] * 1e9:.2f} ns")
+    print(f"# logic: preset released at {release * 1e9:.2f} ns, run at {runs[0] * 1e9:.2f} ns, "
+          f"relaunch at {relaunches[0] * 1e9:.2f} ns")
+    return relaunches[0]
+
+
+def analyse(context, waves, vtile, static_low, wanted):
     """Figures of the closed-loop run as (name, value) pairs, in the order the bench prints them."""
     time = trace(waves, "time")
     period = decks.REFERENCE_PERIOD
     threshold = context.vlogic / 2
 
-    # lock and static phase error at the CML taps
+    # acquisition from the start error
     errors = tap_errors(time, waves)
     with open(context.folder / "phase_error.csv", "w") as handle:
         handle.write("time_ns,error_ps\n")
         handle.writelines(f"{t * 1e9:.4f},{e * 1e12:.3f}\n" for t, e in errors)
     release = preset_release(time, waves, threshold)
-    held = measure.held_run(errors, LOCK_WINDOW, release, DROOP, period)
+    if release > CHARGE_START:
+        raise measure.MeasureError(f"the preset fell at {release * 1e9:.2f} ns, after the start charge began "
+                                   f"at {CHARGE_START * 1e9:.2f} ns, so the switch took part of it")
+    start, first = acquisition_start(errors, release, wanted)
+    print(f"# start error {first * 1e12:+.1f} ps at {start * 1e9:.2f} ns")
+    launch = logic_events(time, waves, threshold, release)
+
+    # lock and static phase error at the CML taps
+    held = measure.held_run(errors, LOCK_WINDOW, start, DROOP, period)
+    if not held:
+        raise measure.MeasureError("the loop held no lock before the droop")
+    for name, (begin, _) in (("the static error window", SETTLED), ("the interval window", INTERVAL_WINDOW)):
+        if begin < held[0][0]:
+            raise measure.MeasureError(f"{name} starts at {begin * 1e9:.1f} ns, before the first held cycle "
+                                       f"at {held[0][0] * 1e9:.1f} ns")
+    print(f"# lock held from {held[0][0] * 1e9:.2f} ns")
     spe = settled_error(errors)
 
     # the same at the PFD inputs
-    if all(name in waves for name in PFD_INPUTS):
-        p0a, p16a = (measure.crossings(time, waves[name], threshold) for name in PFD_INPUTS)
-        at_pfd = f"{settled_error(measure.phase_errors(p0a, p16a, period)) * 1e12:.3f} ps at the PFD inputs"
-    else:
-        at_pfd = "not measured at the PFD inputs (p0a and p16a not saved)"
-    print(f"# static phase error {spe * 1e12:.3f} ps at the CML taps, {at_pfd}, positive when P16 is late")
+    p0a, p16a = (measure.crossings(time, trace(waves, name), threshold) for name in PFD_INPUTS)
+    at_pfd = settled_error(measure.phase_errors(p0a, p16a, period))
+    print(f"# static phase error {spe * 1e12:.3f} ps at the CML taps, {at_pfd * 1e12:.3f} ps at the PFD inputs, "
+          "positive when P16 is late")
 
     # phase intervals
     edges = [measure.crossings(time, trace(waves, name), threshold) for name in PHASES]
@@ -251,12 +319,10 @@ def analyse(context, waves, vtile, static_low):
     # static period after lock
     # The relaunched edge is off the grid by design, so the periods start at the next output edge.
     q = measure.crossings(time, trace(waves, "v(q)"), threshold)
-    if not held:
-        raise measure.MeasureError("the loop held no lock before the droop, so there is no static period")
     # A lock counted while the line still slews a few ps a cycle inside the window can leave one
     # period off the grid, so the static periods are the last few before the droop.
     locked = max(held[0][0], DROOP - (LEAST_PERIODS + 1.5) * TARGET)
-    launched = [edge for edge in q if edge > RELEASE][1:]
+    launched = [edge for edge in q if edge > launch][1:]
     before = [edge for edge in launched if locked <= edge <= DROOP]
     if len(before) < LEAST_PERIODS + 1:
         raise measure.MeasureError(f"only {max(len(before) - 1, 0)} output periods lie between lock at "
@@ -274,11 +340,11 @@ def analyse(context, waves, vtile, static_low):
     # droop
     begun = DROOP
     spans = list(zip(q, q[1:]))
-    first = [b - a for a, b in spans if a <= begun < b]
+    first_period = [b - a for a, b in spans if a <= begun < b]
     later = [b - a for a, b in spans if a > begun and b < STEP]
-    if not first or len(later) < 3:
+    if not first_period or len(later) < 3:
         raise measure.MeasureError("the droop window holds too few output periods")
-    longest = max(first + later)
+    longest = max(first_period + later)
     if longest > LOST_EDGE * max(static_high, static_low):
         raise measure.MeasureError(f"an output period of {longest * 1e9:.4f} ns in the droop window has lost an edge")
 
@@ -294,7 +360,7 @@ def analyse(context, waves, vtile, static_low):
         ("period_ns", f"{static_high * 1e9:.4f}"),
         ("spe_ps", f"{abs(spe) * 1e12:.3f}"),
         ("interval_err_ps", f"{worst * 1e12:.3f}"),
-        ("droop_first_ps", f"{(first[0] - static_high) * 1e12:.2f}"),
+        ("droop_first_ps", f"{(first_period[0] - static_high) * 1e12:.2f}"),
         ("droop_later_ps", f"{max(abs(value - static_low) for value in later) * 1e12:.2f}"),
         ("power_mw", f"{power * 1e3:.3f}"),
     ]

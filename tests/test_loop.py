@@ -17,33 +17,40 @@ VLOGIC = 1.2
 STOP = loop.STOP
 CONVERTER = 0.1e-9
 # an output edge well inside the static window
-MIDDLE_EDGE = loop.RELEASE + 66.3e-9
+MIDDLE_EDGE = loop.RELEASE + 84.3e-9
 
 # reference edges at the line's input, one a nanosecond
 P0 = [0.3e-9 + m * T for m in range(round(STOP / T) - 1)]
 RELEASED = next(m for m, edge in enumerate(P0) if edge >= loop.RELEASE)
 PRESET_FALL = loop.RELEASE + 0.2e-9
+START = 150e-12
+PRESET_ERROR = 6e-12
 
 
-def settling(m, start=40e-12, residual=2e-12, factor=0.8, released=RELEASED):
-    """Error of P16 against P0(m): held at the preset until the release, then an exponential settle."""
+def settling(m, start=START, residual=2e-12, factor=0.8, released=RELEASED):
+    """Error of P16 against P0(m): the preset's own small error until the release, then the start
+    error that the bench's charge gives and an exponential settle."""
     if m < released:
-        return start
+        return PRESET_ERROR
     return residual + (start - residual) * factor ** (m - released)
 
 
-def expected_lock(residual=2e-12, start=40e-12, factor=0.8, released=RELEASED):
+def expected_lock(residual=2e-12, start=START, factor=0.8, released=RELEASED):
     """Lock count and lock time of the settle above, worked out from its formula."""
     first = next(m for m in range(released, len(P0))
-                 if residual + (start - residual) * factor ** (m - released) <= loop.LOCK_WINDOW)
+                 if abs(residual + (start - residual) * factor ** (m - released)) <= loop.LOCK_WINDOW)
     last = max(m for m, edge in enumerate(P0) if edge < loop.DROOP)
     return last - first + 1, P0[first]
 
 
+RUN_RISE = loop.RELEASE + 40e-9
+RELAUNCH_RISE = RUN_RISE + 8e-9
+
+
 def output_edges(static=4e-9, droop_extra=200e-12, later=4.1875e-9):
     """Rising edges of Q: the off-grid relaunched edge, the static period, then the droop."""
-    edges = [loop.RELEASE + 10.37e-9]
-    edge = loop.RELEASE + 14.3e-9
+    edges = [RELAUNCH_RISE + 0.37e-9]
+    edge = RELAUNCH_RISE + 4.3e-9
     while edge < loop.DROOP:
         edges.append(edge)
         edge += static
@@ -66,10 +73,22 @@ def ramps(rises, falls, low, high):
     return times, values
 
 
-def preset(fall):
+def preset(fall, again=None):
     if fall >= STOP:
         return [0.0, STOP], [VLOGIC, VLOGIC]
+    if again is not None:
+        return ([0.0, fall - EDGE / 2, fall + EDGE / 2, again - EDGE / 2, again + EDGE / 2, STOP],
+                [VLOGIC, VLOGIC, 0.0, 0.0, VLOGIC, VLOGIC])
     return [0.0, fall - EDGE / 2, fall + EDGE / 2, STOP], [VLOGIC, VLOGIC, 0.0, 0.0]
+
+
+def level(rise, fall=None):
+    """A logic level that rises once and may fall again."""
+    times, values = [0.0, rise - EDGE / 2, rise + EDGE / 2], [0.0, 0.0, VLOGIC]
+    if fall is not None:
+        times += [fall - EDGE / 2, fall + EDGE / 2]
+        values += [VLOGIC, 0.0]
+    return times + [STOP], values + [values[-1]]
 
 
 def clock(rises, low=0.0, high=VLOGIC):
@@ -79,7 +98,8 @@ def clock(rises, low=0.0, high=VLOGIC):
 
 
 def synthetic_waves(error=settling, q_edges=None, skew=None, pfd_offset=1e-12, drop_p16=(), pfd=True,
-                    supplies=(-5e-3, -4e-3, -1e-3), release=PRESET_FALL):
+                    supplies=(-5e-3, -4e-3, -1e-3), release=PRESET_FALL, preset_again=None, run_fall=None,
+                    flag_until=None):
     skew = skew or {}
     q_edges = output_edges() if q_edges is None else q_edges
     p16 = [edge + error(m) for m, edge in enumerate(P0) if m > 0 and m not in drop_p16]
@@ -89,7 +109,11 @@ def synthetic_waves(error=settling, q_edges=None, skew=None, pfd_offset=1e-12, d
         "v(q)": clock(q_edges),
     }
     if release is not None:
-        shapes[loop.PRESET] = preset(release)
+        shapes[loop.PRESET] = preset(release, preset_again)
+    shapes["v(run)"] = level(RUN_RISE, run_fall)
+    shapes["v(relaunch)"] = level(RELAUNCH_RISE, RELAUNCH_RISE + 8e-9)
+    shapes["v(fast)"] = [0.0, STOP], [0.0, 0.0]
+    shapes["v(slow)"] = level(PRESET_FALL + 2e-9, flag_until) if flag_until else ([0.0, STOP], [0.0, 0.0])
     for k in range(1, 17):
         shapes[loop.PHASES[k - 1]] = clock([edge + CONVERTER + k * TAP + skew.get(k, 0.0) for edge in P0])
     if pfd:
@@ -111,9 +135,9 @@ def synthetic_waves(error=settling, q_edges=None, skew=None, pfd_offset=1e-12, d
     return waves
 
 
-def analyse(tmp_path, waves, static_low=4.25e-9):
+def analyse(tmp_path, waves, static_low=4.25e-9, wanted=START):
     context = types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8)
-    return dict(loop.analyse(context, waves, 1.2, static_low))
+    return dict(loop.analyse(context, waves, 1.2, static_low, wanted))
 
 
 @pytest.fixture(scope="module")
@@ -122,7 +146,8 @@ def good_waves():
 
 
 def test_analyse_gives_the_known_figures(tmp_path, good_waves, capsys):
-    figures = loop.analyse(types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8), good_waves, 1.2, 4.25e-9)
+    figures = loop.analyse(types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8), good_waves, 1.2, 4.25e-9,
+                           START)
     count, _ = expected_lock()
     assert [name for name, _ in figures] == ["lock_cycles", "period_ns", "spe_ps", "interval_err_ps",
                                              "droop_first_ps", "droop_later_ps", "power_mw"]
@@ -138,20 +163,71 @@ def test_analyse_gives_the_known_figures(tmp_path, good_waves, capsys):
     printed = capsys.readouterr().out
     assert "3.000 ps at the PFD inputs" in printed
     assert f"preset released at {PRESET_FALL * 1e9:.2f} ns" in printed
+    assert f"start error {START * 1e12:+.1f} ps" in printed
     assert (tmp_path / "phase_error.csv").read_text().startswith("time_ns,error_ps\n")
 
 
 def test_lock_count_matches_the_settle(tmp_path, good_waves):
     count, _ = expected_lock()
-    assert count == 71
+    # 2 + 148 * 0.8 ** k is inside 15 ps from k = 11
+    last = max(m for m, edge in enumerate(P0) if edge < loop.DROOP)
+    assert count == last - (RELEASED + 11) + 1
     assert analyse(tmp_path, good_waves)["lock_cycles"] == count
 
 
-def test_lock_is_counted_from_the_latest_release_without_the_preset_node(tmp_path, capsys):
-    latest = next(m for m, edge in enumerate(P0) if edge >= loop.RELEASE + loop.LOGIC_PERIOD)
-    figures = analyse(tmp_path, synthetic_waves(error=lambda m: settling(m, released=latest), release=None))
-    assert figures["lock_cycles"] == expected_lock(released=latest)[0]
-    assert f"{loop.PRESET} not saved" in capsys.readouterr().out
+def test_a_missing_preset_node_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not saved"):
+        analyse(tmp_path, synthetic_waves(release=None))
+
+
+def test_a_start_error_under_100_ps_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="start error"):
+        analyse(tmp_path, synthetic_waves(error=lambda m: settling(m, start=60e-12)))
+
+
+def test_a_start_error_of_the_wrong_sign_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="start error"):
+        analyse(tmp_path, synthetic_waves(), wanted=-START)
+
+
+def test_a_negative_start_error_is_acquired(tmp_path):
+    waves = synthetic_waves(error=lambda m: settling(m, start=-START, residual=-2e-12))
+    assert analyse(tmp_path, waves, wanted=-START)["lock_cycles"] == expected_lock(start=-START, residual=-2e-12)[0]
+
+
+def test_a_preset_released_after_the_charge_fails(tmp_path):
+    waves = synthetic_waves(release=loop.CHARGE_START + 1e-9)
+    with pytest.raises(measure.MeasureError, match="after the start charge"):
+        analyse(tmp_path, waves)
+
+
+def test_a_lock_after_the_settled_window_starts_fails(tmp_path):
+    # 2 + 148 * 0.975 ** k reaches 15 ps 96 cycles after the release, past the window's start
+    waves = synthetic_waves(error=lambda m: settling(m, factor=0.975))
+    assert expected_lock(factor=0.975)[1] > loop.INTERVAL_WINDOW[0]
+    with pytest.raises(measure.MeasureError, match="before the first held cycle"):
+        analyse(tmp_path, waves)
+
+
+def test_a_dead_pump_after_the_start_error_shows_no_lock(tmp_path):
+    waves = synthetic_waves(error=lambda m: settling(m, factor=1.0))
+    with pytest.raises(measure.MeasureError):
+        analyse(tmp_path, waves)
+
+
+def test_a_second_preset_is_printed(tmp_path, capsys):
+    analyse(tmp_path, synthetic_waves(preset_again=STOP - 2e-9))
+    assert "presets again" in capsys.readouterr().out
+
+
+def test_flags_are_printed(tmp_path, capsys):
+    analyse(tmp_path, synthetic_waves(flag_until=PRESET_FALL + 12e-9))
+    assert "slow: 1 rises after the release" in capsys.readouterr().out
+
+
+def test_an_output_stopped_by_the_logic_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="stopped the output"):
+        analyse(tmp_path, synthetic_waves(run_fall=loop.DROOP + 5e-9))
 
 
 def test_a_preset_that_never_falls_fails(tmp_path):
@@ -159,13 +235,14 @@ def test_a_preset_that_never_falls_fails(tmp_path):
         analyse(tmp_path, synthetic_waves(release=STOP + 1e-9))
 
 
-def test_phase_error_at_the_pfd_needs_its_vectors(tmp_path, capsys):
-    analyse(tmp_path, synthetic_waves(pfd=False))
-    assert "p0a and p16a not saved" in capsys.readouterr().out
+def test_phase_error_at_the_pfd_needs_its_vectors(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not saved"):
+        analyse(tmp_path, synthetic_waves(pfd=False))
 
 
 def test_negative_static_error_is_reported_as_its_size(tmp_path):
-    figures = analyse(tmp_path, synthetic_waves(error=lambda m: settling(m, start=-40e-12, residual=-3e-12)))
+    figures = analyse(tmp_path, synthetic_waves(error=lambda m: settling(m, start=-START, residual=-3e-12)),
+                      wanted=-START)
     assert figures["spe_ps"] == "3.000"
 
 
@@ -213,11 +290,10 @@ def test_period_within_the_grid_tolerance_passes(tmp_path):
 
 
 def test_too_few_periods_after_a_late_lock_fails(tmp_path):
-    late = RELEASED + 58
-    waves = synthetic_waves(error=lambda m: settling(m, released=late))
-    _, locked = expected_lock(released=late)
-    assert loop.DROOP - locked < loop.LEAST_PERIODS * 4e-9
-    with pytest.raises(measure.MeasureError):
+    waves = synthetic_waves(error=lambda m: settling(m, factor=0.9718))
+    _, locked = expected_lock(factor=0.9718)
+    assert loop.INTERVAL_WINDOW[0] > locked > loop.DROOP - loop.LEAST_PERIODS * 4e-9
+    with pytest.raises(measure.MeasureError, match="output periods"):
         analyse(tmp_path, waves)
 
 
