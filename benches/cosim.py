@@ -33,13 +33,18 @@ RESET_RELEASE = 1e-9
 CLOCK_TO_Q = 200e-12
 BRIDGE_DELAY = 1e-12
 
-# sequence rules of doc/logic.rst
-PRESET_CYCLES = 8
-LOCK_SAMPLES = 16
+# The wrapper writes the shortest sequence settings. The logic leaves reset two clk_logic edges
+# after rst_n, and run rises four edges after the last clean lock sample.
+PRESET_CYCLES = 2
+LOCK_SAMPLES = 4
+MIN_PRESET_CYCLES = 2
+MIN_LOCK_SAMPLES = 4
+RELEASE_EDGES = 2
+LAUNCH_EDGES = 4
 
 # demonstration deck
 LOGIC_PERIOD = 8e-9
-DEMO_STOP = 360e-9
+DEMO_STOP = 200e-9
 DEMO_CODE = 0x0b5
 
 
@@ -47,10 +52,15 @@ class CosimError(SimulationError):
     pass
 
 
-def compile_logic(folder, code, name=PROGRAM, wrapper=WRAPPER):
+def compile_logic(folder, code, name=PROGRAM, wrapper=WRAPPER, *, preset_cycles=PRESET_CYCLES,
+                  lock_samples=LOCK_SAMPLES):
     """Compile the RTL under the register-writing wrapper into folder/name; returns its path."""
     if not 0 <= code <= decks.TOP_CODE:
         raise ValueError(f"code {code} is outside 0..{decks.TOP_CODE}")
+    if not MIN_PRESET_CYCLES <= preset_cycles <= 255:
+        raise ValueError(f"preset_cycles {preset_cycles} is outside {MIN_PRESET_CYCLES}..255")
+    if not MIN_LOCK_SAMPLES <= lock_samples <= 255:
+        raise ValueError(f"lock_samples {lock_samples} is outside {MIN_LOCK_SAMPLES}..255")
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         raise CosimError("iverilog is not on PATH, so the logic cannot be compiled")
@@ -63,8 +73,9 @@ def compile_logic(folder, code, name=PROGRAM, wrapper=WRAPPER):
     program.unlink(missing_ok=True)
 
     # The wrapper goes first so that its timescale covers the RTL, which has none of its own
-    command = [iverilog, "-g2012", "-s", TOP, "-P", f"{TOP}.CODE={code}", "-P", f"{TOP}.INVERT={INVERT}",
-               "-o", str(program), str(wrapper), *map(str, sources)]
+    settings = {"CODE": code, "PRESET_CYCLES": preset_cycles, "LOCK_SAMPLES": lock_samples, "INVERT": INVERT}
+    parameters = [option for key, value in settings.items() for option in ("-P", f"{TOP}.{key}={value}")]
+    command = [iverilog, "-g2012", "-s", TOP, *parameters, "-o", str(program), str(wrapper), *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     messages = (result.stdout + result.stderr).strip()
     if result.returncode != 0 or not program.is_file():
@@ -180,13 +191,15 @@ def single(edges, name, what):
     return edges[0]
 
 
-def sequence(waves, vlogic, code, period, release=RESET_RELEASE):
+def sequence(waves, vlogic, code, period, release=RESET_RELEASE, *, preset_cycles=PRESET_CYCLES,
+             lock_samples=LOCK_SAMPLES):
     """Times (s) and clk_logic cycle counts of the start-up sequence; any departure raises.
 
-    Every output must start in the reset state. Preset must fall once, at least PRESET_CYCLES clock edges after the reset release, together
-    with the rise of pfd_en. run must follow at least LOCK_SAMPLES edges later, then one relaunch
-    pulse one clock period wide, then tile_en. The code bits must equal code from run's rise to
-    the end, and every control must stay where the sequence left it."""
+    Every output must start in the reset state. Preset must fall once, together with the rise of
+    pfd_en, exactly RELEASE_EDGES + preset_cycles clock edges after the reset release. With slow
+    and fast low, run must rise exactly lock_samples + LAUNCH_EDGES edges after pfd_en, then come
+    one relaunch pulse one clock period wide and tile_en. The code bits must equal code from run's
+    rise to the end, and every control must stay where the sequence left it."""
     time = trace(waves, "time")
     threshold = vlogic / 2
     signal = {name: trace(waves, f"v({name})") for name in ["clk_logic"] + OUTPUTS}
@@ -223,19 +236,19 @@ def sequence(waves, vlogic, code, period, release=RESET_RELEASE):
     if abs(pfd_rise - preset_fall) > period / 4:
         raise measure.MeasureError(f"pfd_en rose at {pfd_rise * 1e9:.2f} ns, away from the preset "
                                    f"release at {preset_fall * 1e9:.2f} ns")
-    preset_cycles = cycles(release, preset_fall)
-    if preset_cycles < PRESET_CYCLES:
-        raise measure.MeasureError(f"preset was held for {preset_cycles} clk_logic edges, "
-                                   f"fewer than {PRESET_CYCLES}")
+    held = cycles(release, preset_fall)
+    if held != RELEASE_EDGES + preset_cycles:
+        raise measure.MeasureError(f"preset was held for {held} clk_logic edges after the reset release, "
+                                   f"where {RELEASE_EDGES} + {preset_cycles} are expected")
 
     # lock and launch
     run_rise = single(edges("run", "rise"), "run", "rose")
     if edges("run", "fall"):
         raise measure.MeasureError("run fell after it rose")
     lock_cycles = cycles(pfd_rise, run_rise)
-    if run_rise < pfd_rise or lock_cycles < LOCK_SAMPLES:
-        raise measure.MeasureError(f"run rose {lock_cycles} clk_logic edges after pfd_en, "
-                                   f"fewer than the {LOCK_SAMPLES} samples of lock")
+    if run_rise < pfd_rise or lock_cycles != lock_samples + LAUNCH_EDGES:
+        raise measure.MeasureError(f"run rose {lock_cycles} clk_logic edges after pfd_en, where "
+                                   f"{lock_samples} samples of lock and {LAUNCH_EDGES} to launch are expected")
     relaunch_rise = single(edges("relaunch", "rise"), "relaunch", "rose")
     relaunch_fall = single(edges("relaunch", "fall"), "relaunch", "fell")
     if not run_rise < relaunch_rise < relaunch_fall:
@@ -271,17 +284,19 @@ def sequence(waves, vlogic, code, period, release=RESET_RELEASE):
         "relaunch_rise": relaunch_rise,
         "relaunch_fall": relaunch_fall,
         "tile_rise": tile_rise,
-        "preset_cycles": preset_cycles,
+        "preset_cycles": held,
         "lock_cycles": lock_cycles,
         "code": found,
     }
 
 
-def run_demo(context, code=DEMO_CODE, wrapper=WRAPPER, stop=DEMO_STOP):
+def run_demo(context, code=DEMO_CODE, wrapper=WRAPPER, stop=DEMO_STOP, *, preset_cycles=PRESET_CYCLES,
+             lock_samples=LOCK_SAMPLES):
     """Compile, run the demonstration deck in the context's folder and check its sequence."""
-    compile_logic(context.folder, code, wrapper=wrapper)
+    compile_logic(context.folder, code, wrapper=wrapper, preset_cycles=preset_cycles, lock_samples=lock_samples)
     context.run("demo", demo_deck(context.vlogic, stop=stop), timeout=600)
-    return sequence(context.waves("demo"), context.vlogic, code, LOGIC_PERIOD)
+    return sequence(context.waves("demo"), context.vlogic, code, LOGIC_PERIOD, preset_cycles=preset_cycles,
+                    lock_samples=lock_samples)
 
 
 def main():

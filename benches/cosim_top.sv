@@ -2,15 +2,18 @@
 `timescale 1ns / 1ps
 
 // Every port is a single bit, so the d_cosim port list is the order below and no vector's bit
-// order has to be assumed. After reset the code register is written once with CODE, then the
-// control register with run_enable, as software would do before the sequencer launches.
+// order has to be assumed. After reset the sequence register is written with PRESET_CYCLES and
+// LOCK_SAMPLES, the code register with CODE, then the control register with run_enable, as
+// software would do before the sequencer launches.
 //
 // d_cosim gives zero on every output at the operating point, before the logic has seen its reset.
 // The outputs set in INVERT (bit 0 preset up to bit 13 code8) therefore leave inverted, and the deck
 // inverts them back, so the analog side starts from the reset state.
 module clockgen_cosim #(
-    parameter logic [8:0]  CODE   = 9'h108,
-    parameter logic [13:0] INVERT = '0
+    parameter logic [8:0]  CODE          = 9'h108,
+    parameter logic [7:0]  PRESET_CYCLES = 8'd2,
+    parameter logic [7:0]  LOCK_SAMPLES  = 8'd4,
+    parameter logic [13:0] INVERT        = '0
 ) (
     input  logic clk_logic,
     input  logic rst_n,
@@ -33,13 +36,15 @@ module clockgen_cosim #(
     output logic code8
 );
 
-    localparam logic [2:0] ADDR_CONTROL = 3'd0;
-    localparam logic [2:0] ADDR_CODE    = 3'd2;
-    localparam logic [15:0] RUN_ENABLE  = 16'h0001;
+    localparam logic [2:0]  ADDR_CONTROL  = 3'd0;
+    localparam logic [2:0]  ADDR_CODE     = 3'd2;
+    localparam logic [2:0]  ADDR_SEQUENCE = 3'd7;
+    localparam logic [15:0] RUN_ENABLE    = 16'h0001;
 
-    // The logic leaves reset on the second clk_logic edge after rst_n rises. The writes are
-    // sampled on the fifth and sixth.
-    localparam int WRITE_CODE = 4;
+    // The logic leaves reset on the second clk_logic edge after rst_n rises. The sequence write is
+    // sampled on the third, the first edge of the preset, so even a 2-cycle preset takes it.
+    // The code and control writes follow on the fourth and fifth.
+    localparam int WRITE_SEQUENCE = 2;
 
     logic [2:0]  addr;
     logic [15:0] wdata;
@@ -80,11 +85,15 @@ module clockgen_cosim #(
             if (step != 3'd7)
                 step <= step + 1'b1;
             we <= 1'b0;
-            if (step == WRITE_CODE - 1) begin
+            if (step == WRITE_SEQUENCE - 1) begin
+                we    <= 1'b1;
+                addr  <= ADDR_SEQUENCE;
+                wdata <= {LOCK_SAMPLES, PRESET_CYCLES};
+            end else if (step == WRITE_SEQUENCE) begin
                 we    <= 1'b1;
                 addr  <= ADDR_CODE;
                 wdata <= {7'd0, CODE};
-            end else if (step == WRITE_CODE) begin
+            end else if (step == WRITE_SEQUENCE + 1) begin
                 we    <= 1'b1;
                 addr  <= ADDR_CONTROL;
                 wdata <= RUN_ENABLE;

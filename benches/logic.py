@@ -138,7 +138,8 @@ def main():
     for entry in read_entries(figures_path):
         if "note" in entry:
             print(f"# {entry['note']}")
-    print("# plant: model.params.typical(), Icarus, cocotb seed 1")
+    print("# plant: model.params.typical(), or the ss_hot fit in tests/cases where a case names ss_hot; "
+          "Icarus, cocotb seed 1")
     print(f"failures = {sum(not passed for passed in results.values())}")
     print(f"cases = {len(results)}")
     print(f"reset_unknowns = {unknowns}")

@@ -45,12 +45,19 @@ code         out   9     Replica code: code[3:0] fine load bank, code[8:4] coars
 Start-up and lock
 -----------------
 
-After reset the sequencer holds preset high, pfd_en low and run low for 8 cycles, then raises
-pfd_en. Lock is declared after 16 consecutive samples with both slow and fast low. If either flag
-is high for 4 consecutive samples, or 256 cycles pass without lock, we preset again and count it
-in the ``presets`` field. Note that either flag only means "not locked". At a clamp the lock
-detector can raise fast for a line that is really slow, because both flags come from p16c, so no
-direction is read from them.
+After reset the sequencer holds preset high, pfd_en low and run low for ``preset_cycles`` cycles (8
+after reset), then raises pfd_en. Lock is declared after ``lock_samples`` consecutive samples (16
+after reset) with both slow and fast low. If either flag is high for 4 consecutive samples, or 256
+cycles pass without lock, we preset again and count it in the ``presets`` field. Note that either
+flag only means "not locked". At a clamp the lock detector can raise fast for a line that is really
+slow, because both flags come from p16c, so no direction is read from them.
+
+Both counts are fields of the ``sequence`` register. The shortest settings are a 2-cycle preset and
+4 lock samples. A smaller value written is raised to the shortest, field by field, and reads back as
+2 or 4. A closed-loop run uses the shortest settings to save simulated time. The d_cosim wrapper
+(``benches/cosim_top.sv``) writes them on the logic's first edge out of reset, before the code and
+the control register, so even the first preset is 2 cycles long. Because acquisition still times out
+after 256 cycles, a ``lock_samples`` near 255 leaves no room for a flagged sample.
 
 Once locked, the same 4-sample rule watches for loss of lock in every later state. A loss sets
 the sticky ``lost`` bit, counts in ``lost_count``, stops the output as below and presets again.
@@ -66,8 +73,8 @@ to run. The code output changes only while run is low.
 
 A stop (``run_enable`` cleared, a calibration request, or loss of lock) clears tile_en first and
 lowers run three cycles later. clock_buf takes a new enable only while Q is low, and 24 ns is
-longer than any output period (8.1 ns at the top code and 0.9 V), so the buffer has closed before
-run forces Q low and the tile never sees a runt pulse.
+longer than any output period (14.6 ns at the top code and 0.9 V in the ss_hot model), so the
+buffer has closed before run forces Q low and the tile never sees a runt pulse.
 
 Calibration
 -----------
@@ -82,6 +89,15 @@ same delay. The count is Gray-coded in the clk_pre domain and crosses back after
 closed and the clk_pre copy of the window has been seen low again. If that copy never went high,
 clk_pre was dead and the trial counts zero.
 
+clk_pre stops whenever run is low, so it cannot clear its own copy of the window after a search is
+aborted in the middle of a window (loss of lock). The search therefore drives ``clear``, which
+resets the copy asynchronously. It is asserted while the search is idle and in the stop step of
+every trial, and released when the trial code is loaded. It is released only with the window
+low, which is also the value the cleared flops hold, so the release needs no timing against
+clk_pre. Without it a stale high copy would carry the old count into the next window whenever
+clk_pre is too slow to clear it between the relaunch and that window, which happens at long
+periods.
+
 The count falls as the code rises. For example, a 4 ns period gives 8192 ns / (4 × 4 ns) = 512
 edges, so the target count for 4 ns is 512, which is the reset value of ``target``. The search
 runs in the same steps as ``model.search``:
@@ -90,27 +106,51 @@ runs in the same steps as ``model.search``:
    8). A bit is kept when the count is still at or above the target.
 2. The four fine bits are found the same way with the coarse bits fixed.
 3. The resulting code is measured again. If it is below the target, or it is the top code and
-   still above the target, the search fails.
-4. Otherwise the next code is measured too, and the one whose count is nearer the target is kept.
+   still above the target, the search fails. If it equals the target, the search ends there.
+4. Otherwise we step up one code at a time until a count is not above the target. The code before
+   that step and the code it reached are compared by their distance from the target, and the
+   nearer one is kept (the lower count only when it is strictly nearer).
 
-That is 11 windows (about 92 µs) for a search that succeeds and 10 for one that fails at code 0.
-The chosen code is written to the code register in both cases, so a failed search leaves the
-nearest code. A failure sets ``cal_fail`` and run stays low, unless ``run_on_fail`` is set.
+Step 4 walks because neighbouring codes often share a count. A period is a whole number of taps, so
+runs of neighbouring codes count the same, and because the fine bank spans about 1.5 coarse taps the
+count rises again where the coarse bits step. For example, with the typical model at 1.2 V, codes
+376 to 391 all count 381 and code 392 counts 372. For a target of 373 the binary search ends at code
+383 with 381, and code 384 also gives 381. Comparing only with the next code would keep a count 8
+away, and the walk reaches code 392 at 1 away. ``tests/test_search.py`` checks every target between
+the counts of the top code and code 0 against the best of all 512 codes, with the typical model at
+1.2 and 0.9 V.
+
+A search takes 10 windows when step 3 meets the target and up to about 20 when the walk crosses a
+shared count, so about 82 to 165 µs. The chosen code is written to the code register in both
+cases, so a failed search leaves the nearest code. A failure sets ``cal_fail`` and run stays low,
+unless ``run_on_fail`` is set.
+
+A window in which the watchdog relaunched the output has lost edges, and so has one that clk_pre
+did not close within 32 cycles (closing takes two clk_pre periods and the synchroniser, up to
+133 ns at the top code, 0.9 V and ss_hot). Such a trial is measured again with the same code.
+After four such windows in a row the output is taken as broken and the search ends with
+``cal_fail``, that trial's code and a count of 0. ``model.search`` does the same when its count
+function gives None for a window.
 
 Watchdog
 --------
 
-Every rising edge of clk_pre toggles a flop in the clk_pre domain, and the toggle is synchronised
-into clk_logic. Any change counts as activity. This cannot alias, because clk_pre is at most
-100 MHz and so toggles at most once per logic cycle. Even the 125 MHz clk_pre of two edges in
-flight at 250 MHz changes the toggle on every logic cycle.
+Every rising edge of clk_pre toggles one flop in the clk_pre domain and every falling edge
+toggles another. Both toggles are synchronised into clk_logic, and a change of either counts as
+activity. Neither can alias, because clk_pre is at most 100 MHz and so each toggles at most once
+per logic cycle. Even the 125 MHz clk_pre of two edges in flight at 250 MHz changes each toggle on
+every logic cycle.
 
-With no activity for ``threshold`` cycles (6 by default, above the longest clk_pre half period at
-a 0.9 V tile supply) the watchdog pulses relaunch and counts it in ``relaunches``. It is held
-clear while run is low. After any relaunch the idle rule waits for the first clk_pre edge. If that
-edge does not come within twice the threshold, the relaunch itself was lost and it is retried.
-There is no rate check, because the period legitimately moves by 1.4 times over the tile supply
-range.
+With no activity for ``threshold`` cycles (6 by default) the watchdog pulses relaunch and counts it
+in ``relaunches``. Counting both edges keeps the longest quiet time of a running output at one
+clk_pre half period. At the top code, 0.9 V and ss_hot the model gives a 14.6 ns output period, so
+clk_pre has a 58.5 ns period. A rising-edge toggle alone would then be quiet for longer than the 48
+ns threshold and the watchdog would relaunch a running output, giving tile_clk a runt. With both
+edges the quiet time is 29.3 ns plus up to one cycle of sampling, which stays below 48 ns. The
+watchdog is held clear while run is low. After any relaunch the idle rule waits for the first
+clk_pre edge. If that edge does not come within twice the threshold, the relaunch itself was lost
+and it is retried. There is no rate check, because the period legitimately moves by 1.4 times over
+the tile supply range.
 
 From the last clk_pre edge the relaunch leaves after at most two synchroniser cycles, the
 threshold and the output flop, about 9 cycles or 72 ns at the default threshold. The loss itself
@@ -130,11 +170,13 @@ Address Name        Access Reset      Fields
                                       [4] cal_fail, [15:8] lost_count
 5       events      r      0          [7:0] relaunches by the watchdog, [15:8] presets after failed acquisition
 6       count       r      0          [11:0] count of the code the search kept
+7       sequence    rw     0x1008     [7:0] preset_cycles (2 at least), [15:8] lock_samples (4 at least)
 ======= =========== ====== ========== ==================================================================
 
-Counters saturate at 255. A code written while the output runs takes effect at the next launch.
-The reset code and target are parameters of ``clockgen_logic`` (``RESET_CODE``,
-``RESET_TARGET``, ``RESET_LIMIT``), so a closed-loop deck can run without register writes.
+Counters saturate at 255. A code written while the output runs takes effect at the next launch, and
+a new sequence setting at the next preset or acquisition. The reset values are parameters of
+``clockgen_logic`` (``RESET_CODE``, ``RESET_TARGET``, ``RESET_LIMIT``, ``RESET_PRESET_CYCLES``,
+``RESET_LOCK_SAMPLES``), so a closed-loop deck can run without register writes.
 
 Clock domains
 -------------
@@ -147,8 +189,9 @@ clk_pre has no edges when the reset is released. The crossings are:
 Signal                       From, to                Scheme
 ============================ ======================= =============================================
 slow, fast                   lock detector, logic    two flops
-activity toggle              clk_pre, clk_logic      two flops; any change is an edge
+activity toggles (2)         clk_pre, clk_logic      two flops each; any change is an edge
 window                       clk_logic, clk_pre      two flops; counting follows the copy
+clear                        clk_logic, clk_pre      asynchronous reset of the window copy
 window seen                  clk_pre, clk_logic      two flops; handshake for the count
 count (12 bits)              clk_pre, clk_logic      Gray code, two flops, read after the handshake
 ============================ ======================= =============================================
@@ -157,64 +200,99 @@ Verification
 ------------
 
 The logic bench (``benches/logic.py``) runs the RTL on Icarus under cocotb against the sampled
-model (``model.params.typical()``). The plant around the RTL steps ``model.dll.Dll`` eight
-reference cycles per logic cycle while pfd_en is high and presets it while preset is high. It
-builds Q from ``model.period.Synth`` half periods while run is high, starting on relaunch's
-rising edge, and divides Q by four for clk_pre. clock_buf is modelled as an enable latch that is
-open while Q is low. A lost pulse is an expected Q edge that never comes, and the plant can also
-drop the edge of a relaunch. Every case is bounded in simulated time and the cocotb seed is
+model, with ``model.params.typical()`` unless a case names ss_hot. The plant around the RTL steps
+``model.dll.Dll`` eight reference cycles per logic cycle while pfd_en is high and presets it while
+preset is high. It builds Q from ``model.period.Synth`` half periods while run is high, starting on
+relaunch's rising edge, and divides Q by four for clk_pre. clock_buf is modelled as an enable latch
+that is open while Q is low. A lost pulse is an expected Q edge that never comes, and the plant can
+also drop the edge of a relaunch. Every case is bounded in simulated time and the cocotb seed is
 fixed. The bench prints one ``#`` line per case and exits non-zero only when the simulation could
 not run.
 
-========================= ===========================================================================
-Case                      Checks
-========================= ===========================================================================
-reset_outputs             Every output known 1 ns after reset is asserted, before any clock edge,
-                          and after release; the count of unknown outputs is ``reset_unknowns``
-cold_start                Preset held 8 cycles or more, lock after 16 clean samples, output period
-                          equal to the model's at the reset code
-lock_loss                 A line held 5 taps slow is seen as lost, tile_en falls before run, preset
-                          and lock again, lost bit sticky and cleared by a write
-clamped_line              A line held at the fast clamp never locks in 600 cycles and is preset
-                          again at least 10 times, then locks when released
-acquire_timeout           Flags that flicker without 4 in a row preset again after 256 cycles
-calibrate_4ns             Same trial codes and result as ``model.search``, each count within one
-                          of the model's, one relaunch per trial, tile_en low, no watchdog relaunch
-calibrate_unreachable     Target for 1.5 ns: cal_fail, code 0 kept, run low for 200 cycles, then
-                          run with run_on_fail
-lost_pulse_nominal        Eight lost pulses at 1.2 V and the reset code, each restored within 100 ns
-lost_pulse_low_supply     The same at 0.9 V and the top code
-lost_relaunch             A lost pulse whose relaunch is also lost is retried and restored
-planned_stop              Four stops at different phases: run falls 16 ns or more after tile_en,
-                          no tile_clk pulse under 0.9 of the shortest half period
-registers                 Reset values, writes and reads, unused bits, read-only status and events
-supply_ramp               Search for 5 ns at 0.9 V, then the tile supply ramps to 1.26 V with no
-                          watchdog relaunch and the model's period at 1.26 V
-========================= ===========================================================================
+The ss_hot cases take their parameters from ``tests/cases/ss_hot_model_params.json``, the
+``model_params.json`` of one model bench run at ss_hot, whose command is stored in the file. The
+logic bench does not remeasure them, so the file must be made again with that command when the
+controller or the line changes.
 
-Results of the logic bench run by ``signoff sim`` at tt (13 cases, 294 µs simulated, about 30 s
-of CPU):
+A calibration case replays the counts that the RTL measured through ``model.search`` and requires
+the same trial codes, the same result and every count within one edge of the model's count.
+
+============================ ========================================================================
+Case                         Checks
+============================ ========================================================================
+reset_outputs                Every output known 1 ns after reset is asserted, before any clock edge,
+                             and after release; the count of unknown outputs is ``reset_unknowns``
+cold_start                   Preset held 8 cycles or more, lock after 16 clean samples, output period
+                             equal to the model's at the reset code
+lock_loss                    A line held 5 taps slow is seen as lost, tile_en falls before run, preset
+                             and lock again, lost bit sticky and cleared by a write
+clamped_line                 A line held at the fast clamp never locks in 600 cycles and is preset
+                             again at least 10 times, then locks when released
+acquire_timeout              Flags that flicker without 4 in a row preset again after 256 cycles
+calibrate_4ns                Model's trials and result, one relaunch per trial, tile_en low, no
+                             watchdog relaunch, then the model's period at the chosen code
+calibrate_unreachable        Target for 1.5 ns: cal_fail, code 0 kept, run low for 200 cycles, then
+                             run with run_on_fail
+lost_pulse_nominal           200 cycles with no watchdog relaunch, then eight lost pulses at 1.2 V and
+                             the reset code, each restored within 100 ns, and no runt on tile_clk
+lost_pulse_low_supply        The same at 0.9 V and the top code
+lost_pulse_ss_hot_low_supply The same at ss_hot, 0.9 V and the top code (14.6 ns period)
+lost_relaunch                A lost pulse whose relaunch is also lost is retried and restored
+planned_stop                 Four stops at different phases: run falls 16 ns or more after tile_en,
+                             no tile_clk pulse under 0.9 of the shortest half period
+registers                    Reset values, writes and reads, unused bits, read-only status and events
+supply_ramp                  Search for 5 ns at 0.9 V, then the tile supply ramps to 1.26 V with no
+                             watchdog relaunch and the model's period at 1.26 V
+shortest_sequence            Sequence written as 2 and 4 on the first edge: preset exactly 2 cycles,
+                             lock 4 to 6 cycles later, reads back 0x0402, output at the model's period
+sequence_clamp               Written as 0 and 1: the same as above; later writes below the shortest
+                             raise each field on its own
+calibrate_off_grid           Targets 373 and 380, which no code meets: the result is a best code of
+                             all 512 by the model's counts (once below the target, once above)
+calibrate_lost_pulse         A pulse lost in the third window: one watchdog relaunch, that trial
+                             measured again, and a best code for target 373
+calibrate_dead_output        The output dies in the third window and every relaunch is lost: four
+                             windows at that code, then cal_fail with that code and count 0, run low
+abort_mid_window             ss_hot, 0.9 V: lock lost in the middle of a window clears clk_pre's copy
+                             of the window within 4 cycles with clk_pre stopped; after relock a search
+                             for 5 ns gives the model's trials and result
+calibrate_longest_period     ss_hot, 0.9 V, target for 20 ns: no window measured again at a 58.5 ns
+                             clk_pre, failure at the top code after 10 windows
+============================ ========================================================================
+
+Results of the logic bench run by hand with ``build/venv/bin/python benches/logic.py --folder
+build/logic/bench`` (21 cases, 1003 µs simulated, about 90 s of CPU):
 
 ============== ======== ========================================================
 Figure         Value    Note
 ============== ======== ========================================================
 failures       0
-cases          13
+cases          21
 reset_unknowns 0
-watchdog_ns    69.4     worst of 16 lost pulses, at 1.2 V and the reset code
+watchdog_ns    68.0     worst of 24 lost pulses, at 1.2 V and the reset code
 ============== ======== ========================================================
 
-The searches gave code 218 with count 512 for 4 ns (period 4.000 ns in the model), code 207 with
-count 409 for 5 ns at 0.9 V, and a failure at code 0 with count 862 for the unreachable 1.5 ns
-target. The worst restore at 0.9 V was 63.6 ns.
+In that run the search for 4 ns gave code 207 with count 512 in 10 windows, and the search for
+5 ns at 0.9 V gave code 205 with count 409. The unreachable 1.5 ns target failed at code 0 with
+count 862. The off-grid targets 373 and 380 ended at code 392 (count 373, model 372) and code 391
+(count 382, model 381) after 19 windows each. The worst restore was 67.5 ns at 0.9 V and 63.1 ns at
+ss_hot and 0.9 V.
 
 The pytest tests in ``tests/logic/test_logic.py`` cover the bench's figures and result parsing,
-compile the RTL in Icarus, and synthesise it with Yosys (``read_slang``) checking that no latch is
-inferred. They take about a second. The fault ``tests/faults/logic_gray_decode.patch`` decodes
-each Gray bit from the bit above it. With it applied, the three cases that calibrate fail
-(``failures = 3``).
+the stored ss_hot parameters, compile the RTL in Icarus, and synthesise it with Yosys
+(``read_slang``) checking that no latch is inferred. ``tests/test_search.py`` holds the search
+tests on ``model.search``. The fault ``tests/faults/logic_gray_decode.patch`` decodes each Gray bit
+from the bit above it. With it applied to a copy of the tree, the eight cases that calibrate fail
+(``failures = 8``).
+
+``benches/cosim.py`` checks the start-up sequence and the register writes of the d_cosim wrapper on
+a kit-driven clock in ngspice. Run at tt with ``python3 benches/cosim.py --corner tt --folder
+build/logic/cosim``, preset fell at 28.3 ns, 4 clk_logic edges after the reset release (2 of reset
+synchroniser and the 2-cycle preset). run rose at 92.4 ns, 8 edges after pfd_en (4 lock samples
+and 4 to launch). relaunch ran from 100.4 to 108.4 ns and tile_en rose at 132.4 ns, with the
+written code 0x0b5 on the code outputs. The checker requires exactly these edge counts for the
+settings it is given.
 
 The OpenROAD flow has not been run on this logic yet. The logic has been run in the transistor
-loop through d_cosim at tt and ss_hot (design runs, see the design notes), and
-``benches/cosim.py`` with its test checks the start-up sequence and the code write on a kit-driven
-clock. The loop bench does not use it yet.
+loop through d_cosim at tt and ss_hot with its reset settings (design runs, see the design notes).
+The loop bench does not use it yet.

@@ -4,9 +4,11 @@
 // it through a small synchronous register port.
 
 module clockgen_logic #(
-    parameter logic [8:0]  RESET_CODE   = 9'h108,
-    parameter logic [11:0] RESET_TARGET = 12'd512,
-    parameter logic [7:0]  RESET_LIMIT  = 8'd6
+    parameter logic [8:0]  RESET_CODE          = 9'h108,
+    parameter logic [11:0] RESET_TARGET        = 12'd512,
+    parameter logic [7:0]  RESET_LIMIT         = 8'd6,
+    parameter logic [7:0]  RESET_PRESET_CYCLES = 8'd8,
+    parameter logic [7:0]  RESET_LOCK_SAMPLES  = 8'd16
 ) (
     input  logic        clk_logic,
     input  logic        rst_n,
@@ -34,6 +36,15 @@ module clockgen_logic #(
     localparam logic [2:0] ADDR_STATUS   = 3'd4;
     localparam logic [2:0] ADDR_EVENTS   = 3'd5;
     localparam logic [2:0] ADDR_COUNT    = 3'd6;
+    localparam logic [2:0] ADDR_SEQUENCE = 3'd7;
+
+    // Shortest preset and lock run; a smaller value written is raised to these
+    localparam logic [7:0] MIN_PRESET_CYCLES = 8'd2;
+    localparam logic [7:0] MIN_LOCK_SAMPLES  = 8'd4;
+
+    function automatic logic [7:0] at_least(input logic [7:0] value, input logic [7:0] floor);
+        return value < floor ? floor : value;
+    endfunction
 
     logic rst_sync_n;
 
@@ -44,6 +55,8 @@ module clockgen_logic #(
     logic [COUNT_BITS-1:0] target;
     logic [8:0]            code_reg;
     logic [7:0]            limit;
+    logic [7:0]            preset_cycles;
+    logic [7:0]            lock_samples;
     logic                  lost_flag;
     logic [7:0]            lost_count;
     logic [7:0]            preset_count;
@@ -53,9 +66,10 @@ module clockgen_logic #(
     // Between blocks
     logic                  slow_sync;
     logic                  fast_sync;
-    logic                  activity;
-    logic                  activity_sync;
+    logic [1:0]            activity;
+    logic [1:0]            activity_sync;
     logic                  window;
+    logic                  window_clear;
     logic                  window_seen;
     logic                  window_seen_sync;
     logic [COUNT_BITS-1:0] count_gray;
@@ -88,7 +102,7 @@ module clockgen_logic #(
     );
 
     // Crossings into clk_logic
-    clockgen_sync #(.WIDTH(4)) flag_sync (
+    clockgen_sync #(.WIDTH(5)) flag_sync (
         .clk  (clk_logic),
         .rst_n(rst_sync_n),
         .in   ({slow, fast, activity, window_seen}),
@@ -105,6 +119,7 @@ module clockgen_logic #(
     clockgen_edge_count #(.COUNT_BITS(COUNT_BITS)) edge_count (
         .clk_pre    (clk_pre),
         .rst_n      (rst_sync_n),
+        .clear      (window_clear),
         .window     (window),
         .activity   (activity),
         .window_seen(window_seen),
@@ -116,6 +131,8 @@ module clockgen_logic #(
         .rst_n         (rst_sync_n),
         .slow          (slow_sync),
         .fast          (fast_sync),
+        .preset_cycles (preset_cycles),
+        .lock_samples  (lock_samples),
         .run_enable    (run_enable),
         .run_on_fail   (run_on_fail),
         .cal_request   (cal_request),
@@ -142,6 +159,7 @@ module clockgen_logic #(
         .rst_n      (rst_sync_n),
         .start      (cal_start),
         .abort      (cal_abort),
+        .kick       (kick),
         .target     (target),
         .window_seen(window_seen_sync),
         .count_gray (count_gray_sync),
@@ -151,6 +169,7 @@ module clockgen_logic #(
         .run        (search_run),
         .relaunch   (search_relaunch),
         .window     (window),
+        .clear      (window_clear),
         .code       (search_code),
         .result     (search_result),
         .count      (search_count)
@@ -186,17 +205,19 @@ module clockgen_logic #(
     // Register writes and status
     always_ff @(posedge clk_logic or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            run_enable   <= 1'b1;
-            run_on_fail  <= 1'b0;
-            cal_request  <= 1'b0;
-            target       <= RESET_TARGET;
-            code_reg     <= RESET_CODE;
-            limit        <= RESET_LIMIT;
-            lost_flag    <= 1'b0;
-            lost_count   <= '0;
-            preset_count <= '0;
-            cal_done     <= 1'b0;
-            cal_fail     <= 1'b0;
+            run_enable    <= 1'b1;
+            run_on_fail   <= 1'b0;
+            cal_request   <= 1'b0;
+            target        <= RESET_TARGET;
+            code_reg      <= RESET_CODE;
+            limit         <= RESET_LIMIT;
+            preset_cycles <= at_least(RESET_PRESET_CYCLES, MIN_PRESET_CYCLES);
+            lock_samples  <= at_least(RESET_LOCK_SAMPLES, MIN_LOCK_SAMPLES);
+            lost_flag     <= 1'b0;
+            lost_count    <= '0;
+            preset_count  <= '0;
+            cal_done      <= 1'b0;
+            cal_fail      <= 1'b0;
         end else begin
             if (we) begin
                 case (addr)
@@ -210,6 +231,10 @@ module clockgen_logic #(
                     ADDR_CODE:     code_reg <= wdata[8:0];
                     ADDR_WATCHDOG: limit    <= wdata[7:0];
                     ADDR_STATUS:   if (wdata[1]) lost_flag <= 1'b0;
+                    ADDR_SEQUENCE: begin
+                        preset_cycles <= at_least(wdata[7:0], MIN_PRESET_CYCLES);
+                        lock_samples  <= at_least(wdata[15:8], MIN_LOCK_SAMPLES);
+                    end
                     default: ;
                 endcase
             end
@@ -251,7 +276,7 @@ module clockgen_logic #(
                 ADDR_STATUS:   rdata <= {lost_count, 3'd0, cal_fail, cal_done, search_busy, lost_flag, locked};
                 ADDR_EVENTS:   rdata <= {preset_count, kicks};
                 ADDR_COUNT:    rdata <= {4'd0, search_count};
-                default:       rdata <= '0;
+                ADDR_SEQUENCE: rdata <= {lock_samples, preset_cycles};
             endcase
         end
     end

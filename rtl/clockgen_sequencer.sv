@@ -1,41 +1,42 @@
-// Start-up and lock sequencer. It presets the line, enables the PFD and waits for 16 clean
-// samples of slow and fast, presetting again after 4 flagged samples or 256 cycles. Once locked
-// it calibrates on request and runs the output, and a stop always clears tile_en a few cycles
+// Start-up and lock sequencer. It presets the line for preset_cycles, enables the PFD and waits
+// for lock_samples clean samples of slow and fast, presetting again after 4 flagged samples or
+// 256 cycles. Both counts come from the register block (8 and 16 after reset). Once locked it
+// calibrates on request and runs the output, and a stop always clears tile_en a few cycles
 // before run so that clock_buf closes on a low Q.
 
 module clockgen_sequencer (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic slow,
-    input  logic fast,
-    input  logic run_enable,
-    input  logic run_on_fail,
-    input  logic cal_request,
-    input  logic cal_busy,
-    input  logic cal_finish,
-    input  logic cal_fail,
-    input  logic output_running,
-    output logic preset,
-    output logic pfd_en,
-    output logic run,
-    output logic relaunch,
-    output logic tile_en,
-    output logic load_code,
-    output logic cal_start,
-    output logic cal_abort,
-    output logic calibrating,
-    output logic locked,
-    output logic lost_event,
-    output logic preset_again
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       slow,
+    input  logic       fast,
+    input  logic [7:0] preset_cycles,
+    input  logic [7:0] lock_samples,
+    input  logic       run_enable,
+    input  logic       run_on_fail,
+    input  logic       cal_request,
+    input  logic       cal_busy,
+    input  logic       cal_finish,
+    input  logic       cal_fail,
+    input  logic       output_running,
+    output logic       preset,
+    output logic       pfd_en,
+    output logic       run,
+    output logic       relaunch,
+    output logic       tile_en,
+    output logic       load_code,
+    output logic       cal_start,
+    output logic       cal_abort,
+    output logic       calibrating,
+    output logic       locked,
+    output logic       lost_event,
+    output logic       preset_again
 );
 
-    localparam int PRESET_CYCLES  = 8;
     localparam int ACQUIRE_CYCLES = 256;
-    localparam int LOCK_SAMPLES   = 16;
     localparam int FLAG_SAMPLES   = 4;
     localparam int DRAIN_CYCLES   = 2;
-    // 24 ns is longer than any output period (8.1 ns at the top code and 0.9 V), so Q has been
-    // low at least once between tile_en falling and run falling.
+    // 24 ns is longer than any output period (about 13 ns at the top code, 0.9 V and ss_hot), so
+    // Q has been low at least once between tile_en falling and run falling.
     localparam int STOP_CYCLES    = 3;
 
     typedef enum logic [2:0] {
@@ -50,7 +51,7 @@ module clockgen_sequencer (
 
     state_t     state;
     logic [8:0] timer;
-    logic [4:0] clean;
+    logic [7:0] clean;
     logic [2:0] flagged;
     logic       lost;
     logic       flag;
@@ -74,7 +75,7 @@ module clockgen_sequencer (
                 flagged <= flagged + 1'b1;
         end else begin
             flagged <= '0;
-            if (clean != LOCK_SAMPLES)
+            if (clean < lock_samples)
                 clean <= clean + 1'b1;
         end
     end
@@ -120,7 +121,7 @@ module clockgen_sequencer (
                         run       <= 1'b0;
                         tile_en   <= 1'b0;
                         load_code <= 1'b1;
-                        if (timer >= PRESET_CYCLES - 1) begin
+                        if (timer >= 9'(preset_cycles) - 1'b1) begin
                             preset <= 1'b0;
                             pfd_en <= 1'b1;
                             timer  <= '0;
@@ -129,7 +130,7 @@ module clockgen_sequencer (
                     end
 
                     ACQUIRE: begin
-                        if (clean == LOCK_SAMPLES - 1 && !flag) begin
+                        if (clean >= lock_samples - 1'b1 && !flag) begin
                             locked <= 1'b1;
                             state  <= IDLE;
                         end else if ((flagged == FLAG_SAMPLES - 1 && flag) || timer == ACQUIRE_CYCLES - 1) begin

@@ -1,21 +1,22 @@
-// Relaunches the output when clk_pre activity stops. The activity toggle arrives through a
-// synchroniser, and any change of it counts as an edge, so a clk_pre locked to clk_logic still
-// reads as alive. After every relaunch the idle rule is held off until the first clk_pre edge,
-// and a relaunch that brings no edge within twice the threshold is retried.
+// Relaunches the output when clk_pre activity stops. Each clk_pre edge has its own toggle, both
+// arrive through a synchroniser, and any change of either counts as an edge, so a clk_pre locked
+// to clk_logic still reads as alive and the idle time is at most a clk_pre half period. After
+// every relaunch the idle rule is held off until the first clk_pre edge, and a relaunch that
+// brings no edge within twice the threshold is retried.
 
 module clockgen_watchdog (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
     input  logic       launched,
-    input  logic       activity,
+    input  logic [1:0] activity,
     input  logic [7:0] threshold,
     output logic       kick,
     output logic       running,
     output logic [7:0] kicks
 );
 
-    logic       activity_last;
+    logic [1:0] activity_last;
     logic       edge_seen;
     logic [8:0] idle;
     logic [8:0] limit;
@@ -27,7 +28,7 @@ module clockgen_watchdog (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            activity_last <= 1'b0;
+            activity_last <= '0;
             idle          <= '0;
             running       <= 1'b0;
             kick          <= 1'b0;

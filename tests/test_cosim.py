@@ -23,17 +23,19 @@ def edge(number):
     return FIRST_EDGE + number * PERIOD + DELAY
 
 
-def good_events():
-    """The sequence the RTL gives on an 8 ns clock: 2 reset edges, 8 preset edges, 20 to run."""
+def good_events(preset=2, samples=4):
+    """The sequence the RTL gives on an 8 ns clock: 2 reset edges, the preset, samples + 4 to run."""
+    release = 1 + preset
+    run = release + samples + 4
     events = {
-        "preset": [(0.0, 1), (edge(9), 0)],
-        "pfd_en": [(edge(9), 1)],
-        "run": [(edge(29), 1)],
-        "relaunch": [(edge(30), 1), (edge(31), 0)],
-        "tile_en": [(edge(35), 1)],
+        "preset": [(0.0, 1), (edge(release), 0)],
+        "pfd_en": [(edge(release), 1)],
+        "run": [(edge(run), 1)],
+        "relaunch": [(edge(run + 1), 1), (edge(run + 2), 0)],
+        "tile_en": [(edge(run + 5), 1)],
     }
     for bit in range(9):
-        events[f"code{bit}"] = [(0.0, (RESET_CODE >> bit) & 1), (edge(5), (CODE >> bit) & 1)]
+        events[f"code{bit}"] = [(0.0, (RESET_CODE >> bit) & 1), (edge(4), (CODE >> bit) & 1)]
     return events
 
 
@@ -56,63 +58,73 @@ def waves_from(events, period=PERIOD):
     return waves
 
 
-def check(events, code=CODE, period=PERIOD, **changes):
-    waves = waves_from(events, period)
-    waves.update(changes)
-    return cosim.sequence(waves, VLOGIC, code, PERIOD)
+def check(events, code=CODE, period=PERIOD, **settings):
+    return cosim.sequence(waves_from(events, period), VLOGIC, code, PERIOD, **settings)
 
 
 # sequence measurement
 
 def test_sequence_of_the_rtl_timing():
     figures = check(good_events())
-    assert figures["preset_cycles"] == 10
-    assert figures["lock_cycles"] == 20
+    assert figures["preset_cycles"] == 4
+    assert figures["lock_cycles"] == 8
     assert figures["code"] == CODE
     assert figures["relaunch_fall"] - figures["relaunch_rise"] == pytest.approx(PERIOD, abs=0.2e-9)
-    assert figures["run_rise"] == pytest.approx(edge(29), abs=0.2e-9)
-    assert figures["tile_rise"] == pytest.approx(edge(35), abs=0.2e-9)
+    assert figures["run_rise"] == pytest.approx(edge(11), abs=0.2e-9)
+    assert figures["tile_rise"] == pytest.approx(edge(16), abs=0.2e-9)
+
+
+def test_sequence_at_the_reset_settings():
+    figures = check(good_events(preset=8, samples=16), preset_cycles=8, lock_samples=16)
+    assert (figures["preset_cycles"], figures["lock_cycles"]) == (10, 20)
+
+
+def test_ignored_sequence_write_fails():
+    with pytest.raises(measure.MeasureError, match="where 2 \\+ 2 are expected"):
+        check(good_events(preset=8, samples=4))
+    with pytest.raises(measure.MeasureError, match="4 samples of lock"):
+        check(good_events(preset=2, samples=16))
 
 
 def test_short_preset_fails():
     events = good_events()
-    events["preset"] = [(0.0, 1), (edge(6), 0)]
-    events["pfd_en"] = [(edge(6), 1)]
-    with pytest.raises(measure.MeasureError, match="fewer than 8"):
+    events["preset"] = [(0.0, 1), (edge(2), 0)]
+    events["pfd_en"] = [(edge(2), 1)]
+    with pytest.raises(measure.MeasureError, match="held for 3"):
         check(events)
 
 
 def test_early_run_fails():
     events = good_events()
-    events["run"] = [(edge(24), 1)]
+    events["run"] = [(edge(10), 1)]
     with pytest.raises(measure.MeasureError, match="samples of lock"):
         check(events)
 
 
 def test_relaunch_two_cycles_wide_fails():
     events = good_events()
-    events["relaunch"] = [(edge(30), 1), (edge(32), 0)]
+    events["relaunch"] = [(edge(12), 1), (edge(14), 0)]
     with pytest.raises(measure.MeasureError, match="wide"):
         check(events)
 
 
 def test_second_relaunch_fails():
     events = good_events()
-    events["relaunch"] += [(edge(33), 1), (edge(34), 0)]
+    events["relaunch"] += [(edge(18), 1), (edge(19), 0)]
     with pytest.raises(measure.MeasureError, match="2 times"):
         check(events)
 
 
 def test_swapped_preset_and_pfd_en_fail():
     events = good_events()
-    events["preset"], events["pfd_en"] = [(edge(9), 1)], [(0.0, 1), (edge(9), 0)]
+    events["preset"], events["pfd_en"] = [(edge(3), 1)], [(0.0, 1), (edge(3), 0)]
     with pytest.raises(measure.MeasureError, match="preset, pfd_en not in the reset state"):
         check(events)
 
 
 def test_tile_en_before_relaunch_fails():
     events = good_events()
-    events["tile_en"] = [(edge(29), 1)]
+    events["tile_en"] = [(edge(11), 1)]
     with pytest.raises(measure.MeasureError, match="before the relaunch"):
         check(events)
 
@@ -127,7 +139,7 @@ def test_reset_code_kept_fails():
 
 def test_code_moving_under_run_fails():
     events = good_events()
-    events["code0"].append((edge(32), 0))
+    events["code0"].append((edge(14), 0))
     with pytest.raises(measure.MeasureError, match="code0 moved"):
         check(events)
 
@@ -142,7 +154,7 @@ def test_unknown_code_bit_fails():
 def test_code_zero_at_time_zero_fails():
     events = good_events()
     for bit in range(9):
-        events[f"code{bit}"] = [(edge(0), (RESET_CODE >> bit) & 1), (edge(5), (CODE >> bit) & 1)]
+        events[f"code{bit}"] = [(edge(0), (RESET_CODE >> bit) & 1), (edge(4), (CODE >> bit) & 1)]
     with pytest.raises(measure.MeasureError, match="code3, code8 not in the reset state"):
         check(events)
 
@@ -186,6 +198,32 @@ def test_code_out_of_range_fails(tmp_path):
         cosim.compile_logic(tmp_path, 512)
 
 
+def test_sequence_settings_below_the_shortest_fail(tmp_path):
+    with pytest.raises(ValueError, match="preset_cycles 1"):
+        cosim.compile_logic(tmp_path, CODE, preset_cycles=1)
+    with pytest.raises(ValueError, match="lock_samples 3"):
+        cosim.compile_logic(tmp_path, CODE, lock_samples=3)
+    with pytest.raises(ValueError, match="lock_samples 256"):
+        cosim.compile_logic(tmp_path, CODE, lock_samples=256)
+
+
+def compiled_parameters(program):
+    """Parameter values of the wrapper in an Icarus program, from its .param lines."""
+    values = {}
+    for line in program.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[1] == ".param/l" and fields[3] == "0":
+            values[fields[2].strip('"')] = int(fields[-1].rstrip(";").split("<")[1].rstrip(">"), 2)
+    return values
+
+
+def test_compile_passes_the_settings(tmp_path):
+    defaults = compiled_parameters(cosim.compile_logic(tmp_path, CODE))
+    assert (defaults["PRESET_CYCLES"], defaults["LOCK_SAMPLES"], defaults["CODE"]) == (2, 4, CODE)
+    chosen = compiled_parameters(cosim.compile_logic(tmp_path, CODE, preset_cycles=9, lock_samples=17))
+    assert (chosen["PRESET_CYCLES"], chosen["LOCK_SAMPLES"]) == (9, 17)
+
+
 def test_logic_lines_connect_the_ip_nodes():
     lines = cosim.logic_lines(1.08).splitlines()
     drivers = {line.split()[1] for line in lines if line.startswith("xlogic_out_")}
@@ -212,7 +250,7 @@ def test_demo_runs_the_sequence(tmp_path):
     context = spice.Context("tt", folder=tmp_path)
     figures = cosim.run_demo(context)
     assert figures["code"] == cosim.DEMO_CODE != RESET_CODE
-    assert figures["preset_cycles"] == 10
-    assert figures["lock_cycles"] == 20
+    assert figures["preset_cycles"] == 4
+    assert figures["lock_cycles"] == 8
     assert figures["relaunch_fall"] - figures["relaunch_rise"] == pytest.approx(cosim.LOGIC_PERIOD, abs=0.2e-9)
     assert figures["tile_rise"] > figures["relaunch_fall"]

@@ -6,10 +6,14 @@ import figures
 from model.params import TOP_CODE
 from model.search import count_for_period, search
 from plant import (CAL_BUSY, CAL_DONE, CAL_FAIL, CALIBRATE, CODE, CONTROL, COUNT, EVENTS, LOCKED, LOST,
-                   OUTPUTS, RESET_CODE, RESET_LIMIT, RESET_TARGET, RUN_ENABLE, RUN_ON_FAIL, STATUS, TARGET,
-                   WATCHDOG, Plant, now, record)
+                   OUTPUTS, RESET_CODE, RESET_LIMIT, RESET_LOCK_SAMPLES, RESET_PRESET_CYCLES, RESET_TARGET,
+                   RUN_ENABLE, RUN_ON_FAIL, SEQUENCE, SHORTEST_LOCK_SAMPLES, SHORTEST_PRESET_CYCLES, STATUS,
+                   TARGET, WATCHDOG, Plant, load_params, now, record, sequence_word)
 
 WATCHDOG_ROW_NS = 100
+
+# Search states, in the order of clockgen_search's state_t
+OPEN = 7
 
 
 def unknown_outputs(dut):
@@ -64,43 +68,74 @@ async def lose_pulses(plant, offsets, settle=12):
     return figures.restore_times(plant.lost, plant.q_edges)
 
 
-async def search_case(dut, target, v_tile=1.2):
-    """Lock, then calibrate to a target count; returns the plant and the model's answer."""
-    plant = Plant(dut, v_tile=v_tile)
-    await plant.start()
-    await plant.lock_and_run()
-    await plant.write(TARGET, target)
-    relaunches = len(plant.relaunches)
-    await plant.write(CONTROL, RUN_ENABLE | CALIBRATE)
-    await plant.wait_for(lambda: plant.high("search.busy"), 40, "calibration start")
-    await plant.wait_for(lambda: not plant.high("search.busy"), 16000, "calibration end")
+def model_count(plant, code):
+    return count_for_period(plant.period_ns(code) * 1e-9)
 
-    replay = list(plant.trials)
+
+def check_best(plant, target, code):
+    """The code is a brute-force best over the model's counts, by a margin that a count one edge
+    off cannot flip."""
+    distances = sorted({abs(target - model_count(plant, trial)) for trial in range(TOP_CODE + 1)})
+    assert distances[1] - distances[0] >= 3, f"target {target} is too near a tie to judge"
+    found = abs(target - model_count(plant, code))
+    assert found == distances[0], f"code {code} is {found} edges from {target}, the best code {distances[0]}"
+
+
+async def calibrate(plant, target, control=RUN_ENABLE | CALIBRATE, count_relaunches=True):
+    """Calibrate to a target count; returns the model's answer on the RTL's counts, the RTL's
+    trials and the watchdog relaunches during the search."""
+    first = len(plant.trials)
+    relaunches = len(plant.relaunches)
+    kicks = await plant.read(EVENTS) & 0xff
+    await plant.write(TARGET, target)
+    await plant.write(CONTROL, control)
+    await plant.wait_for(lambda: plant.high("search.busy"), 40, "calibration start")
+    await plant.wait_for(lambda: not plant.high("search.busy"), 60000, "calibration end")
+    trials = plant.trials[first:]
+    replay = list(trials)
 
     def count_at(code):
         assert replay, f"the model asked for code {code} after the RTL had finished"
-        trial, count = replay.pop(0)
+        trial, count, spoiled = replay.pop(0)
         assert trial == code, f"the RTL tried code {trial} where the model tries {code}"
-        return count
+        return None if spoiled else count
 
     expected = search(count_at, target)
     assert not replay, f"the RTL tried {len(replay)} codes more than the model"
     code, count, ok = expected
-    record(note=f"search at {v_tile} V for count {target}: code {code}, count {count}, ok {ok}, "
-                f"{len(plant.trials)} trials, model period {plant.period_ns(code):.4f} ns")
+    record(note=f"search at {plant.corner}, {plant.v_tile} V for count {target}: code {code}, count {count}, "
+                f"ok {ok}, {len(trials)} trials, model period {plant.period_ns(code):.4f} ns")
 
-    trials = len(plant.trials)
-    assert len(plant.relaunches) - relaunches == trials, \
-        f"{len(plant.relaunches) - relaunches} relaunches for {trials} trials"
+    kicked = (await plant.read(EVENTS) & 0xff) - kicks
+    if count_relaunches:
+        assert len(plant.relaunches) - relaunches == len(trials) + kicked, \
+            f"{len(plant.relaunches) - relaunches} relaunches for {len(trials)} trials and {kicked} kicks"
     assert plant.tile_en_high_calibrating == 0, "tile_en was high during the calibration"
 
     assert not plant.code_faults, "; ".join(plant.code_faults)
 
     # Every count within one edge of the model's
-    for code, count in plant.trials:
-        model = count_for_period(plant.period_ns(code) * 1e-9)
-        assert abs(count - model) <= 1, f"code {code}: count {count}, model {model}"
+    for trial, measured, spoiled in trials:
+        if not spoiled:
+            model = model_count(plant, trial)
+            assert abs(measured - model) <= 1, f"code {trial}: count {measured}, model {model}"
+    return expected, trials, kicked
+
+
+async def search_case(dut, target, v_tile=1.2):
+    """Lock, then calibrate to a target count; returns the plant and the model's answer."""
+    plant = Plant(dut, v_tile=v_tile)
+    await plant.start()
+    await plant.lock_and_run()
+    expected, _, _ = await calibrate(plant, target)
     return plant, expected
+
+
+async def at_window(plant, trials, cycle):
+    """Waits for a cycle of the count window after the given number of judged trials."""
+    dut = plant.dut
+    await plant.wait_for(lambda: len(plant.trials) >= trials and int(dut.search.state.value) == OPEN
+                         and int(dut.search.timer.value) == cycle, 40000, f"cycle {cycle} of window {trials + 1}")
 
 
 @cocotb.test(timeout_time=2, timeout_unit="us")
@@ -204,7 +239,7 @@ async def acquire_timeout(dut):
     await plant.lock_and_run()
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=600, timeout_unit="us")
 async def calibrate_4ns(dut):
     """The search for a 4 ns period picks the model's code and runs it."""
     target = count_for_period(4e-9)
@@ -221,7 +256,7 @@ async def calibrate_4ns(dut):
     assert await plant.read(EVENTS) & 0xff == 0, "the watchdog fired during calibration"
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=600, timeout_unit="us")
 async def calibrate_unreachable(dut):
     """A target above code 0's count fails, keeps code 0 and leaves run low."""
     target = count_for_period(1.5e-9)
@@ -237,19 +272,27 @@ async def calibrate_unreachable(dut):
     await plant.lock_and_run(limit=40)
 
 
-async def lost_pulse(dut, v_tile, code):
-    plant = Plant(dut, v_tile=v_tile)
+async def lost_pulse(dut, v_tile, code, params=None, corner="typical"):
+    plant = Plant(dut, v_tile=v_tile, params=params, corner=corner)
     await plant.start()
     await plant.write(CODE, code)
     await plant.lock_and_run()
+
+    # A running output must never be relaunched, however long its period
+    await plant.cycles(200)
+    assert (await plant.read(EVENTS)) & 0xff == 0, "the watchdog relaunched a running output"
+
     times = await lose_pulses(plant, offsets=[0, 0, 0, 0, 1, 2, 3, 5])
     worst = max(times)
     record(watchdog_ns=worst)
-    record(note=f"restore at {v_tile} V, code {code}: " + ", ".join(f"{value:.2f}" for value in times) + " ns")
+    record(note=f"restore at {plant.corner}, {v_tile} V, code {code} (period {plant.period_ns(code):.3f} ns): "
+                + ", ".join(f"{value:.2f}" for value in times) + " ns")
     assert (await plant.read(EVENTS)) & 0xff == len(times)
     assert worst <= WATCHDOG_ROW_NS, f"output restored after {worst:.2f} ns"
     await plant.cycles(20)
     check_period(plant, code, plant.relaunches[-1])
+    narrow = figures.runts(plant.tile_rises, plant.tile_falls, plant.half_ns(code))
+    assert not narrow, f"runt pulses on tile_clk: {narrow}"
 
 
 @cocotb.test(timeout_time=20, timeout_unit="us")
@@ -262,6 +305,12 @@ async def lost_pulse_nominal(dut):
 async def lost_pulse_low_supply(dut):
     """The same at a 0.9 V tile supply and the top code, the longest period."""
     await lost_pulse(dut, 0.9, TOP_CODE)
+
+
+@cocotb.test(timeout_time=30, timeout_unit="us")
+async def lost_pulse_ss_hot_low_supply(dut):
+    """The same at ss_hot, where the top code at 0.9 V gives the longest period of all."""
+    await lost_pulse(dut, 0.9, TOP_CODE, params=load_params(), corner="ss_hot")
 
 
 @cocotb.test(timeout_time=20, timeout_unit="us")
@@ -315,12 +364,14 @@ async def registers(dut):
     await plant.start()
     await plant.write(CONTROL, 0)
     await plant.wait_for(lambda: plant.high("sequencer.locked"), 300, "lock")
-    resets = {CONTROL: 0, TARGET: RESET_TARGET, CODE: RESET_CODE, WATCHDOG: RESET_LIMIT, COUNT: 0, 7: 0}
+    resets = {CONTROL: 0, TARGET: RESET_TARGET, CODE: RESET_CODE, WATCHDOG: RESET_LIMIT, COUNT: 0,
+              SEQUENCE: sequence_word(RESET_PRESET_CYCLES, RESET_LOCK_SAMPLES)}
     for address, value in resets.items():
         got = await plant.read(address)
         assert got == value, f"register {address} reads {got:#06x}, expected {value:#06x}"
     writes = [(TARGET, 0x5a5, 0x5a5), (TARGET, 0xfa50, 0xa50), (CODE, 0x0a5, 0x0a5), (CODE, 0xff5a, 0x15a),
-              (WATCHDOG, 0x0309, 0x09), (WATCHDOG, 0x0090, 0x90), (CONTROL, RUN_ON_FAIL, RUN_ON_FAIL)]
+              (WATCHDOG, 0x0309, 0x09), (WATCHDOG, 0x0090, 0x90), (CONTROL, RUN_ON_FAIL, RUN_ON_FAIL),
+              (SEQUENCE, 0x0a05, 0x0a05), (SEQUENCE, 0x050a, 0x050a), (SEQUENCE, 0xff04, 0xff04)]
     for address, value, expected in writes:
         await plant.write(address, value)
         got = await plant.read(address)
@@ -333,7 +384,7 @@ async def registers(dut):
     assert not plant.high("run"), "run rose with run_enable clear"
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=600, timeout_unit="us")
 async def supply_ramp(dut):
     """Calibrated to 5 ns at a 0.9 V tile supply, which then rises to 1.26 V with no restart."""
     plant, (code, count, ok) = await search_case(dut, count_for_period(5e-9), v_tile=0.9)
@@ -349,3 +400,143 @@ async def supply_ramp(dut):
     assert slow / plant.period_ns(code) > 1.2, "the supply ramp hardly moved the period"
     assert (await plant.read(EVENTS)) & 0xff == 0, "the watchdog fired"
     assert not (await plant.read(STATUS)) & LOST
+
+
+# Sequence settings
+
+async def short_start(dut, written, preset_cycles, lock_samples):
+    """Cold start with a sequence word written on the first edge out of reset."""
+    plant = Plant(dut)
+    await plant.start(sequence=written)
+
+    # start returns after the first edge of the preset
+    held = 1 + await plant.wait_for(lambda: not plant.high("preset"), 40, "preset release")
+    assert held == preset_cycles, f"preset held for {held} cycles, {preset_cycles} expected"
+    locked = await plant.wait_for(lambda: plant.high("sequencer.locked"), 300, "lock")
+    assert lock_samples <= locked <= lock_samples + 2, f"lock declared {locked} cycles after the preset"
+    assert await plant.read(SEQUENCE) == sequence_word(preset_cycles, lock_samples)
+    await plant.lock_and_run()
+    await plant.cycles(40)
+    check_period(plant, RESET_CODE, plant.tile_rises[0])
+    assert not plant.code_faults, "; ".join(plant.code_faults)
+    assert await plant.read(EVENTS) == 0
+    record(note=f"sequence word {written:#06x}: preset {held} cycles, lock {locked} cycles after it")
+    return plant
+
+
+@cocotb.test(timeout_time=10, timeout_unit="us")
+async def shortest_sequence(dut):
+    """A 2-cycle preset and lock after 4 clean samples, then a running output."""
+    await short_start(dut, sequence_word(SHORTEST_PRESET_CYCLES, SHORTEST_LOCK_SAMPLES),
+                      SHORTEST_PRESET_CYCLES, SHORTEST_LOCK_SAMPLES)
+
+
+@cocotb.test(timeout_time=10, timeout_unit="us")
+async def sequence_clamp(dut):
+    """Settings below the shortest are raised to it, each field on its own."""
+    plant = await short_start(dut, sequence_word(0, 1), SHORTEST_PRESET_CYCLES, SHORTEST_LOCK_SAMPLES)
+    writes = [(sequence_word(1, 9), sequence_word(2, 9)), (sequence_word(9, 3), sequence_word(9, 4)),
+              (sequence_word(3, 5), sequence_word(3, 5))]
+    for written, expected in writes:
+        await plant.write(SEQUENCE, written)
+        got = await plant.read(SEQUENCE)
+        assert got == expected, f"sequence reads {got:#06x} after {written:#06x}"
+
+
+# Search to the nearest code
+
+@cocotb.test(timeout_time=1000, timeout_unit="us")
+async def calibrate_off_grid(dut):
+    """Targets that no code meets end at a brute-force best code, once below and once above."""
+    plant = Plant(dut)
+    await plant.start()
+    await plant.lock_and_run()
+    for target in (373, 380):
+        (code, count, ok), _, kicked = await calibrate(plant, target)
+        assert ok and kicked == 0
+        assert await plant.read(CODE) == code and await plant.read(COUNT) == count
+        check_best(plant, target, code)
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def calibrate_lost_pulse(dut):
+    """A pulse lost in the third window: that trial is measured again and the result stands."""
+    plant = Plant(dut)
+    await plant.start()
+    await plant.lock_and_run()
+
+    async def lose():
+        await at_window(plant, 2, 300)
+        plant.lose_next = True
+    cocotb.start_soon(lose())
+    (code, count, ok), trials, kicked = await calibrate(plant, 373)
+    assert kicked == 1, f"{kicked} watchdog relaunches for one lost pulse"
+    assert [spoiled for _, _, spoiled in trials[:4]] == [False, False, True, False]
+    assert trials[2][0] == trials[3][0], "the spoiled trial was not measured again"
+    assert ok and await plant.read(CODE) == code
+    check_best(plant, 373, code)
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def calibrate_dead_output(dut):
+    """An output that dies in the third window and never relaunches ends the search with a failure."""
+    plant = Plant(dut)
+    await plant.start()
+    await plant.lock_and_run()
+
+    async def kill():
+        await at_window(plant, 2, 300)
+        plant.drop_relaunches = 1 << 30
+        plant.lose_next = True
+    cocotb.start_soon(kill())
+    (code, count, ok), trials, _ = await calibrate(plant, 512, count_relaunches=False)
+    assert (count, ok) == (0, False) and len(trials) == 6 and all(spoiled for _, _, spoiled in trials[2:])
+    assert code == trials[2][0]
+    status = await plant.read(STATUS)
+    assert status & CAL_DONE and status & CAL_FAIL, f"status {status:#06x}"
+    assert await plant.read(CODE) == code and await plant.read(COUNT) == 0
+    for _ in range(100):
+        await FallingEdge(dut.clk_logic)
+        assert not plant.high("run"), "run after a failed calibration"
+
+
+@cocotb.test(timeout_time=800, timeout_unit="us")
+async def abort_mid_window(dut):
+    """Lock lost in the middle of a count window at ss_hot and 0.9 V. clk_pre stops with run, so its
+    copy of the window must be cleared by the logic, and the next search counts from zero."""
+    plant = Plant(dut, v_tile=0.9, params=load_params(), corner="ss_hot")
+    await plant.start()
+    await plant.write(CONTROL, 0)
+    await plant.wait_for(lambda: plant.high("sequencer.locked"), 300, "lock")
+    await plant.write(CONTROL, CALIBRATE)
+    await at_window(plant, 1, 500)
+    assert plant.high("edge_count.window_seen")
+
+    plant.forced_delay = plant.params.period + 5 * plant.params.tap
+    await plant.wait_for(lambda: not plant.high("search.busy"), 40, "the abort")
+    assert not plant.high("run")
+    await plant.wait_for(lambda: not plant.high("edge_count.window_seen"), 4, "the cleared window copy")
+    await plant.wait_for(lambda: plant.high("preset"), 40, "preset after the loss")
+    plant.forced_delay = None
+    await plant.wait_for(lambda: plant.high("sequencer.locked"), 300, "lock again")
+    assert not plant.high("edge_count.window_seen")
+
+    target = count_for_period(5e-9)
+    (code, count, ok), trials, kicked = await calibrate(plant, target, control=CALIBRATE)
+    assert ok and kicked == 0 and await plant.read(CODE) == code
+
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def calibrate_longest_period(dut):
+    """At ss_hot and 0.9 V a target beyond the top code: every window closes in time at a 58 ns
+    clk_pre, and the search fails at the top code."""
+    plant = Plant(dut, v_tile=0.9, params=load_params(), corner="ss_hot")
+    await plant.start()
+    await plant.lock_and_run()
+    (code, count, ok), trials, kicked = await calibrate(plant, count_for_period(20e-9))
+    assert not any(spoiled for _, _, spoiled in trials), "a window was measured again"
+    assert (code, ok, kicked) == (TOP_CODE, False, 0) and len(trials) == 10
+    status = await plant.read(STATUS)
+    assert status & CAL_DONE and status & CAL_FAIL, f"status {status:#06x}"
+    assert await plant.read(CODE) == TOP_CODE

@@ -1,6 +1,7 @@
 """The controller and DLL around clockgen_logic, from the sampled model."""
 import json
 import os
+import pathlib
 
 import cocotb
 from cocotb.clock import Clock
@@ -8,20 +9,26 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, Event, FallingEdge, First, RisingEdge, Timer
 
 from model.dll import Dll
-from model.params import typical
+from model.params import Params, typical
 from model.period import Synth, period
 
 LOGIC_NS = 8
 REFERENCE_CYCLES = 8
 
 # Register map
-CONTROL, TARGET, CODE, WATCHDOG, STATUS, EVENTS, COUNT = range(7)
+CONTROL, TARGET, CODE, WATCHDOG, STATUS, EVENTS, COUNT, SEQUENCE = range(8)
 RUN_ENABLE, CALIBRATE, RUN_ON_FAIL = 1, 2, 4
 LOCKED, LOST, CAL_BUSY, CAL_DONE, CAL_FAIL = 1, 2, 4, 8, 16
 
 RESET_CODE = 0x108
 RESET_TARGET = 512
 RESET_LIMIT = 6
+RESET_PRESET_CYCLES = 8
+RESET_LOCK_SAMPLES = 16
+SHORTEST_PRESET_CYCLES = 2
+SHORTEST_LOCK_SAMPLES = 4
+
+SS_HOT_PARAMS = pathlib.Path(__file__).resolve().parent.parent / "cases" / "ss_hot_model_params.json"
 
 OUTPUTS = ("preset", "pfd_en", "run", "relaunch", "tile_en", "code", "rdata")
 
@@ -41,12 +48,28 @@ def record(**figures):
             out.write(json.dumps(figures) + "\n")
 
 
+def sequence_word(preset_cycles, lock_samples):
+    return lock_samples << 8 | preset_cycles
+
+
+def load_params(path=SS_HOT_PARAMS):
+    """Params from a stored model bench fit, which names the command that made it."""
+    stored = json.loads(pathlib.Path(path).read_text())
+    if not stored.get("command") or "params" not in stored:
+        raise ValueError(f"{path} does not name the command that made its parameters")
+
+    def frozen(value):
+        return tuple(frozen(item) for item in value) if isinstance(value, list) else value
+    return Params(**{name: frozen(value) for name, value in stored["params"].items()})
+
+
 class Plant:
     """DLL stepped by the model, and Q, clk_pre and tile_clk built from its half periods."""
 
-    def __init__(self, dut, v_tile=1.2, params=None):
+    def __init__(self, dut, v_tile=1.2, params=None, corner="typical"):
         self.dut = dut
         self.params = params or typical()
+        self.corner = corner
         self.dll = Dll(self.params)
         self.v_tile = v_tile
 
@@ -79,8 +102,11 @@ class Plant:
 
     # Start-up
 
-    async def start(self, reset_cycles=4):
-        """Asserts reset 1 ns in, before the first clock edge, and starts the plant after release."""
+    async def start(self, reset_cycles=4, sequence=None):
+        """Asserts reset 1 ns in, before the first clock edge, and starts the plant after release.
+
+        A sequence word is written on the logic's first edge out of reset, so that it already sets
+        the first preset; start then returns after that edge."""
         dut = self.dut
         dut.rst_n.value = 1
         dut.slow.value = 0
@@ -103,9 +129,16 @@ class Plant:
         cocotb.start_soon(self.watch_search())
         cocotb.start_soon(self.watch_code())
 
-        # Two more edges release the logic's own reset
+        # Two more edges release the logic's own reset. Writes before then are ignored.
+        if sequence is not None:
+            dut.addr.value = SEQUENCE
+            dut.wdata.value = sequence
+            dut.we.value = 1
         await ClockCycles(dut.clk_logic, 2)
         await FallingEdge(dut.clk_logic)
+        if sequence is not None:
+            await FallingEdge(dut.clk_logic)
+            dut.we.value = 0
 
     # DLL and lock detector
 
@@ -218,7 +251,8 @@ class Plant:
             if int(dut.tile_en.value):
                 self.tile_en_high_calibrating += 1
             if int(dut.search.state.value) == JUDGE:
-                self.trials.append((int(dut.search.trial.value), int(dut.search.measured.value)))
+                self.trials.append((int(dut.search.trial.value), int(dut.search.measured.value),
+                                    bool(int(dut.search.spoiled.value))))
 
     async def watch_code(self):
         """The code moves only with run low, and run rises two cycles after it at the earliest."""

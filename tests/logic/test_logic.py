@@ -12,6 +12,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
 import logic  # noqa: E402
+import plant  # noqa: E402
 
 LATCH_CHECK = "synth -top {top}; select -assert-none t:$dlatch* t:$_DLATCH*"
 
@@ -112,8 +113,43 @@ def test_bench_reads_failed_cases(tmp_path):
 def test_bench_lists_every_case():
     names = logic.case_names()
     assert len(names) >= 6 and len(set(names)) == len(names)
-    for name in ("reset_outputs", "calibrate_4ns", "calibrate_unreachable", "lost_pulse_low_supply"):
+    for name in ("reset_outputs", "calibrate_4ns", "calibrate_unreachable", "lost_pulse_low_supply",
+                 "lost_pulse_ss_hot_low_supply", "shortest_sequence", "calibrate_off_grid", "abort_mid_window"):
         assert name in names
+
+
+# Stored model parameters
+
+def test_ss_hot_parameters_load_and_give_the_long_period():
+    from model.period import period
+    params = plant.load_params()
+    assert len(params.replica) == 512 and isinstance(params.line_response, tuple)
+    # the slowest output of all, which the watchdog must not take for a lost one
+    assert 13e-9 < period(params, 511, 0.9) < 16e-9
+    assert period(params, 511, 0.9) > 1.5 * period(plant.typical(), 511, 0.9)
+
+
+def test_parameters_without_their_command_or_garbled_fail(tmp_path):
+    stored = json.loads(plant.SS_HOT_PARAMS.read_text())
+    bare = tmp_path / "bare.json"
+    bare.write_text(json.dumps(stored["params"]))
+    with pytest.raises(ValueError, match="command"):
+        plant.load_params(bare)
+    unknown = tmp_path / "unknown.json"
+    unknown.write_text(json.dumps({"command": stored["command"], "params": {**stored["params"], "gain": 1.0}}))
+    with pytest.raises(TypeError):
+        plant.load_params(unknown)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(plant.SS_HOT_PARAMS.read_text()[:-40])
+    with pytest.raises(ValueError):
+        plant.load_params(garbled)
+    with pytest.raises(FileNotFoundError):
+        plant.load_params(tmp_path / "missing.json")
+
+
+def test_sequence_word_puts_lock_samples_above_the_preset():
+    assert plant.sequence_word(2, 4) == 0x0402
+    assert plant.sequence_word(8, 16) == 0x1008
 
 
 # RTL
