@@ -26,25 +26,31 @@ SEARCH_STOP = model_bench.SEARCH_STOP
 
 # schedule of the closed-loop run (s)
 # The run starts from the IP's operating point with the bias held at a bias-only run's values and
-# the logic in reset. The divider's first regular edge comes 6.7 to 6.9 ns in; the logic leaves
-# reset two edges later, writes its registers and lets the preset go at RELEASE.
-RELEASE = 31e-9
-# The start error is a charge on the filter at the release, from a bench current source, so the IP
-# and its preset stay as they are. It flows over CHARGE_TIME from CHARGE_START.
-CHARGE_START = RELEASE + 0.5e-9
+# the logic in reset. The divider's first regular edges come 6.8, 14.8 and 22.8 ns in; the logic
+# leaves reset, writes its registers and lets the preset go on the third of them.
+RELEASE = 23e-9
+# The start error is a charge on the filter after the release, from a bench current source, so
+# the IP and its preset stay as they are. It flows over CHARGE_TIME from CHARGE_START.
+CHARGE_START = RELEASE + 1e-9
 CHARGE_TIME = 1e-9
 START_ERROR = {"ss_hot": -150e-12}
 DEFAULT_START_ERROR = 150e-12
 LEAST_START_ERROR = 100e-12
-# the largest error after the charge, within this many reference cycles, is the start of acquisition
-START_CYCLES = 12
-DROOP = 130e-9
-STEP = DROOP + 20e-9
-# A 100 ps step leaves a tail of beta * 100 ps, 10 ps at tt, and stays inside the lock detector's two taps.
+# The line follows the charge three to twelve cycles late, so the largest error in this many
+# reference cycles after the charge is the start of acquisition.
+START_CYCLES = 16
+# The phase step comes after the logic has declared lock (about 79 ns at tt): the lock detector
+# flags it for a cycle, which before lock would restart the logic's count of clean samples.
+STEP = RELEASE + 78e-9
+# A 100 ps step leaves a tail of beta * 100 ps, 10 ps at tt.
 PHASE_STEP = 100e-12
 STEP_CYCLES = 25
-STOP = STEP + (STEP_CYCLES + 3) * decks.REFERENCE_PERIOD
-POWER_WINDOW = (DROOP - 16e-9, DROOP)
+# tile_en follows run by five logic cycles (the output's activity through clk_pre), about 127 ns
+# at tt; the power window needs it, and the droop follows the power window.
+POWER_TIME = 8e-9
+DROOP = 167e-9
+POWER_WINDOW = (DROOP - POWER_TIME, DROOP)
+STOP = DROOP + 20e-9
 
 PHASES = [f"v(xdut.p{k}c)" for k in range(1, 17)]
 CML = ["v(xdut.xdll.p0p)", "v(xdut.xdll.p0n)", "v(xdut.xdll.p16p)", "v(xdut.xdll.p16n)"]
@@ -150,6 +156,10 @@ def loop_deck(vtile, vlogic, bias, charge, program=cosim.PROGRAM):
         "vdda vddl vtile 0 clockgen",
         "ctile tile_clk 0 0.5p",
         start_lines(bias, "xdut.xdll"),
+        # With the logic's bridges in the deck every stepping method failed to find the transient
+        # operating point at ss_hot under the default gmin of 1e-12 S; 1e-11 S converges, and it adds
+        # only 10 pA a volt across each junction.
+        ".options gmin=1e-11",
         # start error
         f"istart 0 vctl pwl(0 0 {CHARGE_START * 1e12:.0f}p 0 {(CHARGE_START + 20e-12) * 1e12:.0f}p {current:.6g} "
         f"{(CHARGE_START + CHARGE_TIME) * 1e12:.0f}p {current:.6g} {(CHARGE_START + CHARGE_TIME + 20e-12) * 1e12:.0f}p 0)",
@@ -167,9 +177,8 @@ def main():
 
     # model fitted to the blocks at this corner
     bias = settled_bias(context)
-    (points, _, _, pumps, c_f), (period_params, _, runs) = model_bench.blocks(context, bias, vtile)
-    response = model_bench.line_step_response(context.waves("line_sweep"))
-    params = model_bench.fit(points, c_f, pumps, period_params, response)
+    (points, _, k_line, pumps, c_f, response), (period_params, _, runs) = model_bench.blocks(context, bias, vtile)
+    params = model_bench.fit(points, c_f, pumps, period_params, response, k_line)
 
     code = find_code(context, params, vtile, runs) if args.code is None else args.code
     print(f"# 250 MHz code {code}")
@@ -243,11 +252,12 @@ def preset_release(time, waves, threshold):
 
 
 def acquisition_start(errors, release, wanted, period=decks.REFERENCE_PERIOD):
-    """(time, error) of the largest error within START_CYCLES after the release: the start error
+    """(time, error) of the largest error within START_CYCLES after the charge: the start error
     that the charge gave. It must have the sign of wanted and at least LEAST_START_ERROR."""
-    early = [(when, error) for when, error in errors if release <= when < release + START_CYCLES * period]
+    early = [(when, error) for when, error in errors
+             if max(release, CHARGE_START) <= when < CHARGE_START + START_CYCLES * period]
     if not early:
-        raise measure.MeasureError("no phase error sample after the release")
+        raise measure.MeasureError("no phase error sample after the start charge")
     when, error = max(early, key=lambda sample: abs(sample[1]))
     if error * wanted <= 0 or abs(error) < LEAST_START_ERROR:
         raise measure.MeasureError(f"the start error is {error * 1e12:+.1f} ps at {when * 1e9:.2f} ns against "
@@ -341,14 +351,19 @@ def analyse(context, waves, vtile, static_low, wanted):
     begun = DROOP
     spans = list(zip(q, q[1:]))
     first_period = [b - a for a, b in spans if a <= begun < b]
-    later = [b - a for a, b in spans if a > begun and b < STEP]
+    later = [b - a for a, b in spans if a > begun and b < STOP]
     if not first_period or len(later) < 3:
         raise measure.MeasureError("the droop window holds too few output periods")
     longest = max(first_period + later)
     if longest > LOST_EDGE * max(static_high, static_low):
         raise measure.MeasureError(f"an output period of {longest * 1e9:.4f} ns in the droop window has lost an edge")
 
-    # power
+    # power, with the tile clock buffer enabled
+    enabled = measure.crossings(time, trace(waves, "v(tile_en)"), threshold, "rise")
+    if not enabled or enabled[0] > POWER_WINDOW[0] or measure.crossings(time, waves["v(tile_en)"], threshold, "fall",
+                                                                      start=enabled[0]):
+        raise measure.MeasureError("tile_en is not high over the power window "
+                                   f"({POWER_WINDOW[0] * 1e9:.1f} to {POWER_WINDOW[1] * 1e9:.1f} ns)")
     rails = {"i(vdda)": context.vdd, "i(vddl)": context.vlogic, "i(vtile)": vtile}
     currents = {rail: waves.get(rail) for rail in rails}
     power = measure.average_power(time, currents, rails, *POWER_WINDOW)
@@ -367,6 +382,8 @@ def analyse(context, waves, vtile, static_low, wanted):
 
 
 # comparison with the model
+import dataclasses  # noqa: E402
+
 STEP_BASE = 10
 
 
@@ -402,43 +419,63 @@ def step_tail(errors, step, shift, period, cycles=STEP_CYCLES):
     return base, index, tail
 
 
-def settling_factor(tail, floor=0.1):
-    """(r, peak, rms misfit) of the tail after a step: the per-cycle factor by which it decays from
-    its peak, a log-linear fit over the samples after the peak that stay above floor times it.
+# The first cycle after the step also carries the pump pulse's kick on the tail bias that the pump
+# shares with the line (9 ps at tt, gone a cycle later), which the model leaves out, so the fit
+# starts a cycle later.
+FIT_SKIP = 1
+BETA_GRID = 0.002
 
-    For one exponential this is exactly 1 - beta. When the line follows the control late (the
-    transistor line's step response, see model_fit.line_step_response), the tail first rises to a
-    peak, and the decay after it is the loop's slowest mode. The misfit against one exponential
-    from the first sample says how far the tail is from a first-order loop."""
-    if len(tail) < 3:
+
+def model_tail(params, beta, cycles, shift=PHASE_STEP):
+    """The model's errors after a reference phase step, less the error before it, at one beta.
+
+    This is the recursion with params' line step response, from rest, with no pump offset and beta
+    held at its settled value."""
+    held = dataclasses.replace(params, beta=beta, pump_offset=0.0, line=())
+    return model_dll.response(held, 0.0, cycles + 1, {0: shift})[1:]
+
+
+def fit_beta(params, tail, shift=PHASE_STEP, skip=FIT_SKIP):
+    """(beta, rms residual) at which the model's recursion follows tail by least squares.
+
+    A grid over 0 to 1 finds the lowest sum of squares, and a golden-section search between the
+    grid points either side refines it."""
+    if len(tail) < skip + 4:
         raise measure.MeasureError("the tail after the phase step is too short to fit")
-    peak_index = max(range(len(tail)), key=lambda k: tail[k])
-    peak = tail[peak_index]
+    peak = max(tail)
     if peak < 1e-12:
         raise measure.MeasureError(f"the tail after the phase step peaks at {peak * 1e12:.2f} ps, "
                                    "too small to fit, or the loop corrects with the wrong sign")
-    decay = []
-    for k in range(peak_index, len(tail)):
-        if tail[k] < floor * peak:
-            break
-        decay.append((k, math.log(tail[k])))
-    if len(decay) < 4:
-        raise measure.MeasureError(f"the tail after the phase step falls below {floor:.0%} of its peak "
-                                   f"within {len(decay)} cycles, too few to fit")
-    mean_k = sum(k for k, _ in decay) / len(decay)
-    mean_y = sum(y for _, y in decay) / len(decay)
-    slope = (sum((k - mean_k) * (y - mean_y) for k, y in decay)
-             / sum((k - mean_k) ** 2 for k, _ in decay))
-    factor = math.exp(slope)
-    if factor > 0.998:
-        raise measure.MeasureError("the error after the phase step does not decay")
-    misfit = math.sqrt(sum((value - tail[0] * factor ** k) ** 2 for k, value in enumerate(tail)) / len(tail))
-    return factor, peak, misfit
+    last = tail[-5:]
+    if measure.mean(last) > 0.5 * peak:
+        raise measure.MeasureError(f"the error after the phase step does not decay ({measure.mean(last) * 1e12:.2f} ps "
+                                   f"in its last cycles against a {peak * 1e12:.2f} ps peak)")
+
+    def cost(beta):
+        model = model_tail(params, beta, len(tail), shift)
+        return sum((a - b) ** 2 for a, b in zip(tail[skip:], model[skip:]))
+
+    grid = [BETA_GRID * index for index in range(1, round(1 / BETA_GRID))]
+    costs = [cost(beta) for beta in grid]
+    best = min(range(len(grid)), key=costs.__getitem__)
+    if best in (0, len(grid) - 1):
+        raise measure.MeasureError(f"the best fit to the tail after the phase step lies at beta {grid[best]:.3f}, "
+                                   "the end of the range")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    beta = (low + high) / 2
+    return beta, math.sqrt(cost(beta) / (len(tail) - skip))
 
 
 def compare_with_model(context, waves, params):
-    """model_err_pct from the response to the reference phase step, with the rms difference of the two
-    error sequences over the lock transient and the step."""
+    """model_err_pct: beta from the blocks against the beta that fits the transistors' answer to the
+    reference phase step, each in the model's recursion with the line's step response."""
     time = trace(waves, "time")
     period = decks.REFERENCE_PERIOD
     errors = tap_errors(time, waves)
@@ -447,36 +484,36 @@ def compare_with_model(context, waves, params):
     consecutive(after, period)
 
     base, index, tail = step_tail(after, STEP, PHASE_STEP, period)
-    # The first cycle after the step also carries the pump pulse's kick on the tail bias that the pump
-    # shares with the line (9 ps at tt, gone a cycle later), which the model leaves out.
-    factor, peak, misfit = settling_factor(tail[1:])
-    model = model_dll.response(params, after[0][1], index + 1 + STEP_CYCLES, {index: PHASE_STEP})
-    model_base, _, model_tail = step_tail(list(zip([when for when, _ in after], model)), STEP,
-                                                    PHASE_STEP, period)
-    model_factor, _, _ = settling_factor(model_tail[1:])
-    beta, beta_model = 1 - factor, 1 - model_factor
+    beta, residual = fit_beta(params, tail)
+    peak = max(tail)
+
+    # the whole model from the largest error before the droop, which the start charge gave
+    begin = max((i for i, (when, _) in enumerate(after) if when < STEP), key=lambda i: abs(after[i][1]))
+    compared = after[begin:index + 1 + STEP_CYCLES]
+    model = model_dll.response(params, compared[0][1], len(compared), {index - begin: PHASE_STEP})
+    model_base, _, model_step = step_tail(list(zip([when for when, _ in compared], model)), STEP, PHASE_STEP, period)
 
     with open(context.folder / "model_error.csv", "w") as handle:
         handle.write("time_ns,transistors_ps,model_ps\n")
         handle.writelines(f"{when * 1e9:.4f},{error * 1e12:.3f},{value * 1e12:.3f}\n"
-                          for (when, error), value in zip(after, model))
+                          for (when, error), value in zip(compared, model))
 
-    def rms(start, stop):
-        pairs = [(error, value) for (when, error), value in zip(after, model) if start <= when < stop]
-        return math.sqrt(sum((a - b) ** 2 for a, b in pairs) / len(pairs))
+    def rms(first, second):
+        return math.sqrt(sum((a - b) ** 2 for a, b in zip(first, second)) / len(first))
 
-    print(f"# phase step {PHASE_STEP * 1e12:.0f} ps: tail peaks at {peak * 1e12:.2f} ps and decays by {factor:.4f} "
-          f"a cycle on transistors, beta {beta:.4f}; model beta {beta_model:.4f} from its own tail "
-          f"({params.beta:.4f} at its settled control)")
-    print(f"# first cycle after the step: {tail[0] * 1e12:.2f} ps on transistors, {model_tail[0] * 1e12:.2f} ps "
+    transient = [(error, value) for (when, error), value in zip(compared, model) if when < STEP]
+    print(f"# phase step {PHASE_STEP * 1e12:.0f} ps: beta {beta:.4f} fits the transistors' tail "
+          f"({residual * 1e12:.2f} ps rms left, peak {peak * 1e12:.2f} ps), beta {params.beta:.4f} from the blocks")
+    print(f"# first cycle after the step: {tail[0] * 1e12:.2f} ps on transistors, {model_step[0] * 1e12:.2f} ps "
           "in the model")
-    if misfit > 0.1 * peak:
-        print(f"# the transistors' tail is not one exponential: {misfit * 1e12:.2f} ps rms from one through its "
-              f"first sample, against a {peak * 1e12:.2f} ps peak")
-    print(f"# model against transistors, rms difference {rms(release, DROOP) * 1e12:.2f} ps over the lock transient "
-          f"and {rms(STEP - period, STOP) * 1e12:.2f} ps over the step; static error {model_base * 1e12:.2f} ps "
-          f"in the model, {base * 1e12:.2f} ps on transistors")
-    return [("model_err_pct", f"{100 * abs(beta_model - beta) / beta:.2f}")]
+    if residual > 0.1 * peak:
+        print(f"# the model's recursion follows the transistors' tail only to {residual * 1e12:.2f} ps rms at its "
+              f"best beta, against a {peak * 1e12:.2f} ps peak")
+    print(f"# model with the blocks' beta against transistors, rms difference {rms(model_step, tail) * 1e12:.2f} ps "
+          f"over the {STEP_CYCLES} cycles after the step and "
+          f"{rms(*zip(*transient)) * 1e12 if transient else float('nan'):.2f} ps over the lock transient; "
+          f"static error {model_base * 1e12:.2f} ps in the model, {base * 1e12:.2f} ps on transistors")
+    return [("model_err_pct", f"{100 * abs(params.beta - beta) / beta:.2f}")]
 
 
 if __name__ == "__main__":

@@ -17,11 +17,12 @@ VLOGIC = 1.2
 STOP = loop.STOP
 CONVERTER = 0.1e-9
 # an output edge well inside the static window
-MIDDLE_EDGE = loop.RELEASE + 84.3e-9
+MIDDLE_EDGE = loop.RELEASE + 132.3e-9
 
 # reference edges at the line's input, one a nanosecond
 P0 = [0.3e-9 + m * T for m in range(round(STOP / T) - 1)]
-RELEASED = next(m for m, edge in enumerate(P0) if edge >= loop.RELEASE)
+# the first cycle that the start charge moves
+RELEASED = next(m for m, edge in enumerate(P0) if edge >= loop.CHARGE_START)
 PRESET_FALL = loop.RELEASE + 0.2e-9
 START = 150e-12
 PRESET_ERROR = 6e-12
@@ -45,6 +46,12 @@ def expected_lock(residual=2e-12, start=START, factor=0.8, released=RELEASED):
 
 RUN_RISE = loop.RELEASE + 40e-9
 RELAUNCH_RISE = RUN_RISE + 8e-9
+
+
+def settle_factor(lock_time, residual=2e-12, start=START):
+    """Per-cycle factor of a settle that first comes within the lock window at lock_time."""
+    cycles = round((lock_time - P0[RELEASED]) / T) - 0.5
+    return ((loop.LOCK_WINDOW - residual) / (start - residual)) ** (1 / cycles)
 
 
 def output_edges(static=4e-9, droop_extra=200e-12, later=4.1875e-9):
@@ -99,7 +106,7 @@ def clock(rises, low=0.0, high=VLOGIC):
 
 def synthetic_waves(error=settling, q_edges=None, skew=None, pfd_offset=1e-12, drop_p16=(), pfd=True,
                     supplies=(-5e-3, -4e-3, -1e-3), release=PRESET_FALL, preset_again=None, run_fall=None,
-                    flag_until=None):
+                    flag_until=None, tile_rise=RELAUNCH_RISE + 24e-9):
     skew = skew or {}
     q_edges = output_edges() if q_edges is None else q_edges
     p16 = [edge + error(m) for m, edge in enumerate(P0) if m > 0 and m not in drop_p16]
@@ -113,6 +120,7 @@ def synthetic_waves(error=settling, q_edges=None, skew=None, pfd_offset=1e-12, d
     shapes["v(run)"] = level(RUN_RISE, run_fall)
     shapes["v(relaunch)"] = level(RELAUNCH_RISE, RELAUNCH_RISE + 8e-9)
     shapes["v(fast)"] = [0.0, STOP], [0.0, 0.0]
+    shapes["v(tile_en)"] = level(tile_rise)
     shapes["v(slow)"] = level(PRESET_FALL + 2e-9, flag_until) if flag_until else ([0.0, STOP], [0.0, 0.0])
     for k in range(1, 17):
         shapes[loop.PHASES[k - 1]] = clock([edge + CONVERTER + k * TAP + skew.get(k, 0.0) for edge in P0])
@@ -202,9 +210,9 @@ def test_a_preset_released_after_the_charge_fails(tmp_path):
 
 
 def test_a_lock_after_the_settled_window_starts_fails(tmp_path):
-    # 2 + 148 * 0.975 ** k reaches 15 ps 96 cycles after the release, past the window's start
-    waves = synthetic_waves(error=lambda m: settling(m, factor=0.975))
-    assert expected_lock(factor=0.975)[1] > loop.INTERVAL_WINDOW[0]
+    factor = settle_factor(loop.INTERVAL_WINDOW[0] + 3e-9)
+    waves = synthetic_waves(error=lambda m: settling(m, factor=factor))
+    assert expected_lock(factor=factor)[1] > loop.INTERVAL_WINDOW[0]
     with pytest.raises(measure.MeasureError, match="before the first held cycle"):
         analyse(tmp_path, waves)
 
@@ -223,6 +231,11 @@ def test_a_second_preset_is_printed(tmp_path, capsys):
 def test_flags_are_printed(tmp_path, capsys):
     analyse(tmp_path, synthetic_waves(flag_until=PRESET_FALL + 12e-9))
     assert "slow: 1 rises after the release" in capsys.readouterr().out
+
+
+def test_power_without_the_tile_clock_buffer_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="tile_en"):
+        analyse(tmp_path, synthetic_waves(tile_rise=loop.POWER_WINDOW[0] + 2e-9))
 
 
 def test_an_output_stopped_by_the_logic_fails(tmp_path):
@@ -290,8 +303,9 @@ def test_period_within_the_grid_tolerance_passes(tmp_path):
 
 
 def test_too_few_periods_after_a_late_lock_fails(tmp_path):
-    waves = synthetic_waves(error=lambda m: settling(m, factor=0.9718))
-    _, locked = expected_lock(factor=0.9718)
+    factor = settle_factor(loop.INTERVAL_WINDOW[0] - 4e-9)
+    waves = synthetic_waves(error=lambda m: settling(m, factor=factor))
+    _, locked = expected_lock(factor=factor)
     assert loop.INTERVAL_WINDOW[0] > locked > loop.DROOP - loop.LEAST_PERIODS * 4e-9
     with pytest.raises(measure.MeasureError, match="output periods"):
         analyse(tmp_path, waves)
@@ -426,11 +440,25 @@ def test_missing_cycle_after_the_step_fails(tmp_path):
         loop.compare_with_model(context, waves, model_params(0.1))
 
 
-def test_settling_factor_of_a_known_tail():
-    factor, peak, misfit = loop.settling_factor([10e-12 * 0.85 ** k for k in range(25)])
-    assert misfit < 1e-14
-    assert factor == pytest.approx(0.85, abs=0.001)
-    assert peak == pytest.approx(10e-12, rel=0.01)
+def test_fit_of_a_known_tail():
+    tail = [0.15 * 100e-12 * 0.85 ** k for k in range(loop.STEP_CYCLES)]
+    beta, residual = loop.fit_beta(model_params(0.1), tail)
+    assert beta == pytest.approx(0.15, abs=1e-5)
+    assert residual < 1e-15
+
+
+def test_late_transistor_line_is_fitted_with_the_measured_response(tmp_path, capsys):
+    import dataclasses
+    from model import dll
+    late = (0.02, -0.01, 0.07, 0.4, 0.75, 0.95, 1.04, 1.05, 1.03, 1.01)
+    transistors = dll.response(dataclasses.replace(model_params(0.08), line_response=late), 0.0, len(P0),
+                               {STEP_INDEX: loop.PHASE_STEP})
+    model = dataclasses.replace(model_params(0.1), line_response=late)
+    figures = dict(loop.compare_with_model(types.SimpleNamespace(folder=tmp_path, vlogic=VLOGIC, vdd=1.8),
+                                           synthetic_waves(error=lambda m: 2e-12 + transistors[m]), model))
+    # |0.1 - 0.08| / 0.08
+    assert float(figures["model_err_pct"]) == pytest.approx(25, abs=0.2)
+    assert "beta 0.0800 fits" in capsys.readouterr().out
 
 
 def test_code_starts_at_the_reset_code_and_is_written_once():
@@ -455,7 +483,7 @@ def test_tail_of_two_time_constants_is_flagged(tmp_path, capsys):
         k = m - STEP_INDEX - 1
         return 2e-12 + 10e-12 * (1 - 0.6 ** k) * 0.85 ** k
     compare(tmp_path, error)
-    assert "not one exponential" in capsys.readouterr().out
+    assert "follows the transistors' tail only" in capsys.readouterr().out
 
 
 
