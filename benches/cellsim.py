@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -17,27 +18,67 @@ PROCESS_SUFFIX = {"tt": "tt", "ss": "ss", "ff": "ff"}
 PASSIVE_SUFFIX = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
+# crossings that design decks run besides the specification's corners
+DESIGN_CORNERS = {"ss_cold": ("ss_hot", {"temp": -40})}
+
+
 def corners():
     with open(ROOT / "signoff/clockgen.limits.toml", "rb") as handle:
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
 
 
-def corner_header(corner, vtile=None):
+def design_corners():
+    table = corners()
+    for name, (base, changes) in DESIGN_CORNERS.items():
+        table[name] = dict(table[base], name=name, **changes)
+    return table
+
+
+def corner_header(corner, vtile=None, mismatch=False):
+    """Model sections, temperature and supplies of a corner. With mismatch the kit's mismatch
+    sections replace the plain ones, because ngspice stops on npn13G2 when the plain library
+    defines it again after the mismatch one."""
     process = PROCESS_SUFFIX[corner["process"]]
     params = dict(corner.get("params", {}))
     if vtile is not None:
         params["vtile"] = vtile
+    suffix = "_mismatch" if mismatch else ""
     lines = [
-        f"* corner {corner['name']}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{PASSIVE_SUFFIX[corner.get('res')]}",
-        f".lib {MODELS}/cornerCAP.lib cap_{PASSIVE_SUFFIX[corner.get('cap')]}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{PASSIVE_SUFFIX[corner.get('hbt')]}",
+        f"* corner {corner['name']}{' with mismatch' if mismatch else ''}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}{suffix}",
+        f".lib {MODELS}/cornerRES.lib res_{PASSIVE_SUFFIX[corner.get('res')]}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_{PASSIVE_SUFFIX[corner.get('cap')]}{suffix}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{PASSIVE_SUFFIX[corner.get('hbt')]}{suffix}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
     lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def case_lines(deck, assignments, seed=None):
+    """case.spice for a deck: a .param for each NAME=VALUE and for the first mismatch seed.
+
+    Every name must have a default on one of the deck's own .param lines, and the deck must
+    include case.spice after them, so that a misspelt case stops here instead of running the
+    default. The seed has no default, so a mismatch deck run without one stops in ngspice."""
+    lines = ["* case"]
+    if (assignments or seed is not None) and not re.search(r"^\.include\s+case\.spice\s*$", deck, re.M | re.I):
+        raise SystemExit("the deck does not include case.spice, so it takes no case or seed")
+    declared = {name.lower() for line in re.findall(r"^\.param\s+(.*)$", deck, re.M | re.I)
+                for name in re.findall(r"(\w+)\s*=", line)}
+    for assignment in assignments:
+        name, equals, value = assignment.partition("=")
+        if not equals or not re.fullmatch(r"\w+", name) or not value.strip():
+            raise SystemExit(f"--case {assignment}: expected NAME=VALUE")
+        if name.lower() not in declared:
+            raise SystemExit(f"--case {assignment}: the deck has no .param {name}")
+        lines.append(f".param {name}={value}")
+    if seed is not None:
+        if not re.search(r"^\s*setseed\b", deck, re.M):
+            raise SystemExit("--seed: the deck draws no mismatch from a seed")
+        lines.append(f".param seed={seed}")
     return "\n".join(lines) + "\n"
 
 
@@ -62,28 +103,42 @@ def cells_netlist(deck):
     return "\n".join(parts) + "\n"
 
 
+def failed(result):
+    """A non-zero exit, an error, a failed measure or solution, or an aborted run. A gmin or source
+    stepping attempt that failed is only a warning when a later method found the operating point."""
+    problems = [line for line in (result.stdout + result.stderr).splitlines()
+                if re.search(r"\berror\b|\bfailed\b|timestep too small|aborted", line, re.I)
+                and not line.lstrip().lower().startswith("warning:")]
+    return result.returncode != 0 or bool(problems)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck", help="deck under benches/cells, without .sp")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vtile", type=float)
-    parser.add_argument("--folder", help="run folder (default build/cells/DECK/CORNER)")
+    parser.add_argument("--case", action="extend", nargs="+", default=[], metavar="NAME=VALUE",
+                        help="deck parameters for this run")
+    parser.add_argument("--seed", type=int, help="first mismatch seed; loads the corner's mismatch sections")
+    parser.add_argument("--folder", help="run folder (default build/cells/DECK/CORNER[/CASE])")
     args = parser.parse_args()
 
-    corner = corners()[args.corner]
-    folder = pathlib.Path(args.folder or ROOT / "build/cells" / args.deck / args.corner)
+    corner = design_corners()[args.corner]
+    deck = (ROOT / "benches/cells" / f"{args.deck}.sp").read_text()
+    case = case_lines(deck, args.case, args.seed)
+    label = "_".join(args.case + ([f"seed{args.seed}"] if args.seed is not None else []))
+    folder = pathlib.Path(args.folder or ROOT / "build/cells" / args.deck / args.corner / (label or "."))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "corner.spice").write_text(corner_header(corner, args.vtile))
-    deck = (ROOT / "benches/cells" / f"{args.deck}.sp").read_text()
+    (folder / "corner.spice").write_text(corner_header(corner, args.vtile, mismatch=args.seed is not None))
+    (folder / "case.spice").write_text(case)
     (folder / "cells.spice").write_text(cells_netlist(deck))
     (folder / "deck.sp").write_text(deck)
 
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     print(result.stdout)
-    failed = result.returncode != 0 or "failed" in result.stdout.lower() or "error" in result.stderr.lower()
-    sys.exit(1 if failed else 0)
+    sys.exit(1 if failed(result) else 0)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import math
 import os
 import sys
 
+import cellsim
 import decks
 import measure
 from spice import bench_arguments, bench_context, parse_figures, run_bench
@@ -121,19 +122,38 @@ def allowed_taps(high_delay, low_delay, tap=TAP):
     return {high + low for high in half_taps(high_delay, tap) for low in half_taps(low_delay, tap)}
 
 
-def count_glitches(edges, allowed, tap=TAP, tolerance=6e-12):
-    """Periods between successive edges that are off the tap grid or not an allowed tap count.
+def period_faults(edges, allowed, tap=TAP, tolerance=6e-12):
+    """Periods between successive edges that are off the tap grid or not an allowed tap count, as
+    (start, period, allowed taps).
 
     allowed(start, end) gives the tap counts expected for the period from start to end."""
     if len(edges) < 2:
         raise measure.MeasureError(f"{len(edges)} output edges, a period needs two")
-    bad = 0
+    faults = []
     for start, end in zip(edges, edges[1:]):
         period = end - start
         taps = round(period / tap)
-        if abs(period - taps * tap) > tolerance or taps not in allowed(start, end):
-            bad += 1
-    return bad
+        expected = allowed(start, end)
+        if abs(period - taps * tap) > tolerance or taps not in expected:
+            faults.append((start, period, expected))
+    return faults
+
+
+def count_glitches(edges, allowed, tap=TAP, tolerance=6e-12):
+    return len(period_faults(edges, allowed, tap, tolerance))
+
+
+def require_periods(label, sequences, allowed, unselected=0):
+    """Raise unless every period of every sequence is one of its allowed tap counts and every ck
+    found exactly one sel line high."""
+    faults = [fault for edges in sequences for fault in period_faults(edges, allowed)]
+    if not faults and not unselected:
+        return
+    described = [f"{period / TAP:.2f} taps from {start * 1e9:.3f} ns against {min(expected)} to {max(expected)}"
+                 for start, period, expected in faults]
+    if unselected:
+        described.append(f"{unselected} ck edges with other than one sel line high")
+    raise measure.MeasureError(f"{label}: " + "; ".join(described))
 
 
 # Replica alone
@@ -332,11 +352,12 @@ def bisect_time(time, when):
 
 
 class Run:
-    """One controller run: a code, a tile supply (fixed or a staircase) and a phase duty."""
+    """One controller run: a code, a tile supply (fixed or a staircase) and a phase duty. A strict
+    run's periods are figures of their own, so any period outside its expected set stops the bench."""
 
-    def __init__(self, label, code, levels, hold=0.0, duty=0.5, periods=2.9, needed=2):
+    def __init__(self, label, code, levels, hold=0.0, duty=0.5, periods=2.9, needed=2, strict=False):
         self.label, self.code, self.levels, self.hold, self.duty = label, code, levels, hold, duty
-        self.periods, self.needed = periods, needed
+        self.periods, self.needed, self.strict = periods, needed, strict
 
     def step_at(self, when):
         if len(self.levels) == 1 or when < relaunch_time():
@@ -353,26 +374,45 @@ class Run:
         return f"pwl({' '.join(points)})"
 
 
-def judge(context, run, stop, needed=2):
-    """Periods and glitches of one run, each period against the loop delays of its own two halves."""
+# The code 0 and top-code runs at the nominal tile supply give the period rows, so every period
+# there must be one the replica allows; at the ends of the supply range they count glitches instead,
+# which the tile_span row judges.
+def shortest_run(vtile, strict=True):
+    return Run("short", 0, [vtile], periods=3.6, needed=4, strict=strict)
+
+
+def longest_run(vtile, strict=True):
+    return Run("long", decks.TOP_CODE, [vtile], periods=2.03, needed=1, strict=strict)
+
+
+def assess(run, rises, falls, replica, pulse, output, unselected):
+    """Periods (s) and glitch count of one run, each period against the loop delays of its own two
+    halves, and the expected tap counts of its first period."""
+    allowed = period_expectation(rises, falls, replica, pulse, output)
+
+    # The relaunched rise is off the grid by design. The first fall is on the grid but about 15 ps
+    # quicker, because clock_buf only enables the tile clock on it, so the tile's first edge is the
+    # second rise and both sequences start from the edges that the tile sees.
+    sequences = [edges for edges in (rises[1:], falls[1:]) if len(edges) > 1]
+    periods = [period for edges in sequences for period in measure.periods(edges)]
+    if len(periods) < run.needed:
+        raise measure.MeasureError(f"{run.label}: {len(periods)} whole periods after the relaunch, {run.needed} needed")
+    if run.strict:
+        require_periods(run.label, sequences, allowed, unselected)
+    bad = sum(count_glitches(edges, allowed) for edges in sequences) + unselected
+    return periods, bad, sorted(allowed(sequences[0][0], sequences[0][1]))
+
+
+def judge(context, run, stop):
+    """Simulate one run and assess its periods."""
     body = controller_deck(run.code, stop, run.supply(), duty=run.duty, sines=True)
     half = context.vlogic / 2
     waves = waves_of(context, f"ctrl_{run.label}", body, stop)
     rises, falls = launched_edges(waves, half)
     pulse, output, unselected = loop_delays(waves, rises, falls, half)
     replica = replica_delays(waves, rises, falls, half)
-    allowed = period_expectation(rises, falls, replica, pulse, output)
+    periods, bad, expected = assess(run, rises, falls, replica, pulse, output, unselected)
 
-    # The relaunched rise is off the grid by design. The first fall is on the grid but about 15 ps
-    # quicker, because clock_buf only enables the tile clock on it, so the tile's first edge is the
-    # second rise and both sequences start from the edges that the tile sees.
-    sequences = [rises[1:], falls[1:]]
-    periods = [period for edges in sequences if len(edges) > 1 for period in measure.periods(edges)]
-    if len(periods) < needed:
-        raise measure.MeasureError(f"{run.label}: {len(periods)} whole periods after the relaunch, {needed} needed")
-    bad = sum(count_glitches(edges, allowed) for edges in sequences if len(edges) > 1) + unselected
-    first = next(edges for edges in sequences if len(edges) > 1)
-    expected = sorted(allowed(first[0], first[1]))
     launched = {sense: [replica[edge] for edge in edges[1:] if edge in replica] for sense, edges in
                 (("rise", rises), ("fall", falls))}
     print(f"# {run.label}: code {run.code}, {len(periods)} periods, mean {measure.mean(periods) * 1e9:.4f} ns, "
@@ -420,53 +460,64 @@ def staircase_moves(run, rises, falls, replica):
     return moved
 
 
-def main():
-    parser = bench_arguments()
-    if os.environ.get("SIGNOFF_HEADER") and len(sys.argv) > 1:
-        parser.error("design-only options are refused under sign-off: " + " ".join(sys.argv[1:]))
-    args = parser.parse_args()
-    context = bench_context(args)
-    vtile = round(context.vtile, 4)
+# Tile supplies
 
-    # replica bit weights at this tile supply, its slope for the staircase, and the top code
-    probe = round(vtile + (0.05 if vtile < 1.08 else -0.05), 4)
-    jobs = [(code, vtile, SHORT_WINDOW if code < 1 << 7 else LONG_WINDOW)
-            for code in [0] + [1 << bit for bit in range(decks.CODE_BITS)]]
-    jobs += [(0, probe, SHORT_WINDOW), (1 << 7, probe, LONG_WINDOW), (decks.TOP_CODE, vtile, TOP_WINDOW)]
-    alone = replica_basis(context, jobs)
-    mean = {job: sum(value) / 2 for job, value in alone.items()}
-    slope = (mean[(1 << 7, probe)] / mean[(1 << 7, vtile)] - 1) / (probe - vtile)
+def tile_supplies(vtile, nominal):
+    """Tile supplies at which a run at vtile makes the middle codes (the staircase, n = 32 and 40).
 
-    # Loads on adjacent nodes add more than their sum, so the bit weights are scaled to give the
-    # top code's own delay. In the loop the middle codes still come out up to a fifth slower.
-    bare = {bit: mean[(1 << bit, vtile)] - mean[(0, vtile)] for bit in range(decks.CODE_BITS)}
-    excess = max(1.0, (mean[(decks.TOP_CODE, vtile)] - mean[(0, vtile)]) / sum(bare.values()))
-    weights = {bit: weight * excess for bit, weight in bare.items()}
+    At the nominal supply the bench makes only the code 0 and top code runs that the period rows
+    judge. Its middle codes run with the lower end of the range instead, whose glitch count the
+    tile_span row judges, so no run is made twice and the nominal glitches are judged."""
+    if abs(vtile - nominal) < 1e-6:
+        return []
+    return [vtile, nominal] if vtile < nominal else [vtile]
 
-    def predicted(code):
-        return mean[(0, vtile)] + sum(weights[bit] for bit in range(decks.CODE_BITS) if (code >> bit) & 1)
 
-    def replica_guess(run):
-        lowest = min(1 + slope * (level - vtile) for level in run.levels)
-        highest = max(1 + slope * (level - vtile) for level in run.levels)
-        measured = (run.code, vtile) in alone
-        scale = max(lowest, highest, 1.0) * STOP_MARGIN[measured]
-        return [edge * scale for edge in (alone[(run.code, vtile)] if measured else (predicted(run.code),) * 2)]
+def probe_level(level):
+    return round(level + (0.05 if level < 1.08 else -0.05), 4)
 
-    # fastest code
-    shortest = Run("short", 0, [vtile], 0, periods=3.6, needed=4)
-    rise, fall = replica_guess(shortest)
-    period_short, bad, (pulse, output), _ = judge(context, shortest,
-                                                  stop_time(shortest.periods, rise + REST_GUESS, fall + REST_GUESS),
-                                                  shortest.needed)
-    rest = (pulse["rise"] + pulse["fall"] + output["rise"] + output["fall"]) / 2
 
-    # codes for 24, 32 and 40 taps a half period, with the tile supply stepped across a tap at 24
+def basis_jobs(vtile, supplies):
+    """Replica-alone jobs (code, vtile, window): code 0 and the top code at vtile, and every bit and
+    a nearby probe supply at each supply that gets the middle codes."""
+    jobs = [(0, vtile, SHORT_WINDOW)]
+    for level in supplies:
+        jobs += [(code, level, SHORT_WINDOW if code < 1 << 7 else LONG_WINDOW)
+                 for code in [0] + [1 << bit for bit in range(decks.CODE_BITS)]]
+        probe = probe_level(level)
+        jobs += [(0, probe, SHORT_WINDOW), (1 << 7, probe, LONG_WINDOW), (decks.TOP_CODE, level, TOP_WINDOW)]
+    jobs.append((decks.TOP_CODE, vtile, TOP_WINDOW))
+    return list(dict.fromkeys(jobs))
+
+
+class ReplicaFit:
+    """Replica delay against code at one tile supply, from the replica-alone delays, and its
+    relative change per volt."""
+
+    def __init__(self, alone, level):
+        mean = {job: sum(value) / 2 for job, value in alone.items()}
+        probe = probe_level(level)
+        self.level = level
+        self.zero, self.top = mean[(0, level)], mean[(decks.TOP_CODE, level)]
+        self.slope = (mean[(1 << 7, probe)] / mean[(1 << 7, level)] - 1) / (probe - level)
+
+        # Loads on adjacent nodes add more than their sum, so the bit weights are scaled to give the
+        # top code's own delay. In the loop the middle codes still come out up to a fifth slower.
+        bare = {bit: mean[(1 << bit, level)] - self.zero for bit in range(decks.CODE_BITS)}
+        excess = max(1.0, (self.top - self.zero) / sum(bare.values()))
+        self.weights = {bit: weight * excess for bit, weight in bare.items()}
+
+    def predicted(self, code):
+        return self.zero + sum(self.weights[bit] for bit in range(decks.CODE_BITS) if (code >> bit) & 1)
+
+
+def middle_runs(fit, rest, suffix=""):
+    """Codes for 24, 32 and 40 taps a half period, with the tile supply stepped across a tap at 24."""
     wanted = {taps: (taps - LEAD - 0.5) * TAP - rest for taps in SWEEP_TAPS}
-    codes = {taps: code_for(weights, mean[(0, vtile)], wanted[taps]) for taps in SWEEP_TAPS}
+    codes = {taps: code_for(fit.weights, fit.zero, wanted[taps]) for taps in SWEEP_TAPS}
     first = codes[SWEEP_TAPS[0]]
-    levels = staircase(vtile, predicted(first), slope)
-    print(f"# tile {vtile} V: replica {mean[(0, vtile)] * 1e9:.4f} ns at code 0 and {mean[(decks.TOP_CODE, vtile)] * 1e9:.4f} ns "
+    levels = staircase(fit.level, fit.predicted(first), fit.slope)
+    print(f"# tile {fit.level} V: replica {fit.zero * 1e9:.4f} ns at code 0 and {fit.top * 1e9:.4f} ns "
           f"at the top code from rest, rest of the half period {rest * 1e9:.4f} ns, codes {codes}, "
           f"staircase {levels[0]} to {levels[-1]} V")
 
@@ -475,12 +526,52 @@ def main():
     # 6 taps longer than the rest. The staircase run ends a little over one period after its last
     # step, a run of two periods needs its third fall, and one of one period its third rise.
     hold = 0.55 * 2 * SWEEP_TAPS[0] * TAP
-    runs = [
-        Run(f"n{SWEEP_TAPS[0]}_steps", first, levels, hold, duty=0.48, needed=4),
-        Run(f"n{SWEEP_TAPS[1]}", codes[SWEEP_TAPS[1]], [vtile], duty=0.52, periods=2.55),
-        Run(f"n{SWEEP_TAPS[2]}", codes[SWEEP_TAPS[2]], [vtile], periods=2.55),
-        Run("long", decks.TOP_CODE, [vtile], periods=2.03, needed=1),
+    return [
+        Run(f"n{SWEEP_TAPS[0]}_steps{suffix}", first, levels, hold, duty=0.48, needed=4),
+        Run(f"n{SWEEP_TAPS[1]}{suffix}", codes[SWEEP_TAPS[1]], [fit.level], duty=0.52, periods=2.55),
+        Run(f"n{SWEEP_TAPS[2]}{suffix}", codes[SWEEP_TAPS[2]], [fit.level], periods=2.55),
     ]
+
+
+def glitch_lines(counts):
+    """The judged glitch figure, the sum over every tile supply run, and each supply's own count."""
+    return [f"glitches = {sum(counts.values())}",
+            "# glitches by tile supply: " + ", ".join(f"{count} at {level:g} V" for level, count in counts.items())]
+
+
+def main():
+    parser = bench_arguments()
+    if os.environ.get("SIGNOFF_HEADER") and len(sys.argv) > 1:
+        parser.error("design-only options are refused under sign-off: " + " ".join(sys.argv[1:]))
+    args = parser.parse_args()
+    context = bench_context(args)
+    vtile = round(context.vtile, 4)
+    nominal = round(cellsim.corners()[context.corner]["params"]["vtile"], 4)
+    supplies = tile_supplies(vtile, nominal)
+
+    alone = replica_basis(context, basis_jobs(vtile, supplies))
+    fits = {level: ReplicaFit(alone, level) for level in supplies}
+
+    def replica_guess(run):
+        base = run.levels[0]
+        slope = fits[base].slope if base in fits else 0.0
+        lowest = min(1 + slope * (level - base) for level in run.levels)
+        highest = max(1 + slope * (level - base) for level in run.levels)
+        measured = (run.code, base) in alone
+        scale = max(lowest, highest, 1.0) * STOP_MARGIN[measured]
+        return [edge * scale for edge in (alone[(run.code, base)] if measured else (fits[base].predicted(run.code),) * 2)]
+
+    # fastest code
+    shortest = shortest_run(vtile, strict=vtile == nominal)
+    rise, fall = replica_guess(shortest)
+    period_short, bad, (pulse, output), _ = judge(context, shortest,
+                                                  stop_time(shortest.periods, rise + REST_GUESS, fall + REST_GUESS))
+    rest = (pulse["rise"] + pulse["fall"] + output["rise"] + output["fall"]) / 2
+    glitches = dict.fromkeys([vtile] + supplies, 0)
+    glitches[vtile] += bad
+
+    runs = [run for level in supplies for run in middle_runs(fits[level], rest, "" if level == vtile else f"_{level:g}v")]
+    runs.append(longest_run(vtile, strict=vtile == nominal))
     results = {}
     for run in runs:
         rise, fall = replica_guess(run)
@@ -488,8 +579,8 @@ def main():
         stop = stop_time(run.periods, high, low)
         if len(run.levels) > 1:
             stop = relaunch_time() + len(run.levels) * run.hold + 1.2 * longest_period(high, low)
-        results[run.label], glitches, _, edges = judge(context, run, stop, run.needed)
-        bad += glitches
+        results[run.label], bad, _, edges = judge(context, run, stop)
+        glitches[run.levels[0]] += bad
         if len(run.levels) > 1:
             moved = staircase_moves(run, *edges)
             print(f"# {run.label}: the staircase moved the replica {moved[0]:.2f}/{moved[1]:.2f} taps")
@@ -499,7 +590,10 @@ def main():
 
     print(f"period_min_ns = {period_short * 1e9:.4f}")
     print(f"period_max_ns = {results['long'] * 1e9:.4f}")
-    print(f"glitches = {bad}")
+    if supplies:
+        print("\n".join(glitch_lines(glitches)))
+    else:
+        print(f"# the middle codes at {vtile:g} V run, and their glitches are counted, with the lower end of the tile supply")
 
 
 if __name__ == "__main__":

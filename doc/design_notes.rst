@@ -158,13 +158,13 @@ Mismatch over budget
    drives the converter from two ``cml_cell`` stages at 150 uA with a third as the next load. The
    line's differential slope at the crossing is 2.5 mV/ps, about half of what the old source gave,
    and on it the old converter spread by 5.0 ps at tt and 8.0 ps at ss_hot
-   (``cml2cmos_mismatch_*.sp``, 20 samples).
+   (``cml2cmos_mismatch.sp`` at each corner, 20 samples).
 
 HBT preamplifier ahead of the followers
    An npn13G2 pair (two Nx=1 per side, 100 uA, 3 kOhm, gain 5.8) now drives the followers. The lv
    pair is 6u with a six-unit tail and the pull-down is 0.6u/0.26u. ``cml2cmos.sp`` gives rise
-   delays of 105 ps at tt, 104 ps at ss_hot and 101 ps at ff_cold. ``cml2cmos_mismatch_*.sp`` (30
-   samples) gives 3.3 ps at tt, 7.5 ps at ss_hot, 2.9 ps at ff_cold and 3.6 ps at ss and -40 C,
+   delays of 105 ps at tt, 104 ps at ss_hot and 101 ps at ff_cold. ``cml2cmos_mismatch.sp`` (30
+   samples, ``--seed 1 --case samples=30``) gave 3.3 ps at tt, 7.5 ps at ss_hot, 2.9 ps at ff_cold and 3.6 ps at ss and -40 C,
    against 1.1 ps. The tt spread splits into preamplifier 1.8 ps, lv pair 1.3, mirror 1.3, output
    stage 1.0 and followers 0.8, so no single group carries it. Each converter draws 0.58 to
    0.76 mW, against 0.3 mW in the plan.
@@ -173,7 +173,7 @@ Kit HBT mismatch does not scale with Nx
    The kit draws each npn13G2 instance's area with a 10% sigma whatever its Nx, about 2.6 mV of
    Vbe per device at 25 C, so only the number of instances helps. Four Nx=1 devices per side added
    11 ps to the driving cell at tt and spread by 3.4 ps against 3.0 ps with two
-   (``cml2cmos_mismatch_tt.sp``, 20 samples), so the preamplifier keeps two.
+   (``cml2cmos_mismatch.sp`` at tt, 20 samples), so the preamplifier keeps two.
 
 Mismatch libraries with a second npn13G2
    Loading ``hbt_typ_mismatch`` ahead of the plain HBT section stopped ngspice with "Mismatch: 9
@@ -536,7 +536,7 @@ One-shot width
 Phase offsets do not exercise the sampler
    In a running loop the sampling point depends only on the loop delay modulo one tap, so offsetting
    the phase sources across a tap only moves the start-up. Stepping the replica delay in quarter
-   taps (``core_delay.sp``) is the case that moves the sample across a tap; every period stayed a
+   taps (``core.sp`` with ``--case cload=13.5f`` to ``14.5f``) is the case that moves the sample across a tap; every period stayed a
    whole number of taps.
 
 Period at code 0 and ss_hot, second attempt

@@ -25,7 +25,7 @@ decks, run with ``benches/cellsim.py``.
      - serious
      - Sense-amplifier samplers cleared while tp is low, mux legs enabled only by the new sel,
        bubble-tolerant decode, L = 6
-     - ``benches/cells/core_offset.sp``, ``core_duty.sp`` and ``core_delay.sp`` at tt with a kit
+     - ``benches/cells/core.sp`` at tt, with its duty, phase-offset and quarter-tap cases, and a kit
        inverter chain in place of the replica gave whole-tap periods and no glitch. The ``ctrl``
        bench now runs codes for n = 24, 32 and 40 and a tile-supply staircase across more than a tap
        at n = 24 with 48% and 52% phase duty, and judges each period against the replica's own delay

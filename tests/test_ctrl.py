@@ -132,6 +132,160 @@ def test_period_expectation_fails_without_an_arrival():
         allowed(rises[0], rises[2])
 
 
+# Every period of the short and long runs
+
+PULSE = {"rise": 0.2e-9, "fall": 0.2e-9}
+OUTPUT = {"rise": 0.26875e-9, "fall": 0.3e-9}
+
+
+def halves_edges(halves, start=10e-9):
+    """Rises and falls of q for a list of half periods (taps), high first."""
+    rises, falls, now = [], [], start
+    for index, taps in enumerate(halves):
+        (rises if index % 2 == 0 else falls).append(now)
+        now += taps * TAP
+    return rises, falls
+
+
+def strict_expectation(rises, falls):
+    # high halves 1.1 ns and low halves 0.6 ns of loop delay: 40 to 42 taps a period
+    replica = {edge: 0.6e-9 for edge in rises} | {edge: 0.13125e-9 for edge in falls}
+    return ctrl.period_expectation(rises, falls, replica, PULSE, OUTPUT)
+
+
+def test_strict_periods_pass_a_clean_run():
+    rises, falls = halves_edges([24, 16, 25, 16, 24, 17, 24, 16, 24])
+    ctrl.require_periods("short", [rises[1:], falls[1:]], strict_expectation(rises, falls))
+
+
+@pytest.mark.parametrize("halves, rising, falling", [
+    ([24, 16, 24, 16, 48, 32, 24, 16, 24, 16], "80.00", "64.00"),
+    ([24, 16, 24, 16, 12, 8, 24, 16, 24, 16], "20.00", "28.00"),
+])
+def test_strict_periods_fail_a_doubled_or_halved_period(halves, rising, falling):
+    rises, falls = halves_edges(halves)
+    allowed = strict_expectation(rises, falls)
+    for sequences, taps in (([rises[1:], falls[1:]], rising), ([rises[1:]], rising), ([falls[1:]], falling)):
+        with pytest.raises(measure.MeasureError, match=f"{taps} taps"):
+            ctrl.require_periods("long", sequences, allowed)
+
+
+def test_strict_periods_fail_a_missing_edge():
+    rises, falls = halves_edges([24, 16] * 5)
+    del rises[2], falls[2]
+    with pytest.raises(measure.MeasureError):
+        ctrl.require_periods("short", [rises[1:], falls[1:]], strict_expectation(rises, falls))
+    rises, falls = halves_edges([24, 16] * 5)
+    del falls[2]
+    with pytest.raises(measure.MeasureError):
+        ctrl.require_periods("short", [rises[1:], falls[1:]], strict_expectation(rises, falls))
+
+
+def test_strict_periods_fail_an_extra_edge():
+    rises, falls = halves_edges([24, 16] * 5)
+    extra = falls[2] + 4 * TAP
+    rises, falls = sorted(rises + [extra]), sorted(falls + [extra + 4 * TAP])
+    with pytest.raises(measure.MeasureError):
+        ctrl.require_periods("short", [rises[1:], falls[1:]], strict_expectation(rises, falls))
+
+
+def test_strict_periods_fail_a_double_select():
+    rises, falls = halves_edges([24, 16] * 5)
+    with pytest.raises(measure.MeasureError, match="sel"):
+        ctrl.require_periods("short", [rises[1:], falls[1:]], strict_expectation(rises, falls), unselected=1)
+
+
+def test_assess_raises_only_for_strict_runs():
+    rises, falls = halves_edges([6, 4, 24, 16, 24, 16, 48, 32, 24, 16, 24])
+    replica = {edge: 0.6e-9 for edge in rises} | {edge: 0.13125e-9 for edge in falls}
+    loose = ctrl.Run("n32", 100, [1.2], needed=4)
+    periods, bad, expected = ctrl.assess(loose, rises, falls, replica, PULSE, OUTPUT, 0)
+    # the doubled period is one rise period and two fall periods
+    assert bad == 3 and expected == [40, 41, 42]
+    assert sorted(round(period / TAP) for period in periods) == [40] * 4 + [56, 64, 80]
+    with pytest.raises(measure.MeasureError, match="80.00 taps"):
+        ctrl.assess(ctrl.shortest_run(1.2), rises, falls, replica, PULSE, OUTPUT, 0)
+    with pytest.raises(measure.MeasureError, match="80.00 taps"):
+        ctrl.assess(ctrl.longest_run(1.2), rises, falls, replica, PULSE, OUTPUT, 0)
+
+
+def test_end_of_range_runs_count_glitches_instead_of_stopping():
+    rises, falls = halves_edges([6, 4, 24, 16, 24, 16, 48, 32, 24, 16, 24])
+    replica = {edge: 0.6e-9 for edge in rises} | {edge: 0.13125e-9 for edge in falls}
+    for run in (ctrl.shortest_run(0.9, strict=False), ctrl.longest_run(0.9, strict=False)):
+        _, bad, _ = ctrl.assess(run, rises, falls, replica, PULSE, OUTPUT, 0)
+        assert bad == 3
+
+
+def test_assess_needs_its_periods():
+    rises, falls = halves_edges([6, 4, 24, 16, 24])
+    replica = {edge: 0.6e-9 for edge in rises} | {edge: 0.13125e-9 for edge in falls}
+    with pytest.raises(measure.MeasureError, match="needed"):
+        ctrl.assess(ctrl.shortest_run(1.2), rises, falls, replica, PULSE, OUTPUT, 0)
+    periods, bad, _ = ctrl.assess(ctrl.longest_run(1.2), rises, falls, replica, PULSE, OUTPUT, 0)
+    assert len(periods) == 1 and bad == 0
+
+
+# Tile supplies
+
+def test_nominal_middle_codes_run_with_the_lower_end():
+    assert ctrl.tile_supplies(1.2, 1.2) == []
+    assert ctrl.tile_supplies(0.9, 1.2) == [0.9, 1.2]
+    assert ctrl.tile_supplies(1.26, 1.2) == [1.26]
+
+
+def test_basis_jobs():
+    assert ctrl.basis_jobs(1.2, []) == [(0, 1.2, ctrl.SHORT_WINDOW), (511, 1.2, ctrl.TOP_WINDOW)]
+    alone = ctrl.basis_jobs(1.26, [1.26])
+    assert alone[0] == (0, 1.26, ctrl.SHORT_WINDOW) and alone[-1] == (511, 1.26, ctrl.TOP_WINDOW)
+    assert len(alone) == 13
+    both = ctrl.basis_jobs(0.9, [0.9, 1.2])
+    assert len(both) == 26 == len({(code, level) for code, level, _ in both})
+    for level, probe in ((0.9, 0.95), (1.2, 1.15)):
+        codes = {code for code, supply, _ in both if supply == level}
+        assert codes == {0, 511} | {1 << bit for bit in range(9)}
+        assert {code for code, supply, _ in both if supply == probe} == {0, 128}
+
+
+def test_glitch_figure_sums_every_supply():
+    for counts, total in (({0.9: 2, 1.2: 3}, 5), ({0.9: 0, 1.2: 3}, 3), ({0.9: 3, 1.2: 0}, 3)):
+        figure, detail = ctrl.glitch_lines(counts)
+        assert figure == f"glitches = {total}"
+        assert f"{counts[0.9]} at 0.9 V" in detail and f"{counts[1.2]} at 1.2 V" in detail
+    assert ctrl.glitch_lines({1.26: 1})[0] == "glitches = 1"
+
+
+def replica_alone(level, zero=0.5e-9, excess=1.25, drop=0.1):
+    """Replica-alone delays with bit b adding 10 ps times 2^b, loads that add a quarter more at the
+    top code, and a delay that falls by drop at the probe supply."""
+    probe = ctrl.probe_level(level)
+    alone = {(1 << bit, level): (zero + 10e-12 * (1 << bit),) * 2 for bit in range(9)}
+    alone[(0, level)] = (zero, zero)
+    alone[(511, level)] = (zero + excess * 5110e-12,) * 2
+    alone[(0, probe)] = (zero, zero)
+    alone[(128, probe)] = ((zero + 1280e-12) * (1 - drop),) * 2
+    return alone
+
+
+def test_replica_fit_known_answer():
+    fit = ctrl.ReplicaFit(replica_alone(1.2), 1.2)
+    assert fit.weights[0] == pytest.approx(12.5e-12) and fit.weights[8] == pytest.approx(3200e-12)
+    assert fit.predicted(3) == pytest.approx(0.5e-9 + 37.5e-12)
+    # 10% shorter 50 mV below: a slope of +2 per volt
+    assert fit.slope == pytest.approx(2.0)
+    rising = ctrl.ReplicaFit(replica_alone(0.9), 0.9)
+    assert rising.slope == pytest.approx(-2.0)
+
+
+def test_middle_runs_at_the_nominal_supply_carry_its_level():
+    fit = ctrl.ReplicaFit(replica_alone(1.2), 1.2)
+    runs = ctrl.middle_runs(fit, 0.3e-9, "_1.2v")
+    assert [run.label for run in runs] == ["n24_steps_1.2v", "n32_1.2v", "n40_1.2v"]
+    assert all(run.levels[0] == 1.2 and not run.strict for run in runs)
+    assert len(runs[0].levels) == ctrl.STAIR_STEPS and runs[0].levels[-1] < 1.2
+    assert runs[0].code < runs[1].code < runs[2].code
+
+
 def waves(signals, stop=20e-9, step=1e-12):
     """Piecewise constant waves sampled every step; signals maps a node to its (time, level) changes."""
     count = int(stop / step)
@@ -261,3 +415,79 @@ def test_loop_delays_with_no_edge_left_fail():
     waves, rises, falls = controller_waves([[3, 4], [], [5, 6], [1, 2]])
     with pytest.raises(measure.MeasureError):
         ctrl.loop_delays(waves, rises, falls, 0.6)
+
+
+# Design deck cases
+
+import cellsim  # noqa: E402
+
+CELLS = pathlib.Path(__file__).resolve().parent.parent / "benches/cells"
+CASE_DECK = "* deck\n.include corner.spice\n.param cload=13f tstart=6n\n.include case.spice\n.control\n.endc\n"
+
+
+def test_case_lines_known_answer():
+    assert cellsim.case_lines(CASE_DECK, []) == "* case\n"
+    lines = cellsim.case_lines(CASE_DECK, ["cload=27f", "tstart=7n"]).splitlines()
+    assert lines == ["* case", ".param cload=27f", ".param tstart=7n"]
+
+
+@pytest.mark.parametrize("assignment", ["cload", "cload=", "=27f", "cloud=27f", "c load=27f"])
+def test_case_lines_refuse_a_garbled_or_unknown_case(assignment):
+    with pytest.raises(SystemExit):
+        cellsim.case_lines(CASE_DECK, [assignment])
+
+
+def test_case_lines_need_the_include_and_a_seeded_deck():
+    with pytest.raises(SystemExit):
+        cellsim.case_lines(CASE_DECK.replace(".include case.spice\n", ""), ["cload=27f"])
+    with pytest.raises(SystemExit):
+        cellsim.case_lines(CASE_DECK, [], seed=3)
+    seeded = CASE_DECK.replace(".control\n", ".control\nsetseed $&seed\n")
+    assert cellsim.case_lines(seeded, [], seed=3).splitlines() == ["* case", ".param seed=3"]
+
+
+def test_design_decks_take_their_own_cases():
+    core = (CELLS / "core.sp").read_text()
+    mismatch = (CELLS / "cml2cmos_mismatch.sp").read_text()
+    assert ".param cload=40f" in cellsim.case_lines(core, ["cload=40f", "tstart=7n", "stop=22n"])
+    assert ".param samples=30" in cellsim.case_lines(mismatch, ["samples=30"], seed=1)
+    with pytest.raises(SystemExit):
+        cellsim.case_lines(core, [], seed=1)
+    with pytest.raises(SystemExit):
+        cellsim.case_lines(mismatch, ["cload=40f"], seed=1)
+
+
+def test_design_decks_name_no_kit_path():
+    for deck in CELLS.glob("*.sp"):
+        text = deck.read_text()
+        assert "/opt/pdk" not in text and "libs.tech" not in text, deck.name
+
+
+def test_corner_header_with_mismatch():
+    table = cellsim.design_corners()
+    plain = cellsim.corner_header(table["tt"])
+    assert "mos_tt\n" in plain and "_mismatch" not in plain
+    hot = cellsim.corner_header(table["ss_hot"], mismatch=True)
+    sections = [line.split()[-1] for line in hot.splitlines() if line.startswith(".lib")]
+    assert sections == ["mos_ss_mismatch", "mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", "hbt_wcs_mismatch"]
+    assert str(cellsim.MODELS) in hot and ".temp 125" in hot
+
+
+def test_slow_cold_crossing():
+    cold, hot = cellsim.design_corners()["ss_cold"], cellsim.design_corners()["ss_hot"]
+    assert cold["temp"] == -40 and hot["temp"] == 125
+    assert (cold["process"], cold["vdd"], cold["params"]["vlogic"], cold["hbt"]) == ("ss", 1.71, 1.14, "wcs")
+    assert "ss_cold" not in cellsim.corners()
+
+
+class Result:
+    def __init__(self, stdout, stderr="", returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, stderr, returncode
+
+
+def test_failed_runs():
+    assert not cellsim.failed(Result("failed_samples = 0\n", "Warning: Dynamic gmin stepping failed\n"))
+    assert cellsim.failed(Result("", " meas tc failed!\n"))
+    assert cellsim.failed(Result("", "Error: measure  tc  (WHEN) : out of interval\n"))
+    assert cellsim.failed(Result("doAnalyses: TRAN:  Timestep too small\n"))
+    assert cellsim.failed(Result("pmean = 2.9e-09\n", returncode=1))

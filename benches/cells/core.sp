@@ -1,7 +1,15 @@
-* controller core loop, three replica delays
+* controller core loop with a kit inverter chain as the replica
+* Cases run so far (cellsim --case):
+*   cload=13f, 27f and 40f with tstart=7n stop=22n
+*   cload=13.5f, 14f and 14.5f with tstart=5.2n stop=11.5n, quarter taps of replica delay
+*   duty=0.48 and 0.52, and offset in eighths of a tap, with tstart=5.5n stop=12n
 .include corner.spice
 .include cells.spice
 .param tap=62.5p offset=0 duty=0.5 cload=13f
+.param tstart=6n stop=14n
+.include case.spice
+.csparam tstart={tstart}
+.csparam stop={stop}
 .csparam vhalf={vlogic/2}
 .csparam taps={tap}
 .csparam vrail={vlogic}
@@ -79,77 +87,71 @@ vrel rel_src 0 pwl(0 0 3n 0 3.05n {vlogic} 11n {vlogic} 11.05n 0)
 xrel relaunch rel_src vddl 0 sg13g2_buf_1
 
 .control
-let tstart = 7n
-foreach cl 13f 27f 40f
-  alterparam cload=$cl
-  reset
-  tran 2p 22n 0 4p
-  echo case cload = $cl
-  * periods from every second q crossing
-  let qd = v(q) gt vhalf
-  let nq = length(qd)
-  let late = time gt tstart
-  let flips = abs(qd[1,nq-1] - qd[0,nq-2]) * late[1,nq-1]
-  let ncross = floor(mean(flips)*(nq-1) + 0.5)
-  let k = 1
-  let nper = 0
-  let psum = 0
-  let pmin = 1
-  let pmax = 0
-  let offgrid = 0
-  let glitches = 0
-  let pprev = 0
-  let hmin = 1
-  let tm1 = 0
-  let tm2 = 0
-  while k <= ncross
-    meas tran tc when v(q)=vhalf td=$&tstart cross=$&k
-    if k > 1
-      let half = tc - tm1
-      if half < hmin
-        let hmin = half
-      end
+tran 2p $&stop 0 4p
+* periods from every second q crossing
+let qd = v(q) gt vhalf
+let nq = length(qd)
+let late = time gt tstart
+let flips = abs(qd[1,nq-1] - qd[0,nq-2]) * late[1,nq-1]
+let ncross = floor(mean(flips)*(nq-1) + 0.5)
+let k = 1
+let nper = 0
+let psum = 0
+let pmin = 1
+let pmax = 0
+let offgrid = 0
+let glitches = 0
+let pprev = 0
+let hmin = 1
+let tm1 = 0
+let tm2 = 0
+while k <= ncross
+  meas tran tc when v(q)=vhalf td=$&tstart cross=$&k
+  if k > 1
+    let half = tc - tm1
+    if half < hmin
+      let hmin = half
     end
-    if k > 2
-      let per = tc - tm2
-      let ratio = per/taps
-      let err = abs(ratio - floor(ratio + 0.5))*taps
-      if err > 5e-12
-        let offgrid = offgrid + 1
-      end
-      if nper > 0
-        if abs(per - pprev) > taps/2
-          let glitches = glitches + 1
-        end
-      end
-      let pprev = per
-      let nper = nper + 1
-      let psum = psum + per
-      if per < pmin
-        let pmin = per
-      end
-      if per > pmax
-        let pmax = per
-      end
-    end
-    let tm2 = tm1
-    let tm1 = tc
-    let k = k + 1
   end
-  let pmean = psum/nper
-  let half_taps = pmean/taps/2
-  let selsum = v(sel1)+v(sel2)+v(sel3)+v(sel4)+v(sel5)+v(sel6)+v(sel7)+v(sel8)+v(sel9)+v(sel10)+v(sel11)+v(sel12)+v(sel13)+v(sel14)+v(sel15)+v(sel16)
-  let selwin = selsum * (v(tp) gt vhalf)
-  meas tran selsum_max max selwin from=$&tstart
-  let sel_peak = selsum_max/vrail
-  * block delays in the last half period
-  let tq = tm2 - 10p
-  meas tran rs_to_tp trig v(rs) val=vhalf td=$&tq cross=1 targ v(tp) val=vhalf td=$&tq rise=1
-  meas tran tp_to_sel trig v(tp) val=vhalf td=$&tq rise=1 targ selsum val=vhalf td=$&tq rise=1
-  meas tran tp_to_ck trig v(tp) val=vhalf td=$&tq rise=1 targ v(ck) val=vhalf td=$&tq rise=1
-  meas tran ck_to_q trig v(ck) val=vhalf td=$&tq rise=1 targ v(q) val=vhalf td=$&tq cross=2
-  meas tran q_to_rs trig v(q) val=vhalf td=$&tq cross=1 targ v(rs) val=vhalf td=$&tq cross=1
-  print nper pmean pmin pmax half_taps offgrid glitches hmin sel_peak
+  if k > 2
+    let per = tc - tm2
+    let ratio = per/taps
+    let err = abs(ratio - floor(ratio + 0.5))*taps
+    if err > 5e-12
+      let offgrid = offgrid + 1
+    end
+    if nper > 0
+      if abs(per - pprev) > taps/2
+        let glitches = glitches + 1
+      end
+    end
+    let pprev = per
+    let nper = nper + 1
+    let psum = psum + per
+    if per < pmin
+      let pmin = per
+    end
+    if per > pmax
+      let pmax = per
+    end
+  end
+  let tm2 = tm1
+  let tm1 = tc
+  let k = k + 1
 end
+let pmean = psum/nper
+let half_taps = pmean/taps/2
+let selsum = v(sel1)+v(sel2)+v(sel3)+v(sel4)+v(sel5)+v(sel6)+v(sel7)+v(sel8)+v(sel9)+v(sel10)+v(sel11)+v(sel12)+v(sel13)+v(sel14)+v(sel15)+v(sel16)
+let selwin = selsum * (v(tp) gt vhalf)
+meas tran selsum_max max selwin from=$&tstart
+let sel_peak = selsum_max/vrail
+* block delays in the last half period
+let tq = tm2 - 10p
+meas tran rs_to_tp trig v(rs) val=vhalf td=$&tq cross=1 targ v(tp) val=vhalf td=$&tq rise=1
+meas tran tp_to_sel trig v(tp) val=vhalf td=$&tq rise=1 targ selsum val=vhalf td=$&tq rise=1
+meas tran tp_to_ck trig v(tp) val=vhalf td=$&tq rise=1 targ v(ck) val=vhalf td=$&tq rise=1
+meas tran ck_to_q trig v(ck) val=vhalf td=$&tq rise=1 targ v(q) val=vhalf td=$&tq cross=2
+meas tran q_to_rs trig v(q) val=vhalf td=$&tq cross=1 targ v(rs) val=vhalf td=$&tq cross=1
+print nper pmean pmin pmax half_taps offgrid glitches hmin sel_peak
 .endc
 .end

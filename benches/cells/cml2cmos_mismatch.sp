@@ -1,15 +1,10 @@
-cml2cmos_mismatch_ss_hot: converter delay spread over fixed-seed mismatch samples, ss 125 C 1.71 V / 1.14 V
-* The kit's mismatch sections stand here in place of corner.spice, because ngspice cannot parse
-* npn13G2 when the plain library defines it again after the mismatch one.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs_mismatch
-.temp 125
-.param vdd=1.71 vlogic=1.14
+cml2cmos_mismatch: converter delay spread over fixed-seed mismatch samples, from cellsim --seed
+.include corner.spice
 .include cells.spice
-
+.param samples=1
+.include case.spice
+.csparam seed={seed}
+.csparam samples={samples}
 * supplies and bias
 vdda vdda 0 {vdd}
 vddl vddl 0 {vlogic}
@@ -61,9 +56,8 @@ claux laux 0 10f
 
 * samples
 * Delays are taken from each converter's own pin crossing. mc_source draws every device again
-* from the seed set before it.
+* from the seed set before it, so sample N gives the same delays in any run that reaches it.
 .control
-let samples = 30
 let count = 0
 let own_sum = 0
 let own_squares = 0
@@ -71,8 +65,8 @@ let line_sum = 0
 let line_squares = 0
 let sample = 0
 while sample < samples
-  let seed = sample + 1
-  setseed $&seed
+  let draw = seed + sample
+  setseed $&draw
   mc_source
   set value = -1
   set lvalue = -1
@@ -89,7 +83,7 @@ while sample < samples
   set value = $&delay
   set lvalue = $&ldelay
   setplot const
-  echo sample $&seed delay_ps $value with_cells_ps $lvalue
+  echo sample $&draw delay_ps $value with_cells_ps $lvalue
   if $value > 0
     if $lvalue > 0
       let count = count + 1
@@ -106,9 +100,13 @@ end
 * A sample whose operating point or transient fails is left out and counted.
 let failed_samples = samples - count
 let delay_mean_ps = own_sum / count
-let delay_sigma_ps = sqrt((own_squares - count * delay_mean_ps * delay_mean_ps) / (count - 1))
-let with_cells_mean = line_sum / count
-let with_cells_sigma_ps = sqrt((line_squares - count * with_cells_mean * with_cells_mean) / (count - 1))
-print failed_samples delay_mean_ps delay_sigma_ps with_cells_sigma_ps
+let with_cells_mean_ps = line_sum / count
+if count > 1
+  let delay_sigma_ps = sqrt((own_squares - count * delay_mean_ps * delay_mean_ps) / (count - 1))
+  let with_cells_sigma_ps = sqrt((line_squares - count * with_cells_mean_ps * with_cells_mean_ps) / (count - 1))
+  print failed_samples delay_mean_ps delay_sigma_ps with_cells_mean_ps with_cells_sigma_ps
+else
+  print failed_samples delay_mean_ps with_cells_mean_ps
+end
 .endc
 .end

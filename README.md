@@ -126,7 +126,7 @@ benches run with `make line`, `make ctrl`, `make model` (each with `CORNER=ss_ho
 | `rtl/` | the logic in SystemVerilog: sequencer, synchronisers, registers, watchdog and replica-code search |
 | `model/` | the sampled model of the DLL and the period synthesis, with its search and jitter estimate |
 | `benches/` | the sign-off benches `line`, `ctrl`, `model` (`model_fit.py`), `loop` and `logic`, the `dll` bench, the logic's d_cosim instance (`cosim.py`), their measurements, and the behavioural blocks used to close the loop first |
-| `benches/cells/` | design decks for single blocks, run with `python3 benches/cellsim.py DECK --corner tt` |
+| `benches/cells/` | design decks for single blocks, run with `python3 benches/cellsim.py DECK --corner tt [--case NAME=VALUE ...] [--seed N]` |
 | `tests/` | the project's tests, the logic's cocotb cases and the planted faults |
 | `doc/` | design notes, the design review table, the logic and the model, and the device tables |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
