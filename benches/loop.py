@@ -26,29 +26,32 @@ SEARCH_STOP = model_bench.SEARCH_STOP
 
 # schedule of the closed-loop run (s)
 # The run starts from the IP's operating point with the bias held at a bias-only run's values and
-# the logic in reset. The divider's first regular edges come 6.8, 14.8 and 22.8 ns in; the logic
-# leaves reset, writes its registers and lets the preset go on the third of them.
+# the logic in reset. The divider's regular edges come 6.8 ns in and every 8 ns after; the logic
+# leaves reset, writes its registers and lets the preset go on the third of them (23 ns), or on
+# the fourth (31 ns) where the divider gives no start-up pulse before its first edge (ss_hot).
 RELEASE = 23e-9
-# The start error is a charge on the filter after the release, from a bench current source, so
-# the IP and its preset stay as they are. It flows over CHARGE_TIME from CHARGE_START.
-CHARGE_START = RELEASE + 1e-9
+# The start error is a charge on the filter after the latest release, from a bench current source,
+# so the IP and its preset stay as they are.
+CHARGE_START = 32e-9
 CHARGE_TIME = 1e-9
-START_ERROR = {"ss_hot": -150e-12}
+# At ss_hot the pump takes back about a third of the charge while the line follows it late: a
+# charge worth -150 ps on the line sweep peaked at -99.8 ps, so it is sized for -180 ps there.
+START_ERROR = {"ss_hot": -180e-12}
 DEFAULT_START_ERROR = 150e-12
 LEAST_START_ERROR = 100e-12
 # The line follows the charge three to twelve cycles late, so the largest error in this many
 # reference cycles after the charge is the start of acquisition.
 START_CYCLES = 16
-# The phase step comes after the logic has declared lock (about 79 ns at tt): the lock detector
-# flags it for a cycle, which before lock would restart the logic's count of clean samples.
-STEP = RELEASE + 78e-9
+# The phase step comes after the logic has declared lock (79 ns at tt and ss_hot): the lock
+# detector flags it for a cycle, which before lock would restart the logic's count of clean samples.
+STEP = 104e-9
 # A 100 ps step leaves a tail of beta * 100 ps, 10 ps at tt.
 PHASE_STEP = 100e-12
 STEP_CYCLES = 25
-# tile_en follows run by five logic cycles (the output's activity through clk_pre), about 127 ns
-# at tt; the power window needs it, and the droop follows the power window.
+# tile_en follows run by five logic cycles (the output's activity through clk_pre), about 127 ns;
+# the power window needs it, and the droop follows the power window.
 POWER_TIME = 8e-9
-DROOP = 167e-9
+DROOP = 155e-9
 POWER_WINDOW = (DROOP - POWER_TIME, DROOP)
 STOP = DROOP + 20e-9
 
@@ -487,7 +490,7 @@ def compare_with_model(context, waves, params):
     beta, residual = fit_beta(params, tail)
     peak = max(tail)
 
-    # the whole model from the largest error before the droop, which the start charge gave
+    # the whole model from the largest error before the step, which the start charge gave
     begin = max((i for i, (when, _) in enumerate(after) if when < STEP), key=lambda i: abs(after[i][1]))
     compared = after[begin:index + 1 + STEP_CYCLES]
     model = model_dll.response(params, compared[0][1], len(compared), {index - begin: PHASE_STEP})

@@ -22,17 +22,14 @@ from model import search as model_search  # noqa: E402
 TARGET = 4e-9
 VTILE = 1.2
 
-# line sweep: one run, the control stepped through four levels (s, V)
-# ngspice finds no operating point for the swing replica, so the run starts from zero with uic and
-# the first level is held while the line, the swing loop and the tails come up (about 30 ns at tt,
-# where vpl slews down from the rail). The swing loop rings for about 10 ns after each step, so a
-# 0.15 V step is given 16 ns, and the levels that the fit uses must have settled to 0.4%.
-# The settled control moves from about 0.5 V at ff_cold to above 0.9 V at ss_hot, where 0.9 V still
-# gives 1.02 ns.
+# line sweep: one operating point and transient at each control level (s, V)
+# A line started from its operating point is within 0.1% of its delay after about 6 ns, so each
+# level runs 10 ns, and a level that the fit uses must not move by more than 0.4% between two
+# launches 1.25 ns apart. The settled control moves from about 0.5 V at ff_cold to about 0.8 V at
+# ss_hot, where 0.9 V gives 0.87 ns.
+# 1.05 V reaches the line that the loop bench's ss_hot start error needs (0.82 ns)
 LEVELS = [0.45, 0.6, 0.75, 0.9, 1.05]
-FIRST_LEVEL_TIME = 36e-9
-LEVEL_TIME = 16e-9
-RAMP = 0.5e-9
+LEVEL_TIME = 10e-9
 # windows before the end of each level
 WINDOW = (3.5e-9, 0.5e-9)
 LAUNCH_EARLY = (4e-9, 2.75e-9)
@@ -47,28 +44,20 @@ TAIL_DRAIN = 1.0
 # feedback clock late by these errors (s); a late feedback is a slow line
 PFD_ERRORS = [20e-12, -20e-12]
 PFD_ENABLE = 1.2e-9
+SWEEP_TAPS = (0, 4, 8, 12, 16)
 
 
-def level_ends():
-    return [FIRST_LEVEL_TIME + index * LEVEL_TIME for index in range(len(LEVELS))]
-
-
-def line_sweep_deck(bias, levels):
-    """Line and converters on the V-to-I, vctl stepped, fed from the settled bias's vbn."""
+def line_deck(bias, control, stop):
+    """Line and converters on the V-to-I, fed from the settled bias's vbn, with the control from a source."""
     taps = " ".join(f"p{k}p p{k}n" for k in range(17))
-    ends = level_ends()
-    stop = ends[-1]
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, stop, delay=0.2e-9)
-    control = [(0.0, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        control += [(ends[index - 1], levels[index - 1]), (ends[index - 1] + RAMP, level)]
     lines = [
         decks.supplies(),
         decks.driven_clock("ref", "ref_in", reference),
         f"vbn vbn 0 {bias['vbn']:.6g}",
         "xin ref_in xp xn vbn vdda vddl 0 cmos2cml",
         f"xline xp xn {taps} vtail vpl vdda 0 cml_line",
-        "vctl vctl 0 pwl(" + " ".join(f"{time * 1e9:.3f}n {level:.4f}" for time, level in control) + ")",
+        f"vctl vctl 0 {control}",
         "xvtoi vctl vtail vbn vdda 0 vtoi",
 
         # one line tail unit on a fixed drain
@@ -78,6 +67,84 @@ def line_sweep_deck(bias, levels):
     lines += [f"xconv{k} p{k}p p{k}n p{k}c p{k}a vbn vdda vddl 0 cml2cmos" for k in range(17)]
     lines += [f"xload{k} p{k}l p{k}c vddl 0 sg13g2_inv_2" for k in range(17)]
     return "\n".join(lines)
+
+
+# The line decks use Sparse, not KLU: with KLU the line's operating point at ff_cold ends in NaN
+# after about 80 s, while Sparse finds it in 5 s. Sparse takes 1.5 times as long a simulated ns and
+# gives the same delays to 0.01 ps at tt.
+LINE_OPTIONS = ".options method=trap reltol=2e-3 trtol=10 abstol=1e-10 vntol=1e-5"
+
+
+def line_vectors():
+    return [f"v(p{k}{side})" for k in SWEEP_TAPS for side in "pn"] + ["i(vtailsense)", "v(vtail)", "v(vpl)"]
+
+
+def line_sweep_deck(bias, levels):
+    """One transient from the operating point at each control level, each written to its own file."""
+    vectors = line_vectors()
+    lines = [
+        line_deck(bias, f"dc {levels[0]:.4f}", LEVEL_TIME),
+        LINE_OPTIONS,
+        ".control",
+        f"save {' '.join(vectors)}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+    ]
+    for index, level in enumerate(levels):
+        lines += [
+            f"alter vctl dc={level:.4f}",
+            f"tran 5p {LEVEL_TIME * 1e9:.1f}n 0 10p",
+            f"wrdata line_sweep_{index}.txt {' '.join(vectors)}",
+            "destroy all",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def tap_edges(waves):
+    time = waves["time"]
+    return [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0)
+            for k in SWEEP_TAPS]
+
+
+def line_sweep(context, bias):
+    """(points, P0's crossings in the window by level), with a point at each control level of
+    (vctl, line delay, tail current, vtail, vpl, CML high, CML low, drift)."""
+    levels = LEVELS
+    for index in range(len(levels)):
+        (context.folder / f"line_sweep_{index}.txt").unlink(missing_ok=True)
+    context.run("line_sweep", line_sweep_deck(bias, levels))
+
+    points, launches = [], {}
+    finish = LEVEL_TIME
+    start, end = finish - WINDOW[0], finish - WINDOW[1]
+    for index, level in enumerate(levels):
+        path = context.folder / f"line_sweep_{index}.txt"
+        if not path.exists():
+            raise measure.MeasureError(f"the line sweep wrote no waves at vctl {level:.3f} V")
+        waves = measure.read_wrdata(path)
+        time = waves["time"]
+        edges = tap_edges(waves)
+        early = measure.chain_delay(edges, finish - LAUNCH_EARLY[0], finish - LAUNCH_EARLY[1], 0.6e-9)
+        late = measure.chain_delay(edges, finish - LAUNCH_LATE[0], finish - LAUNCH_LATE[1], 0.6e-9)
+        inside = [value for when, value in zip(time, waves["v(p8p)"]) if start <= when <= end]
+        launches[level] = [edge for edge in edges[0] if start <= edge <= end]
+        points.append((
+            level,
+            (early + late) / 2,
+            -measure.time_mean(time, waves["i(vtailsense)"], start, end),
+            measure.time_mean(time, waves["v(vtail)"], start, end),
+            measure.time_mean(time, waves["v(vpl)"], start, end),
+            max(inside),
+            min(inside),
+            (late - early) / late,
+        ))
+        print(f"# vctl {level:.3f} V: line {points[-1][1] * 1e12:.1f} ps ({early * 1e12:.1f} then {late * 1e12:.1f}), "
+              f"tail {points[-1][2] * 1e6:.1f} uA")
+    if min(point[2] for point in points) <= 0:
+        raise measure.MeasureError("no tail current at some control level")
+    return points, launches
 
 
 def pump_deck(bias, vctl):
@@ -109,6 +176,7 @@ def pump_deck(bias, vctl):
 
 def pump_charge(context, bias, vctl):
     """Held pump currents (A), and the PFD and pump charge as a gain (A) and an offset (C a cycle)."""
+    (context.folder / "pump.txt").unlink(missing_ok=True)
     context.run("pump", pump_deck(bias, vctl))
     waves = context.waves("pump")
     time = waves["time"]
@@ -131,90 +199,102 @@ def pump_charge(context, bias, vctl):
     return {"up": up, "down": down, "gain": gain, "offset": (charge[error] + charge[-error]) / 2}
 
 
-def line_sweep_control(vectors, stop):
-    lines = [
-        ".options klu method=trap reltol=2e-3 trtol=10 abstol=1e-10 vntol=1e-5",
+# line step response: a small control step up and one down at the settled control
+# The steps are made a fixed time after P0's crossing, where the pump's charge lands in the loop
+# (converter, PFD and pump), so cycle 0 is the wavefront that has just left P0. At ss_hot the line
+# still drifts by 0.5 ps/ns 6 ns after its operating point and follows a step for 15 cycles or
+# more, so the first step waits 14 ns and each is held 24 ns. An up and a down step together also
+# cancel a drift that is left.
+STEP_SIZE = 20e-3
+STEP_COUNT = 2
+STEP_FIRST = 14e-9
+STEP_HOLD = 24e-9
+STEP_RAMP = 50e-12
+STEP_AFTER_P0 = 0.2e-9
+RESPONSE_CYCLES = 20
+# the line must be within this fraction of its settled change in the last cycle carried
+RESPONSE_SETTLED = 0.05
+
+
+def step_times(p0_phase):
+    """Start of each control step's ramp (s) and its sign, for P0 crossing at p0_phase within the period."""
+    period = decks.REFERENCE_PERIOD
+    first = round(STEP_FIRST / period) * period + p0_phase + STEP_AFTER_P0
+    return [(first + index * STEP_HOLD, 1 if index % 2 == 0 else -1) for index in range(STEP_COUNT)]
+
+
+def line_step_deck(bias, vctl, steps):
+    low, high = vctl - STEP_SIZE / 2, vctl + STEP_SIZE / 2
+    control = [(0.0, low)]
+    for when, sign in steps:
+        before, after = (low, high) if sign > 0 else (high, low)
+        control += [(when, before), (when + STEP_RAMP, after)]
+    stop = steps[-1][0] + STEP_HOLD
+    source = "pwl(" + " ".join(f"{time * 1e9:.4f}n {level:.5f}" for time, level in control) + ")"
+    vectors = " ".join(line_vectors()[:2 * len(SWEEP_TAPS)])
+    return "\n".join([
+        line_deck(bias, source, stop),
+        LINE_OPTIONS,
         ".control",
-        f"save {' '.join(vectors)}",
-        f"tran 5p {stop * 1e9:.1f}n 0 10p uic",
+        f"save {vectors}",
+        f"tran 5p {stop * 1e9:.3f}n 0 10p",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"wrdata line_sweep.txt {' '.join(vectors)}",
+        f"wrdata line_step.txt {vectors}",
         ".endc",
-    ]
-    return "\n".join(lines)
+    ])
 
 
-def line_sweep(context, bias):
-    """(vctl, line delay, tail current, vtail, vpl, CML high, CML low, drift) at each control level."""
-    levels = LEVELS
-    taps = [0, 4, 8, 12, 16]
-    vectors = [f"v(p{k}{side})" for k in taps for side in "pn"]
-    vectors += ["i(vtailsense)", "v(vtail)", "v(vpl)"]
-    stop = level_ends()[-1]
-    context.run("line_sweep", line_sweep_deck(bias, levels) + "\n" + line_sweep_control(vectors, stop))
-    waves = context.waves("line_sweep")
+def line_step(context, bias, vctl, p0_phase):
+    """The line's step response at vctl, per reference cycle, and the line's slope there (s/V)."""
+    steps = step_times(p0_phase)
+    (context.folder / "line_step.txt").unlink(missing_ok=True)
+    context.run("line_step", line_step_deck(bias, vctl, steps))
+    response, change = line_step_response(context.waves("line_step"), steps)
+    slope = -change / STEP_SIZE
+    print(f"# line step response at vctl {vctl:.4f} V, {STEP_SIZE * 1e3:.0f} mV steps, by cycle: "
+          + " ".join(f"{value:.3f}" for value in response))
+    print(f"# line slope from the steps {slope * 1e9:.4f} ns/V")
+    return response, slope
+
+
+def line_step_response(waves, steps):
+    """(Line delay after each control step, one value a reference cycle, as a fraction of the
+    steps' settled change; the mean settled change for an upward step (s)).
+
+    Cycle k is the wavefront launched k periods after the last one to leave P0 before the step.
+    The settled change is taken over the last three wavefronts that reach P16 before the next step
+    or the end of the run."""
     time = waves["time"]
-    edges = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0) for k in taps]
-
-    points = []
-    for level, finish in zip(levels, level_ends()):
-        start, end = finish - WINDOW[0], finish - WINDOW[1]
-        early = measure.chain_delay(edges, finish - LAUNCH_EARLY[0], finish - LAUNCH_EARLY[1], 0.6e-9)
-        late = measure.chain_delay(edges, finish - LAUNCH_LATE[0], finish - LAUNCH_LATE[1], 0.6e-9)
-        inside = [value for when, value in zip(time, waves["v(p8p)"]) if start <= when <= end]
-        points.append((
-            level,
-            (early + late) / 2,
-            -measure.time_mean(time, waves["i(vtailsense)"], start, end),
-            measure.time_mean(time, waves["v(vtail)"], start, end),
-            measure.time_mean(time, waves["v(vpl)"], start, end),
-            max(inside),
-            min(inside),
-            (late - early) / late,
-        ))
-        print(f"# vctl {level:.3f} V: line {points[-1][1] * 1e12:.1f} ps ({early * 1e12:.1f} then {late * 1e12:.1f}), "
-              f"tail {points[-1][2] * 1e6:.1f} uA")
-    if min(point[2] for point in points) <= 0:
-        raise measure.MeasureError("no tail current at some control level")
-    return points
-
-
-# line step response: cycles after a control step that the model carries
-RESPONSE_CYCLES = 12
-
-
-def line_step_response(waves):
-    """Line delay after the control steps of the sweep, one value a reference cycle, as a fraction of
-    the steps' settled change.
-
-    Cycle k is the wavefront launched k periods after the first one that leaves P0 during the
-    control's ramp, which is where a pump correction meets the line in the loop."""
-    time = waves["time"]
-    edges = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0)
-             for k in (0, 4, 8, 12, 16)]
+    edges = tap_edges(waves)
     p0 = edges[0]
+    period = decks.REFERENCE_PERIOD
 
     def delay(launch):
         # followed through the taps, so a slow line is not paired with the next wavefront
         return measure.chain_delay(edges, launch, launch, 0.6e-9)
 
-    # Each step is weighted by its settled change, so a step near the end of the range, where the
-    # line hardly moves, does not blow up its fractions.
+    ends = [when for when, _ in steps[1:]] + [time[-1]]
     moves, changes = [], []
-    for step, following in zip(level_ends(), level_ends()[1:]):
-        before = [delay(edge) for edge in p0 if step - 3.5e-9 < edge < step]
-        after = [edge for edge in p0 if step <= edge < following - 1e-9]
-        if len(before) < 3 or len(after) < RESPONSE_CYCLES + 3:
-            raise measure.MeasureError(f"too few wavefronts around the control step at {step * 1e9:.1f} ns")
-        start = measure.mean(before)
+    for (step, sign), following in zip(steps, ends):
+        before = [edge for edge in p0 if edge < step]
+        after = [edge for edge in p0 if edge >= before[-1] and edge + 1.5 * period < following] if before else []
+        if len(before) < 4 or len(after) < RESPONSE_CYCLES + 3:
+            raise measure.MeasureError(f"too few wavefronts around the control step at {step * 1e9:.2f} ns")
+        start = measure.mean([delay(edge) for edge in before[-4:-1]])
         end = measure.mean([delay(edge) for edge in after[-3:]])
-        moves.append([delay(edge) - start for edge in after[:RESPONSE_CYCLES]])
-        changes.append(end - start)
-    response = tuple(sum(values) / sum(changes) for values in zip(*moves))
-    print("# line step response by cycle: " + " ".join(f"{value:.2f}" for value in response))
-    return response
+        moves.append([sign * (delay(edge) - start) for edge in after[:RESPONSE_CYCLES]])
+        changes.append(sign * (end - start))
+    total = sum(changes)
+    if total >= 0 or any(change >= 0 for change in changes):
+        raise measure.MeasureError("a control step moved the line the wrong way or not at all ("
+                                   + ", ".join(f"{change * 1e12:+.2f}" for change in changes) + " ps)")
+    response = tuple(sum(values) / total for values in zip(*moves))
+    if abs(response[-1] - 1) > RESPONSE_SETTLED:
+        raise measure.MeasureError(f"the line is at {response[-1]:.3f} of its settled change {RESPONSE_CYCLES} "
+                                   "cycles after a control step, so the response is longer than the model carries")
+    return response, total / len(changes)
 
 
 def replica_codes():
@@ -225,8 +305,25 @@ def replica_codes():
     return coarse, fine
 
 
-# Q's high time in the replica sweep: the top codes' delay reaches about 4.4 ns at ss_hot.
-REPLICA_HIGH = 6e-9
+# Q's high time in the replica sweep, per code: 1 ns and 12 ps a code. The slowest corner, ss_hot,
+# takes 2.0 ns at code 120 and 5.6 ns at code 504, so every code keeps 0.4 ns or more to spare.
+# The replica's fall delay depends on how long Q was high before it (at tt code 88 falls in 955 ps
+# after 1.9 ns high, 983 ps after 6 ns and 986 ps after 8 ns), so this window is part of the
+# measured rise less fall. The rise does not move.
+REPLICA_BASE = 1e-9
+REPLICA_PER_CODE = 12e-12
+Q_RISE = 0.2e-9
+
+
+def replica_high(code):
+    return REPLICA_BASE + REPLICA_PER_CODE * code
+
+
+def replica_drive(code, vlogic):
+    """Breakpoints (s, V) of Q for one code: a rise, the high time, a fall."""
+    high = replica_high(code)
+    edge = decks.EDGE
+    return [(0.0, 0.0), (Q_RISE, 0.0), (Q_RISE + edge, vlogic), (Q_RISE + high, vlogic), (Q_RISE + high + edge, 0.0)]
 
 
 def replica_sweep(context, codes, vtile, name="replica"):
@@ -237,7 +334,7 @@ def replica_sweep(context, codes, vtile, name="replica"):
     lines = [
         decks.supplies(vtile),
         decks.code_sources(0),
-        decks.driven_clock("in", "q", [(0.2e-9, 0), (0.23e-9, 1), (REPLICA_HIGH + 0.2e-9, 1), (REPLICA_HIGH + 0.23e-9, 0)]),
+        decks.driven_clock("in", "q", [(time, 1 if level else 0) for time, level in replica_drive(codes[0], 1.0)]),
         f"xreplica q {bits} rt vtile vddl 0 replica",
         "xshift rt rs vtile vddl 0 level_shift",
         "xload rsl rs vddl 0 sg13g2_inv_1",
@@ -245,9 +342,11 @@ def replica_sweep(context, codes, vtile, name="replica"):
         ".control",
     ]
     for code in codes:
+        drive = " ".join(f"{time:.4e} {level:.4g}" for time, level in replica_drive(code, context.vlogic))
         lines += [f"alter vcode{bit} dc={context.vlogic * ((code >> bit) & 1)}" for bit in range(decks.CODE_BITS)]
         lines += [
-            f"tran 5p {2 * REPLICA_HIGH * 1e9 + 0.4:.1f}n 0 20p",
+            f"alter @vin[pwl] = [ {drive} ]",
+            f"tran 5p {(2 * replica_high(code) + 2 * Q_RISE) * 1e9:.2f}n 0 20p",
             f"meas tran rise_{code} trig v(q) val={half} rise=1 targ v(rs) val={half} rise=1",
             f"meas tran fall_{code} trig v(q) val={half} fall=1 targ v(rs) val={half} fall=1",
         ]
@@ -255,6 +354,10 @@ def replica_sweep(context, codes, vtile, name="replica"):
     output = context.run(name, "\n".join(lines))
     names = [f"{edge}_{code}" for code in codes for edge in ("rise", "fall")]
     values = parse_figures(output, names)
+    for code in codes:
+        if max(values[f"rise_{code}"], values[f"fall_{code}"]) > replica_high(code):
+            raise measure.MeasureError(f"code {code}: the replica's delay outlasts Q's {replica_high(code) * 1e9:.2f} ns "
+                                       "high time in the sweep")
     return {code: (values[f"rise_{code}"], values[f"fall_{code}"]) for code in codes}
 
 
@@ -395,9 +498,20 @@ def at(points, column, vctl):
     return model_params.interpolate(sorted((point[0], point[column]) for point in points), vctl)
 
 
-def fit(points, c_f, pumps, period_params, line_response=()):
-    """Model parameters at this corner: the DLL from the block runs, the period synthesis as fitted."""
-    vctl, k_line = lock_point(points)
+def pump_offset(k_line, pumps, c_f):
+    """Line delay step (s) a cycle from the pumps' net charge at zero error.
+
+    A charge into vctl raises the tail current and shortens the line, so it is a negative step."""
+    return -k_line * pumps["offset"] / c_f
+
+
+def fit(points, c_f, pumps, period_params, line_response=(), k_line=None):
+    """Model parameters at this corner: the DLL from the block runs, the period synthesis as fitted.
+
+    k_line is the line's slope from the small steps at the settled control, and the slope of the
+    sweep's quadratic stands in without it."""
+    vctl, sweep_slope = lock_point(points)
+    k_line = k_line or sweep_slope
     return dataclasses.replace(
         period_params,
         line_response=tuple(line_response),
@@ -407,8 +521,21 @@ def fit(points, c_f, pumps, period_params, line_response=()):
         c_f=c_f,
         vctl_lock=vctl,
         line=tuple((point[0], point[1]) for point in points),
-        pump_offset=k_line * pumps["offset"] / c_f,
+        pump_offset=pump_offset(k_line, pumps, c_f),
     )
+
+
+def bandwidth(params):
+    """-3 dB bandwidth (Hz) of the model's closed loop with the line's step response, with its
+    peaking and the first-order figure printed beside it."""
+    try:
+        closed, peaking = model_params.closed_loop(params.beta, params.line_response, params.f_ref)
+    except ValueError as error:
+        raise measure.MeasureError(f"no closed-loop bandwidth: {error}") from None
+    first = model_params.first_order_bandwidth(params.beta, params.f_ref)
+    print(f"# bandwidth {closed / 1e6:.2f} MHz with the line's step response, {peaking:.2f} dB peaking; "
+          f"{first / 1e6:.2f} MHz for a line that follows at once (beta {params.beta:.4f})")
+    return closed
 
 
 def fit_period(params, replica, skew, launches, output):
@@ -508,13 +635,18 @@ def fit_aperture(params, halves):
 
 
 def dll_blocks(context, bias):
-    """Line sweep, pump and filter at this corner: (points, vctl at a 1 ns line, K_line, pumps, C_F)."""
-    points = line_sweep(context, bias)
-    vctl, k_line = lock_point(points)
+    """Line sweep, line steps, pump and filter at this corner: (points, vctl at a 1 ns line, K_line
+    from the steps, pumps, C_F, line step response)."""
+    points, launches = line_sweep(context, bias)
+    vctl, sweep_slope = lock_point(points)
+    nearest = min(launches, key=lambda level: abs(level - vctl))
+    p0_phase = measure.mean([edge % decks.REFERENCE_PERIOD for edge in launches[nearest]])
+    response, k_line = line_step(context, bias, vctl, p0_phase)
     pumps = pump_charge(context, bias, vctl)
     c_f = filter_capacitance(context, vctl)
 
-    print(f"# K_line {k_line * 1e9:.4f} ns/V at vctl {vctl:.4f} V")
+    print(f"# K_line {k_line * 1e9:.4f} ns/V at vctl {vctl:.4f} V from the steps, "
+          f"{sweep_slope * 1e9:.4f} ns/V from the sweep's quadratic")
     held = (pumps["up"] + pumps["down"]) / 2
     print(f"# Icp {pumps['up'] * 1e6:.2f} uA up and {pumps['down'] * 1e6:.2f} uA down held, "
           f"{pumps['gain'] * 1e6:.2f} uA from PFD and pump pulses (PFD gain {pumps['gain'] / held:.3f})")
@@ -522,9 +654,10 @@ def dll_blocks(context, bias):
           f"tail {at(points, 2, vctl) * 1e6:.1f} uA")
     print(f"# C_F {c_f * 1e12:.4f} pF")
     beta = k_line * pumps["gain"] / c_f
-    offset = k_line * pumps["offset"] / c_f
-    print(f"# beta {beta:.4f}, pump offset {offset * 1e12:.3f} ps a cycle (static error {offset / beta * 1e12:.2f} ps)")
-    return points, vctl, k_line, pumps, c_f
+    offset = pump_offset(k_line, pumps, c_f)
+    print(f"# beta {beta:.4f} from the blocks, pump offset {offset * 1e12:+.3f} ps a cycle "
+          f"(static error {offset / beta * 1e12:+.2f} ps, positive when P16 is late)")
+    return points, vctl, k_line, pumps, c_f, response
 
 
 def blocks(context, bias, vtile):
@@ -542,10 +675,10 @@ def main():
 
     # blocks at this corner
     bias = settled_bias(context)
-    (points, vctl, k_line, pumps, c_f), (period_params, (edges0, launch0, output0), runs) = \
+    (points, _, k_line, pumps, c_f, response), (period_params, (edges0, launch0, output0), runs) = \
         blocks(context, bias, VTILE)
-    print(f"bw_mhz = {model_params.bandwidth(k_line * pumps['gain'] / c_f) / 1e6:.3f}")
-    params = fit(points, c_f, pumps, period_params, line_step_response(context.waves("line_sweep")))
+    params = fit(points, c_f, pumps, period_params, response, k_line)
+    print(f"bw_mhz = {bandwidth(params) / 1e6:.3f}")
     (context.folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1))
 
     measured0 = measure.mean(ctrl.settled_periods(edges0, ctrl.relaunch_time(SEARCH_CLOCK)))
@@ -567,8 +700,8 @@ def main():
 
     # jitter
     cml = {name: at(points, column, params.vctl_lock) for name, column in
-           (("vtail", 3), ("vpl", 4), ("high", 5), ("low", 6))}
-    print(f"jitter_ps = {jitter.estimate(context, bias, cml, VTILE) * 1e12:.3f}")
+           (("vtail", 3), ("vpl", 4))}
+    print(f"jitter_ps = {jitter.estimate(context, bias, params.vctl_lock, cml, VTILE) * 1e12:.3f}")
 
 
 def at_slope(points, column, vctl):

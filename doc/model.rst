@@ -14,8 +14,9 @@ Modules
 Module             Contents
 =================  ==================================================================================
 ``params``         ``Params``: the grid (``tap``, ``lead``), the loop (``beta``, ``k_line``, ``icp``,
-                   ``c_f``, ``pump_offset``, ``preset_error``, clamps), the output path (``d_o``, the
-                   replica table ``d_s(code, v_tile)``), and ``bandwidth(beta)``
+                   ``c_f``, ``pump_offset``, ``line_response``, ``preset_error``, clamps), the output
+                   path (``d_o``, the replica table ``d_s(code, v_tile)``), and the loop's
+                   ``closed_loop(beta, line_response)`` and ``first_order_bandwidth(beta)``
 ``dll``            ``Dll``: one reference cycle per ``cycle(enabled)``, ``preset()``,
                    ``force_delay()``, and the lock detector's ``slow`` and ``fast``
 ``period``         ``period(params, code, v_tile)`` and ``Synth.half_period(level)``
@@ -29,14 +30,16 @@ DLL loop
 --------
 
 Each reference cycle the PFD compares P16 with the next P0 and the pump moves the filter, so the
-line's error (delay less 1 ns) follows
+line's error (delay less 1 ns, positive when P16 is late) follows
 
    e[k+1] = (1 - beta) e[k] + offset,    beta = K_line Icp / C_F
 
 where K_line is the line's delay slope against vctl at the settled control, Icp the charge that the
 PFD and pump deliver per second of error, and C_F the filter capacitor. The offset is the delay step
-that the pump's net charge at zero error gives, so the static error is offset / beta. beta moves
-with the control as the line's slope does, and the model scales it by the measured delay curve.
+that the pump's net charge at zero error gives, so the static error is offset / beta. A net charge
+into vctl raises the tail current and shortens the line, so it gives a negative offset and P16
+settles early. beta moves with the control as the line's slope does, and the model scales it by the
+measured delay curve.
 
 The preset puts the line at 1 ns plus ``preset_error``. The line is clamped to ``clamp_min`` and
 ``clamp_max``. When the PFD is enabled with the line shorter than ``enable_open``, P16(k) has passed
@@ -44,25 +47,47 @@ before the PFD opens and P0(k+1) pairs with P16(k+1), so the loop runs to the fa
 there. ``slow`` and ``fast`` are set when the error is more than two taps either way, as the lock
 detector flags them.
 
-The closed-loop bandwidth follows from beta as bw = -ln(1 - beta) f_ref / (2 pi). For example
-beta = 0.118 gives 20.0 MHz, and the 15 to 25 MHz window is beta = 0.090 to 0.145.
-
 The transistor line does not follow the control at once. After a step of vctl the V-to-I and the
-swing replica's loop take three to five reference cycles to move the delay, and at ff_cold it
-overshoots by about 30% before it settles. The bench measures this step response per reference
-cycle from the control steps of its line sweep (``line_response``), and a correction made in cycle
-j then reaches the line as h[k - j] of itself in cycle k:
+swing replica's loop take three to five reference cycles to move most of the delay (ten at ss_hot),
+and the bench measures this step response h per reference cycle (``line_response``). A correction made in cycle j reaches
+the line as h[k - j] of itself in cycle k, and h is 1 past its last measured cycle:
 
    e[k+1] = e[0] + sum over j of (-beta e[j] + offset) h[k - j]
 
-With an empty ``line_response`` this is the first-order recursion above. The loop bench compares
-the two on a 100 ps reference phase step. It takes the per-cycle factor by which each error tail
-decays after its peak as 1 - beta (for a first-order loop that is exactly beta), and prints
-model_err_pct from the two. In a loop bench run by hand at tt the model's tail decays by 0.839 a
-cycle and the transistors' by 0.807 (beta 0.162 against 0.193, model_err_pct 16.2).
-``doc/plots/lock_transient.png`` shows both error sequences from that run, written by
-``make model-runs`` (``tools/model_runs.py``), which also runs a cold start, the calibration at
-three tile supplies and a 20 us run with a rippling tile supply on the model.
+With an empty ``line_response`` this is the first-order recursion above.
+
+Bandwidth
+~~~~~~~~~
+
+The bandwidth is the -3 dB point of the closed loop from a change of the reference period to the
+line's delay. With G(z) the line's impulse response (the differences of h),
+
+   H(z) = beta z^-1 G(z) / (1 - z^-1 + beta z^-1 G(z))
+
+and ``params.closed_loop(beta, line_response)`` returns the lowest frequency at which the gain
+``abs(H(e^jw))`` falls below 1/sqrt(2), with the gain's peaking in dB. It fails for an unstable loop. For a line that
+follows at once this is the familiar bw = -ln(1 - beta) f_ref / (2 pi) within 0.5%
+(``first_order_bandwidth``), so beta = 0.118 gives 20.0 MHz. A late line raises the -3 dB point,
+because corrections already made keep arriving while the loop corrects again. The peaking stays
+near 0 dB until the line's delay reaches about 1 / (2 beta) cycles. The bench prints the first-order
+figure beside bw_mhz.
+
+Comparison with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench steps the reference phase by 100 ps after lock and records the transistors' error
+for 25 cycles. It then finds the beta at which the model's recursion, with the line's measured step
+response, follows that tail best in the least-squares sense, and compares it with beta from the
+blocks:
+
+   model_err_pct = 100 abs(beta_blocks - beta_fitted) / beta_fitted
+
+The first cycle after the step is left out of the fit, because the pump pulse also kicks the tail
+bias that it shares with the line, which the model does not carry. The bench prints both betas,
+what the fit leaves, and the rms difference between the transistors and the model with beta from
+the blocks. The error sequences go to ``model_error.csv``, and ``make model-runs``
+(``tools/model_runs.py``) plots them in ``doc/plots/lock_transient.png`` and runs a cold start,
+the calibration at three tile supplies and a 20 us run with a rippling tile supply on the model.
 
 Period synthesis
 ----------------
@@ -142,12 +167,13 @@ The model bench
 =================  ====================================================================================
 Figure             How it is made
 =================  ====================================================================================
-``bw_mhz``         The line with its converters on the V-to-I, vctl stepped through 0.45, 0.6, 0.75
-                   and 0.9 V. K_line is the slope at 1 ns of a quadratic through the three levels
-                   nearest the 1 ns point. Pumps
-                   held up and down, and two PFD and pump pairs on clocks 20 ps apart either way, run
-                   at that control and give Icp. C_F comes from a 20 uA ramp into the filter. The
-                   V-to-I, pumps and converters take vbn from a bias-only run.
+``bw_mhz``         The line with its converters on the V-to-I, each of vctl = 0.45, 0.6, 0.75 and
+                   0.9 V from its own operating point, gives the control at a 1 ns line (a quadratic
+                   through the three levels nearest it). A second run there steps vctl by 20 mV up
+                   and then down and gives h and K_line. Pumps held up and down, and two PFD and pump
+                   pairs on clocks 20 ps apart either way, run at that control and give Icp. C_F
+                   comes from a 20 uA ramp into the filter. The V-to-I, pumps and converters take
+                   vbn from a bias-only run. bw_mhz is the -3 dB point of H with that beta and h.
 ``search_err_ps``  The replica and shifter at the 32 coarse codes and the 4 load bits, and the
                    controller at code 0 for D_o, the pulse generator's share of D_s and the sampler
                    aperture. The model's search for 4 ns then picks a code, which the transistor
@@ -155,42 +181,80 @@ Figure             How it is made
 ``jitter_ps``      The kick and noise runs above, at the line's settled bias.
 =================  ====================================================================================
 
-ngspice finds no operating point for the swing replica, so the line run starts from zero. Its
-first level takes 36 ns while vpl slews down from the rail, and each later level 16 ns, because the
-swing loop rings for about 10 ns after a step. This run is most of the bench's time.
+Each line run starts from its operating point. A level of the sweep runs 10 ns, which brings the
+line within 0.1% of its delay, and must not move by more than 0.4% between two launches in its last
+4 ns. The control steps are made 0.2 ns after P0's crossing, where the pump's charge lands in the
+closed loop, so cycle 0 of h is the wavefront that has just left P0. At ss_hot the line still
+drifts by about 0.5 ps/ns 6 ns after its operating point and takes 15 cycles or more to follow a
+step, so the first step waits 14 ns, each step is held 24 ns, and h carries 20 cycles. The up and
+the down step are averaged, which also cancels a drift that is left. K_line is the mean change of
+the two steps over 20 mV. The slope of the sweep's quadratic is printed beside it.
 
-The bench fails when the line is still moving at the end of a level that the fit uses (0.4%
-between two windows),
-when no level brackets a 1 ns line, when a pump or tail carries no current or is still moving,
-when the PFD charge has the wrong sign, when the controller misses an edge or a select, when a
-block never crosses its mid-rail for the noise run, or when a kick moves no edge.
+The replica sweep holds Q high for twice the typical table's delay plus 0.5 ns at each code
+(1.6 ns at code 0, 5.6 ns at the top code, against 4.4 ns measured there at ss_hot).
+
+The bench fails when a level that the fit uses is still moving, when no level brackets a 1 ns line,
+when a control step moves the line the wrong way or the line is not within 5% of its settled change
+20 cycles after a step, when the loop with the measured h is unstable, when a pump or tail carries no
+current or is still moving, when the PFD charge has the wrong sign, when a replica delay outlasts its
+window, when the controller misses an edge or a select, when a block never crosses its mid-rail for
+the noise run, or when a kick moves no edge.
 
 Results
 -------
 
-The tt column comes from ``signoff sim signoff/clockgen.toml model --corner tt``, and the other two
-from ``python3 benches/model_fit.py --corner CORNER`` run by hand about 20 minutes earlier, all on the
-schematic netlists. The blocks were changing between these runs (an earlier tt run gave 37.5 MHz),
-and ss_hot stopped at the line sweep.
+Each column comes from ``python3 benches/model_fit.py --corner CORNER --folder build/model/CORNER``
+on the schematic netlists, one corner at a time.
 
-====================  ==========  ==========  =====================================
-Figure                tt          ff_cold     ss_hot
-====================  ==========  ==========  =====================================
-vctl at 1 ns          0.564 V     0.524 V     none up to 0.9 V (1.017 ns there)
-K_line                1.61 ns/V   1.66 ns/V
-Icp held              139 uA      122 uA
-Icp from PFD pulses   237 uA      170 uA
-C_F                   1.675 pF    1.511 pF
-beta                  0.228       0.187
-``bw_mhz``            41.2        32.9        not measured
-``search_err_ps``     62.49       0.00        not measured
-``jitter_ps``         0.83        0.87        not measured
-CPU                   7.6 min     10.7 min
-====================  ==========  ==========  =====================================
+=============================  ===========  ===========  ===========
+Figure                         tt           ss_hot       ff_cold
+=============================  ===========  ===========  ===========
+vctl at 1 ns                   0.604 V      0.758 V      0.505 V
+K_line from the 20 mV steps    1.418 ns/V   1.018 ns/V   1.701 ns/V
+K_line from the quadratic      1.319 ns/V   0.976 ns/V   1.703 ns/V
+Icp held                       138.7 uA     162.3 uA     121.2 uA
+PFD and pump gain              165.1 uA     138.4 uA     149.4 uA
+C_F                            2.096 pF     2.303 pF     1.889 pF
+beta                           0.1117       0.0611       0.1345
+static error from the offset   -1.14 ps     +17.25 ps    -0.56 ps
+``bw_mhz``                     38.9         15.9         49.1
+peaking                        0 dB         0 dB         0 dB
+first-order bandwidth          18.8 MHz     10.0 MHz     23.0 MHz
+``search_err_ps``              0.01         93.76        0.00
+``jitter_ps``                  2.169        1.567        failed
+CPU, whole bench               15.0 min     12.6 min     14.4 min
+=============================  ===========  ===========  ===========
 
-The bandwidth is above its 15 to 25 MHz window at both corners. The PFD delivers 1.4 to 1.7 times
-the held pump current per second of error, and the V-to-I's gain is 300 to 320 uA/V per tail against
-the 268 uA/V of the first cut, so beta is nearly twice the 0.118 it was sized for. At tt the
-searched code (156) runs at 4.0625 ns on transistors against 4.000 ns in the model, one tap long.
-The cause is not found yet. The replica table built from separate coarse and load-bank sweeps, and
-the aperture fitted at code 0 alone, are the two suspects.
+The line's step response h at the same control, as a fraction of the settled change:
+
+=======  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Cycle    0      1       2      3      4      5      6      7      8      10     15
+=======  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt       0.018  -0.012  0.066  0.381  0.716  0.935  1.030  1.045  1.031  1.004  1.001
+ss_hot   0.022  0.086   0.125  0.239  0.400  0.550  0.678  0.783  0.856  0.940  0.995
+ff_cold  0.015  -0.041  0.149  0.630  0.969  1.077  1.050  1.010  0.998  1.007  1.001
+=======  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+bw_mhz is inside its 15 to 25 MHz window at ss_hot only. The late line roughly doubles the
+bandwidth against the first-order figure at every corner, and the loop still shows no peaking,
+because the line's delay stays below 1 / (2 beta) cycles. With these responses ``closed_loop``
+puts the window at beta = 0.065 to 0.087 at tt, 0.059 to 0.083 at ss_hot and 0.068 to 0.092 at
+ff_cold. At ss_hot the line needs ten cycles to reach 90% of a step, against two for the line we
+are aiming at.
+
+At tt the small steps give a K_line 7% above the quadratic's. The V-to-I's Gm is 245 uA/V per
+tail between 0.45 and 0.6 V and 327 uA/V above, and the quadratic through 0.45, 0.6 and 0.75 V
+bends across that change. At ff_cold the two agree within 0.2%.
+
+The pump's net charge at zero error is into vctl at tt and ff_cold and out of it at ss_hot, so the
+model's static error is negative at tt and ff_cold and +17.25 ps at ss_hot, P16 late.
+
+At ss_hot the searched code 74 runs at 4.0938 ns on the transistor controller, one and a half taps
+long, so period_4ns is not met there. At ff_cold the jitter estimate stopped at its own check that
+the tap delay follows vtail and vpl quasi-statically (281 fs left by the fit), so that column has no
+jitter figure, and its CPU time runs to that stop.
+
+Each ngspice run uses one thread, so its wall time is about its CPU time. The line sweep takes 1.8
+to 2.3 minutes, the line steps 2.4 to 3.3 minutes, the two replica sweeps about 1.5 minutes and the
+two controller runs about 3.5 minutes. The line and pump runs go side by side with the replica and
+controller runs, so each of the two threads takes 5 to 7 minutes, and the jitter estimate follows.

@@ -1,7 +1,8 @@
 """DLL recursion per reference cycle: e[k+1] = (1 - beta) e[k] + offset.
 
 With a measured line step response h, a correction made in cycle j reaches the line as
-h[k - j] of itself in cycle k, so e[k+1] = e_0 + sum_j (-beta e[j] + offset) h[k - j]."""
+h[k - j] of itself in cycle k, so e[k+1] = e_0 + sum_j (-beta e[j] + offset) h[k - j], and h is 1
+past its last measured cycle."""
 from .params import Params
 
 
@@ -43,9 +44,9 @@ class Dll:
         self.moving.append([step, 0])
         for change in self.moving:
             change[1] += 1
-        done = [change for change in self.moving if change[1] >= len(response)]
+        done = [change for change in self.moving if change[1] > len(response)]
         self.settled_delay += sum(size for size, _ in done)
-        self.moving = [change for change in self.moving if change[1] < len(response)]
+        self.moving = [change for change in self.moving if change[1] <= len(response)]
         delay = self.settled_delay + sum(size * response[age - 1] for size, age in self.moving)
         if not p.clamp_min <= delay <= p.clamp_max:
             self.force_delay(min(max(delay, p.clamp_min), p.clamp_max))

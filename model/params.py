@@ -1,7 +1,10 @@
 """Model parameters, at typical or fitted to the block benches at one corner."""
 import bisect
+import cmath
 import dataclasses
 import math
+
+import numpy
 
 TAP = 62.5e-12
 REFERENCE_PERIOD = 1e-9
@@ -111,14 +114,63 @@ class Params:
         return self.beta * self.slope(delay) / self.slope(self.period)
 
     def bandwidth(self):
-        return bandwidth(self.beta, self.f_ref)
+        return closed_loop(self.beta, self.line_response, self.f_ref)[0]
 
 
-def bandwidth(beta, f_ref=1 / REFERENCE_PERIOD):
-    """Closed-loop -3 dB bandwidth (Hz) of e[k+1] = (1 - beta) e[k]."""
+def first_order_bandwidth(beta, f_ref=1 / REFERENCE_PERIOD):
+    """-ln(1 - beta) f_ref / 2 pi (Hz), the bandwidth of e[k+1] = (1 - beta) e[k]."""
     if not 0 < beta < 1:
         raise ValueError(f"beta {beta} gives no stable first-order loop")
     return -math.log(1 - beta) * f_ref / (2 * math.pi)
+
+
+def line_impulse(line_response):
+    """Line delay per cycle after a unit correction pulse, from the step response; ends where the step settles."""
+    steps = list(line_response) + [1.0]
+    return [steps[0]] + [later - earlier for earlier, later in zip(steps, steps[1:])]
+
+
+def transfer(beta, line_response, omega):
+    """H(e^jw) from a change of the reference period to the line's delay.
+
+    The PFD sees the line less the reference, the pump makes -beta times that, and the filter
+    holds it, so the line's delay moves by z^-1 G(z) / (1 - z^-1) of each correction, where G is
+    the line's impulse response."""
+    back = cmath.exp(-1j * omega)  # z^-1
+    line = sum(value * back ** index for index, value in enumerate(line_impulse(line_response)))
+    loop = beta * back * line / (1 - back)
+    return loop / (1 + loop)
+
+
+def closed_loop(beta, line_response=(), f_ref=1 / REFERENCE_PERIOD, points=4000):
+    """(-3 dB frequency (Hz), peaking (dB)) of the closed loop with the line's step response.
+
+    The -3 dB point is the lowest frequency at which |H| falls below 1/sqrt(2), found on a grid
+    up to the Nyquist frequency and refined by bisection."""
+    if not 0 < beta < 2:
+        raise ValueError(f"beta {beta} is outside the loop's range")
+    impulse = line_impulse(line_response)
+    # characteristic polynomial z^(n+1) - z^n + beta * sum g[m] z^(n-m)
+    coefficients = [1.0, -1.0 + beta * impulse[0]] + [beta * value for value in impulse[1:]]
+    poles = numpy.roots(coefficients)
+    if max(abs(pole) for pole in poles) >= 1:
+        raise ValueError(f"beta {beta} with this line response gives an unstable loop")
+
+    limit = 1 / math.sqrt(2)
+    grid = [math.pi * index / points for index in range(1, points + 1)]
+    gains = [abs(transfer(beta, line_response, omega)) for omega in grid]
+    peak = max(gains + [1.0])
+    below = next((index for index, gain in enumerate(gains) if gain < limit), None)
+    if below is None:
+        raise ValueError(f"beta {beta}: |H| stays above -3 dB up to the Nyquist frequency")
+    low, high = (grid[below - 1] if below else 0.0), grid[below]
+    for _ in range(50):
+        middle = (low + high) / 2
+        if abs(transfer(beta, line_response, middle)) < limit:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2 * f_ref / (2 * math.pi), 20 * math.log10(peak)
 
 
 def typical():

@@ -17,7 +17,7 @@ VLOGIC = 1.2
 STOP = loop.STOP
 CONVERTER = 0.1e-9
 # an output edge well inside the static window
-MIDDLE_EDGE = loop.RELEASE + 132.3e-9
+MIDDLE_EDGE = loop.RELEASE + 120.3e-9
 
 # reference edges at the line's input, one a nanosecond
 P0 = [0.3e-9 + m * T for m in range(round(STOP / T) - 1)]

@@ -2,6 +2,7 @@ import dataclasses
 import math
 import pathlib
 import sys
+import types
 
 import pytest
 
@@ -41,6 +42,17 @@ def test_late_line_takes_the_correction_two_cycles_on():
     assert errors[0] == pytest.approx(100e-12) and errors[1] == pytest.approx(100e-12)
     assert errors[2] == pytest.approx(90e-12)
     assert errors[3] == pytest.approx(80e-12)
+
+
+def test_line_follows_every_measured_cycle_then_holds():
+    model = dll.Dll(flat(line_response=(0.5, 1.2)))
+    model.force_delay(1e-9)
+    model.correct(10e-12)
+    delays = [model.delay]
+    for _ in range(3):
+        model.correct(0.0)
+        delays.append(model.delay)
+    assert [delay - 1e-9 for delay in delays] == pytest.approx([5e-12, 12e-12, 10e-12, 10e-12], abs=1e-18)
 
 
 def test_slow_line_is_corrected_downwards():
@@ -85,14 +97,67 @@ def test_short_preset_pairs_wrong_edges_and_runs_fast():
     assert model.fast
 
 
-def test_bandwidth_from_beta():
-    assert params.bandwidth(0.118) / 1e6 == pytest.approx(19.97, abs=0.02)
-    assert params.bandwidth(0.09) / 1e6 == pytest.approx(15.01, abs=0.02)
-    assert params.bandwidth(0.236) > 1.9 * params.bandwidth(0.118)
+def test_first_order_bandwidth_from_beta():
+    assert params.first_order_bandwidth(0.118) / 1e6 == pytest.approx(19.97, abs=0.02)
+    assert params.first_order_bandwidth(0.09) / 1e6 == pytest.approx(15.01, abs=0.02)
     with pytest.raises(ValueError):
-        params.bandwidth(0.0)
+        params.first_order_bandwidth(0.0)
     with pytest.raises(ValueError):
-        params.bandwidth(1.2)
+        params.first_order_bandwidth(1.2)
+
+
+def test_line_that_follows_at_once_gives_the_first_order_bandwidth():
+    for beta in (0.06, 0.118, 0.2):
+        for response in ((), (1.0,)):
+            bandwidth, peaking = params.closed_loop(beta, response)
+            assert bandwidth == pytest.approx(params.first_order_bandwidth(beta), rel=0.005)
+            assert peaking == pytest.approx(0.0, abs=1e-9)
+
+
+def test_doubled_beta_gives_a_higher_bandwidth():
+    late = (0.0, 0.05, 0.4, 0.8, 1.0)
+    for response in ((), late):
+        assert params.closed_loop(0.2, response)[0] > 1.8 * params.closed_loop(0.1, response)[0]
+
+
+def recursion_gain(model, omega, amplitude=1e-12, cycles=3000):
+    """|line delay| / |reference period change| of the Dll driven by a sine, after it has settled."""
+    dll_model = dll.Dll(model)
+    dll_model.enabled = True
+    dll_model.force_delay(model.period)
+    errors = []
+    for index in range(cycles):
+        shift = amplitude * math.sin(omega * index)
+        dll_model.cycle(True, shift)
+        errors.append(dll_model.error)
+    settled = errors[cycles // 2:]
+    start = cycles // 2
+    # amplitude of the delay at omega, by correlation over whole cycles of the sine
+    inphase = sum(value * math.sin(omega * (start + k + 1)) for k, value in enumerate(settled))
+    quadrature = sum(value * math.cos(omega * (start + k + 1)) for k, value in enumerate(settled))
+    return 2 * math.hypot(inphase, quadrature) / len(settled) / amplitude
+
+
+def test_late_line_gives_the_bandwidth_and_peaking_of_the_recursion():
+    # a line 4 to 6 cycles late with a 10% overshoot
+    late = (0.0, 0.0, 0.0, 0.1, 0.4, 0.8, 1.1, 1.08, 1.02)
+    model = flat(beta=0.135, line_response=late, line=())
+    bandwidth, peaking = params.closed_loop(model.beta, late)
+    assert bandwidth > 2 * params.first_order_bandwidth(model.beta)
+    assert 1.0 < peaking < 3.0
+
+    # the Dll itself, driven at the -3 dB frequency and across the peak
+    omega = 2 * math.pi * bandwidth / model.f_ref
+    assert recursion_gain(model, omega) == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    peak = max(recursion_gain(model, 2 * math.pi * f * 1e6 / model.f_ref) for f in range(2, 60, 2))
+    assert 20 * math.log10(peak) == pytest.approx(peaking, abs=0.05)
+
+
+def test_unstable_loop_has_no_bandwidth():
+    with pytest.raises(ValueError):
+        params.closed_loop(0.6, (0.0, 0.0, 0.0, 0.5, 1.0))
+    with pytest.raises(ValueError):
+        params.closed_loop(0.0)
 
 
 # period synthesis
@@ -324,34 +389,158 @@ def test_lock_point_fails_on_a_level_still_moving():
         bench.lock_point(line_points([0.6, 0.7, 0.8], lambda v: 1.2e-9 - 1e-9 * (v - 0.5), drift=0.01))
 
 
-# line step response and the replica scale
+# pump offset
 
-def stepped_line_waves(response, before=1.2e-9, after=1.0e-9):
-    """Crossings at P0, P4 .. P16 of a line that moves from before to after at the sweep's first
-    control step, following it by response, and holds still at the later steps."""
+def test_dc_current_into_vctl_gives_a_negative_static_error():
+    # 1 uA into vctl at zero error, against a PFD and pump gain of 100 uA a second of error
+    pumps = {"up": 100e-6, "down": 100e-6, "gain": 100e-6, "offset": 1e-6 * 1e-9}
+    points = line_points([0.6, 0.7, 0.8], lambda v: 1.2e-9 - 1e-9 * (v - 0.5))
+    for offset, expected in ((1e-15, -10e-12), (-1e-15, 10e-12)):
+        model = bench.fit(points, 1e-12, dict(pumps, offset=offset), params.typical())
+        assert model.beta == pytest.approx(0.1)
+        loop = dll.Dll(dataclasses.replace(model, preset_error=0.0))
+        loop.preset()
+        for _ in range(400):
+            error = loop.cycle(True)
+        # P16 early by the charge over the PFD gain
+        assert error == pytest.approx(expected, rel=1e-3)
+
+
+def test_fit_takes_the_slope_from_the_steps():
+    pumps = {"up": 100e-6, "down": 100e-6, "gain": 100e-6, "offset": 0.0}
+    points = line_points([0.6, 0.7, 0.8], lambda v: 1.2e-9 - 1e-9 * (v - 0.5))
+    model = bench.fit(points, 1e-12, pumps, params.typical(), (0.2, 1.0), 2e-9)
+    assert model.k_line == 2e-9 and model.beta == pytest.approx(0.2)
+    assert model.line_response == (0.2, 1.0)
+    assert model.vctl_lock == pytest.approx(0.7)
+
+
+def test_bench_bandwidth_prints_the_first_order_figure_and_fails_an_unstable_loop(capsys):
+    late = (0.0, 0.0, 0.0, 0.5, 1.0)
+    assert bench.bandwidth(flat(beta=0.1, line_response=late)) == params.closed_loop(0.1, late)[0]
+    assert f"{params.first_order_bandwidth(0.1) / 1e6:.2f} MHz for a line that follows at once" in capsys.readouterr().out
+    with pytest.raises(measure.MeasureError, match="unstable"):
+        bench.bandwidth(flat(beta=0.6, line_response=late))
+
+
+# line sweep, line step response, replica sweep
+
+TAPS = (0, 4, 8, 12, 16)
+
+
+def stepped_line(response, change=-28e-12, before=1.014e-9, p0_phase=0.45e-9, stop=None):
+    """Control steps as the bench makes them, and the crossings at P0, P4 .. P16 of a line that
+    follows each by response; an upward control step moves the delay by change."""
     period = 1e-9
-    first_step = bench.level_ends()[0]
-    launches = [0.4e-9 + k * period for k in range(int(bench.level_ends()[-1] / period))]
+    steps = bench.step_times(p0_phase)
+    stop = stop or steps[-1][0] + bench.STEP_HOLD
+    launches = [p0_phase + k * period for k in range(int(stop / period))]
 
     def delay(launch):
-        if launch < first_step:
-            return before
-        cycles = int((launch - first_step) // period)
-        fraction = response[cycles] if cycles < len(response) else 1.0
-        return before + (after - before) * fraction
-    return {k: [launch + delay(launch) * k / 16 for launch in launches] for k in (0, 4, 8, 12, 16)}
+        value = before
+        for when, sign in steps:
+            first = max(edge for edge in launches if edge < when)
+            if launch >= first:
+                cycles = round((launch - first) / period)
+                value += sign * change * (response[cycles] if cycles < len(response) else 1.0)
+        return value
+    edges = {k: [launch + delay(launch) * k / 16 for launch in launches] for k in TAPS}
+    edges = {k: [edge for edge in values if edge < stop] for k, values in edges.items()}
+    return steps, edges, stop
+
+
+def read_back(monkeypatch, response, **kwargs):
+    steps, edges, stop = stepped_line(response, **kwargs)
+    taps = iter([edges[k] for k in TAPS])
+    monkeypatch.setattr(bench.measure, "crossings", lambda *args, **kwargs: next(taps))
+    monkeypatch.setattr(bench.measure, "difference", lambda a, b: a)
+    waves = {"time": [0.0, stop], **{f"v(p{k}{side})": [0.0, 0.0] for k in TAPS for side in "pn"}}
+    return bench.line_step_response(waves, steps)
+
+
+LATE = (0.02, -0.01, 0.07, 0.4, 0.75, 0.95, 1.04, 1.05, 1.03, 1.01, 1.002)
 
 
 def test_line_step_response_is_read_back(monkeypatch):
-    late = (0.0, 0.1, 0.5, 0.9) + (1.0,) * (bench.RESPONSE_CYCLES - 4)
-    edges = stepped_line_waves(late)
-    taps = iter([edges[k] for k in (0, 4, 8, 12, 16)])
-    monkeypatch.setattr(bench.measure, "crossings", lambda *args, **kwargs: next(taps))
-    monkeypatch.setattr(bench.measure, "difference", lambda a, b: a)
-    waves = {"time": [0.0], **{f"v(p{k}{side})": [0.0] for k in (0, 4, 8, 12, 16) for side in "pn"}}
-    # the later steps move nothing, so they add nothing to either side of the weighted sum
-    response = bench.line_step_response(waves)
-    assert response[:4] == pytest.approx(late[:4], abs=0.02)
+    response, change = read_back(monkeypatch, LATE)
+    assert len(response) == bench.RESPONSE_CYCLES
+    assert response[:len(LATE)] == pytest.approx(LATE, abs=1e-6)
+    assert response[-1] == pytest.approx(1.0, abs=1e-6)
+    assert change == pytest.approx(-28e-12, rel=1e-6)
+
+
+def test_line_that_moves_against_the_control_fails(monkeypatch):
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        read_back(monkeypatch, LATE, change=28e-12)
+
+
+def test_line_still_moving_at_the_last_cycle_carried_fails(monkeypatch):
+    slow = tuple(min(1.0, 0.045 * k) for k in range(bench.RESPONSE_CYCLES + 3))
+    with pytest.raises(measure.MeasureError, match="longer than the model carries"):
+        read_back(monkeypatch, slow)
+
+
+def test_line_step_run_cut_short_fails(monkeypatch):
+    steps = bench.step_times(0.45e-9)
+    with pytest.raises(measure.MeasureError, match="too few wavefronts"):
+        read_back(monkeypatch, LATE, stop=steps[-1][0] + 10e-9)
+
+
+def test_control_steps_follow_the_p0_crossing():
+    steps = bench.step_times(0.45e-9)
+    assert [sign for _, sign in steps] == [1, -1][:len(steps)]
+    for when, _ in steps:
+        assert (when - 0.45e-9 - bench.STEP_AFTER_P0) / 1e-9 == pytest.approx(round((when - 0.65e-9) / 1e-9))
+    assert steps[0][0] >= bench.STEP_FIRST
+
+
+def test_line_decks_run_without_klu():
+    # KLU loses the line's operating point at ff_cold
+    bias = {"vbn": 1.0}
+    for deck in (bench.line_sweep_deck(bias, bench.LEVELS), bench.line_step_deck(bias, 0.6, bench.step_times(0.45e-9))):
+        assert "klu" not in deck.lower()
+        assert deck.count("tran ") == deck.count("wrdata ")
+
+
+def test_line_sweep_without_its_waves_fails(tmp_path):
+    context = types.SimpleNamespace(folder=tmp_path, run=lambda name, body: "")
+    with pytest.raises(measure.MeasureError, match="wrote no waves"):
+        bench.line_sweep(context, {"vbn": 1.0})
+
+
+def replica_context(delay, codes_printed=None):
+    decks = {}
+
+    def run(name, body):
+        decks[name] = body
+        codes = codes_printed if codes_printed is not None else [
+            int(line.split("_")[1].split()[0]) for line in body.splitlines() if line.startswith("meas tran rise_")]
+        return "\n".join(f"{edge}_{code} = {delay(code):.6e}" for code in codes for edge in ("rise", "fall"))
+    return types.SimpleNamespace(vlogic=1.2, run=run), decks
+
+
+def test_replica_window_follows_the_code():
+    context, decks = replica_context(lambda code: 0.4 * bench.replica_high(code))
+    sweep = bench.replica_sweep(context, [511, 0, 256], 1.2)
+    assert sweep[256] == pytest.approx((0.4 * bench.replica_high(256),) * 2)
+    stops = [float(line.split()[2].rstrip("n")) * 1e-9 for line in decks["replica"].splitlines()
+             if line.startswith("tran ")]
+    assert stops == sorted(stops) and len(stops) == 3
+    # the longest delays at ss_hot, with 0.4 ns to spare, and code 0 in under a fifth of the top code's run
+    assert bench.replica_high(120) > 2.0e-9 + 0.4e-9 and bench.replica_high(504) > 5.64e-9 + 0.4e-9
+    assert stops[0] < 0.2 * stops[-1]
+
+
+def test_replica_delay_past_its_window_fails():
+    context, _ = replica_context(lambda code: 1.1 * bench.replica_high(code) if code == 511 else 1e-9)
+    with pytest.raises(measure.MeasureError, match="outlasts"):
+        bench.replica_sweep(context, [0, 511], 1.2)
+
+
+def test_replica_code_not_measured_fails():
+    context, _ = replica_context(lambda code: 1e-9, codes_printed=[0])
+    with pytest.raises(measure.MeasureError, match="not measured"):
+        bench.replica_sweep(context, [0, 511], 1.2)
 
 
 def test_replica_scale_from_a_second_controller_run():

@@ -69,19 +69,25 @@ def long_run(params, code):
     return periods
 
 
+# samples of the lock transient plotted, and samples shown ahead of the phase step
+TRANSIENT_SAMPLES = 60
+BEFORE_STEP = 3
+
+
 def plot(loop_folder, png):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     rows = pathlib.Path(loop_folder, "model_error.csv").read_text().splitlines()[1:]
-    if not rows:
-        raise RuntimeError(f"{loop_folder}/model_error.csv holds no samples")
+    if len(rows) < TRANSIENT_SAMPLES:
+        raise RuntimeError(f"{loop_folder}/model_error.csv holds {len(rows)} samples")
     time, transistors, model = zip(*([float(value) for value in row.split(",")] for row in rows))
+    # the phase step is the largest fall of the transistors' error from one cycle to the next
+    step = min(range(1, len(time)), key=lambda index: transistors[index] - transistors[index - 1])
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(8, 3), dpi=100)
-    for axis, (start, stop), title in ((left, (time[0], 60), "lock transient"),
-                                       (right, (96, time[-1]), "100 ps reference step")):
-        chosen = [i for i, t in enumerate(time) if start <= t <= stop]
+    for axis, chosen, title in ((left, range(TRANSIENT_SAMPLES), "lock transient"),
+                                (right, range(step - BEFORE_STEP, len(time)), "100 ps reference step")):
         axis.plot([time[i] for i in chosen], [transistors[i] for i in chosen], "o-", ms=3, label="transistors")
         axis.plot([time[i] for i in chosen], [model[i] for i in chosen], "s--", ms=3, label="model")
         axis.set_title(title)
