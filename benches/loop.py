@@ -147,7 +147,7 @@ def start_charge(points, c_f, vpre, error):
     return c_f * (vstart - vpre), vstart
 
 
-def loop_deck(vtile, vlogic, bias, charge, program=cosim.PROGRAM):
+def loop_deck(vtile, vlogic, bias, charge, gmin, program=cosim.PROGRAM):
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, STOP, delay=0.2e-9, steps=[(STEP, PHASE_STEP)])
     current = charge / CHARGE_TIME
     bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
@@ -159,10 +159,7 @@ def loop_deck(vtile, vlogic, bias, charge, program=cosim.PROGRAM):
         "vdda vddl vtile 0 clockgen",
         "ctile tile_clk 0 0.5p",
         start_lines(bias, "xdut.xdll"),
-        # With the logic's bridges in the deck every stepping method failed to find the transient
-        # operating point at ss_hot under the default gmin of 1e-12 S; 1e-11 S converges, and it adds
-        # only 10 pA a volt across each junction.
-        ".options gmin=1e-11",
+        f".options gmin={gmin:g}",
         # start error
         f"istart 0 vctl pwl(0 0 {CHARGE_START * 1e12:.0f}p 0 {(CHARGE_START + 20e-12) * 1e12:.0f}p {current:.6g} "
         f"{(CHARGE_START + CHARGE_TIME) * 1e12:.0f}p {current:.6g} {(CHARGE_START + CHARGE_TIME + 20e-12) * 1e12:.0f}p 0)",
@@ -211,7 +208,22 @@ def closed_loop(context, vtile, bias, charge):
     vectors = (PHASES + CML + PFD_INPUTS + LOGIC
                + ["v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"])
     control = cosim.keep_trtol(10) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
-    context.run("loop", loop_deck(vtile, context.vlogic, bias, charge) + "\n" + control)
+    # With the logic's bridges in the deck the whole IP's transient operating point is found under
+    # one gmin and not the other, differently at each corner (every stepping method failed at ss_hot
+    # with 1e-12 S and at tt with 1e-11 S), so the run tries each in turn. 1e-11 S adds only 10 pA a
+    # volt across each junction.
+    for gmin in GMIN_TRIES:
+        try:
+            context.run("loop", loop_deck(vtile, context.vlogic, bias, charge, gmin) + "\n" + control)
+            return
+        except SimulationError as error:
+            if "operating point" not in str(error):
+                raise
+            print(f"# no operating point with gmin {gmin:g} S")
+    raise SimulationError(f"no operating point of the whole IP with gmin {', '.join(f'{g:g}' for g in GMIN_TRIES)} S")
+
+
+GMIN_TRIES = (1e-12, 1e-11, 1e-10)
 
 
 # figures of the closed-loop run

@@ -27,8 +27,9 @@ VTILE = 1.2
 # level runs 10 ns, and a level that the fit uses must not move by more than 0.4% between two
 # launches 1.25 ns apart. The settled control moves from about 0.5 V at ff_cold to about 0.8 V at
 # ss_hot, where 0.9 V gives 0.87 ns.
-# 1.05 V reaches the line that the loop bench's ss_hot start error needs (0.82 ns)
-LEVELS = [0.45, 0.6, 0.75, 0.9, 1.05]
+# 0.3 and 1.05 V reach the lines that the loop bench's start errors need (1.15 ns at ff_cold,
+# 0.82 ns at ss_hot)
+LEVELS = [0.3, 0.45, 0.6, 0.75, 0.9, 1.05]
 LEVEL_TIME = 10e-9
 # windows before the end of each level
 WINDOW = (3.5e-9, 0.5e-9)

@@ -843,6 +843,26 @@ Logic-driven start at ss_hot
    255.3 ns and tile_en rose at 279.3 ns. The output ran at 3.249 ns (52 taps), because code 61 was
    the 250 MHz code of a replica that had been shortened since; that replica change is not kept.
 
+Watchdog at long periods
+   The watchdog saw activity only on rising edges of clk_pre. With the ss_hot fit the top code at
+   0.9 V runs at 14.625 ns, so clk_pre has a 58.5 ns period against the 48 ns threshold, and the
+   logic bench relaunched a running output. A second toggle on the falling edge halves the quiet
+   time, and the worst restore there is now 63.1 ns (``logic`` bench by hand, case
+   lost_pulse_ss_hot_low_supply).
+
+Search ended beside the nearest code
+   Neighbouring codes often share a count, so comparing a code only with the next one left 207 of
+   542 typical targets farther from the target than the best code. The search now walks up to the
+   first count not above the target and keeps the nearer of the two, and at typical every target
+   ends at a best code (``tests/test_search.py``). A window that the watchdog disturbed is measured
+   again, and a 16-cycle acknowledge limit spoiled every window at the ss_hot top code (133 ns to
+   close), so it is now 32 cycles.
+
+Stale window after an abort
+   clk_pre stops with run, so an abort in the middle of a window left clk_pre's copy of the window
+   high. The search now clears that copy while idle and in each trial's stop step (case
+   abort_mid_window).
+
 Model bench
 -----------
 
@@ -936,6 +956,31 @@ No noise bias point for the clock buffer
    A DC sweep of clock_buf's input never crossed mid-rail, because its enable flop has no state at
    DC (a ``.nodeset`` on en_q did not hold). The buffer is left out of jitter_ps, which comes from
    the line cell and converter only (0.825 ps at tt, 0.867 ps at ff_cold).
+
+Static error of the wrong sign
+   The fit stored the pump offset as +K_line·Q/C_F, but a charge into vctl shortens the line, so
+   the model's static error was mirrored (-17 ps at ss_hot against +11.0 ps on transistors). The
+   sign is now negative, and the model bench at ss_hot shows +17.25 ps, P16 late
+   (``build/model/ss_hot``, model bench by hand on the final model code).
+
+First-order bandwidth understated the loop
+   -ln(1 - beta)·f_ref/2π holds for a first-order loop, while the line follows a 20 mV control step
+   three to ten reference cycles late. Taken from the closed loop's |H(e^jω)| with the measured
+   step response, the bandwidth is 38.9, 15.9 and 49.1 MHz at tt, ss_hot and ff_cold (18.8, 10.0
+   and 23.0 MHz first order), so tt and ff_cold now miss the row. With those responses 15 to 25 MHz
+   needs beta of 0.065 to 0.087 at tt, 0.059 to 0.083 at ss_hot and 0.068 to 0.092 at ff_cold,
+   against 0.112, 0.061 and 0.135 from the blocks.
+
+Line from its operating point at ff_cold
+   The line sweep now starts each control level from its own operating point, 10 ns a level,
+   instead of one 36 ns start with uic. KLU ran the ff_cold operating point to NaN after about
+   80 s, where Sparse finds it in 5 s with the same delays, so the line decks use Sparse.
+
+Replica window too short at the top code
+   The fixed 6 ns replica window left 0.36 ns after the top code's 5.64 ns at ss_hot, and nothing
+   checked it. The window is now 1 ns plus 12 ps a code and each delay must end inside it. The fall
+   delay also depends on how long Q was high before it (code 88 at tt: 955, 983 and 986 ps after
+   1.9, 6 and 8 ns high), which the controller's own half period sets in the loop.
 
 DLL bench
 ---------
