@@ -954,8 +954,21 @@ Kick transient stalls
 
 No noise bias point for the clock buffer
    A DC sweep of clock_buf's input never crossed mid-rail, because its enable flop has no state at
-   DC (a ``.nodeset`` on en_q did not hold). The buffer is left out of jitter_ps, which comes from
-   the line cell and converter only (0.825 ps at tt, 0.867 ps at ff_cold).
+   DC (a ``.nodeset`` on en_q did not hold). The buffer was left out of jitter_ps, which then came
+   from the line cell and converter only (0.825 ps at tt, 0.867 ps at ff_cold). The estimate now
+   holds each node at its transient crossing for ``.noise`` instead (next entry).
+
+Jitter estimate on the real bias chain
+   The kick and ``.noise`` decks held vtail and vpl with ideal sources, which left out the V-to-I,
+   swing replica and bias noise that moves every tap together. On the real bias chain that noise is
+   most of the total: the swing replica gives 37%, the V-to-I 21% and the 17 cell passes 30% of the
+   variance at tt. The first kick windows reached back into each node's previous edge, so they now
+   stop 0.4 ns before it unless the node floats. Taking the sampled sensitivity's transform as a
+   train of impulses kept its power up to 100 GHz, where the hold currents rise, and tripled the
+   cell's variance, so each sample is now held over its interval. 20 uA steps on the bias copy made
+   the swing loop ring at ff_cold and broke the slope fit, so slow ramps are used, with the rest of
+   the line's gates added as devices of their size. The estimate is 2.19, 1.59 and 2.41 ps at tt,
+   ss_hot and ff_cold (a driver of ``benches/jitter.py`` by hand, schematic netlists).
 
 Static error of the wrong sign
    The fit stored the pump offset as +K_line·Q/C_F, but a charge into vctl shortens the line, so

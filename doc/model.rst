@@ -140,24 +140,28 @@ coarse step away.
 Jitter estimate
 ---------------
 
-ngspice's devices are silent in a transient, so the random jitter is an estimate. For a block on the
-path from the reference edge to tile_clk we kick its output node with 24 small charges, one
-every other cycle at offsets across the rising edge, and take the edge shift per coulomb (the
-impulse sensitivity h). A ``.noise`` run with the block held at its crossing gives the node's white
-noise current density S. One edge then moves by
+ngspice's devices are silent in a transient, so the random jitter is an estimate. Two decks carry
+the path from the reference edge to tile_clk. The line deck runs cmos2cml, d0 and c1 to c8 on the
+real bias block, V-to-I and swing replica at the lock point's vctl, with the converters under their
+loads. The controller deck runs edge_mux, clock_ff and clock_buf with its enable held on by a bench
+level and 0.5 pF on tile_clk. We kick 18 nodes with small charges at offsets across their edges and
+take each edge shift per coulomb (the impulse sensitivity h), read downstream less the shift of an
+upstream probe. For ``.noise`` each node and its stage's inputs are held at the voltages they have
+as the node crosses in the transient, so a node without a DC state (ck, q, the enable flop) still
+gets its noise current, flicker included.
 
-   sigma^2 = S / 2 * sum(h^2) * spacing
+A period at 250 MHz is the difference of two rising edges that leave through the same phase four
+reference cycles apart, so each source's spectrum is weighted by 4 sin²(πfT) with T = 4 ns, and
+noise that is common to the taps (the V-to-I, the swing replica and the cells' share on the bias
+lines) is summed along the taps. The tap delay's sensitivity to vtail and vpl comes from slow
+current ramps on a copy of the V-to-I and swing replica. The bench prints each source's density,
+sensitivity, edge sigma, how many times it sits on the path and its share of the total.
 
-and a period at 250 MHz, which is the difference of two independent edges, by the square root of
-twice the summed variances. A line edge passes 8.5 taps on average and each tap has two output
-nodes, so the cell's variance counts 17 times.
-
-The bench prints each source's share. Only the line cell and the converter are simulated so far.
-The tile clock buffer is left out because its enable flop has no state at DC, so ``.noise`` finds
-no crossing for it. The mux, the samplers, the flip-flop, the input buffer (cmos2cml), flicker noise
-and the stages inside a block ahead of its output node are left out as well, and the bench says so
-beside the figure. The replica only moves the tap choice near a boundary and is not simulated
-either.
+Left out, and printed beside the figure: the bias block's own noise (vbn is held for ``.noise``
+because the bias has no DC state with its clock stopped), the pump and filter noise on vctl, and the
+replica, level shifter, pulse generator and samplers, which choose the tap but do not time the
+edge. The DLL's tracking of slow noise is not credited, and each node's noise is taken at its
+crossing for its whole kick window, which overstates floating nodes, so the estimate leans high.
 
 The model bench
 ---------------
