@@ -42,16 +42,18 @@ LEAST_START_ERROR = 100e-12
 # The line follows the charge three to twelve cycles late, so the largest error in this many
 # reference cycles after the charge is the start of acquisition.
 START_CYCLES = 16
-# The phase step comes after the logic has declared lock (79 ns at tt and ss_hot): the lock
-# detector flags it for a cycle, which before lock would restart the logic's count of clean samples.
-STEP = 104e-9
+# The logic raises run about 75 ns after the lock detector's flags clear (two synchroniser cycles,
+# four clean samples, the drain), 127 ns at tt and ss_hot, and relaunches the output a cycle later.
+# The phase step comes after that: the lock detector flags it for a cycle, which before the
+# logic's lock would restart its count of clean samples.
+STEP = 140e-9
 # A 100 ps step leaves a tail of beta * 100 ps, 10 ps at tt.
 PHASE_STEP = 100e-12
 STEP_CYCLES = 25
-# tile_en follows run by five logic cycles (the output's activity through clk_pre), about 127 ns;
-# the power window needs it, and the droop follows the power window.
+# tile_en follows run by five logic cycles (the output's activity through clk_pre), 167 ns at tt
+# and ss_hot; the power window needs it, and the droop follows the power window.
 POWER_TIME = 8e-9
-DROOP = 155e-9
+DROOP = 184e-9
 POWER_WINDOW = (DROOP - POWER_TIME, DROOP)
 STOP = DROOP + 20e-9
 

@@ -17,7 +17,7 @@ VLOGIC = 1.2
 STOP = loop.STOP
 CONVERTER = 0.1e-9
 # an output edge well inside the static window
-MIDDLE_EDGE = loop.RELEASE + 120.3e-9
+MIDDLE_EDGE = loop.RELEASE + 144.3e-9
 
 # reference edges at the line's input, one a nanosecond
 P0 = [0.3e-9 + m * T for m in range(round(STOP / T) - 1)]
@@ -62,7 +62,7 @@ def output_edges(static=4e-9, droop_extra=200e-12, later=4.1875e-9):
         edges.append(edge)
         edge += static
     edge = edges[-1] + static + droop_extra
-    while edge < STOP - later:
+    while edge < STOP - T:
         edges.append(edge)
         edge += later
     return edges
