@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := build/venv
 CORNER ?= tt
 
-.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs clean
+.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs dll-presets clean
 
 loop:
 	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
@@ -53,6 +53,16 @@ model-runs: $(VENV)/ready
 	$(VENV)/bin/python benches/loop.py --corner $(CORNER) --folder build/model_runs/loop
 	$(VENV)/bin/python tools/model_runs.py --params build/model_runs/model/model_params.json \
 	  --loop build/model_runs/loop --png doc/plots/lock_transient.png | tee build/model_runs/model_runs.txt
+
+# The closed DLL from set presets of 0.80 and 1.20 ns at every corner, two runs at a time, outside
+# sign-off; results land in build/dll/presets/. A bench source pulls the bias's vpre node to set the
+# preset, and the IP's own preset is left as it is.
+dll-presets:
+	mkdir -p build/dll/presets
+	for corner in tt ss_hot ff_cold; do for delay in 0.80 1.20; do echo $$corner $$delay; done; done | \
+	  xargs -P 2 -n 2 sh -c '$(PYTHON) benches/dll.py --corner $$0 --preset-delay $$1 --settle 60 \
+	    --folder build/dll/presets/$$0_$$1 > build/dll/presets/$$0_$$1.txt 2>&1 || echo "dll $$0 $$1 failed"'
+	grep -H "^[a-z_]* = \|^dll:\|cpu" build/dll/presets/*.txt
 
 clean:
 	rm -rf build spec

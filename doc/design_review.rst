@@ -5,6 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
 concrete cases at the worst corner. Ten faults were found and the plan was changed for each. A second
 reading of the revised plan found three more cases (R2-1 to R2-3), and a review of the first loop on
 transistors found nine repairs to the benches (B-1 to B-9, with B-10 and B-11 found later) and nine to the circuits (R-1 to R-9).
+A review of sign-off over every corner found fourteen more (S-1 to S-14).
 The table keeps each finding with the test or run that covers it and the result so far. Runs named
 ``line``, ``ctrl``, ``model``, ``loop`` and ``logic`` are the sign-off benches, and "the CI run" is
 the clean-clone ``bash .ci/run`` named in the README. ``benches/cells/NAME.sp`` are the block design
@@ -294,3 +295,113 @@ decks, run with ``benches/cellsim.py``.
        model_filter_cap gives 36.393 MHz at tt against 17.501 MHz clean (model bench by hand on a
        patched copy), but dll_bandwidth fails at ss_hot without the fault (9.506 MHz), so sign-off
        cannot judge the catch and the fault stands on the open list.
+   * - S-1
+     - One bench served its ngspice runs to another and to a fault's rerun, and the run key read a
+       ``$`` comment's last word as a subcircuit name, so a patched C_F with a comment beside it
+       hashed equal to the clean one
+     - serious
+     - The run store is gone and every bench makes every run it reads. The CPU is paid back with
+       line sweeps from an operating point, replica windows sized per code, the loop's search
+       reusing its own controller run at the same code, and the phase step moved into the wait for
+       tile_en
+     - ``tests/test_netlist.py`` covers the subcircuit closure that the design decks still use.
+       CPU of every run in the README's table from the CI run.
+   * - S-2
+     - At ss_hot and ff_cold the IP's preset landed inside the lock window, so no acquisition was
+       shown and seven rows had no figure there
+     - serious
+     - A bench current source gives the filter the charge of a start error after the release
+       (+150 ps at tt and ff_cold, -180 ps at ss_hot from the bench's own line sweep). The largest
+       error that follows must have the asked sign and at least 100 ps, and the lock and the
+       static error and interval windows count from it
+     - ``tests/test_loop.py``: a start error under 100 ps, one of the wrong sign, a preset released
+       after the charge, a lock after the window's start, a dead pump, an output stopped by the
+       logic and a power window without tile_en each fail. LOOPRESULT
+   * - S-3
+     - The loop and dll benches took preset, pfd_en, run and relaunch from flopped bench sources,
+       and the logic's reset sequence would have grown a loop run to about 360 ns
+     - serious
+     - A sequence register with preset_cycles and lock_samples (reset values 8 and 16, shortest 2
+       and 4, smaller writes clamped); the d_cosim wrapper writes the shortest settings, and both
+       benches take every control from the RTL
+     - Logic bench case shortest_sequence, and the cosim demo deck at tt (preset after 4 edges,
+       run 8 edges after pfd_en). In the loop runs the logic released the preset at 23.1 ns at tt
+       and 31.3 ns at ss_hot and raised run about 75 ns after the lock detector's flags cleared.
+   * - S-4
+     - The dll bench was outside sign-off, so phase_interval_mismatch had no figure
+     - serious
+     - dll in sign-off with its ten fixed-seed samples at tt, from an operating point and the IP's
+       preset, with the logic in it; presets of 0.8 and 1.2 ns at three corners as ``make
+       dll-presets``
+     - DLLRESULT
+   * - S-5
+     - ctrl's period_max_ns was a mean of one or two periods, and the 1.2 V glitch count was judged
+       by no row
+     - moderate
+     - Every period of the code-0 and top-code runs at 1.2 V must be one the replica allows; the
+       1.2 V middle codes run beside 0.9 V and their glitches count in tile_span
+     - ``tests/test_ctrl.py``: a doubled or halved period, a missing edge, an extra edge and a double
+       select each fail the strict runs; the ends of the range count them as glitches.
+   * - S-6
+     - The model's pump offset had the sign of a charge out of vctl, so its static error was
+       mirrored (-17 ps at ss_hot against +11 ps on transistors)
+     - moderate
+     - The offset is -K_line·Q/C_F
+     - ``tests/test_model.py``: a DC current into vctl gives a negative static error. Model bench at
+       ss_hot: +17.25 ps.
+   * - S-7
+     - bw_mhz used the first-order formula while the line follows a control step three to ten cycles
+       late
+     - serious
+     - bw_mhz is the -3 dB point of the model's closed-loop response with the measured line
+       response, with its peaking printed
+     - ``tests/test_model.py``: a first-order model gives the formula, a doubled beta a higher
+       bandwidth, a late line the higher figure. Model bench by hand: 38.9, 15.9 and 49.1 MHz at tt,
+       ss_hot and ff_cold, so tt and ff_cold now miss the row (open).
+   * - S-8
+     - model_err_pct compared decay factors after each tail's peak, and the line's response came
+       from 0.15 V steps averaged over the range
+     - moderate
+     - beta_transistors is fitted by least squares in the model's recursion with the line's
+       response, measured with 20 mV steps at the lock point
+     - ``tests/test_loop.py``: the loop's own beta agrees, doubled and halved betas give 50% and
+       100%, a wrong-sign correction and a missing cycle fail. AGREERESULT
+   * - S-9
+     - The jitter decks held vtail and vpl with ideal sources and left out the CMOS stages
+     - moderate
+     - Kicks and ``.noise`` on the real bias chain, with cmos2cml, edge_mux, clock_ff and clock_buf
+       (its enable held) on the path, and each source's share printed
+     - ``tests/test_jitter.py``. A driver of ``benches/jitter.py`` by hand: 2.19, 1.59 and 2.41 ps at
+       tt, ss_hot and ff_cold, with the swing replica, the V-to-I and the cells carrying most of it.
+   * - S-10
+     - The watchdog saw one activity toggle a clk_pre period, which at 0.9 V and the top code at
+       ss_hot is longer than its 48 ns threshold
+     - serious
+     - A toggle on each clk_pre edge
+     - Logic bench case lost_pulse_ss_hot_low_supply with the stored ss_hot fit: restore in 63.1 ns.
+   * - S-11
+     - The search's last step compared a code with the next, which usually share a count, so 207 of
+       542 typical targets ended off the best code
+     - moderate
+     - A walk to the first count not above the target, keeping the nearer; a disturbed window is
+       measured again
+     - ``tests/test_search.py`` against a brute-force best code for every target at typical;
+       logic bench case calibrate_off_grid (targets 373 and 380). At ss_hot 76 of 558 targets still
+       miss, because the replica is not monotonic there (open item replica_monotonic).
+   * - S-12
+     - An abort in the middle of a count window left clk_pre's copy of the window high
+     - moderate
+     - The copy is cleared while the search is idle and in each trial's stop step
+     - Logic bench case abort_mid_window.
+   * - S-13
+     - doc/logic.rst and doc/model.rst quoted stale figures
+     - minor
+     - Figures taken from named runs, or dropped
+     - Both documents name the run behind each figure.
+   * - S-14
+     - Five near-copies of the controller core deck and one converter mismatch deck per corner
+       with the kit's path written out
+     - minor
+     - One core deck and one mismatch deck, with corner, seed and case from ``benches/cellsim.py``
+       and the kit found under $PDK_ROOT
+     - Each new deck gave the figures of the decks it replaced at tt, to the printed digit.
