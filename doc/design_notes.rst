@@ -725,8 +725,50 @@ Model tail faster after the gain correction
    step response now rises within five cycles. The first cycle after the step carries 14.3 ps on
    transistors, the pump pulse's kick on the shared tail bias, which the model leaves out.
 
+Start error from a charge at the release
+   With the IP's preset landing within 15 ps of T at ss_hot and ff_cold, the loop bench showed no
+   acquisition there. The IP and its preset stay as they are, and a bench current source now puts
+   the charge of a start error on the filter at 32 ns, after the logic has released the preset at
+   every corner. Sized from the bench's own line sweep for -150 ps at ss_hot, the charge peaked at
+   only -99.8 ps, because the pump takes back about a third of it while the line follows late, so
+   it is sized for -180 ps there. The loop bench by hand (benches of a3c7ced) then started from
+   +164.9, -119.9 and +150.0 ps at tt, ss_hot and ff_cold. The line sweep needed levels at 0.3 and
+   1.05 V to reach the 1.15 ns and 0.82 ns lines of those starts.
+
+Release on the third or the fourth divider edge
+   The logic leaves reset on the second clk_logic edge after its reset and lets the preset go two
+   edges later. At tt and ff_cold the divider gives a start-up pulse at 1.8 ns that the logic takes
+   as an edge, so the preset falls at 23.1 ns, and at ss_hot, without that pulse, at 31.3 ns. The
+   start charge therefore comes at 32 ns, after both, and the bench fails if the preset falls later.
+
+Operating point with the logic's bridges
+   With the d_cosim instance and its bridges in the deck, every stepping method failed to find the
+   whole IP's transient operating point at ss_hot under the default gmin of 1e-12 S, and 1e-11 S
+   converged. At tt the same change made it fail, so the bench tries 1e-12, 1e-11 and 1e-10 S in
+   turn (in the runs above tt and ff_cold converged at the first and ss_hot at the second).
+
+Lock, launch and the phase step with the logic in the loop
+   The logic raises run about 75 ns after the lock detector's flags clear (two synchroniser cycles,
+   four clean samples and the drain), at 127 ns at every corner in the runs above, and tile_en
+   40 ns later, when the output's activity has come through clk_pre. The 100 ps reference step makes
+   the lock detector flag one cycle, so a step before the logic's lock would restart its count; it
+   now comes at 140 ns, after the relaunch, and the power window (8 ns) and the droop follow
+   tile_en. The run is 204 ns long and took 47 to 56 CPU-minutes a corner with three corners at
+   once on this machine, against 30 (open item loop_cpu).
+
+Pump idle after the release
+   At tt the error sits at -16 to -22 ps for nine reference cycles after the preset falls at
+   23.1 ns, before the pump acts at all; the start charge at 32 ns is corrected from the next cycle
+   on. This is the pump-at-release fault of the DLL core (open item pump_release).
+
 Measurements
 ------------
+
+Runs shared between benches
+   A store of block runs keyed by the deck served one bench's ngspice runs to another and to a
+   fault's rerun. Its key read a ``$`` comment's last word as a subcircuit name, so a patched C_F
+   with a comment beside it hashed equal to the clean one and the fault's rerun took the clean run.
+   The store is gone, and every bench makes every run it reads.
 
 Lock counted before the release
    The lock count started at time zero and counted list entries, so a preset already inside 15 ps
@@ -1015,22 +1057,29 @@ Each row that signoff/pending still holds is listed with the attempts made on it
 title of the entry above that records the change and its figure. A row reaches the release only as
 met, or with three attempts and an analysis of why it is out of reach.
 
-lock_corners, output_period, phase_interval, static_phase_error, droop_first, droop_later and model_agreement at ss_hot
-   These rows come from the one closed-loop run at ss_hot. Attempts: the code search on the
-   transistor controller ('No operating point at ss_hot for some codes', 'Search two taps off at
-   ss_hot'), the pump and PFD balance at the ss_hot lock ('Balance at ss_hot', 'UP equaliser, set
-   back') and the wider cell load that moved the lock from 0.81 to 0.76 V ('Cell load widened for
-   ss_hot'). What stops the row now is the bench's rule that the first error after the release lie
-   outside the 15 ps window, so that a dead pump at a good preset cannot count as lock. The IP's
-   preset lands inside it at ss_hot and ff_cold (-6.4 and +12.4 ps in the CI run of 580735f), so
-   the run shows no acquisition.
+static_phase_error and phase_interval at ss_hot
+   Attempts: the code search on the transistor controller ('No operating point at ss_hot for some
+   codes', 'Search two taps off at ss_hot'), the pump and PFD balance at the ss_hot lock ('Balance
+   at ss_hot', 'UP equaliser, set back') and the wider cell load that moved the lock from 0.81 to
+   0.76 V ('Cell load widened for ss_hot'). With a real start error the loop now settles at
+   +11.15 ps at the CML taps and +10.45 ps at the PFD inputs (loop bench by hand, benches of
+   a3c7ced), and the wrap interval carries it, so the worst interval is 12.17 ps. The rest of the
+   work is the DLL core's: the pump's match window ends at 0.75 V where the lock sits, and the
+   pump's pulse kicks the tail bias it shares with the line.
+
+model_agreement at ss_hot and ff_cold
+   'Loop not first order on transistors', 'Model tail faster after the gain correction' and the
+   least-squares beta with the 20 mV step response ('First-order bandwidth understated the loop').
+   The fitted transistor beta is 0.0477 and 0.1098 against 0.0611 and 0.1356 from the blocks, 28.13
+   and 23.56%. The first cycle after the step carries 8 to 17 ps of the pump's kick on the shared
+   tail bias, which the model leaves out.
 
 phase_interval_mismatch
    'Mismatch over budget', 'HBT preamplifier ahead of the followers', 'Kit HBT mismatch does not
    scale with Nx' and 'Converter spread at ss_hot' are four attempts on the converter's delay
    sigma, which is 2.9 to 7.5 ps against its 1.1 ps share. The kit draws each npn13G2 with a 10%
    area sigma whatever its size, so only more devices help, and more devices load the line. The
-   dll bench that judges the row is not yet in the sign-off configuration (12.7 CPU-minutes a run).
+   dll bench is now in sign-off, and two of its fixed-seed samples by hand gave 8.78 and 9.54 ps.
 
 period_short
    'Period at code 0 and ss_hot', its second attempt, and the seven-stage replica recorded in the
@@ -1051,9 +1100,10 @@ period_4ns
 dll_bandwidth
    'Loop bandwidth above its window', 'Line cannot reach 1 ns at ss_hot', 'Cell load widened for
    ss_hot' (K_line at ss_hot from 0.73 to 0.97 ns/V) and C_F from 1.68 to 2.10 pF at tt, which
-   centred tt and ff_cold at 17.5 and 23.1 MHz. ss_hot is at 9.5 MHz, because its V-to-I gain
-   (264 against 328 uA/V per tail at tt), PFD gain (0.85 against 1.19 of Icp) and K_line each fall
-   short, and C_F is 10% larger there.
+   centred the first-order figure at tt and ff_cold. Taken from the closed loop with the line's
+   measured response the bandwidth is 38.9, 15.9 and 49.1 MHz at tt, ss_hot and ff_cold ('First-
+   order bandwidth understated the loop'), so beta must come down to about 0.065 to 0.09 at tt and
+   ff_cold, with a faster line response, in the DLL core's work.
 
 flow_violations, flow_setup and flow_hold
    The logic's OpenROAD flow script is not built yet, so no attempt is recorded.

@@ -316,7 +316,10 @@ decks, run with ``benches/cellsim.py``.
        static error and interval windows count from it
      - ``tests/test_loop.py``: a start error under 100 ps, one of the wrong sign, a preset released
        after the charge, a lock after the window's start, a dead pump, an output stopped by the
-       logic and a power window without tile_en each fail. LOOPRESULT
+       logic and a power window without tile_en each fail. The loop bench by hand at each corner
+       (benches of a3c7ced) started from +164.9, -119.9 and +150.0 ps at tt, ss_hot and ff_cold and
+       held 43, 27 and 42 cycles before the droop, so every closed-loop row has a figure at every
+       corner.
    * - S-3
      - The loop and dll benches took preset, pfd_en, run and relaunch from flopped bench sources,
        and the logic's reset sequence would have grown a loop run to about 360 ns
@@ -333,7 +336,10 @@ decks, run with ``benches/cellsim.py``.
      - dll in sign-off with its ten fixed-seed samples at tt, from an operating point and the IP's
        preset, with the logic in it; presets of 0.8 and 1.2 ns at three corners as ``make
        dll-presets``
-     - DLLRESULT
+     - ``tests/test_dll.py``. Two fixed-seed samples by hand gave 8.78 and 9.54 ps; the ten-sample
+       figure comes from the CI run. ``make dll-presets`` at tt: right sign on the first comparison
+       from 0.80 and 1.20 ns, but the logic presets the line again 32 ns after each release
+       (``doc/dll_presets.rst``, open item dll_bench).
    * - S-5
      - ctrl's period_max_ns was a mean of one or two periods, and the 1.2 V glitch count was judged
        by no row
@@ -365,7 +371,8 @@ decks, run with ``benches/cellsim.py``.
      - beta_transistors is fitted by least squares in the model's recursion with the line's
        response, measured with 20 mV steps at the lock point
      - ``tests/test_loop.py``: the loop's own beta agrees, doubled and halved betas give 50% and
-       100%, a wrong-sign correction and a missing cycle fail. AGREERESULT
+       100%, a wrong-sign correction and a missing cycle fail. Loop bench by hand: 15.28, 28.13 and
+       23.56% at tt, ss_hot and ff_cold (open at ss_hot and ff_cold).
    * - S-9
      - The jitter decks held vtail and vpl with ideal sources and left out the CMOS stages
      - moderate
