@@ -856,8 +856,8 @@ Logic in the closed loop through d_cosim
    247.1 ns and tile_en rose at 271.1 ns, with slow and fast low from 1.9 ns on and -6.9 ps at the
    CML taps before the launch. That is 30 clk_logic edges from the reset release to run: 2 of reset
    synchroniser, 8 of preset and 20 to lock and launch. The loop run then grows from 128 to about
-   360 ns, about 30 CPU-minutes more a corner, so the sign-off loop bench still takes its controls
-   from flopped bench sources.
+   360 ns, about 30 CPU-minutes more a corner. The sequence register's shortest settings (2 and 4)
+   then took the run to 204 ns, and the loop and dll benches now take every control from the logic.
 
 Bridge delays in ngspice 45
    The first hand deck gave rise_delay and fall_delay to the dac_bridge, which ngspice 45 ignores
