@@ -7,7 +7,7 @@ import statistics
 import cosim
 import decks
 import measure
-from spice import bench_arguments, bench_context, initial_conditions, run_bench, settled_bias, start_lines
+from spice import bench_arguments, bench_context, initial_conditions, run_bench, run_over_gmin, settled_bias, start_lines
 
 PERIOD = decks.REFERENCE_PERIOD
 TAP = PERIOD / 16
@@ -130,7 +130,7 @@ def next_level(tries, target):
     level, delay = tries[-1]
     slope = LINE_SLOPE_GUESS
     if len(tries) > 1:
-        (earlier, before) = tries[-2]
+        earlier, before = tries[-2]
         if delay == before:
             raise measure.MeasureError(f"the line gives {delay * 1e9:.4f} ns at both {earlier:.4f} and "
                                        f"{level:.4f} V, so the pull does not reach it")
@@ -436,7 +436,7 @@ def run(context, bias, settle=SETTLE, preset_level=None):
     limit = LATEST_RELEASE + settle + WINDOW_LENGTH + PERIOD
     body = "\n".join([dll_deck(bias, context.vlogic, limit, preset_level),
                       control(vectors, context.vlogic / 2, settle)])
-    context.run("dll", body)
+    run_over_gmin(context, "dll", body)
     return context.waves("dll")
 
 

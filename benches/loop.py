@@ -12,7 +12,7 @@ import measure
 import model_fit as model_bench
 from model_fit import model_period
 from model import dll as model_dll  # noqa: E402  (model_fit puts the project root on the path)
-from spice import SimulationError, bench_arguments, bench_context, run_bench, settled_bias, start_lines
+from spice import bench_arguments, bench_context, run_bench, run_over_gmin, settled_bias, start_lines
 
 TARGET = 4e-9
 TAP = decks.REFERENCE_PERIOD / 16
@@ -149,7 +149,7 @@ def start_charge(points, c_f, vpre, error):
     return c_f * (vstart - vpre), vstart
 
 
-def loop_deck(vtile, vlogic, bias, charge, gmin, program=cosim.PROGRAM):
+def loop_deck(vtile, vlogic, bias, charge, program=cosim.PROGRAM):
     reference = decks.clock_pwl(decks.REFERENCE_PERIOD, STOP, delay=0.2e-9, steps=[(STEP, PHASE_STEP)])
     current = charge / CHARGE_TIME
     bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
@@ -161,7 +161,6 @@ def loop_deck(vtile, vlogic, bias, charge, gmin, program=cosim.PROGRAM):
         "vdda vddl vtile 0 clockgen",
         "ctile tile_clk 0 0.5p",
         start_lines(bias, "xdut.xdll"),
-        f".options gmin={gmin:g}",
         # start error
         f"istart 0 vctl pwl(0 0 {CHARGE_START * 1e12:.0f}p 0 {(CHARGE_START + 20e-12) * 1e12:.0f}p {current:.6g} "
         f"{(CHARGE_START + CHARGE_TIME) * 1e12:.0f}p {current:.6g} {(CHARGE_START + CHARGE_TIME + 20e-12) * 1e12:.0f}p 0)",
@@ -210,22 +209,7 @@ def closed_loop(context, vtile, bias, charge):
     vectors = (PHASES + CML + PFD_INPUTS + LOGIC
                + ["v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"])
     control = cosim.keep_trtol(10) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
-    # With the logic's bridges in the deck the whole IP's transient operating point is found under
-    # one gmin and not the other, differently at each corner (every stepping method failed at ss_hot
-    # with 1e-12 S and at tt with 1e-11 S), so the run tries each in turn. 1e-11 S adds only 10 pA a
-    # volt across each junction.
-    for gmin in GMIN_TRIES:
-        try:
-            context.run("loop", loop_deck(vtile, context.vlogic, bias, charge, gmin) + "\n" + control)
-            return
-        except SimulationError as error:
-            if "operating point" not in str(error):
-                raise
-            print(f"# no operating point with gmin {gmin:g} S")
-    raise SimulationError(f"no operating point of the whole IP with gmin {', '.join(f'{g:g}' for g in GMIN_TRIES)} S")
-
-
-GMIN_TRIES = (1e-12, 1e-11, 1e-10)
+    run_over_gmin(context, "loop", loop_deck(vtile, context.vlogic, bias, charge) + "\n" + control)
 
 
 # figures of the closed-loop run

@@ -215,6 +215,25 @@ def convergence(log):
     return steps[-1].lower() if steps else "newton"
 
 
+# With the logic's d_cosim bridges in a deck the transient operating point of the DLL is found
+# under one gmin and not another, differently at each corner and mismatch sample (every stepping
+# method failed at ss_hot with 1e-12 S and at tt with 1e-11 S in the loop deck), so such decks try
+# each in turn. 1e-10 S adds only 100 pA a volt across each junction.
+GMIN_TRIES = (1e-12, 1e-11, 1e-10)
+
+
+def run_over_gmin(context, name, body, tries=GMIN_TRIES):
+    """context.run(name, body) with each gmin of tries in turn until the operating point is found."""
+    for gmin in tries:
+        try:
+            return context.run(name, f".options gmin={gmin:g}\n" + body)
+        except SimulationError as error:
+            if "operating point" not in str(error):
+                raise
+            print(f"# {name}: no operating point with gmin {gmin:g} S")
+    raise SimulationError(f"{name}: no operating point with gmin " + ", ".join(f"{gmin:g}" for gmin in tries) + " S")
+
+
 def bench_arguments():
     """Options shared by the command benches; under sign-off none is given."""
     parser = argparse.ArgumentParser()

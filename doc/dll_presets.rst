@@ -41,4 +41,36 @@ which runs, two at a time, for each corner and delay::
 Results
 -------
 
-RESULTS
+All six runs come from one ``make dll-presets`` on the present circuits and logic, in
+``build/dll/presets/``. Times are taken from the release of the preset. "Flag high" is the time from
+the release to the fall of the lock detector's last flag, and "Error at 28 ns" the last error that
+the bench printed before the second preset, 28 to 29 ns after the release. The CPU time includes the
+search for the pull level.
+
+======= ====== ======== ======= ========== ====== ======== ======== =====
+Corner  Set    Measured First   UP less DN Flag   Second   Error at CPU
+        preset preset   error   first (ps) high   preset   28 ns    (min)
+        (ns)   (ns)     (ps)               (ns)   (ns)     (ps)
+======= ====== ======== ======= ========== ====== ======== ======== =====
+tt      0.80   0.7970   -203.4  -227.6     21.2   32.0     -6       9.7
+tt      1.20   1.1983   +197.7  +190.4     18.8   32.0     +10      10.9
+ss_hot  0.80   0.8001   -201.0  -230.3     19.6   32.0     -7       10.6
+ss_hot  1.20   1.1937   +191.3  +183.1     20.9   32.0     +49      8.2
+ff_cold 0.80   0.7993   -200.4  -218.8     17.9   32.0     +5       12.9
+ff_cold 1.20   1.1989   +198.9  +193.4     18.8   32.0     +5       12.8
+======= ====== ======== ======= ========== ====== ======== ======== =====
+
+Every first comparison drives the pump the right way, so the enable opens between P0(k) and P16(k)
+at both ends of the preset range at every corner, and the pairing that DR-3 asks for holds. Every
+run still fails, because the logic presets the line again 32 ns (four logic cycles) after the
+release, before the loop has held lock for 20 cycles. In five runs the error was already within
+15 ps, and at ss_hot from 1.2 ns it was 49 ps and falling. So no lock count is given for any run.
+
+The flag is fast for a short line and slow for a long one, and at ss_hot from 1.2 ns it is fast for
+9 ns and then slow. The sequencer presets again after four flagged samples, but its two-flop
+synchroniser hands it two samples taken at or before the release, while the flag still shows the set
+preset. Only the samples taken 8 and 16 ns after the release are the loop's own, so a start 200 ps
+from one period must be pulled within two taps in about 16 ns, where the loop needs 18 to 21 ns.
+This is a fault in the logic's acquisition count rather than in the DLL. With the two stale samples
+left out, a second preset would need the flag high 8, 16, 24 and 32 ns after the release, and it had
+fallen by 21 ns in every run.

@@ -188,7 +188,7 @@ def test_missing_phase_edge_fails():
         dll.interval_figure(edges, WINDOW)
 
 
-def test_dead_phase_fails():
+def test_dead_phase_in_the_figure_fails():
     edges = phases()
     edges[11] = []
     with pytest.raises(measure.MeasureError):
