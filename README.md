@@ -97,9 +97,10 @@ mended (commit 7260289), ``signoff sim`` of the model bench at ff_cold gave 2.34
 ss_hot were not rerun. Two of the ten dll samples found no operating point at the default gmin, which
 the dll bench now retries as the loop bench does (commit 65a5f0c, not yet through a CI run). Every
 bench makes every run it reads, so the CPU table counts every run. The loop bench runs 204 ns of
-the whole IP a corner and takes 51 to 62 CPU-minutes, and the whole run took 64 minutes on 8 cores
-for the benches alone (3841 s) and was still running its faults at 83 minutes, against the plan's
-45 minutes and 200 CPU-minutes; its benches printed about 350 CPU-minutes.
+the whole IP a corner and takes 51 to 62 CPU-minutes, and the whole run took 86 minutes on 8 cores
+(64 for the benches and 19 for the faults), against the plan's 45 minutes and 200 CPU-minutes; its
+benches printed about 350 CPU-minutes. It ended SIGNOFF FAIL because of the model bench's stop; the
+faults swing_tap and logic_gray_decode were caught.
 
 ## Getting started
 
