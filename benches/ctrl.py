@@ -7,7 +7,7 @@ import sys
 import cellsim
 import decks
 import measure
-from spice import bench_arguments, bench_context, parse_figures, run_bench
+from spice import bench_arguments, bench_context, run_bench
 
 TAP = decks.REFERENCE_PERIOD / 16
 LEAD = 6

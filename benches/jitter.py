@@ -3,6 +3,7 @@ import dataclasses
 import math
 import pathlib
 import sys
+from concurrent import futures
 
 import decks
 import measure
@@ -806,16 +807,22 @@ def estimate(context, bias, vctl, cml, vtile):
     rows, counts, ends = {}, {}, {}
     line = line_deck(bias, vctl, cml, vtile, context.vdd)
     controller = controller_deck(vtile)
-    slopes = state = None
-    for deck in (line, controller):
+
+    def measured(deck):
         results, waves = run_kicks(context, deck)
+        return results, waves, source_rows(results, node_noise(context, deck, results))
+
+    # the controller's decks run beside the line's
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(measured, deck) for deck in (line, controller)]
+        outcomes = [job.result() for job in jobs]
+    for deck, (results, waves, deck_rows) in zip((line, controller), outcomes):
         for node in deck.kicked:
             ends[node.name] = check_sensitivity(node.name, results[node.name], node.charge)
             counts[node.name] = node.count
-        if deck is line:
-            slopes = tap_sensitivity(waves, deck.period)
-            state = swing_state(waves, deck.period)
-        rows.update(source_rows(results, node_noise(context, deck, results)))
+        rows.update(deck_rows)
+    slopes = tap_sensitivity(outcomes[0][1], line.period)
+    state = swing_state(outcomes[0][1], line.period)
 
     # bias chain: the tap delay's noise, summed along the taps to P16
     frequency, groups, per_vbn = bias_noise(context, vctl, state, bias["vbn"], slopes, vtile)

@@ -5,14 +5,15 @@ import sys
 
 import decks
 import measure
-from spice import bench_arguments, bench_context, run_bench, initial_conditions, read_raw_ascii
+from spice import bench_arguments, bench_context, run_bench, run_over_gmin, initial_conditions, read_raw_ascii
 
 # schedule (s)
-# The run starts without an operating point (see loop.py), so the preset also covers the bias restart.
+# The run starts from the operating point with the bias block held at a bias-only run's state, so
+# the preset only has to settle the line: a uic start also had to restart the bias and took 72 ns.
 # Near either end the pump's current fades, so each held phase is long enough for vctl to stop.
-PRESET_END = 72e-9
-UP_END = 104e-9
-STOP = 140e-9
+PRESET_END = 30e-9
+UP_END = 62e-9
+STOP = 98e-9
 BIAS_SETTLE = 150e-9
 TAPS = [0, 4, 8, 12, 16]
 
@@ -179,7 +180,7 @@ def main():
     bias = bias_state(context)
     vectors = ([f"v(p{k}{side})" for k in range(17) for side in "pn"] + [f"v(p{k}c)" for k in range(17)]
                + ["v(vctl)", "v(vbn)", "v(vtail)"])
-    context.run("line", line_deck(bias) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9}n", uic=True))
+    run_over_gmin(context, "line", line_deck(bias) + "\n" + decks.save_and_write("line", vectors, stop=f"{STOP * 1e9:.1f}n"))
     waves = context.waves("line")
     time = waves["time"]
     taps = [measure.crossings(time, measure.difference(waves[f"v(p{k}p)"], waves[f"v(p{k}n)"]), 0.0)

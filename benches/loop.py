@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""loop bench: the 250 MHz code from the transistor controller, then the whole IP closed at one corner."""
+"""loop bench: the 250 MHz code on transistors, then the IP closed in two runs at one corner."""
 
 import math
 import os
@@ -8,14 +8,16 @@ from concurrent import futures
 import cosim
 import ctrl
 import decks
+import dll as dll_bench
 import measure
 import model_fit as model_bench
 from model_fit import model_period
 from model import dll as model_dll  # noqa: E402  (model_fit puts the project root on the path)
-from spice import bench_arguments, bench_context, run_bench, run_over_gmin, settled_bias, start_lines
+from spice import SimulationError, bench_arguments, bench_context, run_bench, run_over_gmin, settled_bias, start_lines
 
 TARGET = 4e-9
-TAP = decks.REFERENCE_PERIOD / 16
+PERIOD = decks.REFERENCE_PERIOD
+TAP = PERIOD / 16
 LOCK_WINDOW = 15e-12
 
 SEARCH_CLOCK = 2e-9
@@ -24,11 +26,18 @@ NEAR = 3
 NUDGES = 4
 SEARCH_STOP = model_bench.SEARCH_STOP
 
-# schedule of the closed-loop run (s)
-# The run starts from the IP's operating point with the bias held at a bias-only run's values and
-# the logic in reset. The divider's regular edges come 6.8 ns in and every 8 ns after; the logic
-# leaves reset, writes its registers and lets the preset go on the third of them (23 ns), or on
-# the fourth (31 ns) where the divider gives no start-up pulse before its first edge (ss_hot).
+# The closed loop of the whole IP through the launch, the phase step and the droop took 51 to 62
+# CPU-minutes a corner, so we use the specification's two-run form. The settling run is the DLL on
+# transistors under the controller's samplers and mux, with the logic in it; the controller stays
+# idle there, as it does in the IP until run rises. It gives the lock count, the static error and
+# the model comparison. The lock run is the whole IP on transistors alone, started in lock, and
+# gives the period, the droop and the power. The interval figure is the worse of the two runs.
+
+# settling run (s)
+# It starts from the DLL's operating point with the bias held at a bias-only run's values and the
+# logic in reset. The divider's regular edges come 6.8 ns in and every 8 ns after; the logic leaves
+# reset, writes its registers and lets the preset go on the third of them (23 ns), or on the fourth
+# (31 ns) where the divider gives no start-up pulse before its first edge (ss_hot).
 RELEASE = 23e-9
 # The start error is a charge on the filter after the latest release, from a bench current source,
 # so the IP and its preset stay as they are.
@@ -42,23 +51,69 @@ LEAST_START_ERROR = 100e-12
 # The line follows the charge three to twelve cycles late, so the largest error in this many
 # reference cycles after the charge is the start of acquisition.
 START_CYCLES = 16
-# The logic raises run about 75 ns after the lock detector's flags clear (two synchroniser cycles,
-# four clean samples, the drain), 127 ns at tt and ss_hot, and relaunches the output a cycle later.
-# The phase step comes after that: the lock detector flags it for a cycle, which before the
-# logic's lock would restart its count of clean samples.
-STEP = 140e-9
+# The reference phase step comes once the error has settled: in the 204 ns runs of 6e74903 the
+# error was within 0.1 ps of its final value by 90 ns at tt and ff_cold, while at ss_hot it still
+# crept from 7 to 11 ps between 70 and 135 ns.
+STEP = {"ss_hot": 140e-9}
+DEFAULT_STEP = 100e-9
 # A 100 ps step leaves a tail of beta * 100 ps, 10 ps at tt.
 PHASE_STEP = 100e-12
 STEP_CYCLES = 25
-# tile_en follows run by five logic cycles (the output's activity through clk_pre), 167 ns at tt
-# and ss_hot; the power window needs it, and the droop follows the power window.
-POWER_TIME = 8e-9
-DROOP = 184e-9
-POWER_WINDOW = (DROOP - POWER_TIME, DROOP)
-STOP = DROOP + 20e-9
+# static error and interval windows, before the step
+SETTLED_SPAN = 10e-9
+INTERVAL_SPAN = (12e-9, 2e-9)
+# The dll bench's 20 ps step limit: at tt without mismatch it moved single intervals by up to 0.4 ps.
+# At ss_hot it ended in a timestep too small at 163.8 ns (xconv1's preamplifier), so ss_hot takes
+# 10 ps, and a corner that fails that way at 20 ps runs again at 10 ps.
+SETTLE_MAXSTEP = {"ss_hot": "10p"}
+DEFAULT_SETTLE_MAXSTEP = "20p"
+FINE_MAXSTEP = "10p"
 
-PHASES = [f"v(xdut.p{k}c)" for k in range(1, 17)]
-CML = ["v(xdut.xdll.p0p)", "v(xdut.xdll.p0n)", "v(xdut.xdll.p16p)", "v(xdut.xdll.p16n)"]
+# lock run (s)
+# The bench flops run on a 2 ns clock whose first cycle is cut short, so run rises at 0.3 ns and
+# the relaunch at 1 ns, as in the controller bench; the PFD's enable follows a cycle later and the
+# PFD retimes it to the reference.
+LOCK_ENABLE = 2e-9
+# The start: the settling run's settled control, moved along the line's measured slope by this
+# much line delay, so that the correction has a sign to show. Started from the line sweep's 1 ns
+# point instead, the ss_hot run had 21 ps to go to its +11 ps error, and the line's drift put one
+# static period 7.2 ps off the tap grid. The first sample must lie at least LOCK_LEAST from the
+# settled error on the side of the start, and move back by LOCK_MOVED of that by the power window.
+LOCK_START_ERROR = -8e-12
+LOCK_LEAST = 3e-12
+LOCK_MOVED = 0.25
+LEAST_LOCK_SAMPLES = 10
+# Five whole periods from the relaunch, the power window in lock, then the droop of 100 mV in 1 ns
+# and room for three periods at the low supply after the one that spans it.
+POWER_TIME = 8e-9
+DROOP = 27e-9
+POWER_WINDOW = (DROOP - POWER_TIME, DROOP)
+STOP = DROOP + 17e-9
+
+
+def step_time(corner):
+    return STEP.get(corner, DEFAULT_STEP)
+
+
+def settle_stop(step):
+    return step + (STEP_CYCLES + 3) * PERIOD
+
+
+class Nodes:
+    """Saved vectors of one run: dll is the DLL instance's path, top the level of the phases."""
+
+    def __init__(self, dll, top):
+        self.phases = [f"v({top}p{k}c)" for k in range(1, 17)]
+        self.cml = [f"v({dll}p0p)", f"v({dll}p0n)", f"v({dll}p16p)", f"v({dll}p16n)"]
+        self.pfd = [f"v({dll}p0a)", f"v({dll}p16a)"]
+
+
+SETTLE_NODES = Nodes("xdll.", "")
+LOCK_NODES = Nodes("xdut.xdll.", "xdut.")
+PRESET = "v(preset)"
+LOGIC = [PRESET, "v(pfd_en)", "v(run)", "v(relaunch)", "v(clk_logic)"]
+FLAGS = ["v(slow)", "v(fast)"]
+RAILS = ["i(vdda)", "i(vddl)", "i(vtile)"]
 
 
 def find_code(context, params, vtile, runs, target=TARGET):
@@ -138,32 +193,72 @@ def start_error(corner):
 def start_charge(points, c_f, vpre, error):
     """Charge (C) that moves the filter from vpre to the control at which the bench's own line sweep
     gives a line of one reference period plus error; positive charge raises vctl and speeds the line."""
-    ordered = sorted((point[1], point[0]) for point in points)
-    wanted = decks.REFERENCE_PERIOD + error
-    if not ordered[0][0] <= wanted <= ordered[-1][0]:
-        raise measure.MeasureError(f"the line sweep ({ordered[0][0] * 1e9:.3f} to {ordered[-1][0] * 1e9:.3f} ns) "
-                                   f"does not reach a {wanted * 1e9:.3f} ns line for the start error")
-    index = next(index for index in range(1, len(ordered)) if ordered[index][0] >= wanted)
-    (d0, v0), (d1, v1) = ordered[index - 1], ordered[index]
-    vstart = v0 + (v1 - v0) * (wanted - d0) / (d1 - d0)
+    vstart = sweep_control(points, PERIOD + error)
     return c_f * (vstart - vpre), vstart
 
 
-def loop_deck(vtile, vlogic, bias, charge, program=cosim.PROGRAM):
-    reference = decks.clock_pwl(decks.REFERENCE_PERIOD, STOP, delay=0.2e-9, steps=[(STEP, PHASE_STEP)])
+def sweep_control(points, wanted):
+    """Control (V) at which the line sweep's points give a line of wanted (s), by linear interpolation."""
+    ordered = sorted((point[1], point[0]) for point in points)
+    if not ordered[0][0] <= wanted <= ordered[-1][0]:
+        raise measure.MeasureError(f"the line sweep ({ordered[0][0] * 1e9:.3f} to {ordered[-1][0] * 1e9:.3f} ns) "
+                                   f"does not reach a {wanted * 1e9:.3f} ns line")
+    index = next(index for index in range(1, len(ordered)) if ordered[index][0] >= wanted)
+    (d0, v0), (d1, v1) = ordered[index - 1], ordered[index]
+    return v0 + (v1 - v0) * (wanted - d0) / (d1 - d0)
+
+
+def lock_control(vctl_lock, k_line, error=LOCK_START_ERROR):
+    """Control (V) for a line error (s) away from the lock at vctl_lock, along the slope of the
+    small steps; a longer line needs less control."""
+    return vctl_lock - error / k_line
+
+
+def charge_source(charge):
     current = charge / CHARGE_TIME
-    bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
+    return (f"istart 0 vctl pwl(0 0 {CHARGE_START * 1e12:.0f}p 0 {(CHARGE_START + 20e-12) * 1e12:.0f}p {current:.6g} "
+            f"{(CHARGE_START + CHARGE_TIME) * 1e12:.0f}p {current:.6g} "
+            f"{(CHARGE_START + CHARGE_TIME + 20e-12) * 1e12:.0f}p 0)")
+
+
+def settle_deck(vlogic, bias, charge, step, program=cosim.PROGRAM):
+    """The DLL under the controller's phase loads, the logic in the run, the start charge and the step."""
+    reference = decks.clock_pwl(PERIOD, settle_stop(step), delay=0.2e-9, steps=[(step, PHASE_STEP)])
     return "\n".join([
-        decks.supplies(f"pwl(0 {vtile} {DROOP * 1e9}n {vtile} {(DROOP + 1e-9) * 1e9}n {vtile - 0.1})"),
+        decks.supplies(),
         decks.driven_clock("ref", "ref_in", reference),
         cosim.logic_lines(vlogic, program),
-        f"xdut ref_in pfd_en preset {bits} relaunch run tile_en tile_clk clk_pre clk_logic slow fast q vctl "
+        # the controller is idle until run, so the logic sees no prescaled output
+        "xclk_pre_tie clk_pre vbench 0 sg13g2_tielo",
+        dll_bench.dll_core(),
+        start_lines(bias, "xdll"),
+        charge_source(charge),
+    ])
+
+
+def lock_deck(code, bias, vstart):
+    """The whole IP started in lock: controls from kit flops on a bench clock, the preset tied off,
+    vctl and the filter at vstart, and the droop on the tile supply."""
+    reference = decks.clock_pwl(PERIOD, STOP, delay=0.2e-9)
+    bits = " ".join(f"code{bit}" for bit in range(decks.CODE_BITS))
+    launch = 0.7e-9
+    relaunch = decks.level_points([(0, 0), (launch, 1), (launch + SEARCH_CLOCK, 0)])
+    return "\n".join([
+        decks.supplies(f"pwl(0 {{vtile}} {DROOP * 1e9:.3f}n {{vtile}} {(DROOP + 1e-9) * 1e9:.3f}n {{vtile - 0.1}})"),
+        "vctrl_rst ctrl_rst_b 0 pwl(0 0 0.1n 0 0.13n {vlogic})",
+        decks.driven_clock("ref", "ref_in", reference),
+        decks.driven_clock("clk_logic", "clk_logic", ctrl.logic_clock(SEARCH_CLOCK, STOP)),
+        decks.code_sources(code),
+        "xpreset_tie preset vbench 0 sg13g2_tielo",
+        ctrl.flop("pfd_en", "pfd_en", decks.level_points([(LOCK_ENABLE, 1)])),
+        ctrl.flop("run", "run", decks.level_points([(0, 1)])),
+        ctrl.flop("relaunch", "relaunch", relaunch),
+        ctrl.flop("tile_en", "tile_en", decks.level_points([(0, 1)])),
+        # the IP's own divided clock has no logic to drive here
+        f"xdut ref_in pfd_en preset {bits} relaunch run tile_en tile_clk clk_pre clk_div slow fast q vctl "
         "vdda vddl vtile 0 clockgen",
         "ctile tile_clk 0 0.5p",
-        start_lines(bias, "xdut.xdll"),
-        # start error
-        f"istart 0 vctl pwl(0 0 {CHARGE_START * 1e12:.0f}p 0 {(CHARGE_START + 20e-12) * 1e12:.0f}p {current:.6g} "
-        f"{(CHARGE_START + CHARGE_TIME) * 1e12:.0f}p {current:.6g} {(CHARGE_START + CHARGE_TIME + 20e-12) * 1e12:.0f}p 0)",
+        start_lines(bias, "xdut.xdll", level=vstart),
     ])
 
 
@@ -175,49 +270,89 @@ def main():
         parser.error("--code is for design runs only, never under sign-off")
     context = bench_context(args)
     vtile = context.vtile
-
-    # model fitted to the blocks at this corner
+    corner = context.corner
     bias = settled_bias(context)
-    (points, _, k_line, pumps, c_f, response), (period_params, _, runs) = model_bench.blocks(context, bias, vtile)
-    params = model_bench.fit(points, c_f, pumps, period_params, response, k_line)
 
-    code = find_code(context, params, vtile, runs) if args.code is None else args.code
-    print(f"# 250 MHz code {code}")
-    error = start_error(context.corner)
-    charge, vstart = start_charge(points, c_f, bias["vpre"], error)
-    print(f"# start error {error * 1e12:+.0f} ps: {charge * 1e15:+.1f} fC into the filter from "
-          f"{CHARGE_START * 1e9:.2f} ns over {CHARGE_TIME * 1e9:.1f} ns, vctl {bias['vpre']:.4f} to {vstart:.4f} V "
-          "on the line sweep")
-    cosim.compile_logic(context.folder, code)
+    # The blocks of the model at this corner; the settling run starts as soon as the line sweep,
+    # steps, pump and filter are in, beside the controller runs. Its logic holds the reset code:
+    # there is no controller in that run for the code to reach.
+    with futures.ThreadPoolExecutor(max_workers=4) as pool:
+        period_job = pool.submit(model_bench.period_model, context, vtile)
+        points, vctl_lock, k_line, pumps, c_f, response = model_bench.dll_blocks(context, bias)
+        error = start_error(corner)
+        charge, vstart = start_charge(points, c_f, bias["vpre"], error)
+        print(f"# start error {error * 1e12:+.0f} ps: {charge * 1e15:+.1f} fC into the filter from "
+              f"{CHARGE_START * 1e9:.2f} ns over {CHARGE_TIME * 1e9:.1f} ns, vctl {bias['vpre']:.4f} to {vstart:.4f} V "
+              "on the line sweep")
+        cosim.compile_logic(context.folder, decks.RESET_CODE)
+        step = step_time(corner)
+        settle_job = pool.submit(settling_run, context, bias, charge, step)
 
-    # the static period at the droop's low supply runs beside the closed loop
-    with futures.ThreadPoolExecutor(max_workers=2) as pool:
-        low = pool.submit(ctrl.run_controller, context, code, SEARCH_STOP, "static_low", vtile=vtile - 0.1,
-                          logic_period=SEARCH_CLOCK)
-        closed = pool.submit(closed_loop, context, vtile, bias, charge)
-        low_edges = low.result()
-        closed.result()
+        period_params, _, runs = period_job.result()
+        params = model_bench.fit(points, c_f, pumps, period_params, response, k_line)
+        code = find_code(context, params, vtile, runs) if args.code is None else args.code
+        print(f"# 250 MHz code {code}")
+        # the static period at the droop's low supply runs beside the settling and lock runs
+        low_job = pool.submit(ctrl.run_controller, context, code, SEARCH_STOP, "static_low", vtile=vtile - 0.1,
+                              logic_period=SEARCH_CLOCK)
+
+        # the lock run starts from the settling run's lock
+        settle_job.result()
+        settled = context.waves("settle")
+        settling = settle_figures(context, settled, error, step)
+        base, vctl_settled = settled_state(settled, step)
+        vlock = lock_control(vctl_settled, k_line)
+        print(f"# lock run from vctl {vlock:.4f} V, {LOCK_START_ERROR * 1e12:+.0f} ps from the settled "
+              f"{vctl_settled:.4f} V along {k_line * 1e9:.4f} ns/V (the sweep's 1 ns point is {vctl_lock:.4f} V)")
+        lock_job = pool.submit(lock_run, context, code, bias, vlock)
+        low_edges = low_job.result()
+        lock_job.result()
+
     static_low = measure.mean(ctrl.settled_periods(low_edges, ctrl.relaunch_time(SEARCH_CLOCK)))
-    waves = context.waves("loop")
-    figures = analyse(context, waves, vtile, static_low, error)
-    figures += compare_with_model(context, waves, params)
+    figures = worse_interval(settling, lock_figures(context, context.waves("lock"), vtile, static_low, base))
+    figures += compare_with_model(context, settled, params, step)
     for name, value in figures:
         print(f"{name} = {value}")
 
 
-def closed_loop(context, vtile, bias, charge):
-    vectors = (PHASES + CML + PFD_INPUTS + LOGIC
-               + ["v(q)", "v(vctl)", "v(slow)", "v(fast)", "i(vdda)", "i(vddl)", "i(vtile)"])
-    control = cosim.keep_trtol(10) + "\n" + decks.save_and_write("loop", vectors, stop=f"{STOP * 1e9}n")
-    run_over_gmin(context, "loop", loop_deck(vtile, context.vlogic, bias, charge) + "\n" + control)
+def worse_interval(settling, locked):
+    """Both runs' figures, with interval_err_ps the worse of the settled window before the step and
+    the lock run's power window, where the controller's samplers and mux switch on the phases."""
+    settled, running = dict(settling)["interval_err_ps"], dict(locked)["interval_err_ps"]
+    worse = max(settled, running, key=float)
+    print(f"# interval_err_ps: {settled} ps in the settling run, {running} ps in the lock run with the controller "
+          f"running; the row takes the {'settling' if worse == settled else 'lock'} run's")
+    return ([(name, value) for name, value in settling if name != "interval_err_ps"]
+            + [(name, value) for name, value in locked if name != "interval_err_ps"]
+            + [("interval_err_ps", worse)])
 
 
-# figures of the closed-loop run
-PFD_INPUTS = ["v(xdut.xdll.p0a)", "v(xdut.xdll.p16a)"]
-PRESET = "v(preset)"
-LOGIC = [PRESET, "v(pfd_en)", "v(run)", "v(relaunch)", "v(tile_en)", "v(clk_logic)"]
-SETTLED = (DROOP - 10e-9, DROOP)
-INTERVAL_WINDOW = (DROOP - 12e-9, DROOP - 2e-9)
+def settling_run(context, bias, charge, step):
+    vectors = SETTLE_NODES.phases + SETTLE_NODES.cml + SETTLE_NODES.pfd + LOGIC + FLAGS + ["v(vctl)"]
+
+    def run(maxstep):
+        control = cosim.keep_trtol(10) + "\n" + decks.save_and_write(
+            "settle", vectors, stop=f"{settle_stop(step) * 1e9:.3f}n", maxstep=maxstep)
+        run_over_gmin(context, "settle", settle_deck(context.vlogic, bias, charge, step) + "\n" + control)
+
+    maxstep = SETTLE_MAXSTEP.get(context.corner, DEFAULT_SETTLE_MAXSTEP)
+    try:
+        run(maxstep)
+    except SimulationError as error:
+        if "timestep too small" not in str(error).lower() or maxstep == FINE_MAXSTEP:
+            raise
+        print(f"# settling run: timestep too small at a {maxstep} step limit, run again at {FINE_MAXSTEP}")
+        run(FINE_MAXSTEP)
+
+
+def lock_run(context, code, bias, vstart):
+    vectors = (LOCK_NODES.phases + LOCK_NODES.cml + LOCK_NODES.pfd
+               + ["v(pfd_en)", "v(tile_en)", "v(q)", "v(vctl)"] + FLAGS + RAILS)
+    control = decks.save_and_write("lock", vectors, stop=f"{STOP * 1e9:.3f}n")
+    run_over_gmin(context, "lock", lock_deck(code, bias, vstart) + "\n" + control)
+
+
+# figures of the two runs
 LEAST_PERIODS = 5
 GRID_TOLERANCE = 6e-12
 # A droop period this many times the longer static period can only be a lost output edge.
@@ -230,15 +365,20 @@ def trace(waves, name):
     return waves[name]
 
 
-def settled_error(errors):
-    return measure.mean([error for when, error in errors if SETTLED[0] <= when < SETTLED[1]])
+def windows(step):
+    """(static error window, interval window) before the step."""
+    return (step - SETTLED_SPAN, step), (step - INTERVAL_SPAN[0], step - INTERVAL_SPAN[1])
 
 
-def tap_errors(time, waves):
+def mean_error(errors, window):
+    return measure.mean([error for when, error in errors if window[0] <= when < window[1]])
+
+
+def tap_errors(time, waves, nodes):
     """Phase error samples at the CML taps, P16 against the next P0."""
-    p0 = measure.crossings(time, measure.difference(trace(waves, CML[0]), trace(waves, CML[1])), 0.0)
-    p16 = measure.crossings(time, measure.difference(trace(waves, CML[2]), trace(waves, CML[3])), 0.0)
-    return measure.phase_errors(p0, p16, decks.REFERENCE_PERIOD)
+    p0 = measure.crossings(time, measure.difference(trace(waves, nodes.cml[0]), trace(waves, nodes.cml[1])), 0.0)
+    p16 = measure.crossings(time, measure.difference(trace(waves, nodes.cml[2]), trace(waves, nodes.cml[3])), 0.0)
+    return measure.phase_errors(p0, p16, PERIOD)
 
 
 def preset_release(time, waves, threshold):
@@ -252,7 +392,7 @@ def preset_release(time, waves, threshold):
     return falls[0]
 
 
-def acquisition_start(errors, release, wanted, period=decks.REFERENCE_PERIOD):
+def acquisition_start(errors, release, wanted, period=PERIOD):
     """(time, error) of the largest error within START_CYCLES after the charge: the start error
     that the charge gave. It must have the sign of wanted and at least LEAST_START_ERROR."""
     early = [(when, error) for when, error in errors
@@ -267,33 +407,26 @@ def acquisition_start(errors, release, wanted, period=decks.REFERENCE_PERIOD):
 
 
 def logic_events(time, waves, threshold, release):
-    """Edges of the logic's outputs and the flags, printed for the notes; the run's rise is the lock."""
-    flags = {name: measure.crossings(time, trace(waves, f"v({name})"), threshold, "rise", start=release)
-             for name in ("slow", "fast")}
-    for name, edges in flags.items():
+    """Edges of the flags and of run, printed for the notes. The settling run ends before the
+    controller would matter, so run need not rise in it."""
+    for name in ("slow", "fast"):
+        edges = measure.crossings(time, trace(waves, f"v({name})"), threshold, "rise", start=release)
         falls = measure.crossings(time, waves[f"v({name})"], threshold, "fall", start=release)
         print(f"# {name}: {len(edges)} rises after the release"
               + (f", first {edges[0] * 1e9:.2f} ns, last fall {falls[-1] * 1e9:.2f} ns" if edges and falls else ""))
     runs = measure.crossings(time, trace(waves, "v(run)"), threshold, "rise")
-    relaunches = measure.crossings(time, trace(waves, "v(relaunch)"), threshold, "rise")
-    if not runs or not relaunches:
-        raise measure.MeasureError("the logic never ran the output (no rise of run or relaunch)")
-    stops = measure.crossings(time, waves["v(run)"], threshold, "fall", start=runs[0])
-    if stops:
-        raise measure.MeasureError(f"the logic stopped the output at {stops[0] * 1e9:.2f} ns")
-    print(f"# logic: preset released at {release * 1e9:.2f} ns, run at {runs[0] * 1e9:.2f} ns, "
-          f"relaunch at {relaunches[0] * 1e9:.2f} ns")
-    return relaunches[0]
+    print(f"# logic: preset released at {release * 1e9:.2f} ns, "
+          + (f"run at {runs[0] * 1e9:.2f} ns" if runs else "run still low at the end of the settling run"))
 
 
-def analyse(context, waves, vtile, static_low, wanted):
-    """Figures of the closed-loop run as (name, value) pairs, in the order the bench prints them."""
+def settle_figures(context, waves, wanted, step):
+    """Figures of the settling run as (name, value) pairs: acquisition from the start error, the
+    lock count, the static error and the worst phase interval before the step."""
     time = trace(waves, "time")
-    period = decks.REFERENCE_PERIOD
     threshold = context.vlogic / 2
+    settled, interval_window = windows(step)
 
-    # acquisition from the start error
-    errors = tap_errors(time, waves)
+    errors = tap_errors(time, waves, SETTLE_NODES)
     with open(context.folder / "phase_error.csv", "w") as handle:
         handle.write("time_ns,error_ps\n")
         handle.writelines(f"{t * 1e9:.4f},{e * 1e12:.3f}\n" for t, e in errors)
@@ -302,42 +435,112 @@ def analyse(context, waves, vtile, static_low, wanted):
         raise measure.MeasureError(f"the preset fell at {release * 1e9:.2f} ns, after the start charge began "
                                    f"at {CHARGE_START * 1e9:.2f} ns, so the switch took part of it")
     start, first = acquisition_start(errors, release, wanted)
-    print(f"# start error {first * 1e12:+.1f} ps at {start * 1e9:.2f} ns")
-    launch = logic_events(time, waves, threshold, release)
+    print(f"# settling run: start error {first * 1e12:+.1f} ps at {start * 1e9:.2f} ns")
+    logic_events(time, waves, threshold, release)
 
     # lock and static phase error at the CML taps
-    held = measure.held_run(errors, LOCK_WINDOW, start, DROOP, period)
+    held = measure.held_run(errors, LOCK_WINDOW, start, step, PERIOD)
     if not held:
-        raise measure.MeasureError("the loop held no lock before the droop")
-    for name, (begin, _) in (("the static error window", SETTLED), ("the interval window", INTERVAL_WINDOW)):
+        raise measure.MeasureError("the loop held no lock before the phase step")
+    for name, (begin, _) in (("the static error window", settled), ("the interval window", interval_window)):
         if begin < held[0][0]:
             raise measure.MeasureError(f"{name} starts at {begin * 1e9:.1f} ns, before the first held cycle "
                                        f"at {held[0][0] * 1e9:.1f} ns")
-    print(f"# lock held from {held[0][0] * 1e9:.2f} ns")
-    spe = settled_error(errors)
+    print(f"# settling run: lock held from {held[0][0] * 1e9:.2f} ns to the step at {step * 1e9:.1f} ns")
+    spe = mean_error(errors, settled)
 
     # the same at the PFD inputs
-    p0a, p16a = (measure.crossings(time, trace(waves, name), threshold) for name in PFD_INPUTS)
-    at_pfd = settled_error(measure.phase_errors(p0a, p16a, period))
+    p0a, p16a = (measure.crossings(time, trace(waves, name), threshold) for name in SETTLE_NODES.pfd)
+    at_pfd = mean_error(measure.phase_errors(p0a, p16a, PERIOD), settled)
     print(f"# static phase error {spe * 1e12:.3f} ps at the CML taps, {at_pfd * 1e12:.3f} ps at the PFD inputs, "
           "positive when P16 is late")
 
-    # phase intervals
-    edges = [measure.crossings(time, trace(waves, name), threshold) for name in PHASES]
-    worst, worst_mean, _ = measure.interval_errors(edges, period, *INTERVAL_WINDOW)
+    edges = [measure.crossings(time, trace(waves, name), threshold) for name in SETTLE_NODES.phases]
+    worst, worst_mean, _ = measure.interval_errors(edges, PERIOD, *interval_window)
     print(f"# worst phase interval error {worst * 1e12:.3f} ps, {worst_mean * 1e12:.3f} ps on the means over the window")
+    return [
+        ("lock_cycles", len(held)),
+        ("spe_ps", f"{abs(spe) * 1e12:.3f}"),
+        ("interval_err_ps", f"{worst * 1e12:.3f}"),
+    ]
 
-    # static period after lock
+
+def settled_state(waves, step):
+    """(static error at the CML taps, mean control) over the settling run's static error window."""
+    time = trace(waves, "time")
+    window = windows(step)[0]
+    return (mean_error(tap_errors(time, waves, SETTLE_NODES), window),
+            dll_bench.average(time, trace(waves, "v(vctl)"), *window))
+
+
+def check_lock_run(time, waves, threshold, base):
+    """The lock run starts in lock and stays there, and its first correction has the right sign.
+
+    The IP's lock detector raises neither flag after the PFD's enable, and every sample from the
+    first comparison to the droop lies within the lock window of base, the settling run's static
+    error, with no cycle missing. At ss_hot, where base is +11.4 ps, a start 8 ps early of it
+    overshot to +15.1 ps before it settled. The first sample lies at least LOCK_LEAST from base on
+    the side of the start, and the error has moved back by LOCK_MOVED of that by the power window,
+    with the control moving the way the first error asks (a P16 early against base asks for less
+    control)."""
+    enabled = measure.crossings(time, trace(waves, "v(pfd_en)"), threshold, "rise")
+    if not enabled:
+        raise measure.MeasureError("the PFD was never enabled in the lock run")
+    errors = [(when, error) for when, error in tap_errors(time, waves, LOCK_NODES)
+              if enabled[0] + PERIOD <= when < DROOP]
+    if len(errors) < LEAST_LOCK_SAMPLES:
+        raise measure.MeasureError(f"only {len(errors)} phase error samples between the enable and the droop")
+    consecutive(errors, PERIOD)
+    for flag in FLAGS:
+        raised = measure.crossings(time, trace(waves, flag), threshold, "rise", start=enabled[0])
+        if raised:
+            raise measure.MeasureError(f"the lock detector raised {flag} at {raised[0] * 1e9:.2f} ns in the lock run")
+    outside = [(when, error) for when, error in errors if abs(error - base) > LOCK_WINDOW]
+    if outside:
+        raise measure.MeasureError(f"the lock run leaves the lock window about the settled {base * 1e12:+.2f} ps: "
+                                   f"{outside[0][1] * 1e12:+.1f} ps at {outside[0][0] * 1e9:.2f} ns")
+    first = errors[0][1]
+    offset = first - base
+    if offset * LOCK_START_ERROR <= 0 or abs(offset) < LOCK_LEAST:
+        raise measure.MeasureError(f"the lock run's first error is {first * 1e12:+.2f} ps, {offset * 1e12:+.2f} ps from "
+                                   f"the settled {base * 1e12:+.2f} ps, where the start asks for about "
+                                   f"{LOCK_START_ERROR * 1e12:+.0f} ps")
+    late = [error for when, error in errors if when >= POWER_WINDOW[0]]
+    if not late:
+        raise measure.MeasureError("no phase error sample in the lock run's power window")
+    moved = measure.mean(late) - first
+    vctl = trace(waves, "v(vctl)")
+    control = (dll_bench.average(time, vctl, POWER_WINDOW[0], POWER_WINDOW[1])
+               - dll_bench.average(time, vctl, errors[0][0] - PERIOD, errors[0][0]))
+    print(f"# lock run: {len(errors)} reference cycles in the lock window from {errors[0][0] * 1e9:.2f} ns, "
+          f"first error {first * 1e12:+.2f} ps ({offset * 1e12:+.2f} ps from the settled error), "
+          f"{measure.mean(late) * 1e12:+.2f} ps in the power window, control moved {control * 1e3:+.2f} mV")
+    if moved * offset >= 0 or abs(moved) < LOCK_MOVED * abs(offset) or control * offset <= 0:
+        raise measure.MeasureError(f"the lock run corrects {offset * 1e12:+.2f} ps by {moved * 1e12:+.2f} ps with "
+                                   f"the control moving {control * 1e3:+.2f} mV: the wrong sign, or no correction")
+    return len(errors)
+
+
+def lock_figures(context, waves, vtile, static_low, base):
+    """Figures of the lock run as (name, value) pairs: the interval, the static period, the droop and
+    the power. base is the settling run's static error."""
+    time = trace(waves, "time")
+    threshold = context.vlogic / 2
+    check_lock_run(time, waves, threshold, base)
+
+    edges = [measure.crossings(time, trace(waves, name), threshold) for name in LOCK_NODES.phases]
+    worst, worst_mean, _ = measure.interval_errors(edges, PERIOD, POWER_WINDOW[0], POWER_WINDOW[1])
+    print(f"# lock run: worst phase interval error {worst * 1e12:.3f} ps in the power window, "
+          f"{worst_mean * 1e12:.3f} ps on the means, with the controller running")
+
+    # static period after the relaunch
     # The relaunched edge is off the grid by design, so the periods start at the next output edge.
     q = measure.crossings(time, trace(waves, "v(q)"), threshold)
-    # A lock counted while the line still slews a few ps a cycle inside the window can leave one
-    # period off the grid, so the static periods are the last few before the droop.
-    locked = max(held[0][0], DROOP - (LEAST_PERIODS + 1.5) * TARGET)
-    launched = [edge for edge in q if edge > launch][1:]
-    before = [edge for edge in launched if locked <= edge <= DROOP]
+    launched = [edge for edge in q if edge > ctrl.relaunch_time(SEARCH_CLOCK)][1:]
+    before = [edge for edge in launched if edge <= DROOP]
     if len(before) < LEAST_PERIODS + 1:
-        raise measure.MeasureError(f"only {max(len(before) - 1, 0)} output periods lie between lock at "
-                                   f"{locked * 1e9:.1f} ns ({len(held)} cycles held) and the droop")
+        raise measure.MeasureError(f"only {max(len(before) - 1, 0)} output periods lie between the relaunch and "
+                                   "the droop")
     static = measure.periods(before)
     off_grid = [value for value in static if not measure.quantised(value, TAP, GRID_TOLERANCE)]
     if off_grid:
@@ -349,10 +552,9 @@ def analyse(context, waves, vtile, static_low, wanted):
     static_high = measure.mean(static)
 
     # droop
-    begun = DROOP
     spans = list(zip(q, q[1:]))
-    first_period = [b - a for a, b in spans if a <= begun < b]
-    later = [b - a for a, b in spans if a > begun and b < STOP]
+    first_period = [b - a for a, b in spans if a <= DROOP < b]
+    later = [b - a for a, b in spans if a > DROOP and b < STOP]
     if not first_period or len(later) < 3:
         raise measure.MeasureError("the droop window holds too few output periods")
     longest = max(first_period + later)
@@ -369,13 +571,11 @@ def analyse(context, waves, vtile, static_low, wanted):
     currents = {rail: waves.get(rail) for rail in rails}
     power = measure.average_power(time, currents, rails, *POWER_WINDOW)
 
-    print(f"# static period {static_high * 1e9:.4f} ns over {len(static)} periods from lock at {locked * 1e9:.1f} ns "
-          f"at {vtile} V, {static_low * 1e9:.4f} ns at {vtile - 0.1:.2f} V")
+    print(f"# lock run: static period {static_high * 1e9:.4f} ns ({static_high / TAP:.2f} taps) over "
+          f"{len(static)} periods at {vtile} V, {static_low * 1e9:.4f} ns at {vtile - 0.1:.2f} V")
     return [
-        ("lock_cycles", len(held)),
-        ("period_ns", f"{static_high * 1e9:.4f}"),
-        ("spe_ps", f"{abs(spe) * 1e12:.3f}"),
         ("interval_err_ps", f"{worst * 1e12:.3f}"),
+        ("period_ns", f"{static_high * 1e9:.4f}"),
         ("droop_first_ps", f"{(first_period[0] - static_high) * 1e12:.2f}"),
         ("droop_later_ps", f"{max(abs(value - static_low) for value in later) * 1e12:.2f}"),
         ("power_mw", f"{power * 1e3:.3f}"),
@@ -474,25 +674,25 @@ def fit_beta(params, tail, shift=PHASE_STEP, skip=FIT_SKIP):
     return beta, math.sqrt(cost(beta) / (len(tail) - skip))
 
 
-def compare_with_model(context, waves, params):
+def compare_with_model(context, waves, params, step):
     """model_err_pct: beta from the blocks against the beta that fits the transistors' answer to the
     reference phase step, each in the model's recursion with the line's step response."""
     time = trace(waves, "time")
     period = decks.REFERENCE_PERIOD
-    errors = tap_errors(time, waves)
+    errors = tap_errors(time, waves, SETTLE_NODES)
     release = preset_release(time, waves, context.vlogic / 2)
     after = [(when, error) for when, error in errors if when > release + period]
     consecutive(after, period)
 
-    base, index, tail = step_tail(after, STEP, PHASE_STEP, period)
+    base, index, tail = step_tail(after, step, PHASE_STEP, period)
     beta, residual = fit_beta(params, tail)
     peak = max(tail)
 
     # the whole model from the largest error before the step, which the start charge gave
-    begin = max((i for i, (when, _) in enumerate(after) if when < STEP), key=lambda i: abs(after[i][1]))
+    begin = max((i for i, (when, _) in enumerate(after) if when < step), key=lambda i: abs(after[i][1]))
     compared = after[begin:index + 1 + STEP_CYCLES]
     model = model_dll.response(params, compared[0][1], len(compared), {index - begin: PHASE_STEP})
-    model_base, _, model_step = step_tail(list(zip([when for when, _ in compared], model)), STEP, PHASE_STEP, period)
+    model_base, _, model_step = step_tail(list(zip([when for when, _ in compared], model)), step, PHASE_STEP, period)
 
     with open(context.folder / "model_error.csv", "w") as handle:
         handle.write("time_ns,transistors_ps,model_ps\n")
@@ -502,7 +702,7 @@ def compare_with_model(context, waves, params):
     def rms(first, second):
         return math.sqrt(sum((a - b) ** 2 for a, b in zip(first, second)) / len(first))
 
-    transient = [(error, value) for (when, error), value in zip(compared, model) if when < STEP]
+    transient = [(error, value) for (when, error), value in zip(compared, model) if when < step]
     print(f"# phase step {PHASE_STEP * 1e12:.0f} ps: beta {beta:.4f} fits the transistors' tail "
           f"({residual * 1e12:.2f} ps rms left, peak {peak * 1e12:.2f} ps), beta {params.beta:.4f} from the blocks")
     print(f"# first cycle after the step: {tail[0] * 1e12:.2f} ps on transistors, {model_step[0] * 1e12:.2f} ps "

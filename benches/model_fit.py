@@ -80,27 +80,25 @@ def line_vectors():
     return [f"v(p{k}{side})" for k in SWEEP_TAPS for side in "pn"] + ["i(vtailsense)", "v(vtail)", "v(vpl)"]
 
 
-def line_sweep_deck(bias, levels):
-    """One transient from the operating point at each control level, each written to its own file."""
+def line_sweep_deck(bias, index, level):
+    """One transient from the operating point at one control level, written to its own file."""
     vectors = line_vectors()
-    lines = [
-        line_deck(bias, f"dc {levels[0]:.4f}", LEVEL_TIME),
+    return "\n".join([
+        line_deck(bias, f"dc {level:.4f}", LEVEL_TIME),
         LINE_OPTIONS,
         ".control",
         f"save {' '.join(vectors)}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-    ]
-    for index, level in enumerate(levels):
-        lines += [
-            f"alter vctl dc={level:.4f}",
-            f"tran 5p {LEVEL_TIME * 1e9:.1f}n 0 10p",
-            f"wrdata line_sweep_{index}.txt {' '.join(vectors)}",
-            "destroy all",
-        ]
-    lines.append(".endc")
-    return "\n".join(lines)
+        f"tran 5p {LEVEL_TIME * 1e9:.1f}n 0 10p",
+        f"wrdata line_sweep_{index}.txt {' '.join(vectors)}",
+        ".endc",
+    ])
+
+
+# The levels run side by side, each an ngspice run of its own.
+SWEEP_WORKERS = 3
 
 
 def tap_edges(waves):
@@ -115,7 +113,10 @@ def line_sweep(context, bias):
     levels = LEVELS
     for index in range(len(levels)):
         (context.folder / f"line_sweep_{index}.txt").unlink(missing_ok=True)
-    context.run("line_sweep", line_sweep_deck(bias, levels))
+    with futures.ThreadPoolExecutor(max_workers=SWEEP_WORKERS) as pool:
+        for job in [pool.submit(context.run, f"line_sweep_{index}", line_sweep_deck(bias, index, level))
+                    for index, level in enumerate(levels)]:
+            job.result()
 
     points, launches = [], {}
     finish = LEVEL_TIME
@@ -569,8 +570,10 @@ def period_model(context, vtile):
     """The period synthesis at this corner and tile supply, the code-0 controller run behind it, and
     the output edges of the controller run at the searched code, by code."""
     coarse, fine = replica_codes()
-    sweep = replica_sweep(context, coarse + fine, vtile)
-    edges0, launch0, output0, halves0 = controller_timing(context, 0, 12e-9, "ctrl_code0", vtile)
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        sweep_job = pool.submit(replica_sweep, context, coarse + fine, vtile)
+        edges0, launch0, output0, halves0 = controller_timing(context, 0, 12e-9, "ctrl_code0", vtile)
+        sweep = sweep_job.result()
 
     launches = {0: launch0}
 
@@ -642,9 +645,13 @@ def dll_blocks(context, bias):
     vctl, sweep_slope = lock_point(points)
     nearest = min(launches, key=lambda level: abs(level - vctl))
     p0_phase = measure.mean([edge % decks.REFERENCE_PERIOD for edge in launches[nearest]])
-    response, k_line = line_step(context, bias, vctl, p0_phase)
-    pumps = pump_charge(context, bias, vctl)
-    c_f = filter_capacitance(context, vctl)
+    # the steps, the pump and the filter at the lock point are three runs at once
+    with futures.ThreadPoolExecutor(max_workers=3) as pool:
+        step_job = pool.submit(line_step, context, bias, vctl, p0_phase)
+        pump_job = pool.submit(pump_charge, context, bias, vctl)
+        filter_job = pool.submit(filter_capacitance, context, vctl)
+        response, k_line = step_job.result()
+        pumps, c_f = pump_job.result(), filter_job.result()
 
     print(f"# K_line {k_line * 1e9:.4f} ns/V at vctl {vctl:.4f} V from the steps, "
           f"{sweep_slope * 1e9:.4f} ns/V from the sweep's quadratic")

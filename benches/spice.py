@@ -188,7 +188,7 @@ def initial_conditions(settled, path):
                      if "#" not in node)
 
 
-def start_lines(bias, path, vctl="vctl"):
+def start_lines(bias, path, vctl="vctl", level=None):
     """Deck lines that let a closed-loop deck start from its operating point, so its transient needs no uic.
 
     path is the instance path of the bias and the filter (empty at the top level). The filter
@@ -198,11 +198,14 @@ def start_lines(bias, path, vctl="vctl"):
     The divider's latches get no state. With the reference stopped each holding latch sits at its
     symmetric point, and a transient leaves it within the first nanosecond. Holding one side of a
     latch with .ic sent the whole IP's operating point to NaN at tt, and a .nodeset is dropped by
-    the gmin stepping that the whole IP needs."""
+    the gmin stepping that the whole IP needs.
+
+    level, where given, starts the control and the filter there instead of at vpre (a run started
+    in lock, with the preset switch open)."""
     prefix = f"{path}." if path else ""
-    vpre = bias["vpre"]
+    start = bias["vpre"] if level is None else level
     return "\n".join([initial_conditions(bias, path),
-                       f".ic v({vctl})={vpre:.6g} v({prefix}xfilter.xcf.1)={vpre:.6g}"])
+                       f".ic v({vctl})={start:.6g} v({prefix}xfilter.xcf.1)={start:.6g}"])
 
 
 def convergence(log):

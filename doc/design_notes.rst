@@ -761,6 +761,78 @@ Pump idle after the release
    23.1 ns, before the pump acts at all; the start charge at 32 ns is corrected from the next cycle
    on. This is the pump-at-release fault of the DLL core (open item pump_release).
 
+Two runs in place of one closed loop
+   The 204 ns run of the whole IP through the logic's launch, the phase step and the droop took
+   53.0, 51.2 and 62.3 CPU-minutes at tt, ss_hot and ff_cold in the clean-clone CI run of 6e74903,
+   over the 30 that the specification allows a corner, and the three loop corners ended that run
+   18 minutes after every other bench. The loop bench now takes the specification's two-run form.
+   The settling run is the DLL on transistors under the controller's samplers and mux, with the
+   logic through d_cosim, from the preset and the start charge through lock to the phase step at
+   100 ns (140 ns at ss_hot), at the dll bench's 20 ps step limit; the controller is idle there,
+   as it is in the IP until the logic raises run, so its oscillator is not simulated at all. The
+   lock run is the whole IP on transistors alone for 44 ns, its controls from kit flops on a bench
+   clock, started from the line sweep's lock point moved by -10 ps along the measured slope; it
+   must stay in the lock window, correct with the right sign and count 64 taps, and it gives the
+   period, the droop and the power. At tt by hand (a 50 ns lock run, before the droop moved to
+   27 ns): lock_cycles 40, spe_ps 0.999, the worst interval 1.838 ps in the settling run and 3.793 ps
+   in the lock run, period 4.0008 ns, droop 312.24 and 0.81 ps, 24.078 mW and model_err_pct 26.31,
+   in 39.7 CPU-minutes with the block runs still one after another; the settling run took 10.1 and
+   the lock run 9.5 minutes of wall time.
+
+Settling run at ss_hot
+   At ss_hot the settling run at a 20 ps step limit stopped with a timestep too small at 163.8 ns,
+   in the preamplifier of P1's converter, so ss_hot runs at 10 ps (17.5 CPU-minutes for 168 ns),
+   and a corner that stops that way at 20 ps runs again at 10 ps. At 10 ps it held 81 cycles before
+   the step, with a static error of +11.374 ps and a worst interval of 12.222 ps (settling run by
+   hand, benches of this change).
+
+Lock run started from the line sweep
+   The first lock runs started from the line sweep's 1 ns point moved by -10 ps. At ss_hot, where
+   the loop settles at +11 ps, the error then had 21 ps to go, from -9.9 ps to +10.5 ps by the power
+   window, and the line's drift put one static period 7.2 ps off the tap grid, against a 6 ps
+   tolerance. The lock run now starts from the settling run's settled control moved by -8 ps along
+   the measured slope, and its correction is judged against the settled error, so it follows the
+   settling run instead of running beside it.
+
+Intervals with the controller switching
+   In that tt run the worst single interval was 1.838 ps in the settling run, with the controller
+   idle, and 3.793 ps in the lock run's power window, where the samplers and the mux switch on the
+   phases (the 204 ns run of 6e74903 gave 3.778 ps after its launch). So interval_err_ps takes the
+   worse of the two runs' windows, and the bench prints which.
+
+Model agreement in the settling run
+   At tt the beta fitted to the settling run's step tail is 0.0884, so model_err_pct is 26.31%
+   against the blocks' 0.1117, where the 204 ns run of 6e74903 fitted 0.0969 (15.28%) and the same
+   deck rerun with a 20 ps step limit 0.0948 (17.74%). Before the step at 100 ns the error is still
+   falling by about 0.013 ps a ns (1.16 ps at 88 ns, 1.00 ps at 100 ns), and the tail ends at
+   0.0 ps instead of that base, which the fit reads as a slower loop. The slow mode is the line's
+   late response to its control (open item line_response).
+
+Step limit and the droop
+   The 204 ns deck of that CI run at tt, rerun with a 20 ps step limit instead of 10 ps, took
+   19.8 CPU-minutes against about 38 and gave the same lock count, period and power, spe_ps 0.126
+   against 0.661 and intervals 3.841 against 3.778 ps, but droop_first 312.97 against 250.14 ps
+   and droop_later 63.17 against 0.45 ps: one tap in each, because the first period of the droop
+   hangs on where one sampler decides. The lock run, which carries the droop, therefore keeps the
+   10 ps limit, and only the settling run takes 20 ps, as the dll bench does.
+
+Line bench from its operating point
+   The line bench started with uic and needed 72 ns of preset, most of it the bias block's
+   restart. It now starts from the operating point with the bias block held at a bias-only run's
+   state; the preset ends at 30 ns, the held-up phase at 62 ns and the run at 98 ns. At tt by hand
+   the ends of the range are unchanged to 0.1 ps (0.5964 and 1.3265 ns) and the bench takes 5.5
+   CPU-minutes against 7.1. The preset delay is 0.9799 ns against 0.9924 ns, because the uic run's
+   bias had come back only to a vpre of 0.614 V by then, where the settled bias, from which the
+   loop and dll benches also start, gives 0.619 V.
+
+Block runs side by side
+   The model and loop benches ran the six line sweep levels in one ngspice run and then the line
+   steps, the pump and the filter in turn, beside the controller runs. The levels now run three
+   at a time, each from its own operating point, the steps, pump and filter at once, the replica
+   sweep beside the code-0 controller run, and the jitter estimate's controller decks beside its
+   line decks. The CPU is the same; at ss_hot by hand the line sweep took 1.3 minutes of wall time
+   against 5.0 in the CI run of 6e74903.
+
 Measurements
 ------------
 

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
 concrete cases at the worst corner. Ten faults were found and the plan was changed for each. A second
 reading of the revised plan found three more cases (R2-1 to R2-3), and a review of the first loop on
 transistors found nine repairs to the benches (B-1 to B-9, with B-10 and B-11 found later) and nine to the circuits (R-1 to R-9).
-A review of sign-off over every corner found fourteen more (S-1 to S-14).
+A review of sign-off over every corner found fourteen more (S-1 to S-14), and the clean-clone CI run
+of 6e74903 one more (S-15).
 The table keeps each finding with the test or run that covers it and the result so far. Runs named
 ``line``, ``ctrl``, ``model``, ``loop`` and ``logic`` are the sign-off benches, and "the CI run" is
 the clean-clone ``bash .ci/run`` named in the README. ``benches/cells/NAME.sp`` are the block design
@@ -315,11 +316,11 @@ decks, run with ``benches/cellsim.py``.
        error that follows must have the asked sign and at least 100 ps, and the lock and the
        static error and interval windows count from it
      - ``tests/test_loop.py``: a start error under 100 ps, one of the wrong sign, a preset released
-       after the charge, a lock after the window's start, a dead pump, an output stopped by the
-       logic and a power window without tile_en each fail. The loop bench by hand at each corner
-       (benches of a3c7ced) started from +164.9, -119.9 and +150.0 ps at tt, ss_hot and ff_cold and
-       held 43, 27 and 42 cycles before the droop, so every closed-loop row has a figure at every
-       corner.
+       after the charge, a lock after the window's start and a dead pump each fail the settling
+       run, and a power window without tile_en fails the lock run. The loop bench by hand at each
+       corner (benches of a3c7ced) started from +164.9, -119.9 and +150.0 ps at tt, ss_hot and
+       ff_cold and held 43, 27 and 42 cycles before the droop, so every closed-loop row has a
+       figure at every corner.
    * - S-3
      - The loop and dll benches took preset, pfd_en, run and relaunch from flopped bench sources,
        and the logic's reset sequence would have grown a loop run to about 360 ns

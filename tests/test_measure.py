@@ -357,7 +357,8 @@ def test_results_table_names_source_and_runs(limits, values):
     text = results_table.table(values, limits, [])
     bandwidth = next(line for line in text.splitlines() if line.startswith("| bandwidth |"))
     lock = next(line for line in text.splitlines() if line.startswith("| lock |"))
-    assert "| model |" in bandwidth and "| schematic |" in lock
+    # the loop bench's figures name the run of its two that made them
+    assert "| model |" in bandwidth and "| schematic, settling run |" in lock
     assert "6.1, " not in text and "9.9 (worst of 3)" in text
     runs = results_table.run_table([dict(record, run="signoff run, commit abc1234") for record in values],
                                    limits["corner"])

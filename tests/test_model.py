@@ -497,7 +497,8 @@ def test_control_steps_follow_the_p0_crossing():
 def test_line_decks_run_without_klu():
     # KLU loses the line's operating point at ff_cold
     bias = {"vbn": 1.0}
-    for deck in (bench.line_sweep_deck(bias, bench.LEVELS), bench.line_step_deck(bias, 0.6, bench.step_times(0.45e-9))):
+    for deck in (bench.line_sweep_deck(bias, 0, bench.LEVELS[0]),
+                 bench.line_step_deck(bias, 0.6, bench.step_times(0.45e-9))):
         assert "klu" not in deck.lower()
         assert deck.count("tran ") == deck.count("wrdata ")
 

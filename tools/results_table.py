@@ -23,8 +23,16 @@ def limit_text(row):
     return " and ".join(parts)
 
 
+# The loop bench's two runs: the settling run of the DLL with the logic, the lock run of the whole IP
+LOOP_RUNS = {"lock_cycles": "settling run", "spe_ps": "settling run", "model_err_pct": "settling run",
+             "period_ns": "lock run", "droop_first_ps": "lock run", "droop_later_ps": "lock run",
+             "power_mw": "lock run", "interval_err_ps": "worse of both runs"}
+
+
 def source(row):
-    bench = row["figure"].split(".")[0]
+    bench, _, figure = row["figure"].partition(".")
+    if bench == "loop" and figure in LOOP_RUNS:
+        return f"schematic, {LOOP_RUNS[figure]}"
     return {"model": "model", "logic": "RTL"}.get(bench, "schematic")
 
 
