@@ -221,20 +221,22 @@ def convergence(log):
 # With the logic's d_cosim bridges in a deck the transient operating point of the DLL is found
 # under one gmin and not another, differently at each corner and mismatch sample (every stepping
 # method failed at ss_hot with 1e-12 S and at tt with 1e-11 S in the loop deck), so such decks try
-# each in turn. 1e-10 S adds only 100 pA a volt across each junction.
-GMIN_TRIES = (1e-12, 1e-11, 1e-10)
+# each in turn. 1e-10 S adds only 100 pA a volt across each junction. Two dll mismatch samples (8
+# and 10) ended in NaN at all three, with the divider's latch at its symmetric point, and found it
+# with a 1 TOhm shunt on every node, 1 pA a volt, which is the last try.
+GMIN_TRIES = ("gmin=1e-12", "gmin=1e-11", "gmin=1e-10", "gmin=1e-12 rshunt=1e12")
 
 
 def run_over_gmin(context, name, body, tries=GMIN_TRIES):
-    """context.run(name, body) with each gmin of tries in turn until the operating point is found."""
-    for gmin in tries:
+    """context.run(name, body) with each option set of tries in turn until the operating point is found."""
+    for options in tries:
         try:
-            return context.run(name, f".options gmin={gmin:g}\n" + body)
+            return context.run(name, f".options {options}\n" + body)
         except SimulationError as error:
             if "operating point" not in str(error):
                 raise
-            print(f"# {name}: no operating point with gmin {gmin:g} S")
-    raise SimulationError(f"{name}: no operating point with gmin " + ", ".join(f"{gmin:g}" for gmin in tries) + " S")
+            print(f"# {name}: no operating point with {options}")
+    raise SimulationError(f"{name}: no operating point with " + ", then ".join(tries))
 
 
 def bench_arguments():

@@ -1122,6 +1122,14 @@ DLL does not settle on transistors
    to 12.7 CPU-minutes a run, a third of it the 48 ns bias restart that the operating-point start
    removes; it is not yet in the sign-off configuration.
 
+Mismatch samples with no operating point
+   In the clean-clone CI runs of 6e74903 and 8d1a6a9, dll samples 8 and 10 found no transient
+   operating point at gmin 1e-12, 1e-11 or 1e-10 S. Every stepping method failed, the solution
+   held NaN at the bias and V-to-I sources, and ngspice named a transistor of the divider's first
+   latch as the trouble. With a 1 TOhm shunt
+   on every node (``rshunt``, 1 pA a volt) both converged at 1e-12 S by dynamic gmin stepping, so
+   that is the last of the tries that every closed-loop deck makes.
+
 Open rows and their attempts
 ----------------------------
 

@@ -121,26 +121,32 @@ class FailingContext:
 
     def run(self, name, body):
         self.decks.append(body)
-        if f".options gmin={self.converges_at:g}" not in body:
+        if f".options {self.converges_at}" not in body:
             raise spice.SimulationError(f"{name}: ngspice failed (1): The {self.error} could not be simulated")
         return "ran"
 
 
 def test_gmin_tries_go_on_until_the_operating_point_is_found():
-    context = FailingContext(1e-11, error="operating point")
+    context = FailingContext("gmin=1e-11", error="operating point")
     assert spice.run_over_gmin(context, "loop", "body") == "ran"
     assert [deck.splitlines()[0] for deck in context.decks] == [".options gmin=1e-12", ".options gmin=1e-11"]
 
 
+def test_the_last_try_shunts_every_node():
+    context = FailingContext("gmin=1e-12 rshunt=1e12", error="operating point")
+    assert spice.run_over_gmin(context, "loop", "body") == "ran"
+    assert len(context.decks) == 4
+
+
 def test_no_operating_point_at_any_gmin_fails():
-    context = FailingContext(1e-9, error="operating point")
+    context = FailingContext("gmin=1e-9", error="operating point")
     with pytest.raises(spice.SimulationError, match="no operating point"):
         spice.run_over_gmin(context, "loop", "body")
-    assert len(context.decks) == 3
+    assert len(context.decks) == 4
 
 
 def test_other_simulation_errors_are_not_retried():
-    context = FailingContext(1e-11, error="timestep too small in the transient")
+    context = FailingContext("gmin=1e-11", error="timestep too small in the transient")
     with pytest.raises(spice.SimulationError, match="timestep"):
         spice.run_over_gmin(context, "loop", "body")
     assert len(context.decks) == 1
