@@ -1141,25 +1141,28 @@ static_phase_error and phase_interval at ss_hot
    Attempts: the code search on the transistor controller ('No operating point at ss_hot for some
    codes', 'Search two taps off at ss_hot'), the pump and PFD balance at the ss_hot lock ('Balance
    at ss_hot', 'UP equaliser, set back') and the wider cell load that moved the lock from 0.81 to
-   0.76 V ('Cell load widened for ss_hot'). With a real start error the loop now settles at
-   +11.15 ps at the CML taps and +10.45 ps at the PFD inputs (loop bench by hand, benches of
-   a3c7ced), and the wrap interval carries it, so the worst interval is 12.17 ps. The rest of the
+   0.76 V ('Cell load widened for ss_hot'). With a real start error the settling run settles at
+   +11.37 ps at the CML taps and +9.87 ps at the PFD inputs, and the wrap interval carries it, so
+   the worst interval is 12.22 ps there and 15.50 ps in the lock run, whose error is still coming
+   back from its start (clean-clone CI run of 8d1a6a9). The rest of the
    work is the DLL core's: the pump's match window ends at 0.75 V where the lock sits, and the
    pump's pulse kicks the tail bias it shares with the line.
 
 model_agreement at ss_hot and ff_cold
    'Loop not first order on transistors', 'Model tail faster after the gain correction' and the
    least-squares beta with the 20 mV step response ('First-order bandwidth understated the loop').
-   The fitted transistor beta is 0.0477 and 0.1098 against 0.0611 and 0.1356 from the blocks, 28.13
-   and 23.56%. The first cycle after the step carries 8 to 17 ps of the pump's kick on the shared
-   tail bias, which the model leaves out.
+   In the settling runs of the CI run of 8d1a6a9 the fitted transistor beta is 0.0884, 0.0538 and
+   0.1203 at tt, ss_hot and ff_cold against 0.1117, 0.0611 and 0.1356 from the blocks, so
+   26.31, 13.60 and 12.78% ('Model agreement in the settling run'). The first cycle after the
+   step carries 8 to 17 ps of the pump's kick on the shared tail bias, which the model leaves out.
 
 phase_interval_mismatch
    'Mismatch over budget', 'HBT preamplifier ahead of the followers', 'Kit HBT mismatch does not
    scale with Nx' and 'Converter spread at ss_hot' are four attempts on the converter's delay
    sigma, which is 2.9 to 7.5 ps against its 1.1 ps share. The kit draws each npn13G2 with a 10%
-   area sigma whatever its size, so only more devices help, and more devices load the line. The
-   dll bench is now in sign-off, and two of its fixed-seed samples by hand gave 8.78 and 9.54 ps.
+   area sigma whatever its size, so only more devices help, and more devices load the line. In
+   the CI run of 8d1a6a9 eight of the dll bench's ten samples gave 8.48 to 12.29 ps, and samples 8
+   and 10 found no operating point ('Mismatch samples with no operating point').
 
 period_short
    'Period at code 0 and ss_hot', its second attempt, and the seven-stage replica recorded in the
@@ -1187,3 +1190,14 @@ dll_bandwidth
 
 flow_violations, flow_setup and flow_hold
    The logic's OpenROAD flow script is not built yet, so no attempt is recorded.
+
+ci_time
+   The run store's removal paid its CPU back with shorter runs (replica windows per code, line
+   sweeps from an operating point, the loop's search reusing its own controller run), and the
+   clean-clone CI run of 6e74903 took 86 minutes. Then 'Two runs in place of one closed loop', and
+   with it 'Block runs side by side' and 'Line bench from its operating point': the CI run of
+   8d1a6a9 took 62.5 minutes, 43.8 for the benches and 16.8 for the faults, with about 320
+   CPU-minutes in its benches against 350. The benches are CPU-bound on 8 cores (7.3 busy on
+   average). The loop bench repeats the model bench's block runs at each corner (about 15
+   CPU-minutes), its lock run of the whole IP at a 10 ps step takes about 9, and ten dll samples
+   take 54, so reaching 200 CPU-minutes needs cheaper decks, not other scheduling.

@@ -413,3 +413,17 @@ decks, run with ``benches/cellsim.py``.
      - One core deck and one mismatch deck, with corner, seed and case from ``benches/cellsim.py``
        and the kit found under $PDK_ROOT
      - Each new deck gave the figures of the decks it replaced at tt, to the printed digit.
+   * - S-15
+     - The closed loop of the whole IP took 51 to 62 CPU-minutes a corner, and the clean-clone CI
+       run of 6e74903 took 86 minutes on 8 cores
+     - serious
+     - The loop bench takes the specification's two-run form: a settling run of the DLL with the
+       logic, from the start error through lock and the phase step, and a lock run of the whole IP
+       started from the settled control. The block runs go side by side, and the line bench starts
+       from its operating point
+     - ``tests/test_loop.py``: the lock run fails when it leaves the lock window about the settled
+       error, starts on the wrong side, does not correct, corrects away, moves its control the
+       wrong way, raises a lock detector flag, misses a cycle or is never enabled, and the row
+       takes the worse interval of the two runs. In the CI run of 8d1a6a9 the loop bench took
+       40.2, 47.9 and 45.7 CPU-minutes at tt, ss_hot and ff_cold, and every closed-loop row has a
+       figure at every corner; the benches took 44 minutes (open item ci_time).
