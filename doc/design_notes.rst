@@ -1128,7 +1128,8 @@ Mismatch samples with no operating point
    held NaN at the bias and V-to-I sources, and ngspice named a transistor of the divider's first
    latch as the trouble. With a 1 TOhm shunt
    on every node (``rshunt``, 1 pA a volt) both converged at 1e-12 S by dynamic gmin stepping, so
-   that is the last of the tries that every closed-loop deck makes.
+   that is the last of the tries that every closed-loop deck makes. In the CI run of 6689bc4 they
+   gave 13.448 and 8.915 ps, and sample 8 is now the worst of the ten.
 
 Open rows and their attempts
 ----------------------------
@@ -1161,8 +1162,8 @@ phase_interval_mismatch
    scale with Nx' and 'Converter spread at ss_hot' are four attempts on the converter's delay
    sigma, which is 2.9 to 7.5 ps against its 1.1 ps share. The kit draws each npn13G2 with a 10%
    area sigma whatever its size, so only more devices help, and more devices load the line. In
-   the CI run of 8d1a6a9 eight of the dll bench's ten samples gave 8.48 to 12.29 ps, and samples 8
-   and 10 found no operating point ('Mismatch samples with no operating point').
+   the CI run of 6689bc4 the dll bench's ten samples gave 8.48 to 13.45 ps, samples 8 and 10 with
+   the shunt that found their operating point ('Mismatch samples with no operating point').
 
 period_short
    'Period at code 0 and ss_hot', its second attempt, and the seven-stage replica recorded in the
@@ -1197,7 +1198,7 @@ ci_time
    clean-clone CI run of 6e74903 took 86 minutes. Then 'Two runs in place of one closed loop', and
    with it 'Block runs side by side' and 'Line bench from its operating point': the CI run of
    8d1a6a9 took 62.5 minutes, 43.8 for the benches and 16.8 for the faults, with about 320
-   CPU-minutes in its benches against 350. The benches are CPU-bound on 8 cores (7.3 busy on
-   average). The loop bench repeats the model bench's block runs at each corner (about 15
+   CPU-minutes in its benches against 350, and the run of 6689bc4 took 56.6 minutes (39.1 and
+   16.5) with about 284. The benches are CPU-bound on 8 cores (7.3 busy on average in the first). The loop bench repeats the model bench's block runs at each corner (about 15
    CPU-minutes), its lock run of the whole IP at a 10 ps step takes about 9, and ten dll samples
    take 54, so reaching 200 CPU-minutes needs cheaper decks, not other scheduling.

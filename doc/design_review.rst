@@ -337,8 +337,8 @@ decks, run with ``benches/cellsim.py``.
      - dll in sign-off with its ten fixed-seed samples at tt, from an operating point and the IP's
        preset, with the logic in it; presets of 0.8 and 1.2 ns at three corners as ``make
        dll-presets``
-     - ``tests/test_dll.py``. Two fixed-seed samples by hand gave 8.78 and 9.54 ps; the ten-sample
-       figure comes from the CI run. ``make dll-presets`` at tt: right sign on the first comparison
+     - ``tests/test_dll.py``. In the CI run of 6689bc4 the ten samples gave 8.48 to 13.45 ps (open).
+       ``make dll-presets`` at tt: right sign on the first comparison
        from 0.80 and 1.20 ns, but the logic presets the line again 32 ns after each release
        (``doc/dll_presets.rst``, open item dll_bench).
    * - S-5
@@ -363,8 +363,8 @@ decks, run with ``benches/cellsim.py``.
      - bw_mhz is the -3 dB point of the model's closed-loop response with the measured line
        response, with its peaking printed
      - ``tests/test_model.py``: a first-order model gives the formula, a doubled beta a higher
-       bandwidth, a late line the higher figure. Model bench by hand: 38.9, 15.9 and 49.1 MHz at tt,
-       ss_hot and ff_cold, so tt and ff_cold now miss the row (open).
+       bandwidth, a late line the higher figure. CI run of 6689bc4: 38.865, 15.946 and 49.959 MHz
+       at tt, ss_hot and ff_cold, so tt and ff_cold miss the row (open).
    * - S-8
      - model_err_pct compared decay factors after each tail's peak, and the line's response came
        from 0.15 V steps averaged over the range
@@ -372,15 +372,16 @@ decks, run with ``benches/cellsim.py``.
      - beta_transistors is fitted by least squares in the model's recursion with the line's
        response, measured with 20 mV steps at the lock point
      - ``tests/test_loop.py``: the loop's own beta agrees, doubled and halved betas give 50% and
-       100%, a wrong-sign correction and a missing cycle fail. Loop bench by hand: 15.28, 28.13 and
-       23.56% at tt, ss_hot and ff_cold (open at ss_hot and ff_cold).
+       100%, a wrong-sign correction and a missing cycle fail. In the settling runs of the CI run of
+       6689bc4: 26.31, 13.60 and 12.78% at tt, ss_hot and ff_cold (open at tt).
    * - S-9
      - The jitter decks held vtail and vpl with ideal sources and left out the CMOS stages
      - moderate
      - Kicks and ``.noise`` on the real bias chain, with cmos2cml, edge_mux, clock_ff and clock_buf
        (its enable held) on the path, and each source's share printed
-     - ``tests/test_jitter.py``. A driver of ``benches/jitter.py`` by hand: 2.19, 1.59 and 2.41 ps at
-       tt, ss_hot and ff_cold, with the swing replica, the V-to-I and the cells carrying most of it.
+     - ``tests/test_jitter.py``. Model bench in the CI run of 6689bc4: 2.194, 1.594 and 2.345 ps at
+       tt, ss_hot and ff_cold (met), with the swing replica, the V-to-I and the cells carrying most
+       of it.
    * - S-10
      - The watchdog saw one activity toggle a clk_pre period, which at 0.9 V and the top code at
        ss_hot is longer than its 48 ns threshold
@@ -424,6 +425,7 @@ decks, run with ``benches/cellsim.py``.
      - ``tests/test_loop.py``: the lock run fails when it leaves the lock window about the settled
        error, starts on the wrong side, does not correct, corrects away, moves its control the
        wrong way, raises a lock detector flag, misses a cycle or is never enabled, and the row
-       takes the worse interval of the two runs. In the CI run of 8d1a6a9 the loop bench took
-       40.2, 47.9 and 45.7 CPU-minutes at tt, ss_hot and ff_cold, and every closed-loop row has a
-       figure at every corner; the benches took 44 minutes (open item ci_time).
+       takes the worse interval of the two runs. In the CI run of 6689bc4 the loop bench took
+       34.1, 41.5 and 39.0 CPU-minutes at tt, ss_hot and ff_cold, every closed-loop row has a
+       figure at every corner, and the whole run took 56.6 minutes against the plan's 45 (open
+       item ci_time).

@@ -293,6 +293,6 @@ and 4 to launch). relaunch ran from 100.4 to 108.4 ns and tile_en rose at 132.4 
 written code 0x0b5 on the code outputs. The checker requires exactly these edge counts for the
 settings it is given.
 
-The OpenROAD flow has not been run on this logic yet. The logic has been run in the transistor
-loop through d_cosim at tt and ss_hot with its reset settings (design runs, see the design notes).
-The loop bench does not use it yet.
+The OpenROAD flow has not been run on this logic yet. The loop bench's settling run and the dll
+bench take preset, pfd_en, run, relaunch and tile_en from it through d_cosim, with the shortest
+sequence settings written by the wrapper.

@@ -75,8 +75,8 @@ figure beside bw_mhz.
 Comparison with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench steps the reference phase by 100 ps after lock and records the transistors' error
-for 25 cycles. It then finds the beta at which the model's recursion, with the line's measured step
+The loop bench's settling run steps the reference phase by 100 ps after lock and records the
+transistors' error for 25 cycles. It then finds the beta at which the model's recursion, with the line's measured step
 response, follows that tail best in the least-squares sense, and compares it with beta from the
 blocks:
 
