@@ -62,8 +62,10 @@ def dll_core():
     ])
 
 
-def dll_deck(bias, vlogic, stop, preset_level=None, program=cosim.PROGRAM):
-    reference = decks.clock_pwl(PERIOD, stop, delay=0.2e-9)
+def dll_deck(bias, vlogic, stop, preset_level=None, program=cosim.PROGRAM, steps=()):
+    """The DLL under the controller's phase loads with the logic in the run; steps lists the
+    reference's phase steps as (time, extra delay)."""
+    reference = decks.clock_pwl(PERIOD, stop, delay=0.2e-9, steps=steps)
     lines = [
         decks.supplies(),
         decks.driven_clock("ref", "ref_in", reference),

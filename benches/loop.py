@@ -222,18 +222,10 @@ def charge_source(charge):
 
 
 def settle_deck(vlogic, bias, charge, step, program=cosim.PROGRAM):
-    """The DLL under the controller's phase loads, the logic in the run, the start charge and the step."""
-    reference = decks.clock_pwl(PERIOD, settle_stop(step), delay=0.2e-9, steps=[(step, PHASE_STEP)])
-    return "\n".join([
-        decks.supplies(),
-        decks.driven_clock("ref", "ref_in", reference),
-        cosim.logic_lines(vlogic, program),
-        # the controller is idle until run, so the logic sees no prescaled output
-        "xclk_pre_tie clk_pre vbench 0 sg13g2_tielo",
-        dll_bench.dll_core(),
-        start_lines(bias, "xdll"),
-        charge_source(charge),
-    ])
+    """The dll bench's deck with the reference's phase step and the start charge."""
+    return "\n".join([dll_bench.dll_deck(bias, vlogic, settle_stop(step), program=program,
+                                          steps=[(step, PHASE_STEP)]),
+                      charge_source(charge)])
 
 
 def lock_deck(code, bias, vstart):
