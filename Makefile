@@ -3,7 +3,7 @@ PYTHON ?= python3
 VENV := build/venv
 CORNER ?= tt
 
-.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs dll-presets clean
+.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs dll-presets crossings clean
 
 loop:
 	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
@@ -63,6 +63,11 @@ dll-presets:
 	  xargs -P 2 -n 2 sh -c '$(PYTHON) benches/dll.py --corner $$0 --preset-delay $$1 --settle 60 \
 	    --folder build/dll/presets/$$0_$$1 > build/dll/presets/$$0_$$1.txt 2>&1 || echo "dll $$0 $$1 failed"'
 	grep -H "^[a-z_]* = \|^dll:\|cpu" build/dll/presets/*.txt
+
+# Each block's shortest design deck at the corner crossings, two runs at a time, outside CI. Run folders
+# land in build/crossings/, and every result, failures too, in doc/crossings.rst.
+crossings:
+	$(PYTHON) tools/crossings.py --folder build/crossings --out doc/crossings.rst
 
 clean:
 	rm -rf build spec

@@ -19,7 +19,12 @@ PASSIVE_SUFFIX = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
 
 
 # crossings that design decks run besides the specification's corners
-DESIGN_CORNERS = {"ss_cold": ("ss_hot", {"temp": -40})}
+DESIGN_CORNERS = {
+    "ss_cold": ("ss_hot", {"temp": -40}),
+    "ff_hot": ("ff_cold", {"temp": 125, "params": {"vlogic": 1.26, "vtile": 0.9}}),
+    "ss_bcs": ("ss_hot", {"res": "bcs", "cap": "bcs", "hbt": "bcs"}),
+    "ff_wcs": ("ff_cold", {"res": "wcs", "cap": "wcs", "hbt": "wcs"}),
+}
 
 
 def corners():

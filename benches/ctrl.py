@@ -237,9 +237,28 @@ def replica_basis(context, jobs, name="replica", maxstep=100e-12):
 
 # Controller runs
 
+MUX_NODES = [f"v(xctrl.xmux.dyn{group})" for group in range(1, 5)]
+
+
+def mux_peak(waves):
+    """Highest voltage (V) on any precharged group node of edge_mux, with its node and time."""
+    missing = [node for node in MUX_NODES if len(waves.get(node, [])) < 2]
+    if missing:
+        raise measure.MeasureError(f"no waveform for {', '.join(missing)}")
+    peaks = []
+    for node in MUX_NODES:
+        values = waves[node]
+        if len(values) != len(waves["time"]) or not all(math.isfinite(value) for value in values):
+            raise measure.MeasureError(f"{node} is not a finite waveform on the run's time points")
+        index = max(range(len(values)), key=values.__getitem__)
+        peaks.append((values[index], node, waves["time"][index]))
+    return max(peaks)
+
+
 def waves_of(context, name, body, stop):
     vectors = ["v(q)", "v(relaunch)", "v(run)", "v(xctrl.rs)", "v(xctrl.tp)", "v(xctrl.ck)"]
     vectors += [f"v(xctrl.sel{k})" for k in range(1, 17)] + [f"v({phase})" for phase in decks.PHASES]
+    vectors += MUX_NODES
     # A 20 ps step limit moved no q edge by more than 0.7 ps against 10 ps at tt and saves 14% of the CPU time.
     context.run(name, body + "\n" + decks.save_and_write(name, vectors, stop=f"{stop * 1e9:.3f}n", maxstep="20p"))
     return context.waves(name)
@@ -412,6 +431,7 @@ def judge(context, run, stop):
     pulse, output, unselected = loop_delays(waves, rises, falls, half)
     replica = replica_delays(waves, rises, falls, half)
     periods, bad, expected = assess(run, rises, falls, replica, pulse, output, unselected)
+    peak = mux_peak(waves)
 
     launched = {sense: [replica[edge] for edge in edges[1:] if edge in replica] for sense, edges in
                 (("rise", rises), ("fall", falls))}
@@ -419,8 +439,9 @@ def judge(context, run, stop):
           f"{min(periods) / TAP:.0f} to {max(periods) / TAP:.0f} taps against {expected[0]} to {expected[-1]}, "
           f"replica {measure.mean(launched['rise']) * 1e12:.0f}/{measure.mean(launched['fall']) * 1e12:.0f} ps, "
           f"pulse {pulse['rise'] * 1e12:.0f}/{pulse['fall'] * 1e12:.0f} ps, "
-          f"output {output['rise'] * 1e12:.0f}/{output['fall'] * 1e12:.0f} ps, glitches {bad}")
-    return measure.mean(periods), bad, (pulse, output), (rises, falls, replica)
+          f"output {output['rise'] * 1e12:.0f}/{output['fall'] * 1e12:.0f} ps, glitches {bad}, "
+          f"mux node peak {peak[0]:.4f} V on {peak[1]} at {peak[2] * 1e9:.3f} ns")
+    return measure.mean(periods), bad, (pulse, output), (rises, falls, replica), peak
 
 
 def longest_period(high_delay, low_delay):
@@ -564,8 +585,9 @@ def main():
     # fastest code
     shortest = shortest_run(vtile, strict=vtile == nominal)
     rise, fall = replica_guess(shortest)
-    period_short, bad, (pulse, output), _ = judge(context, shortest,
-                                                  stop_time(shortest.periods, rise + REST_GUESS, fall + REST_GUESS))
+    period_short, bad, (pulse, output), _, peak = judge(context, shortest,
+                                                        stop_time(shortest.periods, rise + REST_GUESS, fall + REST_GUESS))
+    peaks = [peak]
     rest = (pulse["rise"] + pulse["fall"] + output["rise"] + output["fall"]) / 2
     glitches = dict.fromkeys([vtile] + supplies, 0)
     glitches[vtile] += bad
@@ -579,8 +601,9 @@ def main():
         stop = stop_time(run.periods, high, low)
         if len(run.levels) > 1:
             stop = relaunch_time() + len(run.levels) * run.hold + 1.2 * longest_period(high, low)
-        results[run.label], bad, _, edges = judge(context, run, stop)
+        results[run.label], bad, _, edges, peak = judge(context, run, stop)
         glitches[run.levels[0]] += bad
+        peaks.append(peak)
         if len(run.levels) > 1:
             moved = staircase_moves(run, *edges)
             print(f"# {run.label}: the staircase moved the replica {moved[0]:.2f}/{moved[1]:.2f} taps")
@@ -588,6 +611,12 @@ def main():
             if max(moved) < 1:
                 raise measure.MeasureError(f"the tile staircase moves the replica by only {max(moved):.2f} tap")
 
+    # Every run here is on the corner's own VDDL, but only the nominal tile supply gives the figure.
+    highest = max(peaks)
+    if supplies:
+        print(f"# mux node peak {highest[0]:.4f} V on {highest[1]} at {vtile:g} V tile supply")
+    else:
+        print(f"mux_peak_v = {highest[0]:.4f}")
     print(f"period_min_ns = {period_short * 1e9:.4f}")
     print(f"period_max_ns = {results['long'] * 1e9:.4f}")
     if supplies:

@@ -410,7 +410,7 @@ def bias_loads(name, vtail, vpl, cells):
     devices of their size, so vtail and vpl carry the whole line's load and its swing loop settles
     as in the DLL."""
     tails, loads = LINE_CELLS - cells + 1, 2 * (LINE_CELLS - cells)
-    lines = [f"x{name}tails vdda {vtail} 0 0 sg13_hv_nmos w=20u l=1u ng=2 m={tails}"]
+    lines = [f"x{name}tails vdda {vtail} 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m={tails}"]
     if loads:
         lines.append(f"x{name}loads vdda {vpl} vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4 m={loads}")
     return lines

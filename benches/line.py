@@ -10,10 +10,11 @@ from spice import bench_arguments, bench_context, run_bench, run_over_gmin, init
 # schedule (s)
 # The run starts from the operating point with the bias block held at a bias-only run's state, so
 # the preset only has to settle the line: a uic start also had to restart the bias and took 72 ns.
-# Near either end the pump's current fades, so each held phase is long enough for vctl to stop.
+# Near either end the pump's current fades, so each held phase is long enough for vctl to stop. With
+# a 3/5 pump, vctl at ss_hot still fell 5.5 mV in the last 3 ns of a 36 ns held-down phase.
 PRESET_END = 30e-9
-UP_END = 62e-9
-STOP = 98e-9
+UP_END = 64e-9
+STOP = 108e-9
 BIAS_SETTLE = 150e-9
 TAPS = [0, 4, 8, 12, 16]
 

@@ -63,7 +63,7 @@ def line_deck(bias, control, stop):
 
         # one line tail unit on a fixed drain
         f"vtailsense tailsense 0 {TAIL_DRAIN}",
-        "xtailsense tailsense vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2",
+        "xtailsense tailsense vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2",
     ]
     lines += [f"xconv{k} p{k}p p{k}n p{k}c p{k}a vbn vdda vddl 0 cml2cmos" for k in range(17)]
     lines += [f"xload{k} p{k}l p{k}c vddl 0 sg13g2_inv_2" for k in range(17)]

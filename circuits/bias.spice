@@ -59,7 +59,7 @@ xmp4 vref vbp vdda vdda sg13_hv_pmos w=20u l=0.5u
 xmvref vref vref vss vss sg13_lv_nmos w=1u l=3u    $ as in the vtoi
 xmp5 ntail vbp vdda vdda sg13_hv_pmos w=20u l=0.5u
 xmtdiode ntail ntail vss vss sg13_lv_nmos w=16u l=1u
-xmtail source ntail vss vss sg13_lv_nmos w=56u l=1u    $ 3.5 times the diode, a quarter of the vtoi's steered current
+xmtail source ntail vss vss sg13_lv_nmos w=68u l=1u    $ 4.25 times the diode, a quarter of the vtoi's steered current
 xmvrefin nbl vref source vss sg13_lv_nmos w=2u l=1u
 xcasr nb vcas nbl vss sg13_hv_nmos w=10u l=0.45u    $ as in the vtoi, guards the drain while nb floats up
 xmload nb nb vdda vdda sg13_hv_pmos w=30u l=0.5u

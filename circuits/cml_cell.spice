@@ -8,7 +8,7 @@ xq1 outn inp tail vss npn13G2 Nx=1 le=0.96u selft=0    $ Nx=1, 100 to 250 uA sit
 xq2 outp inn tail vss npn13G2 Nx=1 le=0.96u selft=0    $ Nx=1, matched to xq1
 
 * tail
-xtail tail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2    $ tail unit, mirrors the V-to-I diode; 1.18 V of gate carries 250 uA at ss_hot
+xtail tail vtail vss vss sg13_hv_nmos w=10u l=0.5u ng=2    $ tail unit, mirrors the V-to-I diode
 
 * loads
 * The rppd beside each PMOS keeps the load close to a resistor at low current, where the PMOS alone

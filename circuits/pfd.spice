@@ -58,9 +58,6 @@ xpod6 dnb dn vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1
 xnod6 dnb dn vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
 xpod7 dn dnb vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1
 xnod7 dn dnb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-* the 4u NMOS DN switches load less than the 8u PMOS UP switches
-xcdn vss dn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ gate as load
-xcdnb vss dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ gate as load
 
 * reset gate
 * reset_b falls when both flops have fired, or while disabled is high. The series pull-down is built

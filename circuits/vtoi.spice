@@ -10,10 +10,10 @@ xmpref pref pref vdda vdda sg13_hv_pmos w=40u l=0.5u    $ wide, keeps Vsg near 0
 * so part of the floor comes from a resistor on vdda, which falls at ss_hot and rises at ff_cold.
 * The split between the two gives ss_hot as much floor as its 1.28 ns end allows, while the floor at
 * ff_cold, whose end has the least margin, stays near 112 uA.
-xmfloor vtail pref vdda vdda sg13_hv_pmos w=66.9u l=0.5u m=2    $ 3.35 units into the double diode
+xmfloor vtail pref vdda vdda sg13_hv_pmos w=66.9u l=0.5u    $ 1.67 units, one tail's share
 xmsupply prefv prefv vdda vdda sg13_hv_pmos w=10u l=0.5u
 xrsupply prefv vss vss rppd w=0.5u l=110u    $ 59 kohm
-xmfloorv vtail prefv vdda vdda sg13_hv_pmos w=7.5u l=0.5u m=6    $ 75 uA at tt, 37 uA a tail
+xmfloorv vtail prefv vdda vdda sg13_hv_pmos w=7.5u l=0.5u m=3    $ 37 uA at tt
 
 * cascode gate
 * The divider needs no bias, so the cascodes guard the lv pair before the reference runs. It gets
@@ -26,11 +26,11 @@ xmrefsrc vref pref vdda vdda sg13_hv_pmos w=10u l=0.5u    $ quarter unit, 12.5 u
 xmvref vref vref vss vss sg13_lv_nmos w=1u l=3u    $ long, so the pair's source sits high enough for its tail at ss_hot
 
 * pair tail
-* The tail gates hold about 1.7 pF and sit in weak inversion, so the diode's own current sets how fast
+* The tail gates hold about 2 pF and sit in weak inversion, so the diode's own current sets how fast
 * they charge from zero. A quarter unit took over 40 ns at ff_cold (vtoi_start.sp), so it gets half a unit.
 xmtsrc ntail pref vdda vdda sg13_hv_pmos w=20u l=0.5u    $ half unit, 25 uA
 xmtdiode ntail ntail vss vss sg13_lv_nmos w=16u l=1u m=2    $ two fingers, a single 32u device does not match the tail's 16u
-xmtail source ntail vss vss sg13_lv_nmos w=16u l=1u m=14    $ 3.5 units steered, the most that keeps ff_cold's top end above 0.55 ns
+xmtail source ntail vss vss sg13_lv_nmos w=16u l=1u m=17    $ 4.25 units steered, so ss_hot still reaches its short end
 
 * input pair
 xmin da vctl source vss sg13_lv_nmos w=2u l=1u m=4    $ same unit as the bias gm device, so gm follows f*C_R
@@ -46,11 +46,11 @@ xbleedb db vss vss rhigh w=0.5u l=180u
 
 * load and steered current into vtail
 xmload na na vdda vdda sg13_hv_pmos w=40u l=0.5u    $ one unit only, a light na node
-xmout vtail na vdda vdda sg13_hv_pmos w=40u l=0.5u m=2    $ 1:2 into the double diode
+xmout vtail na vdda vdda sg13_hv_pmos w=40u l=0.5u    $ 1:1 into the diode
 
 * output diode
-* Two units carry twice the tail current, so with 20 tail gates on the node the vtail pole stays
-* above 100 MHz at every corner (141 MHz at ss_hot in vtoi.sp). No extra capacitor is placed here.
-xmdiode vtail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2 m=2
+* One tail unit, so each tail carries the diode's current. The short 10u/0.5u unit keeps the vtail
+* pole fast with a single diode. No extra capacitor is placed here.
+xmdiode vtail vtail vss vss sg13_hv_nmos w=10u l=0.5u ng=2
 
 .ends vtoi

@@ -113,6 +113,34 @@ Swing loop slow at ss_hot
    at tt and 278.2 MHz with 2.30 dB at ff_cold (119.2 MHz and 0.35 dB at tt, 190.2 MHz and 1.95 dB
    at ff_cold before). The line's delay moves by less than 0.4%.
 
+Line slow to follow a control step
+   The model bench's 20 mV control steps at the lock point moved the line by only 0.07, 0.13 and
+   0.15 of its settled change by the second reference cycle at tt, ss_hot and ff_cold (the
+   clean-clone CI run of 6689bc4). A transient of the bias nodes in the same deck showed that vtail
+   took about 1.4 ns to reach half its change and that vpl lagged it by a further 1.8, 3.2 and
+   1.2 ns, so the swing loop was the slower pole (crossover 50, 105 and 153 MHz at ss_hot, tt and
+   ff_cold in a swing-loop deck). The tail unit is now 10u/0.5u (a quarter of the gate area at the
+   same W/L), the V-to-I drives one such diode instead of two 20u/1u units, and the current this
+   frees runs a faster swing amplifier (20u/0.5u pair, 0.4u mirrors) whose tail is a quarter tail
+   unit on vtail, so its gain rises with the current where the replica's own gain is lowest. A
+   0.6 pF capacitor holds the reference tap, which xin2's gate kicked on every step. With the model
+   bench's line deck by hand the response by cycle is 0.033, 0.038, 0.606, 1.033 and 1.070 at its
+   peak at tt, 0.046, 0.129, 0.375, 0.689 and 0.893 at ss_hot and 0.025, 0.050, 0.877 and 1.141 at
+   its peak at ff_cold, so no corner reaches 0.9 by cycle 2 and ff_cold overshoots by 14% against
+   10% (open item line_response). A version with a half-unit amplifier tail gave 0.819, 0.522 and
+   1.008 (peak 1.075) at cycle 2, but drew 137 uA more from VDDA at tt, and the IP has only 0.9 mW
+   left under its power limit there, so it is not used. The line deck's VDDA current at the tt lock
+   is 8.0911 mA against 8.0866 mA before. The swing stays within 238 to 313 mV in the cell and 281
+   to 312 mV in the replica over 100 to 250 uA at the three corners (``cml_cell.sp``).
+
+Line slower at the same current with the 0.5u tail
+   At the same diode current the cell was 1.5 to 2.8% slower (68.9 against 67.0 ps at 150 uA at
+   ss_hot), because the short tail sits slightly below the diode, and the ``line`` bench's ss_hot
+   short end rose to 0.775 ns. The V-to-I's steered tail went from 3.5 to 4.25 units, and the vpre
+   replica's tail in the bias block from 56u to 68u to match. The ``line`` bench by hand then gives
+   0.5722, 1.3552 and 0.9813 ns (shortest, longest, preset) at tt, 0.7477, 1.4049 and 0.9838 ns at
+   ss_hot and 0.5596, 1.3204 and 1.0075 ns at ff_cold.
+
 Tail gates slow to charge at ff_cold
    With 3.5 steered units the model bench stopped at ff_cold, because at its first level the line
    delay still moved by 0.46% between two windows 36 ns after a start from zero. The pair's tail
@@ -376,6 +404,68 @@ PFD overlap still long
    7.0 and 6.1 ps over 30 to 80 ns at tt), as the detector's charge gain is 1.1 to 1.3 against
    about 1.05 before.
 
+Charge at the preset release
+   The preset switch's PMOS opened an inverter delay after its NMOS and left its channel charge on
+   vctl, +2.97 mV at the release at tt in the ``dll`` bench. That is about two cycles of correction
+   of the wrong sign there, so the error grew for five cycles after the release and came back to its
+   release value only eight cycles later (open item pump_release). Both gates now turn over together,
+   through two inverters and through a pass gate and an inverter, and a dummy for each switch takes
+   back its charge. ``loop_filter_release.sp`` gives 0.07, 0.03 and 0.24 mV at tt, ss_hot and
+   ff_cold against 3.17, 3.05 and 2.93 mV, and the ``dll`` bench by hand shows the first correction
+   1.7 ns after the release at every corner. The PFD's enable and the pump's start-up were not the
+   cause, and the pump still lets go at every corner (``pump.sp``, its kick node at 3.4, 6.0 and
+   1.5 mV). The dummies raise C_F by about 1.4%.
+
+Dummy follower offset at ss_hot
+   The single-stage follower held the pump's dummy 27 mV below vctl at the ss_hot lock (0.758 V on
+   a 1.14 V VDDL), because its two mirror drains sat 0.24 V apart. Both switches of a pair conduct
+   while they hand over, so the offset put -2.4 fC a cycle into the filter, and the DLL settled at
+   +11.5 ps at the CML taps. A dummy capacitor of 30u instead of 12u changed nothing, and raising
+   vbpc made the held match worse (-1.47 to -3.00% against -1.35%). The follower is now a two-stage
+   amplifier of m=4 units, compensated by a 30u Miller capacitor in series with an rppd, and holds
+   the dummy within 2.3 mV of vctl (``pump.sp``, which now fails beyond 3 mV). Without the resistor
+   it peaked by 29 dB at 90 MHz at ff_cold, and single 64u PMOS devices put its input pair in triode.
+   It draws about 45 uA more from VDDL.
+
+DN switch drop
+   With the dummy at vctl, ss_hot gave +1.45 fC a cycle and -5.5 ps at the CML taps. The 4u DN
+   switches dropped 0.36 V and the DN cascode followed dnd through each handover. With 8u DN
+   switches, and without the PFD's 4u gate loads on dn and dnb that had matched the old sizes, the
+   ``dll`` bench by hand settles at -0.97, 0.70 and 4.04 ps at the CML taps at ss_hot, tt and
+   ff_cold (-2.44, -1.29 and 1.46 ps at the PFD inputs), and the net charge at zero error is
+   +0.35, +0.26 and -0.35 fC a cycle.
+
+PFD gain near zero, still open
+   The accurate dummy showed a PFD and pump gain of 1.31, 1.41 and 1.45 of the held current at
+   +-20 ps at ss_hot, tt and ff_cold, against 0.85, 1.19 and 1.23 with the old follower, whose sag
+   grew with the error and hid part of the PFD's excess gain. Each output's turn-off delay grows
+   with its own pulse width (DN from 181 to 192 ps at tt), so the gain at 5 ps is 1.21 to 1.33 times
+   the gain at 100 ps (``pfd_gain.sp``) against 1.15. Turning the outputs off with a NAND of the
+   sense output and reset_b gave a dead zone, and the same with two inverters of delay a ratio of
+   1.38, so both were dropped (open item pfd_gain).
+
+Pump ratio for the loop's bandwidth
+   With the faster line the model's closed-loop bandwidth is 15 to 25 MHz for beta of about 0.073
+   to 0.104 at tt, 0.070 to 0.098 at ss_hot and 0.075 to 0.108 at ff_cold (the step responses of
+   'Line slow to follow a control step' in ``model.params.closed_loop``). With the new PFD and pump
+   at their 4/5 ratio, beta from the blocks is about 0.138, 0.097 and 0.167, because the PFD's gain
+   and K_line both rose. A 3/5 ratio was tried. The loop bench by hand at tt then gave beta 0.1066
+   from the blocks (PFD gain 1.459, K_line 1.4907 ns/V, C_F 2.1253 pF), which is 25.9 MHz, with
+   lock_cycles 38, spe_ps 0.188, interval_err_ps 3.653, period_ns 4.0012, droop 248.86 and 1.77 ps
+   and power_mw 24.091. Its transistors' step tail, however, fits a beta of only 0.0677, which is
+   13.5 MHz by the same closed loop, so model_err_pct was 57.32 (26.31 with 0.0884 against 0.1117
+   before the PFD and pump work). The gain that the pump deck gives with vctl on a source is 1.57
+   times what the closed loop shows. The ``dll`` bench by hand with the 3/5 pump also settled
+   further out, at -3.65 and 4.47 ps at the CML taps at ss_hot and ff_cold (-0.68 ps at tt), than
+   with 4/5 (-0.97, 4.04 and 0.70 ps), because part of the pump's offset does not scale with its
+   current. The ratio is therefore back at 4/5, which, scaled by 4/3 from the 3/5 run, puts the
+   transistors' tail near beta 0.090 (20.0 MHz) at tt (the CI run gives the figure), and the model's figure stays outside its window until the block measurement
+   that overstates the gain is found (open items dll_bandwidth and model_agreement). A 38u C_F
+   would have put the model's figure at tt inside the window with the 3/5 pump while taking the
+   transistors' loop further below it, so it was not used. Between corners beta spreads with the
+   V-to-I's gain against C_F (135, 116 and 190 uA/V a pF per tail at tt, ss_hot and ff_cold), not
+   with the pump.
+
 PFD and lock detector
 ---------------------
 
@@ -582,10 +672,18 @@ Two sel lines at one ck
    it as a glitch of its own, on top of any glitch its period gives.
 
 ck group nodes above VDDL
-   While ck is high the edge_mux keepers are off, and ck's rising edge couples into the unselected
-   group nodes through their pull-up gates. They reach 1.30 V at ss_hot with VDDL at 1.14 V in the
-   ``ctrl`` short run, before and after the changes above. ff_cold, where VDDL is 1.26 V, has not
-   been checked against the 1.32 V device limit.
+   The edge_mux keepers were gated by ck, so they let go while ck rose, and ck's edge pushed charge
+   into the unselected group nodes through the pull-ups' gate overlap. The ``ctrl`` bench's
+   ``mux_peak_v`` was 1.476 V at ff_cold, 1.399 V at tt and 1.319 V at ss_hot, against the 1.32 V
+   limit of the thin-oxide devices. Each keeper is now held on by its node's own inverter, which
+   bleeds off about half of the kick, and a ck_b node, discharged from the same inverters while tp
+   is high, takes back most of the rest through a 2.5 fF MIM capacitor on each node. The select
+   devices are folded on a shared drain to pay for the added load, so the output delay and the
+   period tap counts did not move. The nodes now peak at 1.310, 1.245 and 1.178 V (``ctrl`` bench
+   by hand), and the row mux_headroom of the project's own configuration holds them to 1.32 V at
+   every corner. At ff_cold about 45 mV remains above VDDL, because ck_b falls about 40 ps after
+   ck, and the sel line's overlap adds a similar step when it rises. A stronger keeper cost 4 to
+   13 ps of delay, and even 2.4 ps moves the ff_cold code-0 half period onto the next tap.
 
 Closing the loop on transistors
 -------------------------------
@@ -713,9 +811,11 @@ Loop not first order on transistors
    ff_cold tails above, that put model and transistors within 6 and 7%. In the loop bench run by
    hand at tt on the final blocks the transistors' tail decays by 0.807 a cycle and the model's by
    0.839, so model_err_pct is 16.2, with an rms difference of 5.35 ps over the lock transient and
-   3.57 ps over the step. The first cycle after the step carries the pump pulse's kick on the tail
-   bias that the pump shares with the line (9.7 ps); the model leaves it out and the bench prints
-   it apart.
+   3.57 ps over the step. The first cycle after the step carries 9.7 ps that the model leaves out,
+   and the bench prints it apart. It was first put down to the pump's pulse on the tail bias, but
+   ``pump_kick.sp`` gives only 0.60, 0.24 and 0.90 ps of kick at tt, ss_hot and ff_cold, and the
+   line alone, with vctl and vbn held by sources, gives 13.6 ps at tt and 17.2 ps at ff_cold in the
+   cycle after a 100 ps reference step, so it belongs to the line.
 
 Model tail faster after the gain correction
    With the PFD gain from time-weighted means (1.19 of Icp at tt against 0.88), C_F at 2.10 pF and
@@ -723,7 +823,7 @@ Model tail faster after the gain correction
    cycle (beta 0.1635) and a model tail giving beta 0.2093, so model_err_pct is 28.03 against 16.18
    before. The model's settled beta is 0.1041; its tail runs faster than that because the line's
    step response now rises within five cycles. The first cycle after the step carries 14.3 ps on
-   transistors, the pump pulse's kick on the shared tail bias, which the model leaves out.
+   transistors, which the model leaves out (the line's own, see above).
 
 Start error from a charge at the release
    With the IP's preset landing within 15 ps of T at ss_hot and ff_cold, the loop bench showed no
@@ -757,9 +857,9 @@ Lock, launch and the phase step with the logic in the loop
    once on this machine, against 30 (open item loop_cpu).
 
 Pump idle after the release
-   At tt the error sits at -16 to -22 ps for nine reference cycles after the preset falls at
-   23.1 ns, before the pump acts at all; the start charge at 32 ns is corrected from the next cycle
-   on. This is the pump-at-release fault of the DLL core (open item pump_release).
+   At tt the error sat at -16 to -22 ps for nine reference cycles after the preset fell at
+   23.1 ns, before the pump acted at all. The preset switch's own charge was the cause ('Charge at
+   the preset release').
 
 Two runs in place of one closed loop
    The 204 ns run of the whole IP through the logic's launch, the phase step and the droop took

@@ -6,7 +6,8 @@ concrete cases at the worst corner. Ten faults were found and the plan was chang
 reading of the revised plan found three more cases (R2-1 to R2-3), and a review of the first loop on
 transistors found nine repairs to the benches (B-1 to B-9, with B-10 and B-11 found later) and nine to the circuits (R-1 to R-9).
 A review of sign-off over every corner found fourteen more (S-1 to S-14), and the clean-clone CI run
-of 6e74903 one more (S-15).
+of 6e74903 one more (S-15). A review of the plan after the corners were first run added five
+(DR-11 to DR-15).
 The table keeps each finding with the test or run that covers it and the result so far. Runs named
 ``line``, ``ctrl``, ``model``, ``loop`` and ``logic`` are the sign-off benches, and "the CI run" is
 the clean-clone ``bash .ci/run`` named in the README. ``benches/cells/NAME.sp`` are the block design
@@ -429,3 +430,52 @@ decks, run with ``benches/cellsim.py``.
        34.1, 41.5 and 39.0 CPU-minutes at tt, ss_hot and ff_cold, every closed-loop row has a
        figure at every corner, and the whole run took 56.6 minutes against the plan's 45 (open
        item ci_time).
+   * - DR-11
+     - A diode-copy feed-forward of the cell load's bias does not hold the swing (221 to 473 mV over
+       100 to 250 uA at tt), and the line's delay follows a control step only three to five reference
+       cycles late, so the loop is not the first-order loop its beta describes
+     - serious
+     - Keep the swing loop and make it settle within about 2 ns at ss_hot and ff_cold: a 10u/0.5u
+       tail unit, one V-to-I diode and a faster swing amplifier whose tail follows vtail
+     - The model bench's 20 mV steps at the lock point, by hand on the new line: 0.606, 0.375 and
+       0.877 of the settled change by cycle 2 at tt, ss_hot and ff_cold (0.066, 0.125 and 0.149
+       before), peaks of 1.070, 1.015 and 1.141. No corner reaches 0.9, and ff_cold overshoots by 14%
+       against 10% (open item line_response). ``line`` bench range and preset held at every corner.
+   * - DR-12
+     - With Icp and K_line held equal, beta still moves with the PFD's gain over C_F, a 1.76 : 1
+       spread against the window's 1.61 : 1
+     - serious
+     - PFD and pump gain 1 within 5% at every corner first, Icp that tracks C_F, V-to-I gain
+       restored at ss_hot
+     - The model bench prints K_line, Gm, the PFD's gain, Icp, C_F and beta at each corner. The
+       pump's dummy now sits within 2.3 mV of vctl, and the PFD and pump gain is 1.31, 1.41 and 1.45
+       at ss_hot, tt and ff_cold (``pump_charge`` by hand, 4/5 pump), so the spread is 1.11 : 1
+       from the PFD, but the V-to-I's gain over C_F still spreads 1.64 : 1 (open items pfd_gain
+       and dll_bandwidth).
+   * - DR-13
+     - A one-gate PFD reset repeats a measured limit cycle (small-error gain of 1.7 to 1.8)
+     - serious
+     - Keep the present reset and budget the overlap from the pump's match; PFD gain at 5 ps within
+       15% of its gain at 100 ps
+     - ``benches/cells/pfd_gain.sp`` at three corners: the gain at 5 ps is 1.21, 1.27 and 1.33 times
+       the gain at 100 ps at ss_hot, tt and ff_cold (open item pfd_gain). Two output gatings that
+       would have made the turn-off independent of the pulse width gave a dead zone or a ratio of
+       1.38. ``loop.spe_ps`` in the settling run at every corner.
+   * - DR-14
+     - The first-order bandwidth understates the loop with the line's measured response (31.9,
+       13.7 and 62.2 MHz against 17.5, 9.5 and 23.1 MHz), so the bandwidth window and the first
+       beta window contradict each other
+     - serious
+     - The bandwidth from the model's closed-loop response with the line's measured step response,
+       and beta's target derived from it at each corner
+     - ``model.bw_mhz`` from the closed loop, with its peaking and the first-order figure beside it.
+       With the new line, 15 to 25 MHz needs beta of 0.073 to 0.104, 0.070 to 0.098 and 0.075 to
+       0.108 at tt, ss_hot and ff_cold; the pump ratio went from 4/5 to 3/5.
+   * - DR-15
+     - Ten dll samples, the logic's start-up and a larger start error would take about 384
+       CPU-minutes in all and about 60 a loop corner
+     - serious
+     - preset_cycles and lock_samples at their shortest in the loop run, a dll sample from an
+       operating point, and the specification's two-run form for the loop
+     - The README's CPU table from one whole sign-off run. In the CI run of 6689bc4 a loop corner
+       took 34.1 to 41.5 CPU-minutes and the whole run 56.6 minutes (open item ci_time).

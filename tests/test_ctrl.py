@@ -417,6 +417,48 @@ def test_loop_delays_with_no_edge_left_fail():
         ctrl.loop_delays(waves, rises, falls, 0.6)
 
 
+# Mux group node peak
+
+def group_nodes(kicks, rail=1.26):
+    """Mux group nodes held at the rail, with kicks[group] a list of (time, level) steps."""
+    return waves({f"v(xctrl.xmux.dyn{group})": [(0.0, rail)] + kicks.get(group, []) for group in range(1, 5)},
+                 stop=10e-9, step=5e-12)
+
+
+def test_mux_peak_known_answer():
+    table = group_nodes({2: [(2.0025e-9, 1.30), (2.1e-9, 1.26)], 4: [(7.0025e-9, 1.35), (7.1e-9, 1.26)]})
+    level, node, when = ctrl.mux_peak(table)
+    assert level == pytest.approx(1.35) and node == "v(xctrl.xmux.dyn4)" and when == pytest.approx(7.005e-9, abs=1e-12)
+    table = group_nodes({1: [(2.0025e-9, 1.35), (2.1e-9, 1.26)], 3: [(7.0025e-9, 1.30), (7.1e-9, 1.26)]})
+    level, node, when = ctrl.mux_peak(table)
+    assert level == pytest.approx(1.35) and node == "v(xctrl.xmux.dyn1)" and when == pytest.approx(2.005e-9, abs=1e-12)
+    # an evaluated group falls to ground and is never the peak
+    table = group_nodes({1: [(2e-9, 0.0), (2.5e-9, 1.26)], 2: [(2.05e-9, 1.27), (2.5e-9, 1.26)]})
+    assert ctrl.mux_peak(table)[:2] == (pytest.approx(1.27), "v(xctrl.xmux.dyn2)")
+
+
+def test_mux_peak_reports_a_node_over_the_device_limit():
+    # two 5 ps samples of 1.42 V, 0.16 V over a 1.26 V rail
+    table = group_nodes({3: [(4.0025e-9, 1.42), (4.0125e-9, 1.26)]})
+    level, node, _ = ctrl.mux_peak(table)
+    assert node == "v(xctrl.xmux.dyn3)" and level == pytest.approx(1.42) and level > 1.32
+
+
+def test_mux_peak_needs_every_group_node():
+    table = group_nodes({})
+    del table["v(xctrl.xmux.dyn2)"]
+    with pytest.raises(measure.MeasureError, match="dyn2"):
+        ctrl.mux_peak(table)
+    table = group_nodes({})
+    table["v(xctrl.xmux.dyn4)"] = table["v(xctrl.xmux.dyn4)"][:-1]
+    with pytest.raises(measure.MeasureError, match="dyn4"):
+        ctrl.mux_peak(table)
+    table = group_nodes({})
+    table["v(xctrl.xmux.dyn1)"][100] = math.nan
+    with pytest.raises(measure.MeasureError, match="dyn1"):
+        ctrl.mux_peak(table)
+
+
 # Design deck cases
 
 import cellsim  # noqa: E402

@@ -14,9 +14,9 @@ vunit unit 0 1.0
 * vtoi at vpre and at vpre +- 20 mV, each with its 20 tail gates
 .subckt loaded vctl vbn vdda vss
 xvtoi vctl vtail vbn vdda vss vtoi
-xtails tails vtail vss vss sg13_hv_nmos w=20u l=1u ng=2 m=19
+xtails tails vtail vss vss sg13_hv_nmos w=10u l=0.5u ng=2 m=19
 vtails tails vss 0.8
-xtail tail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2
+xtail tail vtail vss vss sg13_hv_nmos w=10u l=0.5u ng=2
 vtail tail vss 0.8
 .ends loaded
 vdda2 vdda2 0 {vdd}

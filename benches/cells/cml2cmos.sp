@@ -11,7 +11,7 @@ vref ref 0 {vdd}
 iref ref vbn 50u
 xbias vbn vbn 0 0 sg13_hv_nmos w=5u l=1u
 itail vdda vtail 150u
-xtaildiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xtaildiode vtail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 xswing vtail vpl vdda 0 cml_swing
 
 * driving cells

@@ -12,7 +12,7 @@ vref ref 0 {vdd}
 iref ref vbn 50u
 xbias vbn vbn 0 0 sg13_hv_nmos w=5u l=1u mm_ok=0
 itail vdda vtail 150u
-xtaildiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2 mm_ok=0
+xtaildiode vtail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 mm_ok=0
 xswing vtail vpl vdda 0 cml_swing
 
 * line cell with its mismatch off
@@ -21,7 +21,7 @@ xswing vtail vpl vdda 0 cml_swing
 .subckt cml_cell_nominal inp inn outp outn vtail vpl vdda vss
 xq1 outn inp tail vss npn13G2 Nx=1 le=0.96u selft=0 mm_ok=0
 xq2 outp inn tail vss npn13G2 Nx=1 le=0.96u selft=0 mm_ok=0
-xtail tail vtail vss vss sg13_hv_nmos w=20u l=1u ng=2 mm_ok=0
+xtail tail vtail vss vss sg13_hv_nmos w=10u l=0.5u ng=2 mm_ok=0
 xload1 outp vpl vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4 mm_ok=0
 xload2 outn vpl vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4 mm_ok=0
 xshunt1 vdda outp vss rppd w=1u l=22u mm_ok=0

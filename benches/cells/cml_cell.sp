@@ -5,7 +5,7 @@
 * supplies and tail bias
 vdda vdda 0 {vdd}
 itail vdda vtail 150u
-xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xdiode vtail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 xswing vtail vpl vdda 0 cml_swing
 
 * 1 GHz differential drive, shaped by a first cell

@@ -6,7 +6,7 @@
 vdda vdda 0 {vdd}
 vline line_vdda 0 {vdd}
 itail vdda vtail 150u
-xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xdiode vtail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 
 * 1 GHz differential drive into the input dummy
 vinp inp 0 pulse({vdd-0.3} {vdd} 0.2n 40p 40p 460p 1n)

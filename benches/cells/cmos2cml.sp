@@ -20,7 +20,7 @@ xdut ref outp outn vbn dut_vdda dut_vddl 0 cmos2cml
 * loads: the line's input dummy and the divider's clock followers
 xlineload outp outn d0p d0n vtail vpl vdda 0 cml_cell
 itail vdda vtail 150u
-xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xdiode vtail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 xswing vtail vpl vdda 0 cml_swing
 xfollowp vdda outp ep 0 npn13G2 Nx=1 selft=0
 xfollown vdda outn en 0 npn13G2 Nx=1 selft=0

@@ -21,7 +21,7 @@ xpfd ref fb en up upb dn dnb vddl 0 pfd
 * the pump as load, tail biased as in the line at 150 uA
 vdda vdda 0 {vdd}
 itail vdda vtail 150u
-xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xdiode vtail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 vctl ctl 0 0.6
 xpump up upb dn dnb ctl vtail vddl 0 pump
 

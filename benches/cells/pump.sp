@@ -7,7 +7,7 @@ vddl vddl 0 {vlogic}
 
 * tail bias: the V-to-I's output diode, one line cell and its swing replica on vtail
 itail vdda vtail 150u
-xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xdiode vtail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 vinp inp 0 {vdd}
 vinn inn 0 {vdd-0.3}
 xcell inp inn outp outn vtail vpl vdda cell_ground cml_cell
@@ -21,6 +21,9 @@ vsenseup ctl ctlup 0
 vsensedn ctl ctldn 0
 xholdup high 0 0 high ctlup vtail vddl 0 pump
 xholddn 0 high high 0 ctldn vtail vddl 0 pump
+
+* idle pump, both currents on the dummy, for the dummy amplifier's offset
+xidle 0 high 0 high ctl vtail vddl 0 pump
 
 * cold start: the held-on pump starts from its dead state, vbpc at the rail
 .ic v(xholdup.vbpc)={vlogic} v(xholdup.nref)=0 v(xholdup.pref)=0
@@ -88,9 +91,14 @@ foreach supply $railtext 1.14
     let iup = -i(vsenseup)*1e6
     let idn = i(vsensedn)*1e6
     let mismatch = 200*(iup - idn)/(iup + idn)
-    echo "  vctl $level: up_ua = $&iup dn_ua = $&idn mismatch_pct = $&mismatch"
+    let dummy_mv = (v(xidle.dummy) - v(ctl))*1e3
+    echo "  vctl $level: up_ua = $&iup dn_ua = $&idn mismatch_pct = $&mismatch dummy_mv = $&dummy_mv"
     if abs(mismatch) > 1
       echo "  mismatch over 1 %"
+      let failures = failures + 1
+    end
+    if abs(dummy_mv) > 3
+      echo "  dummy more than 3 mV from vctl"
       let failures = failures + 1
     end
   end

@@ -10,7 +10,7 @@ vhigh high 0 {vlogic}
 
 * tail bias as in the line at 150 uA
 itail vdda vtail 150u
-xdiode vtail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xdiode vtail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
 
 * reference and feedback in phase, 200 Ohm sources with 30 ps edges
 vref ref_source 0 pulse(0 {vlogic} 0.1n 30p 30p 470p 1n)

@@ -17,10 +17,11 @@ xunit unit vbnbias 0 0 sg13_hv_nmos w=5u l=1u
 vunit unit 0 1.0
 vhold vbn 0 1.0
 
-* the tail gates on vtail: 18 cells, the swing replica and the pump's copy
-xtails tails vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=19
+* the gates on vtail: 18 cells, the swing replica and its amplifier's quarter unit, and the pump's copy
+xtails tails vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=19
 vtails tails 0 0.8
-xtail tail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xtail tail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
+xamptail tails vtail 0 0 sg13_hv_nmos w=2.5u l=0.5u
 vtail tail 0 0.8
 vlogic logic 0 {vlogic}
 

@@ -14,10 +14,11 @@ bhold vbn 0 v = v(vbnset) * min(time / 1e-9, 1)
 vctl vctl 0 0.45
 xdut vctl vtail vbn vdda 0 vtoi
 
-* the tail gates on vtail, one of them sensed
-xtails tails vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2 m=19
+* the gates on vtail, one tail sensed and the swing amplifier's quarter unit
+xtails tails vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=19
 vtails tails 0 0.8
-xtail tail vtail 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xtail tail vtail 0 0 sg13_hv_nmos w=10u l=0.5u ng=2
+xamptail tails vtail 0 0 sg13_hv_nmos w=2.5u l=0.5u
 vtail tail 0 0.8
 
 .control

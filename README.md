@@ -116,7 +116,8 @@ Icarus Verilog and Yosys, and installs pytest, numpy and cocotb into `build/venv
 Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
 is on the open list in `signoff/pending`. `bash .ci/run` does all of this on a clean clone. Single
 benches run with `make line`, `make ctrl`, `make model` (each with `CORNER=ss_hot` and so on) and
-`make logic`.
+`make logic`. `make crossings` runs each block's design deck at the corner crossings outside CI
+(about 75 CPU-minutes) and writes `doc/crossings.rst`.
 
 ## Layout of the repository
 
@@ -128,6 +129,6 @@ benches run with `make line`, `make ctrl`, `make model` (each with `CORNER=ss_ho
 | `benches/` | the sign-off benches `line`, `ctrl`, `model` (`model_fit.py`, with `jitter.py`), `loop`, `dll` and `logic`, the logic's d_cosim instance (`cosim.py`), their measurements, and the behavioural blocks used to close the loop first |
 | `benches/cells/` | design decks for single blocks, run with `python3 benches/cellsim.py DECK --corner tt [--case NAME=VALUE ...] [--seed N]` |
 | `tests/` | the project's tests, the logic's cocotb cases and the planted faults |
-| `doc/` | design notes, the design review table, the logic and the model, and the device tables |
+| `doc/` | design notes, the design review table, the logic and the model, the corner crossings and the device tables |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
-| `tools/` | the device-table and results-table generators, and the model runs with the lock-transient plot (`make model-runs`) |
+| `tools/` | the device-table, results-table and crossings generators, and the model runs with the lock-transient plot (`make model-runs`) |
