@@ -1229,7 +1229,26 @@ Mismatch samples with no operating point
    latch as the trouble. With a 1 TOhm shunt
    on every node (``rshunt``, 1 pA a volt) both converged at 1e-12 S by dynamic gmin stepping, so
    that is the last of the tries that every closed-loop deck makes. In the CI run of 6689bc4 they
-   gave 13.448 and 8.915 ps, and sample 8 is now the worst of the ten.
+   gave 13.448 and 8.915 ps, and sample 8 is now the worst of the ten. In the CI run of c8e38cb,
+   with the new tail unit, swing amplifier, pump dummy amplifier and edge_mux keepers, nine of the
+   ten samples (all but sample 8) failed in the same way, with the line's nodes running away in the
+   Newton iterations. On sample 1 by hand, more DC iterations with 40 gmin and source steps (with
+   and without the shunt), a 1 nS gmin, and a nodeset of vtail, vpl and the V-to-I's source all
+   failed too. The block that makes the mismatch operating point fail is not found yet.
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's design deck at ss devices and -40 C, ff devices and 125 C
+with a 0.9 V tile, and each process corner with the other end of the passives
+(``doc/crossings.rst``). Its first run on the circuits of c8e38cb failed 31 of 72 runs. Most repeat
+what the sign-off corners already show (the bias's charge fraction, the PFD's overlap, the pump's
+k, the converter's fall, clock_ff's one-shot), but some are new. At ss_cold the pump's start-up
+device stays on with 60 uA, the filter's preset never pulls vctl to vpre, the replica and the
+controller core decks find no operating point or stop, and the lock detector reads a 1.45 ns line
+as fast. With bcs passives at ss (ss_bcs) and at ff_hot the converter's output never crosses
+VDDL/2, which points at its rppd preamplifier loads. At ff_hot the pump's match reaches 5.2%. None
+of these is mended yet (open item crossings).
 
 Open rows and their attempts
 ----------------------------
@@ -1238,32 +1257,34 @@ Each row that signoff/pending still holds is listed with the attempts made on it
 title of the entry above that records the change and its figure. A row reaches the release only as
 met, or with three attempts and an analysis of why it is out of reach.
 
-static_phase_error and phase_interval at ss_hot
-   Attempts: the code search on the transistor controller ('No operating point at ss_hot for some
-   codes', 'Search two taps off at ss_hot'), the pump and PFD balance at the ss_hot lock ('Balance
-   at ss_hot', 'UP equaliser, set back') and the wider cell load that moved the lock from 0.81 to
-   0.76 V ('Cell load widened for ss_hot'). With a real start error the settling run settles at
-   +11.37 ps at the CML taps and +9.87 ps at the PFD inputs, and the wrap interval carries it, so
-   the worst interval is 12.22 ps there and 15.50 ps in the lock run, whose error is still coming
-   back from its start (clean-clone CI run of 8d1a6a9). The rest of the
-   work is the DLL core's: the pump's match window ends at 0.75 V where the lock sits, and the
-   pump's pulse kicks the tail bias it shares with the line.
+static_phase_error and phase_interval, met
+   After the code search ('No operating point at ss_hot for some codes', 'Search two taps off at
+   ss_hot'), the pump and PFD balance ('Balance at ss_hot', 'UP equaliser, set back') and the wider
+   cell load ('Cell load widened for ss_hot'), the pump's dummy amplifier and 8u DN switches ('Dummy
+   follower offset at ss_hot', 'DN switch drop') brought the settling run's static error at ss_hot
+   from +11.37 to -0.951 ps. In the clean-clone CI run of c8e38cb spe_ps is 0.645, 0.951 and
+   4.887 ps at tt, ss_hot and ff_cold, and interval_err_ps 3.764, 3.290 and 4.903 ps, so both rows
+   are met. ff_cold has 0.11 ps of margin: 2.1 ps of its error lies between the PFD inputs and the
+   CML taps, in the converters of P0 and P16 under their unequal loads.
 
-model_agreement at ss_hot and ff_cold
-   'Loop not first order on transistors', 'Model tail faster after the gain correction' and the
-   least-squares beta with the 20 mV step response ('First-order bandwidth understated the loop').
-   In the settling runs of the CI run of 8d1a6a9 the fitted transistor beta is 0.0884, 0.0538 and
-   0.1203 at tt, ss_hot and ff_cold against 0.1117, 0.0611 and 0.1356 from the blocks, so
-   26.31, 13.60 and 12.78% ('Model agreement in the settling run'). The first cycle after the
-   step carries 8 to 17 ps of the pump's kick on the shared tail bias, which the model leaves out.
+model_agreement
+   'Loop not first order on transistors', 'Model tail faster after the gain correction', the
+   least-squares beta with the 20 mV step response ('First-order bandwidth understated the loop')
+   and 'Pump ratio for the loop's bandwidth'. In the clean-clone CI run of c8e38cb the transistors'
+   step tails fit beta 0.0932, 0.0604 and 0.1206 at tt, ss_hot and ff_cold against 0.1372, 0.0974
+   and 0.1677 from the blocks, so 47.16, 61.06 and 39.04%. The block figure that disagrees is the
+   PFD and pump gain of the pump deck, taken with vctl on a source (1.41, 1.31 and 1.44 of the held
+   current), about 1.5 times what the closed loop shows. The first cycle after the step carries
+   6.9 to 17.1 ps from the line itself, which the model leaves out.
 
 phase_interval_mismatch
    'Mismatch over budget', 'HBT preamplifier ahead of the followers', 'Kit HBT mismatch does not
    scale with Nx' and 'Converter spread at ss_hot' are four attempts on the converter's delay
    sigma, which is 2.9 to 7.5 ps against its 1.1 ps share. The kit draws each npn13G2 with a 10%
    area sigma whatever its size, so only more devices help, and more devices load the line. In
-   the CI run of 6689bc4 the dll bench's ten samples gave 8.48 to 13.45 ps, samples 8 and 10 with
-   the shunt that found their operating point ('Mismatch samples with no operating point').
+   the CI run of 6689bc4 the dll bench's ten samples gave 8.48 to 13.45 ps. In the CI run of
+   c8e38cb nine of the ten samples found no operating point ('Mismatch samples with no operating
+   point'), and sample 8 gave 8.971 ps.
 
 period_short
    'Period at code 0 and ss_hot', its second attempt, and the seven-stage replica recorded in the
@@ -1273,21 +1294,26 @@ period_short
 tile_span
    'Slow samplers at the boundary' (twice), 'Sampler decode' and the decode that does not wait for
    the middle sample. A sampler whose phase crosses mid-rail at the sampling instant stays
-   undecided for 300 to 500 ps, and the counts are 7 at ss_hot and 1.26 V and 2 at tt and 0.9 V
-   ('Two sel lines at one ck').
+   undecided for 300 to 500 ps. The counts were 7 at ss_hot and 1.26 V and 2 at tt and 0.9 V
+   ('Two sel lines at one ck') in the CI run of 6689bc4, and 4 at ss_hot and 1.26 V alone in the
+   CI run of c8e38cb, after the edge_mux keepers changed.
 
 period_4ns
    The load bank measured at the searched tap and the controller run at the searched code ('Search
    two taps off at ss_hot'). At ss_hot one load-bank step moves the period by two taps ('Fine steps
-   of two taps at ss_hot'), so the fix belongs in the replica's load bank.
+   of two taps at ss_hot'), so the fix belongs in the replica's load bank. In the CI run of c8e38cb
+   the searched code 74 ran at 4.1559 ns on transistors, 155.95 ps off.
 
 dll_bandwidth
    'Loop bandwidth above its window', 'Line cannot reach 1 ns at ss_hot', 'Cell load widened for
-   ss_hot' (K_line at ss_hot from 0.73 to 0.97 ns/V) and C_F from 1.68 to 2.10 pF at tt, which
-   centred the first-order figure at tt and ff_cold. Taken from the closed loop with the line's
-   measured response the bandwidth is 38.9, 15.9 and 49.1 MHz at tt, ss_hot and ff_cold ('First-
-   order bandwidth understated the loop'), so beta must come down to about 0.065 to 0.09 at tt and
-   ff_cold, with a faster line response, in the DLL core's work.
+   ss_hot' (K_line at ss_hot from 0.73 to 0.97 ns/V), C_F from 1.68 to 2.10 pF at tt, and the faster
+   line with the PFD and pump work and the 3/5 pump that was tried ('Pump ratio for the loop's
+   bandwidth'). In the clean-clone CI run of c8e38cb the model gives 40.919, 24.889 and 55.956 MHz
+   at tt, ss_hot and ff_cold, from beta from the blocks. The transistors' own step tails give 21.0,
+   12.4 and 29.8 MHz by the same closed loop. Either way the spread between ss_hot and ff_cold is
+   about 2 : 1 against the 1.31 : 1 that a common window allows, and it follows the V-to-I's gain
+   over C_F (116 against 190 uA/V a pF per tail), so the next change is a V-to-I whose gain tracks
+   the bias's switched capacitor, once the pump deck's gain agrees with the loop.
 
 flow_violations, flow_setup and flow_hold
    The logic's OpenROAD flow script is not built yet, so no attempt is recorded.

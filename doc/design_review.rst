@@ -437,9 +437,9 @@ decks, run with ``benches/cellsim.py``.
      - serious
      - Keep the swing loop and make it settle within about 2 ns at ss_hot and ff_cold: a 10u/0.5u
        tail unit, one V-to-I diode and a faster swing amplifier whose tail follows vtail
-     - The model bench's 20 mV steps at the lock point, by hand on the new line: 0.606, 0.375 and
-       0.877 of the settled change by cycle 2 at tt, ss_hot and ff_cold (0.066, 0.125 and 0.149
-       before), peaks of 1.070, 1.015 and 1.141. No corner reaches 0.9, and ff_cold overshoots by 14%
+     - The model bench's 20 mV steps at the lock point, in the clean-clone CI run of c8e38cb: 0.606,
+       0.375 and 0.877 of the settled change by cycle 2 at tt, ss_hot and ff_cold (0.066, 0.125 and
+       0.149 in the run of 6689bc4), peaks of 1.070, 1.015 and 1.141. No corner reaches 0.9, and ff_cold overshoots by 14%
        against 10% (open item line_response). ``line`` bench range and preset held at every corner.
    * - DR-12
      - With Icp and K_line held equal, beta still moves with the PFD's gain over C_F, a 1.76 : 1
@@ -448,10 +448,10 @@ decks, run with ``benches/cellsim.py``.
      - PFD and pump gain 1 within 5% at every corner first, Icp that tracks C_F, V-to-I gain
        restored at ss_hot
      - The model bench prints K_line, Gm, the PFD's gain, Icp, C_F and beta at each corner. The
-       pump's dummy now sits within 2.3 mV of vctl, and the PFD and pump gain is 1.31, 1.41 and 1.45
-       at ss_hot, tt and ff_cold (``pump_charge`` by hand, 4/5 pump), so the spread is 1.11 : 1
-       from the PFD, but the V-to-I's gain over C_F still spreads 1.64 : 1 (open items pfd_gain
-       and dll_bandwidth).
+       pump's dummy now sits within 2.3 mV of vctl, and the PFD and pump gain is 1.409, 1.313 and
+       1.444 at tt, ss_hot and ff_cold (clean-clone CI run of c8e38cb), so the spread is 1.10 : 1
+       from the PFD, but the V-to-I's gain over C_F still spreads 1.64 : 1, and beta from the
+       blocks is 0.1372, 0.0974 and 0.1677 (open items pfd_gain and dll_bandwidth).
    * - DR-13
      - A one-gate PFD reset repeats a measured limit cycle (small-error gain of 1.7 to 1.8)
      - serious
@@ -460,7 +460,8 @@ decks, run with ``benches/cellsim.py``.
      - ``benches/cells/pfd_gain.sp`` at three corners: the gain at 5 ps is 1.21, 1.27 and 1.33 times
        the gain at 100 ps at ss_hot, tt and ff_cold (open item pfd_gain). Two output gatings that
        would have made the turn-off independent of the pulse width gave a dead zone or a ratio of
-       1.38. ``loop.spe_ps`` in the settling run at every corner.
+       1.38. ``loop.spe_ps`` in the settling run of the clean-clone CI run of c8e38cb: 0.645, 0.951
+       and 4.887 ps at tt, ss_hot and ff_cold, with the present reset.
    * - DR-14
      - The first-order bandwidth understates the loop with the line's measured response (31.9,
        13.7 and 62.2 MHz against 17.5, 9.5 and 23.1 MHz), so the bandwidth window and the first
@@ -470,7 +471,9 @@ decks, run with ``benches/cellsim.py``.
        and beta's target derived from it at each corner
      - ``model.bw_mhz`` from the closed loop, with its peaking and the first-order figure beside it.
        With the new line, 15 to 25 MHz needs beta of 0.073 to 0.104, 0.070 to 0.098 and 0.075 to
-       0.108 at tt, ss_hot and ff_cold; the pump ratio went from 4/5 to 3/5.
+       0.108 at tt, ss_hot and ff_cold. In the clean-clone CI run of c8e38cb the model gives 40.919,
+       24.889 and 55.956 MHz, and the transistors' step tails 21.0, 12.4 and 29.8 MHz (open items
+       dll_bandwidth and model_agreement).
    * - DR-15
      - Ten dll samples, the logic's start-up and a larger start error would take about 384
        CPU-minutes in all and about 60 a loop corner
