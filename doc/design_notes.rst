@@ -129,7 +129,8 @@ Line slow to follow a control step
    its peak at ff_cold, so no corner reaches 0.9 by cycle 2 and ff_cold overshoots by 14% against
    10% (open item line_response). A version with a half-unit amplifier tail gave 0.819, 0.522 and
    1.008 (peak 1.075) at cycle 2, but drew 137 uA more from VDDA at tt, and the IP has only 0.9 mW
-   left under its power limit there, so it is not used. The line deck's VDDA current at the tt lock
+   left under its power limit there, so it is not used. A capacitor from the V-to-I pair's source
+   to vtail, meant as a feed-forward zero, slowed vtail instead and was dropped. The line deck's VDDA current at the tt lock
    is 8.0911 mA against 8.0866 mA before. The swing stays within 238 to 313 mV in the cell and 281
    to 312 mV in the replica over 100 to 250 uA at the three corners (``cml_cell.sp``).
 
@@ -1234,7 +1235,9 @@ Mismatch samples with no operating point
    ten samples (all but sample 8) failed in the same way, with the line's nodes running away in the
    Newton iterations. On sample 1 by hand, more DC iterations with 40 gmin and source steps (with
    and without the shunt), a 1 nS gmin, and a nodeset of vtail, vpl and the V-to-I's source all
-   failed too. The block that makes the mismatch operating point fail is not found yet.
+   failed too, and so did sample 1 with the previous pump, edge_mux, swing replica, loop filter or
+   PFD put back one at a time, or the previous cell, swing replica and V-to-I together. No single
+   block makes the mismatch operating point fail, and the cause is not found yet.
 
 Corner crossings
 ----------------
