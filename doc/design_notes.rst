@@ -1233,8 +1233,9 @@ Mismatch samples with no operating point
    gave 13.448 and 8.915 ps, and sample 8 is now the worst of the ten. In the CI run of c8e38cb,
    with the new tail unit, swing amplifier, pump dummy amplifier and edge_mux keepers, nine of the
    ten samples (all but sample 8) failed in the same way, with the line's nodes running away in the
-   Newton iterations. On sample 1 by hand, more DC iterations with 40 gmin and source steps (with
-   and without the shunt), a 1 nS gmin, and a nodeset of vtail, vpl and the V-to-I's source all
+   Newton iterations, and ngspice again named a transistor of the divider's first latch. On sample 1
+   by hand, more DC iterations with 40 gmin and source steps (with and without the shunt), a 1 nS
+   gmin, a nodeset of vtail, vpl and the V-to-I's source, and a nodeset of every divider latch all
    failed too, and so did sample 1 with the previous pump, edge_mux, swing replica, loop filter or
    PFD put back one at a time, or the previous cell, swing replica and V-to-I together. No single
    block makes the mismatch operating point fail, and the cause is not found yet.
