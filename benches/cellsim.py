@@ -108,13 +108,18 @@ def cells_netlist(deck):
     return "\n".join(parts) + "\n"
 
 
+def problem_lines(text):
+    """Lines of an ngspice log that report an error, a failed measure or solution, or an aborted run.
+    A gmin or source stepping attempt that failed is only a warning when a later method found the
+    operating point."""
+    return [line.strip() for line in text.splitlines()
+            if re.search(r"\berror\b|\bfailed\b|timestep too small|aborted", line, re.I)
+            and not line.lstrip().lower().startswith("warning:")]
+
+
 def failed(result):
-    """A non-zero exit, an error, a failed measure or solution, or an aborted run. A gmin or source
-    stepping attempt that failed is only a warning when a later method found the operating point."""
-    problems = [line for line in (result.stdout + result.stderr).splitlines()
-                if re.search(r"\berror\b|\bfailed\b|timestep too small|aborted", line, re.I)
-                and not line.lstrip().lower().startswith("warning:")]
-    return result.returncode != 0 or bool(problems)
+    """A non-zero exit or any problem line."""
+    return result.returncode != 0 or bool(problem_lines(result.stdout + result.stderr))
 
 
 def main():

@@ -21,7 +21,6 @@ LV_LIMIT = 1.32
 COMMAND = "make crossings"
 
 PAIR = re.compile(r"\b([A-Za-z]\w*)\s*=\s*([^\s,]+)")
-ERROR = re.compile(r"\berror\b|\bfailed\b|timestep too small|aborted", re.I)
 
 
 def number(text):
@@ -43,10 +42,8 @@ def pairs(text):
 
 
 def first_error(text):
-    for line in text.splitlines():
-        if ERROR.search(line) and not line.lstrip().lower().startswith("warning:"):
-            return line.strip()
-    return None
+    problems = cellsim.problem_lines(text)
+    return problems[0] if problems else None
 
 
 def figure(value, unit=""):
