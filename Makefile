@@ -31,7 +31,8 @@ check-tables: $(VENV)/ready
 
 RUN ?= signoff run, commit $(shell git rev-parse --short HEAD)
 results:
-	$(PYTHON) tools/results_table.py build/signoff/clockgen/spec --run "$(RUN)"
+	$(PYTHON) tools/results_table.py build/signoff/clockgen/spec --run "$(RUN)" \
+	  --faults build/signoff/clockgen/faults --ci-cpu build/ci_cpu.txt
 
 signoff:
 	signoff run signoff/clockgen.toml

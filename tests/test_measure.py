@@ -427,3 +427,42 @@ def test_time_mean_outside_or_empty_window_fails():
         measure.time_mean(time, value, 1e-9, 1e-9)
     with pytest.raises(measure.MeasureError):
         measure.time_mean(time, value[:2], 0.0, 1e-9)
+
+
+# CPU budget of a whole CI run
+
+def test_budget_table_adds_benches_faults_and_tests(tmp_path):
+    cpu = {("line", "tt"): "3.0", ("line", "ss_hot"): "2.0", ("dll", "tt_sample_1"): "3.5",
+           ("dll", "tt_sample_2"): "failed", ("logic", "logic"): "1.0"}
+    faults = tmp_path / "faults"
+    for fault, bench, where, text in [("swing_tap", "line", "tt", "# cpu 2.5 min\n"),
+                                      ("swing_tap", "line", "ss_hot", "# cpu 1.5 min\n"),
+                                      ("model_filter_cap", "model", "tt", "killed\n")]:
+        folder = faults / fault / "run" / "spec" / bench / where
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    fault_cpu = results_table.read_fault_cpu(faults)
+    assert fault_cpu[("swing_tap", "line", "tt")] == "2.5"
+    assert fault_cpu[("model_filter_cap", "model", "tt")] == "failed"
+    text = results_table.budget_table(cpu, fault_cpu, {"tests": 2.0, "total": 20.0, "wall": 12.0})
+    rows = {line.split(" | ")[0].strip("| "): line for line in text.splitlines() if line.startswith("| ")}
+    assert "| 2 | 3.0 | 8 |" in rows["tests and logic"]
+    assert "| 2 | 5.0 | 10 |" in rows["line"]
+    assert "3.5 + 1 runs without a figure" in rows["dll"]
+    assert "| 2 | 4.0 |" in rows["fault swing_tap (line)"]
+    assert "4.0 + 1 runs without a figure" in rows["faults"]
+    # 3 + 5 + 3.5 + 4 = 15.5, with two runs unknown
+    assert "| 15.5 + 2 runs without a figure | 200 |" in rows["total"]
+    assert "20.0 CPU-minutes and 12.0 minutes" in text
+
+
+def test_ci_cpu_file_must_parse(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("tests = 2.5\ntotal = 180.0\n")
+    assert results_table.read_ci_cpu(good) == {"tests": 2.5, "total": 180.0}
+    bad = tmp_path / "bad.txt"
+    bad.write_text("tests = 2.5\ntotal is long\n")
+    with pytest.raises(ValueError):
+        results_table.read_ci_cpu(bad)
+    with pytest.raises(FileNotFoundError):
+        results_table.read_ci_cpu(tmp_path / "missing.txt")

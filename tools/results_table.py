@@ -196,11 +196,82 @@ def cpu_table(cpu):
     return "\n".join(lines)
 
 
+# CPU allocation of one whole CI run, in CPU-minutes; the faults share one line
+ALLOCATION = {"tests and logic": 8, "line": 10, "ctrl": 27, "model": 27, "loop": 60, "dll": 35, "faults": 33}
+ALLOCATED_TOTAL = 200
+
+
+def read_fault_cpu(folder):
+    """CPU minutes of each bench run that a fault's rerun made, keyed by (fault, bench, place)."""
+    cpu = {}
+    for log in sorted(pathlib.Path(folder).glob("*/run/spec/*/*/command.log")):
+        match = re.search(r"^# cpu ([0-9.]+) min", log.read_text(), re.M)
+        cpu[(log.parents[4].name, log.parent.parent.name, log.parent.name)] = match.group(1) if match else "failed"
+    return cpu
+
+
+def read_ci_cpu(path):
+    """'name = minutes' lines that .ci/run writes for the steps outside sign-off."""
+    found = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+) = ([0-9.]+)\s*", line)
+        if not match:
+            raise ValueError(f"{path}: cannot read {line!r}")
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def add_up(texts):
+    """(sum of the figures, count of runs that printed none)."""
+    numbers = [number(text) for text in texts]
+    return sum(value for value in numbers if value is not None), sum(value is None for value in numbers)
+
+
+def budget_table(cpu, fault_cpu, ci_cpu):
+    """Measured CPU minutes of each part of the CI run beside its allocation, with the total.
+
+    A run that printed no CPU (stopped at its time-out) is counted apart, so the sum is then a lower bound."""
+    def spent(texts):
+        total, unknown = add_up(texts)
+        return f"{total:.1f}" + (f" + {unknown} runs without a figure" if unknown else ""), total, unknown
+
+    rows, grand, unknown_all = [], 0.0, 0
+    tests = ci_cpu.get("tests")
+    logic = [text for (bench, _), text in cpu.items() if bench == "logic"]
+    parts = [("tests and logic", (["%.1f" % tests] if tests is not None else ["not printed"]) + logic)]
+    parts += [(bench, [text for (name, _), text in cpu.items() if name == bench])
+              for bench in ("line", "ctrl", "model", "loop", "dll")]
+    for name, texts in parts:
+        shown, total, unknown = spent(texts)
+        grand, unknown_all = grand + total, unknown_all + unknown
+        rows.append(f"| {name} | {len(texts)} | {shown} | {ALLOCATION[name]} |")
+    faults = sorted({fault for fault, _, _ in fault_cpu})
+    for fault in faults:
+        texts = [text for (name, _, _), text in fault_cpu.items() if name == fault]
+        benches = ", ".join(sorted({bench for name, bench, _ in fault_cpu if name == fault}))
+        shown, total, unknown = spent(texts)
+        grand, unknown_all = grand + total, unknown_all + unknown
+        rows.append(f"| fault {fault} ({benches}) | {len(texts)} | {shown} | |")
+    fault_total, fault_unknown = add_up(fault_cpu.values())
+    rows.append(f"| faults | {len(fault_cpu)} | {fault_total:.1f}"
+                + (f" + {fault_unknown} runs without a figure" if fault_unknown else "") + f" | {ALLOCATION['faults']} |")
+    rows.append(f"| total | | {grand:.1f}" + (f" + {unknown_all} runs without a figure" if unknown_all else "")
+                + f" | {ALLOCATED_TOTAL} |")
+    lines = ["| Part | Runs | CPU-minutes | Allocation |", "|---|---|---|---|"] + rows
+    if "total" in ci_cpu:
+        lines.append("")
+        lines.append(f"The whole CI run, sign-off's own work included, took {ci_cpu['total']:.1f} CPU-minutes"
+                     + (f" and {ci_cpu['wall']:.1f} minutes of wall time." if "wall" in ci_cpu else "."))
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spec", type=pathlib.Path, nargs="+", help="spec folders of sign-off runs")
     parser.add_argument("--run", action="append", required=True,
                         help='name of the run behind each spec folder, in the same order (e.g. "signoff run, commit abc1234")')
+    parser.add_argument("--faults", type=pathlib.Path, help="faults folder of the last sign-off run")
+    parser.add_argument("--ci-cpu", type=pathlib.Path, help="CPU minutes that .ci/run wrote for its own steps")
     parser.add_argument("--readme", type=pathlib.Path, default=ROOT / "README.md")
     args = parser.parse_args()
     if len(args.run) != len(args.spec):
@@ -221,6 +292,12 @@ def main():
     text += "\n\nRuns behind each column:\n\n" + run_table(values, limits["corner"])
     text += "\n\nCPU minutes of each bench run (where names the corner and the tile supply of an `at` run):\n\n"
     text += cpu_table(cpu)
+    if args.faults or args.ci_cpu:
+        fault_cpu = read_fault_cpu(args.faults) if args.faults else {}
+        if args.faults and not fault_cpu:
+            sys.exit(f"results_table: no fault command logs under {args.faults}")
+        ci_cpu = read_ci_cpu(args.ci_cpu) if args.ci_cpu else {}
+        text += "\n\nCPU minutes of the whole CI run against its allocation:\n\n" + budget_table(cpu, fault_cpu, ci_cpu)
     readme = args.readme.read_text()
     block = f"{BEGIN}\n{text}\n{END}"
     if BEGIN in readme:
