@@ -90,7 +90,8 @@ async def calibrate(plant, target, control=RUN_ENABLE | CALIBRATE, count_relaunc
     await plant.write(TARGET, target)
     await plant.write(CONTROL, control)
     await plant.wait_for(lambda: plant.high("search.busy"), 40, "calibration start")
-    await plant.wait_for(lambda: not plant.high("search.busy"), 60000, "calibration end")
+    await plant.wait_for(lambda: not plant.high("search.busy"), 60000, "calibration end",
+                         signals=[plant.dut.search.busy])
     trials = plant.trials[first:]
     replay = list(trials)
 

@@ -147,6 +147,41 @@ def test_parameters_without_their_command_or_garbled_fail(tmp_path):
         plant.load_params(tmp_path / "missing.json")
 
 
+class Handle:
+    def __init__(self, value=0):
+        self.value = value
+
+
+def plant_at(q, divider, tile_en=0):
+    fake = type("Dut", (), {"clk_logic": Handle()})()
+    model = plant.Plant(fake)
+    model.q, model.divider, model.tile_en, model.code, model.running = q, divider, tile_en, plant.RESET_CODE, True
+    model.next_edge = 1000
+    return model
+
+
+def test_output_plan_ends_at_the_clk_pre_edge():
+    high, low = plant_at(0, 0).half_fs(plant.RESET_CODE, 1), plant_at(0, 0).half_fs(plant.RESET_CODE, 0)
+    # clk_pre moves on every second rise of Q
+    model = plant_at(0, 0)
+    model.plan()
+    assert model.pending == [(1000, 1), (1000 + high, 0), (1000 + high + low, 1)]
+    model = plant_at(0, 1)
+    model.plan()
+    assert model.pending == [(1000, 1)]
+    model = plant_at(1, 1)
+    model.plan()
+    assert model.pending == [(1000, 0), (1000 + low, 1)]
+
+
+def test_output_plan_takes_single_edges_where_they_are_seen():
+    for setting in ("tile_en", "q_waiters", "_lose_next"):
+        model = plant_at(0, 0)
+        setattr(model, setting, 1)
+        model.plan()
+        assert model.pending == [(1000, 1)], setting
+
+
 def test_sequence_word_puts_lock_samples_above_the_preset():
     assert plant.sequence_word(2, 4) == 0x0402
     assert plant.sequence_word(8, 16) == 0x1008
