@@ -34,12 +34,14 @@ CLOCK_TO_Q = 200e-12
 BRIDGE_DELAY = 1e-12
 
 # The wrapper writes the shortest sequence settings. The logic leaves reset two clk_logic edges
-# after rst_n, and run rises four edges after the last clean lock sample.
+# after rst_n. It drops the two lock samples that its synchroniser still holds from before the
+# preset release, and run rises four edges after the last clean lock sample.
 PRESET_CYCLES = 2
 LOCK_SAMPLES = 4
 MIN_PRESET_CYCLES = 2
 MIN_LOCK_SAMPLES = 4
 RELEASE_EDGES = 2
+STALE_SAMPLES = 2
 LAUNCH_EDGES = 4
 
 # demonstration deck
@@ -197,8 +199,8 @@ def sequence(waves, vlogic, code, period, release=RESET_RELEASE, *, preset_cycle
 
     Every output must start in the reset state. Preset must fall once, together with the rise of
     pfd_en, exactly RELEASE_EDGES + preset_cycles clock edges after the reset release. With slow
-    and fast low, run must rise exactly lock_samples + LAUNCH_EDGES edges after pfd_en, then come
-    one relaunch pulse one clock period wide and tile_en. The code bits must equal code from run's
+    and fast low, run must rise exactly STALE_SAMPLES + lock_samples + LAUNCH_EDGES edges after
+    pfd_en, then come one relaunch pulse one clock period wide and tile_en. The code bits must equal code from run's
     rise to the end, and every control must stay where the sequence left it."""
     time = trace(waves, "time")
     threshold = vlogic / 2
@@ -246,9 +248,10 @@ def sequence(waves, vlogic, code, period, release=RESET_RELEASE, *, preset_cycle
     if edges("run", "fall"):
         raise measure.MeasureError("run fell after it rose")
     lock_cycles = cycles(pfd_rise, run_rise)
-    if run_rise < pfd_rise or lock_cycles != lock_samples + LAUNCH_EDGES:
-        raise measure.MeasureError(f"run rose {lock_cycles} clk_logic edges after pfd_en, where "
-                                   f"{lock_samples} samples of lock and {LAUNCH_EDGES} to launch are expected")
+    if run_rise < pfd_rise or lock_cycles != STALE_SAMPLES + lock_samples + LAUNCH_EDGES:
+        raise measure.MeasureError(f"run rose {lock_cycles} clk_logic edges after pfd_en, where {STALE_SAMPLES} "
+                                   f"dropped samples, {lock_samples} samples of lock and {LAUNCH_EDGES} to launch "
+                                   "are expected")
     relaunch_rise = single(edges("relaunch", "rise"), "relaunch", "rose")
     relaunch_fall = single(edges("relaunch", "fall"), "relaunch", "fell")
     if not run_rise < relaunch_rise < relaunch_fall:

@@ -48,7 +48,16 @@ Start-up and lock
 After reset the sequencer holds preset high, pfd_en low and run low for ``preset_cycles`` cycles (8
 after reset), then raises pfd_en. Lock is declared after ``lock_samples`` consecutive samples (16
 after reset) with both slow and fast low. If either flag is high for 4 consecutive samples, or 256
-cycles pass without lock, we preset again and count it in the ``presets`` field. Note that either
+cycles pass without lock, we preset again and count it in the ``presets`` field.
+
+Only samples taken after the release are counted. The flags reach the sequencer through a
+two-flop synchroniser, so the first two samples it sees after raising pfd_en were taken before
+the PFD was enabled and still show the preset line. The sequencer drops them and counts from the
+third, which the detector took 8 ns after the release. For example, a DLL started from a 0.8 ns
+preset holds its flag for about 21 ns (``doc/dll_presets.rst``), so the samples at 8 and 16 ns
+are flagged and the one at 24 ns is clean. Counting the two stale samples as well made four
+flagged samples in a row and a second preset 32 ns after the release. With clean flags, lock is
+declared ``lock_samples`` + 2 cycles after the release. Note that either
 flag only means "not locked". At a clamp the lock detector can raise fast for a line that is really
 slow, because both flags come from p16c, so no direction is read from them.
 
@@ -209,6 +218,15 @@ also drop the edge of a relaunch. Every case is bounded in simulated time and th
 fixed. The bench prints one ``#`` line per case and exits non-zero only when the simulation could
 not run.
 
+The plant does Python work only where something changes, because a wake-up of Python per clock
+edge made the bench take minutes. clk_logic is driven by the simulator. Once a DLL step leaves the
+model's state as it was, the plant sleeps until preset, pfd_en or a disturbance changes. Q is
+planned ahead up to its next edge that moves clk_pre, which is all the RTL sees, and every Q edge
+is still recorded at its own time. Where a case or an open clock_buf can see Q, it is stepped one
+edge at a time. The watchers of the search and of the code wake on changes of the signals they
+check, and the long waits of a case do too. Run on the same seed, this plant gave the same
+results, trials, counts and edge counts as one that woke on every edge.
+
 The ss_hot cases take their parameters from ``tests/cases/ss_hot_model_params.json``, the
 ``model_params.json`` of one model bench run at ss_hot, whose command is stored in the file. The
 logic bench does not remeasure them, so the file must be made again with that command when the
@@ -244,9 +262,13 @@ registers                    Reset values, writes and reads, unused bits, read-o
 supply_ramp                  Search for 5 ns at 0.9 V, then the tile supply ramps to 1.26 V with no
                              watchdog relaunch and the model's period at 1.26 V
 shortest_sequence            Sequence written as 2 and 4 on the first edge: preset exactly 2 cycles,
-                             lock 4 to 6 cycles later, reads back 0x0402, output at the model's period
+                             lock exactly 6 cycles later (2 dropped samples and 4 clean ones), reads
+                             back 0x0402, output at the model's period
 sequence_clamp               Written as 0 and 1: the same as above; later writes below the shortest
                              raise each field on its own
+acquire_from_preset_end      Shortest sequence with a flag held 21.2 ns after the release, as the
+                             DLL's from a 0.8 ns preset at tt: no second preset, lock exactly 8
+                             cycles after the release, no preset counted
 calibrate_off_grid           Targets 373 and 380, which no code meets: the result is a best code of
                              all 512 by the model's counts (once below the target, once above)
 calibrate_lost_pulse         A pulse lost in the third window: one watchdog relaunch, that trial
@@ -261,13 +283,13 @@ calibrate_longest_period     ss_hot, 0.9 V, target for 20 ns: no window measured
 ============================ ========================================================================
 
 Results of the logic bench run by hand with ``build/venv/bin/python benches/logic.py --folder
-build/logic/bench`` (21 cases, 1003 µs simulated, about 90 s of CPU):
+build/logic/bench`` (22 cases, 1004 µs simulated, about 6 s of CPU):
 
 ============== ======== ========================================================
 Figure         Value    Note
 ============== ======== ========================================================
 failures       0
-cases          21
+cases          22
 reset_unknowns 0
 watchdog_ns    68.0     worst of 24 lost pulses, at 1.2 V and the reset code
 ============== ======== ========================================================
@@ -288,10 +310,10 @@ from the bit above it. With it applied to a copy of the tree, the eight cases th
 ``benches/cosim.py`` checks the start-up sequence and the register writes of the d_cosim wrapper on
 a kit-driven clock in ngspice. Run at tt with ``python3 benches/cosim.py --corner tt --folder
 build/logic/cosim``, preset fell at 28.3 ns, 4 clk_logic edges after the reset release (2 of reset
-synchroniser and the 2-cycle preset). run rose at 92.4 ns, 8 edges after pfd_en (4 lock samples
-and 4 to launch). relaunch ran from 100.4 to 108.4 ns and tile_en rose at 132.4 ns, with the
-written code 0x0b5 on the code outputs. The checker requires exactly these edge counts for the
-settings it is given.
+synchroniser and the 2-cycle preset). run rose at 108.4 ns, 10 edges after pfd_en (2 dropped
+samples, 4 lock samples and 4 to launch). relaunch ran from 116.4 to 124.4 ns and tile_en rose at
+148.4 ns, with the written code 0x0b5 on the code outputs. The checker requires exactly these edge
+counts for the settings it is given.
 
 The OpenROAD flow has not been run on this logic yet. The loop bench's settling run and the dll
 bench take preset, pfd_en, run, relaunch and tile_en from it through d_cosim, with the shortest

@@ -1,8 +1,8 @@
 // Start-up and lock sequencer. It presets the line for preset_cycles, enables the PFD and waits
 // for lock_samples clean samples of slow and fast, presetting again after 4 flagged samples or
-// 256 cycles. Both counts come from the register block (8 and 16 after reset). Once locked it
-// calibrates on request and runs the output, and a stop always clears tile_en a few cycles
-// before run so that clock_buf closes on a low Q.
+// 256 cycles. Only samples taken after the release count. Both counts come from the register
+// block (8 and 16 after reset). Once locked it calibrates on request and runs the output, and a
+// stop always clears tile_en a few cycles before run so that clock_buf closes on a low Q.
 
 module clockgen_sequencer (
     input  logic       clk,
@@ -34,6 +34,8 @@ module clockgen_sequencer (
 
     localparam int ACQUIRE_CYCLES = 256;
     localparam int FLAG_SAMPLES   = 4;
+    // Depth of the flags' synchroniser in clockgen_logic
+    localparam int SYNC_DEPTH     = 2;
     localparam int DRAIN_CYCLES   = 2;
     // 24 ns is longer than any output period (about 13 ns at the top code, 0.9 V and ss_hot), so
     // Q has been low at least once between tile_en falling and run falling.
@@ -55,18 +57,35 @@ module clockgen_sequencer (
     logic [2:0] flagged;
     logic       lost;
     logic       flag;
+    logic       counting;
+    logic       acquired;
+    logic       failed;
     logic       may_run;
+    logic [SYNC_DEPTH-1:0] enabled;
 
-    assign flag    = slow || fast;
-    assign lost    = locked && flagged == FLAG_SAMPLES - 1 && flag;
-    assign may_run = run_enable && (!cal_fail || run_on_fail);
+    assign flag     = slow || fast;
+    assign counting = pfd_en && enabled[SYNC_DEPTH-1];
+    assign acquired = counting && clean >= lock_samples - 1'b1 && !flag;
+    assign failed   = counting && flagged == FLAG_SAMPLES - 1 && flag;
+    assign lost     = locked && failed;
+    assign may_run  = run_enable && (!cal_fail || run_on_fail);
+
+    // The flags take SYNC_DEPTH cycles through their synchroniser, so the first samples after the
+    // release were taken before it, with the PFD still off, and show the preset line. We count
+    // only once pfd_en has been high for as many cycles.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            enabled <= '0;
+        else
+            enabled <= {enabled[SYNC_DEPTH-2:0], pfd_en};
+    end
 
     // Flag and clean-sample runs
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             clean   <= '0;
             flagged <= '0;
-        end else if (!pfd_en) begin
+        end else if (!counting) begin
             clean   <= '0;
             flagged <= '0;
         end else if (flag) begin
@@ -130,10 +149,10 @@ module clockgen_sequencer (
                     end
 
                     ACQUIRE: begin
-                        if (clean >= lock_samples - 1'b1 && !flag) begin
+                        if (acquired) begin
                             locked <= 1'b1;
                             state  <= IDLE;
-                        end else if ((flagged == FLAG_SAMPLES - 1 && flag) || timer == ACQUIRE_CYCLES - 1) begin
+                        end else if (failed || timer == ACQUIRE_CYCLES - 1) begin
                             preset       <= 1'b1;
                             pfd_en       <= 1'b0;
                             preset_again <= 1'b1;

@@ -24,9 +24,10 @@ def edge(number):
 
 
 def good_events(preset=2, samples=4):
-    """The sequence the RTL gives on an 8 ns clock: 2 reset edges, the preset, samples + 4 to run."""
+    """The sequence the RTL gives on an 8 ns clock: 2 reset edges, the preset, 2 dropped samples,
+    samples + 4 to run."""
     release = 1 + preset
-    run = release + samples + 4
+    run = release + 2 + samples + 4
     events = {
         "preset": [(0.0, 1), (edge(release), 0)],
         "pfd_en": [(edge(release), 1)],
@@ -67,16 +68,16 @@ def check(events, code=CODE, period=PERIOD, **settings):
 def test_sequence_of_the_rtl_timing():
     figures = check(good_events())
     assert figures["preset_cycles"] == 4
-    assert figures["lock_cycles"] == 8
+    assert figures["lock_cycles"] == 10
     assert figures["code"] == CODE
     assert figures["relaunch_fall"] - figures["relaunch_rise"] == pytest.approx(PERIOD, abs=0.2e-9)
-    assert figures["run_rise"] == pytest.approx(edge(11), abs=0.2e-9)
-    assert figures["tile_rise"] == pytest.approx(edge(16), abs=0.2e-9)
+    assert figures["run_rise"] == pytest.approx(edge(13), abs=0.2e-9)
+    assert figures["tile_rise"] == pytest.approx(edge(18), abs=0.2e-9)
 
 
 def test_sequence_at_the_reset_settings():
     figures = check(good_events(preset=8, samples=16), preset_cycles=8, lock_samples=16)
-    assert (figures["preset_cycles"], figures["lock_cycles"]) == (10, 20)
+    assert (figures["preset_cycles"], figures["lock_cycles"]) == (10, 22)
 
 
 def test_ignored_sequence_write_fails():
@@ -101,16 +102,23 @@ def test_early_run_fails():
         check(events)
 
 
+def test_run_counting_samples_from_before_the_release_fails():
+    events = good_events()
+    events["run"] = [(edge(11), 1)]
+    with pytest.raises(measure.MeasureError, match="2 dropped samples"):
+        check(events)
+
+
 def test_relaunch_two_cycles_wide_fails():
     events = good_events()
-    events["relaunch"] = [(edge(12), 1), (edge(14), 0)]
+    events["relaunch"] = [(edge(14), 1), (edge(16), 0)]
     with pytest.raises(measure.MeasureError, match="wide"):
         check(events)
 
 
 def test_second_relaunch_fails():
     events = good_events()
-    events["relaunch"] += [(edge(18), 1), (edge(19), 0)]
+    events["relaunch"] += [(edge(20), 1), (edge(21), 0)]
     with pytest.raises(measure.MeasureError, match="2 times"):
         check(events)
 
@@ -124,7 +132,7 @@ def test_swapped_preset_and_pfd_en_fail():
 
 def test_tile_en_before_relaunch_fails():
     events = good_events()
-    events["tile_en"] = [(edge(11), 1)]
+    events["tile_en"] = [(edge(13), 1)]
     with pytest.raises(measure.MeasureError, match="before the relaunch"):
         check(events)
 
@@ -139,7 +147,7 @@ def test_reset_code_kept_fails():
 
 def test_code_moving_under_run_fails():
     events = good_events()
-    events["code0"].append((edge(14), 0))
+    events["code0"].append((edge(16), 0))
     with pytest.raises(measure.MeasureError, match="code0 moved"):
         check(events)
 
@@ -251,6 +259,6 @@ def test_demo_runs_the_sequence(tmp_path):
     figures = cosim.run_demo(context)
     assert figures["code"] == cosim.DEMO_CODE != RESET_CODE
     assert figures["preset_cycles"] == 4
-    assert figures["lock_cycles"] == 8
+    assert figures["lock_cycles"] == 10
     assert figures["relaunch_fall"] - figures["relaunch_rise"] == pytest.approx(cosim.LOGIC_PERIOD, abs=0.2e-9)
     assert figures["tile_rise"] > figures["relaunch_fall"]

@@ -5,7 +5,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 import figures
 from model.params import TOP_CODE
 from model.search import count_for_period, search
-from plant import (CAL_BUSY, CAL_DONE, CAL_FAIL, CALIBRATE, CODE, CONTROL, COUNT, EVENTS, LOCKED, LOST,
+from plant import (CAL_BUSY, CAL_DONE, CAL_FAIL, CALIBRATE, CODE, CONTROL, COUNT, EVENTS, LOCKED, LOGIC_NS, LOST,
                    OUTPUTS, RESET_CODE, RESET_LIMIT, RESET_LOCK_SAMPLES, RESET_PRESET_CYCLES, RESET_TARGET,
                    RUN_ENABLE, RUN_ON_FAIL, SEQUENCE, SHORTEST_LOCK_SAMPLES, SHORTEST_PRESET_CYCLES, STATUS,
                    TARGET, WATCHDOG, Plant, load_params, now, record, sequence_word)
@@ -413,8 +413,9 @@ async def short_start(dut, written, preset_cycles, lock_samples):
     # start returns after the first edge of the preset
     held = 1 + await plant.wait_for(lambda: not plant.high("preset"), 40, "preset release")
     assert held == preset_cycles, f"preset held for {held} cycles, {preset_cycles} expected"
+    # The first two samples after the release come from before it and are not counted
     locked = await plant.wait_for(lambda: plant.high("sequencer.locked"), 300, "lock")
-    assert lock_samples <= locked <= lock_samples + 2, f"lock declared {locked} cycles after the preset"
+    assert locked == lock_samples + 2, f"lock declared {locked} cycles after the preset"
     assert await plant.read(SEQUENCE) == sequence_word(preset_cycles, lock_samples)
     await plant.lock_and_run()
     await plant.cycles(40)
@@ -442,6 +443,43 @@ async def sequence_clamp(dut):
         await plant.write(SEQUENCE, written)
         got = await plant.read(SEQUENCE)
         assert got == expected, f"sequence reads {got:#06x} after {written:#06x}"
+
+
+# The lock detector's flag in the transistor DLL started from a 0.8 ns preset at tt, the longest of
+# the six starts from either end of the preset window, falls this long after the release
+PRESET_END_FLAG_NS = 21.2
+
+
+@cocotb.test(timeout_time=10, timeout_unit="us")
+async def acquire_from_preset_end(dut):
+    """A flag held for 21.2 ns after the release, as the DLL's from a 0.8 ns preset, gives no second
+    preset at the shortest sequence settings, because only samples taken after the release count."""
+    plant = Plant(dut)
+    release = []
+
+    def detector():
+        # The flag as the synchroniser takes it on the next clk_logic edge. The preset shows it too.
+        moment = now()
+        if not release and plant.high("pfd_en"):
+            release.append(moment - LOGIC_NS)
+        return False, not release or moment + LOGIC_NS - release[0] < PRESET_END_FLAG_NS
+
+    plant.flags_override = detector
+    await plant.start(sequence=sequence_word(SHORTEST_PRESET_CYCLES, SHORTEST_LOCK_SAMPLES))
+    await plant.wait_for(lambda: not plant.high("preset"), 40, "preset release")
+    cycles = await plant.wait_for(lambda: plant.high("sequencer.locked") or plant.high("preset"), 40, "lock")
+    assert not plant.high("preset"), f"preset again {cycles} cycles after the release"
+
+    # Two samples from before the release, two flagged ones from 8 and 16 ns after it, then the
+    # clean run
+    flagged = sum(1 for sample in range(1, 10) if sample * LOGIC_NS < PRESET_END_FLAG_NS)
+    expected = 2 + flagged + SHORTEST_LOCK_SAMPLES
+    assert cycles == expected, f"lock {cycles} cycles after the release, {expected} expected"
+    record(note=f"flag high {PRESET_END_FLAG_NS} ns after the release: lock {cycles} cycles after it")
+
+    plant.flags_override = None
+    await plant.lock_and_run()
+    assert await plant.read(EVENTS) == 0
 
 
 # Search to the nearest code

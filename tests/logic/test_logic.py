@@ -114,7 +114,8 @@ def test_bench_lists_every_case():
     names = logic.case_names()
     assert len(names) >= 6 and len(set(names)) == len(names)
     for name in ("reset_outputs", "calibrate_4ns", "calibrate_unreachable", "lost_pulse_low_supply",
-                 "lost_pulse_ss_hot_low_supply", "shortest_sequence", "calibrate_off_grid", "abort_mid_window"):
+                 "lost_pulse_ss_hot_low_supply", "shortest_sequence", "calibrate_off_grid", "abort_mid_window",
+                 "acquire_from_preset_end"):
         assert name in names
 
 
