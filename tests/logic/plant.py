@@ -94,7 +94,7 @@ class Plant:
         self.q_waiters = 0
         self.code = None
         self.tile_en = 0
-        # Q edges planned from the last one, as (fs, level); the output wakes at the last of them
+        # Planned Q edges as (fs, level), the output waking at the last of them
         self.pending = []
         self.next_edge = None
         self.generation = 0
@@ -289,8 +289,8 @@ class Plant:
         self.set_q(1 - self.q, now(), int(self.dut.tile_en.value))
         self.running = True
 
-    # Q runs ahead of Python: edges are planned from the last one and the output wakes only at the
-    # edge that moves clk_pre, which is all the logic sees. An edge that a case or tile_en can
+    # Q runs ahead of Python. Its edges are planned from the last one, and the output wakes only at
+    # the edge that moves clk_pre, which is all the logic sees. An edge that a case or tile_en can
     # observe is woken at exactly its time. Events from the logic first take the edges due up to
     # their own time, because a Q edge at the same time as a clk_logic edge comes first.
 
