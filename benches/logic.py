@@ -5,6 +5,7 @@ import ast
 import json
 import os
 import pathlib
+import resource
 import sys
 import xml.etree.ElementTree as ElementTree
 
@@ -113,6 +114,13 @@ def simulate(folder):
     return results, figures
 
 
+def print_cpu():
+    """CPU time of the bench and the simulator it ran, also after a failed run."""
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"# cpu {used / 60:.1f} min", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
@@ -131,6 +139,7 @@ def main():
         unknowns, watchdog = read_figures(figures_path)
     except BenchError as error:
         print(f"# logic bench failed: {error}")
+        print_cpu()
         return 1
 
     for name in names:
@@ -144,6 +153,7 @@ def main():
     print(f"cases = {len(results)}")
     print(f"reset_unknowns = {unknowns}")
     print(f"watchdog_ns = {watchdog:.3f}")
+    print_cpu()
     return 0
 
 
