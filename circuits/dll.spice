@@ -28,8 +28,8 @@ xconv14 p14p p14n p14c p14a vbn vdda vddl vss cml2cmos
 xconv15 p15p p15n p15c p15a vbn vdda vddl vss cml2cmos
 xconv16 p16p p16n p16c p16a vbn vdda vddl vss cml2cmos
 
-* P0's first stage carries no controller load, so a sampler-sized dummy takes its place
-xdummy0 p0o vddl vss dummy_load
+* P0's first stage carries no controller load, so a dummy takes its place
+xdummy0 p0o vddl vss dummy_load $ the idle controller's load on P16, so P0 and P16 convert alike
 
 * loop
 xpfd p0a p16a pfd_en up upb dn dnb vddl vss pfd
