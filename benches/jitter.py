@@ -611,6 +611,9 @@ def bias_noise_deck(vctl, state, vbn, slopes, vtile, vdd):
         f"eprobe probe probetail vpl 0 {load * 1e9:.6e}",
         ".nodeset " + " ".join(f"v({node.replace('xswing.', 'xline.xswing.')})={value:.5f}"
                                for node, value in state.items()),
+        # Without a shunt the replica's operating point came and went with 0.2 mV of vctl at tt. A
+        # 1 TOhm shunt on every node moved the spectra by less than 1e-6 at every corner.
+        ".options rshunt=1e12",
         ".control",
         "set filetype=ascii",
         "op",

@@ -10,11 +10,13 @@ from spice import bench_arguments, bench_context, run_bench, run_over_gmin, init
 # schedule (s)
 # The run starts from the operating point with the bias block held at a bias-only run's state, so
 # the preset only has to settle the line: a uic start also had to restart the bias and took 72 ns.
-# Near either end the pump's current fades, so each held phase is long enough for vctl to stop. With
-# a 3/5 pump, vctl at ss_hot still fell 5.5 mV in the last 3 ns of a 36 ns held-down phase.
-PRESET_END = 30e-9
-UP_END = 64e-9
-STOP = 108e-9
+# Near either end the pump's current fades, so each held phase is long enough for vctl to stop.
+# Held up, the line at ff_cold still shortens by 0.4 ps/ns after 34 ns. Held down, vctl at ss_hot
+# moves 0.9 mV in the window that ends 34 ns on. At 20 ns the preset delay lies 0.4 to 0.7 ps above
+# its value at 30 ns.
+PRESET_END = 20e-9
+UP_END = 54e-9
+STOP = 88e-9
 BIAS_SETTLE = 150e-9
 TAPS = [0, 4, 8, 12, 16]
 

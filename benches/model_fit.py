@@ -23,14 +23,14 @@ TARGET = 4e-9
 VTILE = 1.2
 
 # line sweep: one operating point and transient at each control level (s, V)
-# A line started from its operating point is within 0.1% of its delay after about 6 ns, so each
-# level runs 10 ns, and a level that the fit uses must not move by more than 0.4% between two
+# A line started from its operating point is within 0.1% of its delay after about 4.5 ns at tt, so
+# each level runs 8 ns, and a level that the fit uses must not move by more than 0.4% between two
 # launches 1.25 ns apart. The settled control moves from about 0.5 V at ff_cold to about 0.8 V at
 # ss_hot, where 0.9 V gives 0.87 ns.
 # 0.3 and 1.05 V reach the lines that the loop bench's start errors need (1.15 ns at ff_cold,
 # 0.82 ns at ss_hot)
 LEVELS = [0.3, 0.45, 0.6, 0.75, 0.9, 1.05]
-LEVEL_TIME = 10e-9
+LEVEL_TIME = 8e-9
 # windows before the end of each level
 WINDOW = (3.5e-9, 0.5e-9)
 LAUNCH_EARLY = (4e-9, 2.75e-9)
@@ -38,9 +38,12 @@ LAUNCH_LATE = (2.75e-9, 1.5e-9)
 SETTLE_TOLERANCE = 0.004
 SEARCH_CLOCK = 2e-9
 SEARCH_STOP = 22e-9
-# pump run: the pumps' start-up takes about 25 ns after their tail bias comes up
-PUMP_STOP = 40e-9
-PUMP_WINDOWS = ((31e-9, 35e-9), (35e-9, 39e-9))
+# At ss_hot the searched code's periods still differ from one to the next, so its run keeps
+# SEARCH_STOP, while code 0 gives the same D_s and D_o from two periods as from three.
+CODE0_STOP = 10e-9
+# pump run: the PFD pumps' charge still creeps by 0.3% between windows 8 ns apart at ss_hot
+PUMP_STOP = 36e-9
+PUMP_WINDOWS = ((27e-9, 31e-9), (31e-9, 35e-9))
 TAIL_DRAIN = 1.0
 # feedback clock late by these errors (s); a late feedback is a slow line
 PFD_ERRORS = [20e-12, -20e-12]
@@ -204,12 +207,13 @@ def pump_charge(context, bias, vctl):
 # line step response: a small control step up and one down at the settled control
 # The steps are made a fixed time after P0's crossing, where the pump's charge lands in the loop
 # (converter, PFD and pump), so cycle 0 is the wavefront that has just left P0. At ss_hot the line
-# still drifts by 0.5 ps/ns 6 ns after its operating point and follows a step for 15 cycles or
-# more, so the first step waits 14 ns and each is held 24 ns. An up and a down step together also
-# cancel a drift that is left.
+# still drifts by 0.16 ps/ns 6 ns after its operating point, by less than 0.01 ps/ns from 8 ns on,
+# and follows a step for 15 cycles or more, so the first step waits 10 ns and each is held 24 ns.
+# An up and a down step together also cancel a drift that is left, and the line's asymmetry:
+# the up step alone gives a bandwidth 0.5 to 1.6% lower.
 STEP_SIZE = 20e-3
 STEP_COUNT = 2
-STEP_FIRST = 14e-9
+STEP_FIRST = 10e-9
 STEP_HOLD = 24e-9
 STEP_RAMP = 50e-12
 STEP_AFTER_P0 = 0.2e-9
@@ -572,7 +576,7 @@ def period_model(context, vtile):
     coarse, fine = replica_codes()
     with futures.ThreadPoolExecutor(max_workers=2) as pool:
         sweep_job = pool.submit(replica_sweep, context, coarse + fine, vtile)
-        edges0, launch0, output0, halves0 = controller_timing(context, 0, 12e-9, "ctrl_code0", vtile)
+        edges0, launch0, output0, halves0 = controller_timing(context, 0, CODE0_STOP, "ctrl_code0", vtile)
         sweep = sweep_job.result()
 
     launches = {0: launch0}
@@ -585,7 +589,8 @@ def period_model(context, vtile):
     # tap the search ends on and the next.
     tap = search_code(fitted(), vtile) >> model_params.FINE_BITS
     near = [(coarse_tap << model_params.FINE_BITS) | load for coarse_tap in (tap, tap + 1)
-            if coarse_tap < 1 << model_params.COARSE_BITS for load in range(1 << model_params.FINE_BITS)]
+            if coarse_tap < 1 << model_params.COARSE_BITS for load in range(1 << model_params.FINE_BITS)
+            if (coarse_tap << model_params.FINE_BITS) | load not in sweep]
     sweep.update(replica_sweep(context, near, vtile, name="replica_near"))
 
     # In the controller the replica path runs shorter than alone by more at long codes (at ss_hot

@@ -295,3 +295,22 @@ def test_tap_delay_that_does_not_follow_the_bias_fails():
         bench.tap_sensitivity(bias_step_waves(-10e-12, 20e-12, quasi=False), 1e-9)
     with pytest.raises(measure.MeasureError):
         bench.tap_sensitivity(bias_step_waves(0.0, 0.0), 1e-9)
+
+
+def test_bias_noise_run_that_fails_stops_the_bench(tmp_path):
+    import spice
+    decks = []
+
+    class Lost:
+        folder = tmp_path
+        vdd = 1.8
+
+        def run(self, name, body):
+            decks.append(body)
+            raise spice.SimulationError(f"{name}: the operating point could not be simulated")
+    state = {"vtail": 1.0, "vpl": 0.78}
+    with pytest.raises(spice.SimulationError):
+        bench.bias_noise(Lost(), 0.6, state, 0.7, (0.17e-9, 0.25e-9), 1.2)
+    assert len(decks) == 1 and ".options rshunt=1e12" in decks[0]
+    # the shunt is the only one, a TOhm on each node
+    assert "gshunt" not in decks[0] and "gmin" not in decks[0]

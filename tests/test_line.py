@@ -198,3 +198,27 @@ def test_swapped_tap_stops_the_chain():
 def test_single_tap_fails():
     with pytest.raises(measure.MeasureError):
         line.follow_wavefronts(chain(0.09e-9)[:1], END - 4 * PERIOD, END)
+
+
+# schedule
+def test_each_window_stays_within_its_phase():
+    # the widest window of a slow line, and the 1 ns before each end that the checks leave out
+    phases = [(0.0, line.PRESET_END), (line.PRESET_END, line.UP_END), (line.UP_END, line.STOP)]
+    for begin, end in phases:
+        assert end - line.WIDEST * PERIOD - 1e-9 > begin
+
+
+def test_deck_follows_the_schedule():
+    deck = line.line_deck({"vbn": 0.7, "vpre": 0.6})
+    switches = {}
+    for text in deck.splitlines():
+        name = text.split()[0]
+        if name in ("vpreset", "vup", "vdn"):
+            points = text.split("pwl(")[1].rstrip(")").split()
+            levels = [(float(time.rstrip("p")) * 1e-12, level) for time, level in zip(points[::2], points[1::2])]
+            switches[name] = [time for (time, level), (_, following) in zip(levels, levels[1:]) if level != following]
+    assert switches["vpreset"] == [pytest.approx(line.PRESET_END)]
+    assert switches["vup"] == [pytest.approx(line.PRESET_END), pytest.approx(line.UP_END)]
+    assert switches["vdn"] == [pytest.approx(line.UP_END)]
+    reference = next(text for text in deck.splitlines() if text.startswith("vclock "))
+    assert float(reference.split()[-2].rstrip("p")) * 1e-12 > line.STOP - PERIOD

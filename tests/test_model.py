@@ -558,3 +558,53 @@ def test_replica_scale_from_a_second_controller_run():
     assert two.replica[300] == pytest.approx(launch(300)[1][0], rel=1e-9)
     # the offset alone misses the long codes by the unscaled growth
     assert one.replica[300] - launch(300)[1][0] == pytest.approx(0.2 * 10e-12 * 300, rel=1e-6)
+
+
+# run lengths of the code-0 and pump runs
+
+def output_edges(period, stop, first=1.7e-9):
+    """Rising output edges from a first edge after the relaunch, cut at the run's end."""
+    return [first + index * period for index in range(int((stop - first) / period) + 1)]
+
+
+def test_code0_run_keeps_two_settled_periods():
+    import ctrl
+    # 2.75 ns is code 0 at ss_hot
+    periods = ctrl.settled_periods(output_edges(2.75e-9, bench.CODE0_STOP), ctrl.relaunch_time(bench.SEARCH_CLOCK))
+    assert len(periods) == 2
+    assert measure.mean(periods) == pytest.approx(2.75e-9)
+
+
+def test_code0_run_with_a_doubled_period_fails():
+    import ctrl
+    with pytest.raises(measure.MeasureError, match="output edges"):
+        ctrl.settled_periods(output_edges(5.5e-9, bench.CODE0_STOP), ctrl.relaunch_time(bench.SEARCH_CLOCK))
+
+
+def pump_waves(creep=0.0):
+    """Held pumps at 140 uA, and PFD pumps at +4 and -3.6 uA that creep by creep (A/s) throughout."""
+    time = [index * 0.1e-9 for index in range(int(bench.PUMP_STOP / 0.1e-9) + 1)]
+    return {
+        "time": time,
+        "i(vsenseup)": [-140e-6] * len(time),
+        "i(vsensedn)": [140e-6] * len(time),
+        "i(vsensepfd0)": [-4e-6 - creep * moment for moment in time],
+        "i(vsensepfd1)": [3.6e-6 + creep * moment for moment in time],
+    }
+
+
+def pump_context(tmp_path, waves):
+    return types.SimpleNamespace(folder=tmp_path, run=lambda name, body: "", waves=lambda name: waves)
+
+
+def test_pump_windows_give_the_charge(tmp_path):
+    assert bench.PUMP_WINDOWS[-1][1] <= bench.PUMP_STOP
+    pumps = bench.pump_charge(pump_context(tmp_path, pump_waves()), {"vbn": 1.0}, 0.6)
+    assert pumps["gain"] == pytest.approx((4e-6 + 3.6e-6) * 1e-9 / 40e-12)
+    assert pumps["offset"] == pytest.approx(0.2e-6 * 1e-9)
+
+
+def test_pump_still_creeping_in_its_windows_fails(tmp_path):
+    # 0.5 uA in 4 ns between the two windows
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        bench.pump_charge(pump_context(tmp_path, pump_waves(creep=0.5e-6 / 4e-9)), {"vbn": 1.0}, 0.6)
