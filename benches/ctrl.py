@@ -239,6 +239,33 @@ def replica_basis(context, jobs, name="replica", maxstep=100e-12):
 
 MUX_NODES = [f"v(xctrl.xmux.dyn{group})" for group in range(1, 5)]
 
+# Dynamic gmin stepping spent about 1,900 Newton iterations (8 s) on each controller operating point,
+# and source stepping alone takes about 350. clock_buf's retime flop has no reset, and the two
+# methods left it in opposite states, which moved the first half period and, where a sampler decides
+# at a tap boundary, the glitch count. The flop is held in the state that gmin stepping gave (en_q
+# high, the tile clock enabled at the relaunch) while the operating point is found.
+SOURCE_STEPPING = ".options gminsteps=0"
+ENABLE_NODE = "v(xctrl.xbuf.en_q)"
+ENABLE_STATE = {"en_q": 1, "xretime.net4": 1, "xretime.net5": 1,
+                "en_qb": 0, "xretime.net1": 0, "xretime.net2": 0, "xretime.net6": 0}
+
+
+def enable_held(vlogic):
+    return ".ic " + " ".join(f"v(xctrl.xbuf.{node})={level * vlogic:g}" for node, level in ENABLE_STATE.items())
+
+
+def tile_enable(waves, rises, half):
+    """Check that clock_buf's retimed enable was high at the relaunch and stayed high."""
+    time = waves["time"]
+    enable = waves.get(ENABLE_NODE, [])
+    if len(enable) != len(time):
+        raise measure.MeasureError(f"no waveform for {ENABLE_NODE}")
+    if enable[bisect_time(time, rises[0])] < half:
+        raise measure.MeasureError(f"the tile clock was not enabled at the relaunch ({rises[0] * 1e9:.3f} ns)")
+    dropped = measure.crossings(time, enable, half, "fall")
+    if dropped:
+        raise measure.MeasureError(f"the tile clock enable fell at {dropped[0] * 1e9:.3f} ns")
+
 
 def mux_peak(waves):
     """Highest voltage (V) on any precharged group node of edge_mux, with its node and time."""
@@ -258,9 +285,10 @@ def mux_peak(waves):
 def waves_of(context, name, body, stop):
     vectors = ["v(q)", "v(relaunch)", "v(run)", "v(xctrl.rs)", "v(xctrl.tp)", "v(xctrl.ck)"]
     vectors += [f"v(xctrl.sel{k})" for k in range(1, 17)] + [f"v({phase})" for phase in decks.PHASES]
-    vectors += MUX_NODES
+    vectors += MUX_NODES + [ENABLE_NODE]
     # A 20 ps step limit moved no q edge by more than 0.7 ps against 10 ps at tt and saves 14% of the CPU time.
-    context.run(name, body + "\n" + decks.save_and_write(name, vectors, stop=f"{stop * 1e9:.3f}n", maxstep="20p"))
+    context.run(name, "\n".join([body, SOURCE_STEPPING, enable_held(context.vlogic),
+                                  decks.save_and_write(name, vectors, stop=f"{stop * 1e9:.3f}n", maxstep="20p")]))
     return context.waves(name)
 
 
@@ -409,9 +437,9 @@ def assess(run, rises, falls, replica, pulse, output, unselected):
     halves, and the expected tap counts of its first period."""
     allowed = period_expectation(rises, falls, replica, pulse, output)
 
-    # The relaunched rise is off the grid by design. The first fall is on the grid but about 15 ps
-    # quicker, because clock_buf only enables the tile clock on it, so the tile's first edge is the
-    # second rise and both sequences start from the edges that the tile sees.
+    # The relaunched rise is off the grid by design, and the first fall ends a half period from rest
+    # that can land up to 22 ps off the grid (ss_hot, n = 32 at 1.2 V), so both sequences start
+    # from their second edge.
     sequences = [edges for edges in (rises[1:], falls[1:]) if len(edges) > 1]
     periods = [period for edges in sequences for period in measure.periods(edges)]
     if len(periods) < run.needed:
@@ -428,6 +456,7 @@ def judge(context, run, stop):
     half = context.vlogic / 2
     waves = waves_of(context, f"ctrl_{run.label}", body, stop)
     rises, falls = launched_edges(waves, half)
+    tile_enable(waves, rises, half)
     pulse, output, unselected = loop_delays(waves, rises, falls, half)
     replica = replica_delays(waves, rises, falls, half)
     periods, bad, expected = assess(run, rises, falls, replica, pulse, output, unselected)

@@ -459,6 +459,58 @@ def test_mux_peak_needs_every_group_node():
         ctrl.mux_peak(table)
 
 
+# Tile clock enable
+
+def enable_waves(changes):
+    return waves({"v(xctrl.xbuf.en_q)": changes}, stop=12e-9, step=5e-12)
+
+
+RISES = [1.6e-9, 5.2e-9, 8.8e-9]
+
+
+def test_tile_enable_held_through_the_run():
+    ctrl.tile_enable(enable_waves([(0.0, 1.2)]), RISES, 0.6)
+
+
+@pytest.mark.parametrize("changes", [
+    [],                                  # never enabled
+    [(3.45e-9, 1.2)],                    # enabled on the first fall only
+    [(0.0, 1.2), (4e-9, 0.0)],           # dropped during the run
+    [(0.0, 1.2), (4e-9, 0.0), (4.5e-9, 1.2)],
+])
+def test_tile_enable_fails_any_other_state(changes):
+    with pytest.raises(measure.MeasureError):
+        ctrl.tile_enable(enable_waves(changes), RISES, 0.6)
+
+
+def test_tile_enable_needs_its_waveform():
+    with pytest.raises(measure.MeasureError, match="en_q"):
+        ctrl.tile_enable({"time": [0.0, 1e-9]}, RISES, 0.6)
+
+
+class Recorder:
+    vlogic = 1.14
+
+    def __init__(self):
+        self.decks = {}
+
+    def run(self, name, body):
+        self.decks[name] = body
+
+    def waves(self, name):
+        return {}
+
+
+def test_controller_runs_start_from_a_held_enable_by_source_stepping():
+    context = Recorder()
+    ctrl.waves_of(context, "ctrl_short", "* body", 10e-9)
+    lines = context.decks["ctrl_short"].splitlines()
+    assert ".options gminsteps=0" in lines
+    held = next(line for line in lines if line.startswith(".ic "))
+    assert "v(xctrl.xbuf.en_q)=1.14" in held.split() and "v(xctrl.xbuf.en_qb)=0" in held.split()
+    assert "v(xctrl.xbuf.en_q)" in next(line for line in lines if line.startswith("save "))
+
+
 # Design deck cases
 
 import cellsim  # noqa: E402
