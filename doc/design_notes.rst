@@ -239,6 +239,46 @@ Slow falling edge
    The falling edge lags the rising one by 58 ps at tt and 132 ps at ss_hot, because it goes through
    the mirror path. Only rising edges are used by the PFD, samplers and mux, so it is kept for now.
 
+P0 converter dummy set to the idle controller
+   At ff_cold the dll bench put the taps 2.39 ps away from the PFD inputs' error (+4.21 ps at the
+   CML nodes, +1.82 ps at the PFD inputs). A deck with the converters of P0 and P16 on one tap
+   under their dll loads gave P0 1.20 ps later at the output and 1.95 ps later at the aux node,
+   with or without the PFD and lock_detect on the aux nodes, so the PFD and lock detector inputs
+   were already balanced. The dummy of 'P0 converter dummy heavier than the controller' had the
+   controller's gates, but its sampler device's source and drain sat on vss, so it inverts fully, while the idle sampler's source sits on a tail that the hold and precharge
+   devices keep near vddl less a threshold, and it barely inverts. dummy_load is now a copy of
+   edge_detect's input half with tp low and of a deselected edge_mux leg, and the pair deck gives
+   -0.003 ps at the output and +0.033 ps at the aux node.
+
+   ======  =========================================  ===========================================
+   Node    Load before                                Load after
+   ======  =========================================  ===========================================
+   p0o     inverter 0.3u/0.5u, sampler device 1u and  copy of edge_detect's input half with tp
+           mux leg 1u, each with source and drain on  low (inverter, input and reference devices
+           vss                                        1u on a 4u tail that is off, 0.3u hold and
+                                                      precharge devices) and a 1u mux leg under
+                                                      a 2u select device that is off
+   p16c    edge_detect sampler 16, idle, and          unchanged
+           edge_mux leg 16
+   p0a     PFD ref input, lock_detect p0c             unchanged
+   p16a    PFD fb input, lock_detect p16c             unchanged
+   ======  =========================================  ===========================================
+
+   ======================  ==============================  ==============================
+   dll bench, nominal      CML / PFD inputs before (ps)    CML / PFD inputs after (ps)
+   ======================  ==============================  ==============================
+   ff_cold                 +4.21 / +1.82                   +2.03 / +2.32
+   tt                      +0.36 / -1.68                   -1.66 / -1.45
+   ss_hot, settle 80 ns    -0.49 / -2.04                   -2.65 / -2.03
+   ======================  ==============================  ==============================
+
+   interval_err_ps went from 4.391 to 2.349 ps at ff_cold and from 1.126 to 1.106 ps at tt
+   (``benches/dll.py`` by hand at 4995182 and d7e6343). The taps now sit on the PFD and pump's
+   own balance, which is negative at tt and ss_hot, so the error there grew in magnitude while
+   the worst corner fell from 4.21 to 2.65 ps. A residual 0.3 to 0.4 ps, P0's converter faster,
+   comes from the line's input side (D0 is fed by cmos2cml), since the pair deck with equal inputs
+   shows none.
+
 Bias, V-to-I, pump and filter
 -----------------------------
 
@@ -686,6 +726,36 @@ ck group nodes above VDDL
    ck, and the sel line's overlap adds a similar step when it rises. A stronger keeper cost 4 to
    13 ps of delay, and even 2.4 ps moves the ff_cold code-0 half period onto the next tap.
 
+Controller operating points by source stepping
+   Every controller deck of the ``ctrl`` bench found its operating point by dynamic gmin stepping,
+   about 1,950 Newton iterations and 8 s of the 18 to 70 s that one run takes (ss_hot at 0.9 V,
+   n = 32). The controller decks now use source stepping alone (``gminsteps=0``), about 350
+   iterations. The two methods left the retime flop of clock_buf, which has no reset, in opposite
+   states. With en_q low the first replica pass of the n = 40 run at ss_hot and 1.2 V came 37 ps
+   sooner and every later edge a tap later, and tt at 1.26 V counted a glitch at n = 32 (code 137)
+   where it had none. The figures were taken with en_q high, so the decks hold the flop in that
+   state while the operating point is found, and every run checks that the enable was high at the
+   relaunch and stayed high. The chip can power up in either state, so the low state stays an
+   open item (clock_buf_power_up). The replica-alone deck keeps gmin stepping, because source
+   stepping moved its code-0 delay by 12 ps at 1.26 V and with it the chosen codes.
+
+   No printed figure moved at any of the nine runs (commit 669efd8, ``benches/ctrl.py --corner C
+   --vtile V`` by hand on one core): period_min_ns, period_max_ns, glitches and mux_peak_v are the
+   same before and after, and ss_hot at 1.26 V still counts 4 glitches. CPU-minutes per run,
+   before and after:
+
+   ========  ===========  ===========  ===========
+   Corner    0.9 V        1.2 V        1.26 V
+   ========  ===========  ===========  ===========
+   tt        4.5 → 3.9    0.9 → 0.8    2.4 → 2.0
+   ss_hot    4.8 → 3.9    1.1 → 1.0    2.9 → 2.2
+   ff_cold   3.8 → 3.6    0.8 → 0.9    2.1 → 2.1
+   ========  ===========  ===========  ===========
+
+   A larger step limit was tried and left out: against 20 ps, 25 ps moved single q edges by up to
+   3 ps and 40 ps by up to 10 ps on the n = 32 deck at ss_hot and 0.9 V, against a 6 ps glitch
+   tolerance. reltol 4e-3 with vntol 1e-4 saved 5% of the iterations and was left out too.
+
 Closing the loop on transistors
 -------------------------------
 
@@ -1078,6 +1148,37 @@ Stale window after an abort
    high. The search now clears that copy while idle and in each trial's stop step (case
    abort_mid_window).
 
+Logic bench run time
+   The logic bench took 3 minutes 9 seconds alone on an idle core and ran into its 5-minute
+   time-out in a loaded CI run. A profile showed that almost all of it was Python in cocotb and
+   little was Icarus. Its 1003 us of simulated time are 125k clk_logic cycles, and the plant woke
+   Python about 3.5 million times. Each of the 383k Q edges waited on a timer, relaunch and run
+   together, clk_logic was a Python clock, the DLL model stepped eight times a cycle long after
+   lock, and the search and code watchers polled every falling edge.
+
+   The plant now wakes only where something changes. Q is planned up to its next edge that moves
+   clk_pre, which is all the RTL sees, and each edge is still recorded at its own time. Where a
+   case or an open clock_buf can see Q, it is stepped one edge at a time. The DLL model sleeps once
+   a step leaves its state unchanged, the watchers and long waits wake on changes of their
+   signals, and clk_logic is driven by the simulator. With the same seed every trial, count, edge
+   count, restore time and simulated time per case came out identical between the two plants.
+   Pinned to one shared core the bench went from 2 min 17.5 s and 68.7 s of CPU (commit 4995182)
+   to 10.8 s and 5.4 s of CPU (commit 54b2043), both ``taskset -c 2 benches/logic.py``.
+
+Lock samples from before the release
+   The closed DLL started from 0.8 and 1.2 ns presets drove the pump the right way on its first
+   comparison at every corner, but the sequencer preset the line again 32 ns after every release.
+   The lock detector's flags reach the sequencer through a two-flop synchroniser, so the first two
+   samples it counted after raising pfd_en were taken before the PFD was enabled and still showed
+   the preset line. With the samples at 8 and 16 ns that made four flagged samples in a row, while
+   the flag had fallen by 21.2 ns in every run. The sequencer now delays pfd_en by the
+   synchroniser's depth before it counts, so a second preset needs the flag high at 8, 16, 24 and
+   32 ns after the release. The logic bench's new case ``acquire_from_preset_end`` holds the flag
+   for 21.2 ns. On the old RTL it failed with a second preset 4 cycles after the release, and on
+   the new one lock comes 8 cycles after it (commit d8e78dc, ``benches/logic.py``). With clean
+   flags, lock and the launch now come two cycles later: in ``benches/cosim.py`` at tt, run rose
+   at 108.4 ns instead of 92.4 ns, 10 clk_logic edges after pfd_en instead of 8.
+
 Model bench
 -----------
 
@@ -1209,6 +1310,34 @@ Replica window too short at the top code
    checked it. The window is now 1 ns plus 12 ps a code and each delay must end inside it. The fall
    delay also depends on how long Q was high before it (code 88 at tt: 955, 983 and 986 ps after
    1.9, 6 and 8 ns high), which the controller's own half period sets in the loop.
+
+Cheaper block runs in the model and line benches
+   The line bench's preset now ends at 20 ns instead of 30 and its run stops at 88 ns instead of
+   108, because the held-down control at ss_hot moves 0.9 mV in the window that ends 34 ns after
+   the switch (limit 2 mV). The held-up phase keeps 34 ns, because at ff_cold the line still
+   shortens by 0.4 ps/ns at its end. Every delay moved by 0.7 ps or less: at tt, ff_cold and
+   ss_hot the preset delay is 0.9819, 1.0080 and 0.9845 ns against 0.9813, 1.0075 and 0.9838, and
+   the bench took 2.2, 2.8 and 2.3 CPU-minutes against 2.7, 3.5 and 3.2 (by hand, pinned to two
+   cores, 4995182 against 83cd1af). With swing_tap applied the preset delay at tt is 1.5401 ns. A
+   20 ps step limit moved the line by 3.4 to 5.9 ps, so it was not taken.
+
+   In the model bench each sweep level runs 8 ns instead of 10, the code-0 controller run 10 ns
+   instead of 12, the pump run 36 ns instead of 40, and the first line step comes at 10 ns
+   instead of 14. The second replica sweep no longer repeats a code that the first one measured.
+   bw_mhz is 40.865, 55.907 and 24.795 at tt, ff_cold and ss_hot against 40.919, 55.956 and
+   24.889, jitter_ps 2.228, 2.540 and 1.698 against 2.231, 2.540 and 1.706, and search_err_ps is
+   unchanged. The bench took 7.5, 11.1 and 8.4 CPU-minutes against 8.9, 11.4 and 8.1, within the
+   spread between runs on a loaded machine. At ff_cold most of each sweep level is a 10 s
+   operating point. The run at the searched code keeps 22 ns, because at ss_hot its periods still
+   differ and a 15 ns run moved search_err_ps from 155.95 to 132.3 ps. An up step alone would
+   save 39 to 52 CPU-seconds a corner but gives a bandwidth 0.5 to 1.6% lower, so both steps stay.
+
+Bias noise operating point found and lost
+   The jitter estimate's bias noise run lost its operating point at tt when the lock control moved
+   by 0.2 mV, with the same node sets. Retrying with a larger gmin cost 75 CPU-seconds in failed
+   tries, so that deck now carries a 1 TOhm shunt on every node (``rshunt=1e12``, 1 pA a volt).
+   It changed the noise spectra by less than 1e-6 at tt, ff_cold and ss_hot. It is the only
+   figure run with a shunt, and it gives noise densities, not a DC result.
 
 DLL bench
 ---------
