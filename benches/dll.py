@@ -2,18 +2,21 @@
 """dll bench: the closed DLL on transistors under the controller's phase loads, preset and enable from the logic."""
 
 import os
+import re
 import statistics
 
 import cosim
 import decks
 import measure
-from spice import bench_arguments, bench_context, initial_conditions, run_bench, run_over_gmin, settled_bias, start_lines
+from spice import (bench_arguments, bench_context, check_unshunted, convergence, held_point, initial_conditions,
+                   run_bench, settled_bias, shunted_point, start_lines)
 
 PERIOD = decks.REFERENCE_PERIOD
 TAP = PERIOD / 16
 
 # schedule (s)
-# The run starts from the operating point in preset, with the bias held at a bias-only run's values.
+# The run starts from the operating point in preset, with the bias held at a bias-only run's values
+# and the rest of the DLL, less the divider, at a shunted operating point's (held_start).
 # The logic lets the preset go on its fourth clk_logic edge, which the divider's start phase puts
 # anywhere in one logic period (27.1 ns at tt, 30.1 ns in mismatch sample 1). So the transient stops
 # when the preset falls and resumes for SETTLE, the window and one period more.
@@ -405,12 +408,15 @@ def interval_figure(phase_edges, window):
     return worst, worst_mean, moved
 
 
+SOLVER = "klu method=trap reltol=2e-3 trtol=10 abstol=1e-10 vntol=1e-5"
+
+
 def control(vectors, threshold, settle):
     """Save, run until the preset falls, resume for settle, the window and a period, and write the waves."""
     limit = LATEST_RELEASE + settle + WINDOW_LENGTH + PERIOD
     return "\n".join([
         cosim.keep_trtol(10),
-        ".options klu method=trap reltol=2e-3 trtol=10 abstol=1e-10 vntol=1e-5",
+        f".options {SOLVER}",
         ".control",
         f"save {' '.join(vectors)}",
         f"stop when v(preset) < {threshold:.4g}",
@@ -431,14 +437,30 @@ def control(vectors, threshold, settle):
     ])
 
 
+# The shunted operating point leaves every divider latch at its symmetric point. Held there, mismatch
+# sample 8 released the preset 5 ns early and failed its settling check, so the divider is left to
+# find its own state.
+FREE = ("xdll.xdiv",)
+
+
+def held_start(context, deck):
+    """.ic lines that hold the DLL's nodes at the deck's shunted operating point, less the divider's
+    and those the deck already starts."""
+    point = shunted_point(context, "start", deck, SOLVER.replace("trtol=10 ", ""))
+    started = re.findall(r"v\(([^)]+)\)=", deck)
+    return held_point(point, "\n".join([context.netlist, context.levels(), deck]), "xdll", started, FREE)
+
+
 def run(context, bias, settle=SETTLE, preset_level=None):
     cosim.compile_logic(context.folder, decks.RESET_CODE)
     vectors = (CML + PHASES + PFD_INPUTS + PUMP_DRIVES + LOGIC
                + ["v(xdll.p0o)", "v(vctl)", "v(xdll.vbn)", "v(slow)", "v(fast)"])
     limit = LATEST_RELEASE + settle + WINDOW_LENGTH + PERIOD
-    body = "\n".join([dll_deck(bias, context.vlogic, limit, preset_level),
-                      control(vectors, context.vlogic / 2, settle)])
-    run_over_gmin(context, "dll", body)
+    deck = dll_deck(bias, context.vlogic, limit, preset_level)
+    body = "\n".join([deck, held_start(context, deck), control(vectors, context.vlogic / 2, settle)])
+    context.run("dll", body)
+    print(f"# {check_unshunted(context.folder, 'dll')}; operating point by "
+          f"{convergence((context.folder / 'dll.log').read_text())}")
     return context.waves("dll")
 
 

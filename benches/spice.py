@@ -239,6 +239,120 @@ def run_over_gmin(context, name, body, tries=GMIN_TRIES):
     raise SimulationError(f"{name}: no operating point with " + ", then ".join(tries))
 
 
+# shunted start
+# A CML divider latch that holds has three DC states, and with mismatch Newton leaves the symmetric
+# one and runs to NaN, first on the rppd thermal nodes. With a shunt on every node the operating point
+# converges (on the symmetric state), so a closed-loop deck first finds its operating point under a
+# shunt and then holds those node voltages by .ic around the divider, which then finds a state of
+# its own with no shunt in the run that gives figures. One mismatch sample in twenty needed 10 uS.
+START_SHUNTS = ("gshunt=2e-6", "gshunt=1e-5")
+KIT_RESISTORS = ("rppd", "rhigh", "rsil")
+
+
+def shunted_point(context, name, deck, options, shunts=START_SHUNTS):
+    """Node voltages of deck's transient operating point under the first shunt of shunts that converges."""
+    for shunt in shunts:
+        body = "\n".join([deck, f".options {options} {shunt}", ".control", "set filetype=ascii",
+                          "tran 1p 1p", f"write {name}.raw", ".endc"])
+        try:
+            context.run(name, body)
+        except SimulationError as error:
+            if "operating point" not in str(error):
+                raise
+            print(f"# {name}: no operating point with {shunt}")
+            continue
+        print(f"# {name}: operating point with {shunt}")
+        return operating_point(context.folder / f"{name}.raw")
+    raise SimulationError(f"{name}: no operating point with " + ", then ".join(shunts))
+
+
+def operating_point(path):
+    """{node: volts} at time zero of an ASCII raw file from a transient."""
+    vectors = read_raw_ascii(path)
+    if "time" not in vectors or vectors["time"][0] != 0:
+        raise measure.MeasureError(f"{path}: no transient from time zero")
+    point = {}
+    for name, trace in vectors.items():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match:
+            if not math.isfinite(trace[0]):
+                raise measure.MeasureError(f"{path}: {match.group(1)} is {trace[0]}")
+            point[match.group(1)] = trace[0]
+    if not point:
+        raise measure.MeasureError(f"{path}: no node voltages")
+    return point
+
+
+def subcircuits(text):
+    """{name: (ports, [(nodes, model)])} of every .subckt in text, and the top level under ""."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found = {"": ([], [])}
+    current = ""
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = ""
+        elif words[0].startswith("x"):
+            terms = [word for word in words[1:] if "=" not in word]
+            found.setdefault(current, ([], []))[1].append((words[0], terms[:-1], terms[-1]))
+        elif not words[0].startswith("."):
+            found.setdefault(current, ([], []))[1].append((words[0], words[1:], words[0][0]))
+    return found
+
+
+def resistor_only(circuits, node):
+    """Whether a hierarchical node (xdll.xline.xswing.mid3) joins nothing but kit resistor terminals.
+
+    KLU has no diagonal element for such a node, so it refuses an .ic or .nodeset on it."""
+    *path, local = node.lower().split(".")
+    model = ""
+    for instance in path:
+        model = next((child for name, _, child in circuits.get(model, ([], []))[1] if name == instance), None)
+        if model is None:
+            return False
+    ports, elements = circuits.get(model, ([], []))
+    if local in ports:
+        return False
+    models = [child for _, nodes, child in elements if local in nodes]
+    return bool(models) and all(child in KIT_RESISTORS for child in models)
+
+
+def held_point(point, text, under, skip=(), free=()):
+    """.ic lines holding the nodes below instance under at a shunted operating point, except those
+    below the instances free, which find their own state.
+
+    VBIC thermal nodes (t) with self-heating off have no matrix element, and neither do nodes
+    between kit resistors alone, so KLU refuses both; device-internal nodes (#) cannot be named."""
+    circuits = subcircuits(text)
+    skipped = {name.lower() for name in skip}
+    return "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(point.items())
+                     if node.startswith(f"{under}.") and "#" not in node and not node.endswith(".t")
+                     and node not in skipped and not node.startswith(tuple(f"{name}." for name in free))
+                     and not resistor_only(circuits, node))
+
+
+def check_unshunted(folder, name):
+    """Fail unless run name set no shunt: none in its deck or in the .spiceinit beside it, the only
+    places ngspice takes options from here. Returns a line for the bench's log."""
+    sources = [pathlib.Path(folder) / f"{name}.sp", pathlib.Path(folder) / ".spiceinit"]
+    for source in sources:
+        if not source.exists():
+            raise SimulationError(f"{name}: {source} is missing, so its options are unknown")
+        found = re.search(r"^.*\b[gr]shunt\b.*$", source.read_text(), re.I | re.M)
+        if found:
+            raise SimulationError(f"{name}: {source.name} sets a shunt ({found.group(0).strip()})")
+    return f"{name}: no gshunt or rshunt in {' or '.join(source.name for source in sources)}"
+
+
 def bench_arguments():
     """Options shared by the command benches; under sign-off none is given."""
     parser = argparse.ArgumentParser()
