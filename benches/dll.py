@@ -21,8 +21,10 @@ TAP = PERIOD / 16
 # anywhere in one logic period (27.1 ns at tt, 30.1 ns in mismatch sample 1). So the transient stops
 # when the preset falls and resumes for SETTLE, the window and one period more.
 # The loop's error falls by e in about 8 reference cycles. Mismatch sample 2 started 32 ps fast, and
-# its control still moved 2.0 mV over a window that began 18 ns after the release.
-SETTLE = 26e-9
+# its control still moved 2.0 mV over a window that began 18 ns after the release. From the held
+# start it began 45 ps fast, and its error at the PFD inputs still moved 1.54 ps over a window that
+# began 26 ns after the release.
+SETTLE = 30e-9
 WINDOW_LENGTH = 7e-9
 LATEST_RELEASE = 40e-9
 # The bias-only run that gives the operating point's bias voltages. At tt its vpre is within 0.4 mV
@@ -446,7 +448,7 @@ FREE = ("xdll.xdiv",)
 def held_start(context, deck):
     """.ic lines that hold the DLL's nodes at the deck's shunted operating point, less the divider's
     and those the deck already starts."""
-    point = shunted_point(context, "start", deck, SOLVER.replace("trtol=10 ", ""))
+    point = shunted_point(context, "start", deck, "method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5")
     started = re.findall(r"v\(([^)]+)\)=", deck)
     return held_point(point, "\n".join([context.netlist, context.levels(), deck]), "xdll", started, FREE)
 

@@ -245,7 +245,9 @@ def run_over_gmin(context, name, body, tries=GMIN_TRIES):
 # converges (on the symmetric state), so a closed-loop deck first finds its operating point under a
 # shunt and then holds those node voltages by .ic around the divider, which then finds a state of
 # its own with no shunt in the run that gives figures. One mismatch sample in twenty needed 10 uS.
-START_SHUNTS = ("gshunt=2e-6", "gshunt=1e-5")
+# The shunted run is on Sparse, because KLU did not converge with 2 uS or 10 uS in a sample that
+# Sparse took in 32 s.
+START_SHUNTS = ("sparse gshunt=2e-6", "sparse gshunt=1e-5")
 KIT_RESISTORS = ("rppd", "rhigh", "rsil")
 
 
