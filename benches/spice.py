@@ -244,10 +244,10 @@ def run_over_gmin(context, name, body, tries=GMIN_TRIES):
 # one and runs to NaN, first on the rppd thermal nodes. With a shunt on every node the operating point
 # converges (on the symmetric state), so a closed-loop deck first finds its operating point under a
 # shunt and then holds those node voltages by .ic around the divider, which then finds a state of
-# its own with no shunt in the run that gives figures. One mismatch sample in twenty needed 10 uS.
-# The shunted run is on Sparse, because KLU did not converge with 2 uS or 10 uS in a sample that
-# Sparse took in 32 s.
-START_SHUNTS = ("sparse gshunt=2e-6", "sparse gshunt=1e-5")
+# its own with no shunt in the run that gives figures. Neither solver converged every mismatch
+# sample: with 2 uS one sample failed on Sparse and converged on KLU, another the other way round,
+# and a third needed 10 uS.
+START_SHUNTS = ("sparse gshunt=2e-6", "klu gshunt=2e-6", "sparse gshunt=1e-5")
 KIT_RESISTORS = ("rppd", "rhigh", "rsil")
 
 
@@ -286,7 +286,10 @@ def operating_point(path):
 
 
 def subcircuits(text):
-    """{name: (ports, [(nodes, model)])} of every .subckt in text, and the top level under ""."""
+    """{name: (ports, [(instance, nodes, model)])} of every .subckt in text, and the top level under "".
+
+    Elements other than subcircuit instances get their first letter as model and every later word
+    as a node, which can only keep a node from counting as resistor-only."""
     lines = []
     for line in text.splitlines():
         line = line.split("$")[0].rstrip()

@@ -88,7 +88,7 @@ def test_nan_in_the_operating_point_fails(tmp_path):
 
 
 def test_shunts_are_tried_in_turn(tmp_path):
-    context = ShuntContext(tmp_path, "gshunt=1e-5", raw_text(NAMES, ROWS))
+    context = ShuntContext(tmp_path, "klu gshunt=2e-6", raw_text(NAMES, ROWS))
     point = spice.shunted_point(context, "start", "deck", "reltol=2e-3")
     assert point["xdll.vbn"] == 1.03
     assert len(context.decks) == 2
