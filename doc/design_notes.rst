@@ -1369,6 +1369,43 @@ Mismatch samples with no operating point
    PFD put back one at a time, or the previous cell, swing replica and V-to-I together. No single
    block makes the mismatch operating point fail, and the cause is not found yet.
 
+Mismatch samples started from a shunted operating point
+   Each latch of the CML divider that holds at time zero has three DC states. At the nominal
+   corner Newton settles on the symmetric one. With mismatch it leaves that state and diverges,
+   and the failing logs show NaN first on the r3_cmc thermal nodes of the rppd resistors, then on
+   every node. In a clean-clone CI run of 4995182 all ten dll samples tried four gmin settings
+   each and ran into the bench's 12-minute time-out.
+
+   We now start each sample in two runs. The first is the figure deck with a shunt on every node,
+   tried as 2 uS on Sparse, then 2 uS on KLU, then 10 uS on Sparse, and stopped after one 1 ps
+   step, because a plain ``op`` ignores the bias's ``.ic`` lines. It converges with the divider
+   at its symmetric point. The figure run then holds every node of the DLL at those voltages by
+   ``.ic``, except the divider's, and sets no shunt. The divider finds its own state there, by
+   dynamic gmin stepping in nine samples and by source stepping in one. Two kinds of node are not
+   held, because KLU has no matrix element for them: VBIC thermal nodes with self-heating off, and
+   nodes joined only by kit resistor terminals. The bench fails when the figure deck or its
+   ``.spiceinit`` names gshunt or rshunt. The bias-only run is still needed, because without it
+   the shunted run sees the bias in its start-up trickle state. Neither solver alone started
+   every sample: sample 2 failed on KLU at 2 and 10 uS and converged on Sparse, sample 1 the
+   other way round, and sample 4 needed 10 uS.
+
+   Holding the divider as well kept its latches at the shunted symmetric point, and sample 8 then
+   released the preset 5 ns early and failed its interval settling check. The release-to-window
+   time went from 26 to 30 ns, because sample 2 started 45 ps fast and its error at the PFD inputs
+   still moved 1.54 ps in the window. That moved sample 8 from 9.013 to 8.989 ps and sample 1
+   from 5.772 to 5.698 ps. From a KLU start and from a Sparse start sample 8 gave 9.015 and
+   9.013 ps, against 8.971 ps in the sign-off run of c8e38cb. Runs by hand of commit afe7462 with
+   the sign-off header, seeds 1 to 10 at tt, on the circuits before the new P0 dummy, gave 5.698,
+   16.170, 8.719, 7.545, 10.983, 8.338, 7.573, 8.989, 8.486 and 9.013 ps, in 3.5 to 4.7
+   CPU-minutes a sample, and 10.6 for sample 4, which needed 10 uS and source stepping. A failed
+   start try costs 25 to 60 s, so a sample with no operating point now fails in about 2
+   CPU-minutes rather than at its time-out.
+
+   Note that the kit draws mismatch per instance in netlist order. Any added or removed device
+   reshuffles every later draw, so a sample's figure moves with unrelated edits, and sample N of
+   two commits is a different die. The new P0 dummy added seven devices to the DLL, so the
+   sign-off samples after it are not those listed here.
+
 Corner crossings
 ----------------
 
