@@ -43,19 +43,24 @@ RELEASE = 23e-9
 # so the IP and its preset stay as they are.
 CHARGE_START = 32e-9
 CHARGE_TIME = 1e-9
-# At ss_hot the pump takes back about a third of the charge while the line follows it late: a
-# charge worth -150 ps on the line sweep peaked at -99.8 ps, so it is sized for -180 ps there.
-START_ERROR = {"ss_hot": -180e-12}
-DEFAULT_START_ERROR = 150e-12
+# The charge is sized on the line sweep, and the error it gives peaks higher at tt and ff_cold
+# (+150 ps asked gave +160.9 and +162.3 ps) and lower at ss_hot, where the pump takes back about a
+# third of it while the line follows late (-150 ps asked peaked at -99.8 ps, -180 ps at -146.0 ps).
+# Each is sized for a start of 100 to 120 ps, the least that the bench accepts and a short settle.
+START_ERROR = {"ss_hot": -160e-12}
+DEFAULT_START_ERROR = 105e-12
 LEAST_START_ERROR = 100e-12
 # The line follows the charge three to twelve cycles late, so the largest error in this many
 # reference cycles after the charge is the start of acquisition.
 START_CYCLES = 16
-# The reference phase step comes once the error has settled: in the 204 ns runs of 6e74903 the
-# error was within 0.1 ps of its final value by 90 ns at tt and ff_cold, while at ss_hot it still
-# crept from 7 to 11 ps between 70 and 135 ns.
-STEP = {"ss_hot": 140e-9}
+# The reference phase step comes once the error is within READY of its settled value, on a fixed
+# schedule per corner. The settled value is estimated from the means of the last three windows of
+# READY_CYCLES before the step: the limit of a geometric settle through them, or, where they do not
+# shrink geometrically (ringing, noise), their spread from the last. A run that is not ready fails.
+STEP = {"ss_hot": 115e-9}
 DEFAULT_STEP = 100e-9
+READY = 1e-12
+READY_CYCLES = 10
 # A 100 ps step leaves a tail of beta * 100 ps, 10 ps at tt.
 PHASE_STEP = 100e-12
 STEP_CYCLES = 25
@@ -373,6 +378,33 @@ def tap_errors(time, waves, nodes):
     return measure.phase_errors(p0, p16, PERIOD)
 
 
+def step_readiness(errors, step, period=PERIOD):
+    """(estimated settled error, its distance from the mean of the last window before the step).
+
+    Fails when the distance is over READY, or when a window holds too few samples."""
+    means = []
+    for index in (3, 2, 1):
+        begin, end = step - index * READY_CYCLES * period, step - (index - 1) * READY_CYCLES * period
+        window = [error for when, error in errors if begin <= when < end]
+        if len(window) < READY_CYCLES - 1:
+            raise measure.MeasureError(f"only {len(window)} phase error samples from {begin * 1e9:.1f} to "
+                                       f"{end * 1e9:.1f} ns, before the step")
+        means.append(measure.mean(window))
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first * second > 0 and abs(second) < abs(first):
+        ratio = second / first
+        settled = means[2] + second * ratio / (1 - ratio)
+    else:
+        settled = max(means, key=lambda value: abs(value - means[2]))
+    distance = abs(settled - means[2])
+    print(f"# error before the step: {', '.join(f'{value * 1e12:+.3f}' for value in means)} ps over three "
+          f"{READY_CYCLES}-cycle windows, settled value {settled * 1e12:+.3f} ps, {distance * 1e12:.3f} ps away")
+    if distance > READY:
+        raise measure.MeasureError(f"the phase step at {step * 1e9:.1f} ns comes {distance * 1e12:.2f} ps from the "
+                                   f"settled error, more than {READY * 1e12:.0f} ps: the step is too early")
+    return settled, distance
+
+
 def preset_release(time, waves, threshold):
     """Time at which the logic's preset falls; a preset that rises again later is printed."""
     falls = measure.crossings(time, trace(waves, PRESET), threshold, "fall")
@@ -440,6 +472,7 @@ def settle_figures(context, waves, wanted, step):
                                        f"at {held[0][0] * 1e9:.1f} ns")
     print(f"# settling run: lock held from {held[0][0] * 1e9:.2f} ns to the step at {step * 1e9:.1f} ns")
     spe = mean_error(errors, settled)
+    step_readiness(errors, step)
 
     # the same at the PFD inputs
     p0a, p16a = (measure.crossings(time, trace(waves, name), threshold) for name in SETTLE_NODES.pfd)

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 import types
 
@@ -16,8 +17,8 @@ EDGE = 20e-12
 VLOGIC = 1.2
 CONVERTER = 0.1e-9
 
-# settling run
-STEP_T = loop.DEFAULT_STEP
+# settling run, stepped late enough that the settle below is flat to 0.01 ps
+STEP_T = 100e-9
 SETTLE_STOP = loop.settle_stop(STEP_T)
 SETTLED, INTERVAL_WINDOW = loop.windows(STEP_T)
 # reference edges at the line's input, one a nanosecond
@@ -240,9 +241,68 @@ def test_unsaved_phase_fails(tmp_path, good_settle):
 
 
 def test_the_settling_run_windows_follow_the_corner_step():
-    assert loop.windows(loop.step_time("ss_hot"))[0] == (130e-9, 140e-9)
+    step = loop.step_time("ss_hot")
+    assert loop.windows(step)[0] == (step - loop.SETTLED_SPAN, step)
+    assert step > loop.DEFAULT_STEP
     assert loop.step_time("tt") == loop.step_time("ff_cold") == loop.DEFAULT_STEP
     assert loop.settle_stop(100e-9) == pytest.approx(128e-9)
+
+
+# readiness for the phase step
+def slow_settle(amplitude, factor=0.97):
+    """The settle above with a slow second mode on top of it."""
+    return lambda m: settling(m) + (amplitude * factor ** (m - RELEASED) if m >= RELEASED else 0.0)
+
+
+def slow_mode_left(amplitude, factor=0.97):
+    """Mean of the slow mode over the static error window, which the step leaves unsettled."""
+    cycles = [m - RELEASED for m, edge in enumerate(P0) if SETTLED[0] <= edge + 2e-12 < SETTLED[1]]
+    return amplitude * sum(factor ** k for k in cycles) / len(cycles)
+
+
+def printed_distance(output):
+    return float(re.search(r"settled value \S+ ps, (\S+) ps away", output).group(1)) * 1e-12
+
+
+def test_a_step_2_ps_from_the_settled_error_fails(tmp_path, capsys):
+    amplitude = 2e-12 / slow_mode_left(1.0)
+    with pytest.raises(measure.MeasureError, match="the step is too early"):
+        settle(tmp_path, settle_waves(error=slow_settle(amplitude)))
+    assert printed_distance(capsys.readouterr().out) == pytest.approx(2e-12, abs=0.1e-12)
+
+
+def test_a_step_half_a_ps_from_the_settled_error_passes(tmp_path, capsys):
+    amplitude = 0.5e-12 / slow_mode_left(1.0)
+    settle(tmp_path, settle_waves(error=slow_settle(amplitude)))
+    assert printed_distance(capsys.readouterr().out) == pytest.approx(0.5e-12, abs=0.1e-12)
+
+
+def ringing(amplitude, start=60e-9, period=T):
+    """Samples one a cycle that alternate about 1 ps window by window."""
+    samples = []
+    for m in range(40):
+        when = start + m * period + 0.1e-9
+        samples.append((when, 1e-12 + amplitude * (-1) ** (m // loop.READY_CYCLES)))
+    return samples
+
+
+def test_ringing_is_judged_by_its_spread():
+    settled, distance = loop.step_readiness(ringing(0.4e-12), 100e-9)
+    assert distance == pytest.approx(0.8e-12)
+    with pytest.raises(measure.MeasureError, match="too early"):
+        loop.step_readiness(ringing(0.6e-12), 100e-9)
+
+
+def test_a_drift_that_grows_is_not_extrapolated():
+    samples = [(60.1e-9 + m * T, 0.03e-12 * m ** 2) for m in range(40)]
+    with pytest.raises(measure.MeasureError, match="too early"):
+        loop.step_readiness(samples, 100e-9)
+
+
+def test_too_few_samples_before_the_step_fail():
+    samples = [(when, error) for when, error in ringing(0.1e-12) if not 75e-9 <= when < 80e-9]
+    with pytest.raises(measure.MeasureError, match="only 5 phase error samples"):
+        loop.step_readiness(samples, 100e-9)
 
 
 # lock run
