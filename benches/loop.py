@@ -43,11 +43,10 @@ RELEASE = 23e-9
 # so the IP and its preset stay as they are.
 CHARGE_START = 32e-9
 CHARGE_TIME = 1e-9
-# The charge is sized on the line sweep, and the error it gives peaks higher at tt and ff_cold
-# (+150 ps asked gave +160.9 and +162.3 ps) and lower at ss_hot, where the pump takes back about a
-# third of it while the line follows late (-150 ps asked peaked at -99.8 ps, -180 ps at -146.0 ps).
-# Each is sized for a start of 100 to 120 ps, the least that the bench accepts and a short settle.
-START_ERROR = {"ss_hot": -160e-12}
+# The charge is sized on the line sweep for a start of 100 to 120 ps. The error it gives peaks
+# higher at tt and ff_cold (+105 ps asked gave +118.1 and +108.6 ps) and lower at ss_hot, where
+# the pump takes back part of it while the line follows late (-150 ps asked gave -113.4 ps).
+START_ERROR = {"ss_hot": -150e-12}
 DEFAULT_START_ERROR = 105e-12
 LEAST_START_ERROR = 100e-12
 # The line follows the charge three to twelve cycles late, so the largest error in this many
@@ -56,8 +55,11 @@ START_CYCLES = 16
 # The reference phase step comes once the error is within READY of its settled value, on a fixed
 # schedule per corner. The settled value is estimated from the means of the last three windows of
 # READY_CYCLES before the step: the limit of a geometric settle through them, or, where they do not
-# shrink geometrically (ringing, noise), their spread from the last. A run that is not ready fails.
-STEP = {"ss_hot": 115e-9}
+# shrink geometrically (ringing, noise), the mean farthest from the last. A run that is not ready
+# fails. Earlier steps passed that check but read the static error high, because the line's slow
+# mode still moves it: at tt by 0.17 ps with the step at 80 ns (0.817 against 0.645 ps), at ss_hot
+# by 0.36 ps at 115 ns (-1.313 against -0.951 ps). So the steps stay at 100 ns, and 140 ns at ss_hot.
+STEP = {"ss_hot": 140e-9}
 DEFAULT_STEP = 100e-9
 READY = 1e-12
 READY_CYCLES = 10
@@ -68,8 +70,9 @@ STEP_CYCLES = 25
 SETTLED_SPAN = 10e-9
 INTERVAL_SPAN = (12e-9, 2e-9)
 # The dll bench's 20 ps step limit: at tt without mismatch it moved single intervals by up to 0.4 ps.
-# At ss_hot it ended in a timestep too small at 163.8 ns (xconv1's preamplifier), so ss_hot takes
-# 10 ps, and a corner that fails that way at 20 ps runs again at 10 ps.
+# At ss_hot it once ended in a timestep too small (xconv1's preamplifier), and with the step at
+# 115 ns it read the static error at -0.851 ps against -1.313 ps at 10 ps, and the lock run from
+# its settled control gave droop_later_ps 92.93 against 84.06, so ss_hot stays at 10 ps. A corner that stops that way at 20 ps runs again at 10 ps.
 SETTLE_MAXSTEP = {"ss_hot": "10p"}
 DEFAULT_SETTLE_MAXSTEP = "20p"
 FINE_MAXSTEP = "10p"
