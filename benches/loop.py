@@ -72,7 +72,8 @@ INTERVAL_SPAN = (12e-9, 2e-9)
 # The dll bench's 20 ps step limit: at tt without mismatch it moved single intervals by up to 0.4 ps.
 # At ss_hot it once ended in a timestep too small (xconv1's preamplifier), and with the step at
 # 115 ns it read the static error at -0.851 ps against -1.313 ps at 10 ps, and the lock run from
-# its settled control gave droop_later_ps 92.93 against 84.06, so ss_hot stays at 10 ps. A corner that stops that way at 20 ps runs again at 10 ps.
+# its settled control gave droop_later_ps 92.93 against 84.06, so ss_hot stays at 10 ps. A corner
+# that stops that way at 20 ps runs again at 10 ps.
 SETTLE_MAXSTEP = {"ss_hot": "10p"}
 DEFAULT_SETTLE_MAXSTEP = "20p"
 FINE_MAXSTEP = "10p"
