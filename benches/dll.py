@@ -9,7 +9,7 @@ import cosim
 import decks
 import measure
 from spice import (bench_arguments, bench_context, check_unshunted, convergence, held_point, initial_conditions,
-                   run_bench, settled_bias, shunted_point, start_lines)
+                   run_bench, run_over_gmin, settled_bias, shunted_point, start_lines)
 
 PERIOD = decks.REFERENCE_PERIOD
 TAP = PERIOD / 16
@@ -459,6 +459,12 @@ def run(context, bias, settle=SETTLE, preset_level=None):
                + ["v(xdll.p0o)", "v(vctl)", "v(xdll.vbn)", "v(slow)", "v(fast)"])
     limit = LATEST_RELEASE + settle + WINDOW_LENGTH + PERIOD
     deck = dll_deck(bias, context.vlogic, limit, preset_level)
+    if preset_level is not None:
+        # Design runs with a pulled preset are nominal and start through the gmin ladder as before.
+        # With the pull source in the deck, KLU refused one of the held start's .ic lines and the
+        # run aborted at every corner of make dll-presets.
+        run_over_gmin(context, "dll", "\n".join([deck, control(vectors, context.vlogic / 2, settle)]))
+        return context.waves("dll")
     body = "\n".join([deck, held_start(context, deck), control(vectors, context.vlogic / 2, settle)])
     context.run("dll", body)
     print(f"# {check_unshunted(context.folder, 'dll')}; operating point by "
