@@ -141,9 +141,10 @@ class Plant:
         self.code = int(dut.code.value)
         self.tile_en = int(dut.tile_en.value)
         cocotb.start_soon(self.step_dll())
-        for watch in (self.watch_relaunch, self.watch_stop, self.watch_code_change, self.watch_tile_en,
-                      self.watch_search, self.watch_enable, self.watch_code):
+        for watch in (self.watch_relaunch, self.watch_stop, self.watch_search, self.watch_enable, self.watch_code):
             cocotb.start_soon(watch())
+        for name in ("code", "tile_en"):
+            cocotb.start_soon(self.watch_input(name))
 
         # Two more edges release the logic's own reset. Writes before then are ignored.
         if sequence is not None:
@@ -359,20 +360,13 @@ class Plant:
             self.pending = []
             self.restart()
 
-    async def watch_code_change(self):
-        code = self.dut.code
+    async def watch_input(self, name):
+        """Follow a plant input that the edge plan depends on (code, tile_en)."""
+        signal = getattr(self.dut, name)
         while True:
-            await ValueChange(code)
+            await ValueChange(signal)
             self.catch_up()
-            self.code = int(code.value)
-            self.refine()
-
-    async def watch_tile_en(self):
-        tile_en = self.dut.tile_en
-        while True:
-            await ValueChange(tile_en)
-            self.catch_up()
-            self.tile_en = int(tile_en.value)
+            setattr(self, name, int(signal.value))
             self.refine()
 
     # Search trials and tile_en during calibration
