@@ -19,7 +19,9 @@ the DLL held in preset by kit tie cells, each from its own operating point, unti
 within 3 ps of the wanted delay. The closed run then prints the delay that the preset really gave
 in the three reference periods before the release (``preset_delay_ns``).
 
-The bench refuses ``--preset-delay`` and ``--settle`` under sign-off. A design run fails when:
+These runs are nominal, so they find their operating point through the gmin ladder that the
+closed-loop decks share, not through the shunted start of the mismatch samples. The bench refuses
+``--preset-delay`` and ``--settle`` under sign-off. A design run fails when:
 
 * the logic presets the line again after the release,
 * the first comparison's UP on-time less its DN on-time does not have the sign of the phase error
@@ -34,43 +36,45 @@ The runs were made with::
 
    make dll-presets
 
-which runs, two at a time, for each corner and delay::
+which runs, two at a time, for each corner and delay (the runs below went four at a time, from a
+copy of the target with ``xargs -P 4``)::
 
    python3 benches/dll.py --corner CORNER --preset-delay DELAY --settle 60 --folder build/dll/presets/CORNER_DELAY
 
 Results
 -------
 
-All six runs come from one ``make dll-presets`` on the present circuits and logic, in
-``build/dll/presets/``. Times are taken from the release of the preset. "Flag high" is the time from
-the release to the fall of the lock detector's last flag, and "Error at 28 ns" the last error that
-the bench printed before the second preset, 28 to 29 ns after the release. The CPU time includes the
-search for the pull level.
+All six runs come from one ``make dll-presets`` on commit cf94ae2, with the sequencer that counts
+only lock samples taken after the release, in ``build/dll/presets/``. "Lock" is the number of
+reference cycles that the error has held within 15 ps at the end of the window, which must be 20 or
+more. The static errors are the window's means at the CML nodes and at the PFD inputs. The CPU time
+includes the search for the pull level.
 
-======= ====== ======== ======= ========== ====== ======== ======== =====
-Corner  Set    Measured First   UP less DN Flag   Second   Error at CPU
-        preset preset   error   first (ps) high   preset   28 ns    (min)
-        (ns)   (ns)     (ps)               (ns)   (ns)     (ps)
-======= ====== ======== ======= ========== ====== ======== ======== =====
-tt      0.80   0.7970   -203.4  -227.6     21.2   32.0     -6       9.7
-tt      1.20   1.1983   +197.7  +190.4     18.8   32.0     +10      10.9
-ss_hot  0.80   0.8001   -201.0  -230.3     19.6   32.0     -7       10.6
-ss_hot  1.20   1.1937   +191.3  +183.1     20.9   32.0     +49      8.2
-ff_cold 0.80   0.7993   -200.4  -218.8     17.9   32.0     +5       12.9
-ff_cold 1.20   1.1989   +198.9  +193.4     18.8   32.0     +5       12.8
-======= ====== ======== ======= ========== ====== ======== ======== =====
+======= ====== ======== ======= ========== ====== ===== ============= ======== =====
+Corner  Set    Measured First   UP less DN Second Lock  Static error  Interval CPU
+        preset preset   error   first (ps) preset (cyc) CML / PFD     error    (min)
+        (ns)   (ns)     (ps)                            (ps)          (ps)
+======= ====== ======== ======= ========== ====== ===== ============= ======== =====
+tt      0.80   0.7986   -201.6  -216.6     none   43    -1.32 / -0.99 0.828    5.3
+tt      1.20   1.1994   +198.9  +197.7     none   40    -1.37 / -1.04 0.849    6.2
+ss_hot  0.80   0.7988   -202.1  -218.3     none   13    not judged    not      6.3
+                                                                      judged
+ss_hot  1.20   1.1960   +193.8  +195.8     none   28    +0.26 / +1.03 3.091    4.9
+ff_cold 0.80   0.7977   -202.1  -214.0     none   39    +2.48 / +3.31 2.619    6.9
+ff_cold 1.20   1.2033   +203.3  +202.9     none   41    +2.43 / +3.26 2.593    7.7
+======= ====== ======== ======= ========== ====== ===== ============= ======== =====
 
-Every first comparison drives the pump the right way, so the enable opens between P0(k) and P16(k)
-at both ends of the preset range at every corner, and the pairing that DR-3 asks for holds. Every
-run still fails, because the logic presets the line again 32 ns (four logic cycles) after the
-release, before the loop has held lock for 20 cycles. In five runs the error was already within
-15 ps, and at ss_hot from 1.2 ns it was 49 ps and falling. So no lock count is given for any run.
+Every first comparison drives the pump the way the error needs, and no run presets the line again,
+so the enable opens between P0(k) and P16(k) at both ends of the preset range at every corner. Five
+runs hold lock for 28 to 43 cycles by the end of their window. The run at ss_hot from 0.8 ns is a
+listed miss: its error reached 15 ps only 13 cycles before the window ended, 60 ns after the release,
+and was still -8.5 ps in the window, so the bench fails it before it judges the window. The loop at
+ss_hot is the slowest of the three (beta about 0.06 on transistors), and a 200 ps start from the
+short end takes it longer than from the long end.
 
-The flag is fast for a short line and slow for a long one, and at ss_hot from 1.2 ns it is fast for
-9 ns and then slow. The sequencer presets again after four flagged samples, but its two-flop
-synchroniser hands it two samples taken at or before the release, while the flag still shows the set
-preset. Only the samples taken 8 and 16 ns after the release are the loop's own, so a start 200 ps
-from one period must be pulled within two taps in about 16 ns, where the loop needs 18 to 21 ns.
-This is a fault in the logic's acquisition count rather than in the DLL. With the two stale samples
-left out, a second preset would need the flag high 8, 16, 24 and 32 ns after the release, and it had
-fallen by 21 ns in every run.
+In the previous table (commit c8e38cb's circuits) every run preset again 32 ns after the release.
+The sequencer's two-flop synchroniser handed it two samples taken at or before the release, while
+the lock detector's flag still showed the set preset, so four flagged samples came before the loop
+had pulled the error within two taps. The sequencer now counts only samples taken after the
+release, and a second preset needs the flag high 8, 16, 24 and 32 ns after it. The flag had fallen
+by 21 ns in every run of that table.
