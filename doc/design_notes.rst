@@ -1004,6 +1004,34 @@ Block runs side by side
    line decks. The CPU is the same; at ss_hot by hand the line sweep took 1.3 minutes of wall time
    against 5.0 in the CI run of 6e74903.
 
+Shorter settling runs
+   The settling run's start charge is now sized for a start of 100 to 120 ps (+105 ps asked at tt
+   and ff_cold and -150 ps at ss_hot gave +118.1, +108.6 and -115.8 ps). The bench also checks that
+   the reference phase step comes within 1 ps of the settled error. It estimates the settled value
+   from the means of three 10-cycle windows before the step, as the limit of a geometric settle or,
+   where the means do not shrink that way, as the mean farthest from the last one. The steps passed
+   with 0.072, 0.085 and 0.207 ps to spare at tt, ss_hot and ff_cold.
+
+   Earlier steps passed that check too, but they moved the static error, because the line's slow
+   mode still moves it by about 0.01 ps a ns. At tt a step at 80 ns gave spe_ps 0.817 against
+   0.645, and at ss_hot a step at 115 ns gave 1.313 against 0.951, so the steps stay at 100 and
+   140 ns. At ss_hot with the step at 115 ns, a 20 ps step limit gave spe_ps 0.851 against 1.313 at
+   10 ps, and the lock run from its settled control gave droop_later_ps 92.93 against 84.06, so
+   ss_hot keeps 10 ps. Fitting 20 cycles after the step instead of 25 moved model_err_pct at tt from
+   47.15 to 52.40, and at 15 cycles the ss_hot tail no longer decays enough to fit, so the window
+   stays at 25 cycles. The lock run stays at 44 ns, because its length is set by five static
+   periods before the droop and three periods after it.
+
+   With the smaller start errors only lock_cycles moved, because it counts from a shorter
+   acquisition: 48, 80 and 50 against 45, 76 and 47 at tt, ss_hot and ff_cold. spe_ps went from
+   0.645, 0.951 and 4.887 ps to 0.641, 0.925 and 4.887 ps, and interval_err_ps, period_ns, the droop
+   figures, power_mw and model_err_pct moved by 0.01 or less in their last printed digit, except
+   model_err_pct at ss_hot (61.06 to 61.54%). The settling and lock runs together cost 9.6, 13.5 and
+   11.8 CPU-minutes at tt, ss_hot and ff_cold (10.2 and 14.1 at tt and ss_hot before), and the
+   bench's own controller runs add 2.7 a corner. These are runs by hand on two cores, on the
+   circuits before the new P0 dummy: commits cb5170c (tt, ff_cold) and ae3f3a9 (ss_hot) against
+   4995182's schedule, whose runs gave the CI figures of c8e38cb exactly.
+
 Measurements
 ------------
 
