@@ -1024,9 +1024,9 @@ Shorter settling runs
 
    With the smaller start errors only lock_cycles moved, because it counts from a shorter
    acquisition: 48, 80 and 50 against 45, 76 and 47 at tt, ss_hot and ff_cold. spe_ps went from
-   0.645, 0.951 and 4.887 ps to 0.641, 0.925 and 4.887 ps, and interval_err_ps, period_ns, the droop
-   figures, power_mw and model_err_pct moved by 0.01 or less in their last printed digit, except
-   model_err_pct at ss_hot (61.06 to 61.54%). The settling and lock runs together cost 9.6, 13.5 and
+   0.645, 0.951 and 4.887 ps to 0.641, 0.925 and 4.887 ps, interval_err_ps by 0.001 ps, droop_later_ps
+   at ss_hot from 83.37 to 83.32 ps, and model_err_pct from 47.16, 61.06 and 39.04% to 47.15, 61.54
+   and 39.19%. period_ns, droop_first_ps and power_mw did not move. The settling and lock runs together cost 9.6, 13.5 and
    11.8 CPU-minutes at tt, ss_hot and ff_cold (10.2 and 14.1 at tt and ss_hot before), and the
    bench's own controller runs add 2.7 a corner. These are runs by hand on two cores, on the
    circuits before the new P0 dummy: commits cb5170c (tt, ff_cold) and ae3f3a9 (ss_hot) against
