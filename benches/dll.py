@@ -23,8 +23,9 @@ TAP = PERIOD / 16
 # The loop's error falls by e in about 8 reference cycles. Mismatch sample 2 started 32 ps fast, and
 # its control still moved 2.0 mV over a window that began 18 ns after the release. From the held
 # start it began 45 ps fast, and its error at the PFD inputs still moved 1.54 ps over a window that
-# began 26 ns after the release.
-SETTLE = 30e-9
+# began 26 ns after the release. In the CI run of cf94ae2 sample 5 started 112 ps slow, and 30 ns
+# after the release its control still moved 4.2 mV over the window.
+SETTLE = 40e-9
 WINDOW_LENGTH = 7e-9
 LATEST_RELEASE = 40e-9
 # The bias-only run that gives the operating point's bias voltages. At tt its vpre is within 0.4 mV
