@@ -1462,8 +1462,11 @@ static_phase_error and phase_interval, met
    follower offset at ss_hot', 'DN switch drop') brought the settling run's static error at ss_hot
    from +11.37 to -0.951 ps. In the clean-clone CI run of c8e38cb spe_ps is 0.645, 0.951 and
    4.887 ps at tt, ss_hot and ff_cold, and interval_err_ps 3.764, 3.290 and 4.903 ps, so both rows
-   are met. ff_cold has 0.11 ps of margin: 2.1 ps of its error lies between the PFD inputs and the
-   CML taps, in the converters of P0 and P16 under their unequal loads.
+   are met. At ff_cold 2.1 ps of the error lay between the PFD inputs and the CML taps, in the
+   converters of P0 and P16 under their unequal loads ('P0 converter dummy set to the idle
+   controller'). With the new dummy the two-core CI run of cf94ae2 gives spe_ps 1.352, 3.376 and
+   2.388 ps and interval_err_ps 3.595, 4.606 and 3.974 ps, so ff_cold has 2.6 ps of margin and
+   ss_hot, where the taps now sit on the PFD and pump's own balance, 1.6 ps.
 
 model_agreement
    'Loop not first order on transistors', 'Model tail faster after the gain correction', the
@@ -1482,7 +1485,12 @@ phase_interval_mismatch
    area sigma whatever its size, so only more devices help, and more devices load the line. In
    the CI run of 6689bc4 the dll bench's ten samples gave 8.48 to 13.45 ps. In the CI run of
    c8e38cb nine of the ten samples found no operating point ('Mismatch samples with no operating
-   point'), and sample 8 gave 8.971 ps.
+   point'), and sample 8 gave 8.971 ps. Every sample now starts ('Mismatch samples started from a
+   shunted operating point'). In the two-core CI run of cf94ae2 samples 1 to 4, 6, 7, 9 and 10 gave
+   6.401, 16.259, 11.120, 7.492, 8.858, 6.382, 8.268 and 10.361 ps, and samples 5 and 8 failed their
+   settling checks 30 ns after the release (the control moved 4.2 and 2.3 mV in the window). With
+   40 ns they gave 11.291 and 9.340 ps, by hand with that run's header and netlist. Four samples miss
+   10 ps, the worst by 6.3 ps, so the converters' matching is still the limit.
 
 period_short
    'Period at code 0 and ss_hot', its second attempt, and the seven-stage replica recorded in the
