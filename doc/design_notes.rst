@@ -1468,6 +1468,16 @@ static_phase_error and phase_interval, met
    2.388 ps and interval_err_ps 3.595, 4.606 and 3.974 ps, so ff_cold has 2.6 ps of margin and
    ss_hot, where the taps now sit on the PFD and pump's own balance, 1.6 ps.
 
+droop_later
+   Met in the CI run of c8e38cb with 83.37 ps at ss_hot, where the later periods at 1.1 V were
+   4.3112, 4.2473 and 4.3333 ns against a static 4.2500 ns. In the two-core CI run of cf94ae2, with
+   the phases about 2 ps away from where the old P0 dummy held them and the same code 73, they are
+   4.3095, 4.2477 and 4.4018 ns, 151.70 ps at worst, and tt and ff_cold give 2.58 and 1.08 ps. The
+   worst period is 2.43 taps long, off the tap grid, so a sampler decided late rather than a tap
+   being lost: a phase that crosses mid-rail at the sampling instant leaves its sampler undecided
+   for 300 to 500 ps at ss_hot (open item sampler_decision). No attempt has been made on this row
+   yet. It belongs with the controller's samplers at ss_hot.
+
 model_agreement
    'Loop not first order on transistors', 'Model tail faster after the gain correction', the
    least-squares beta with the 20 mV step response ('First-order bandwidth understated the loop')
