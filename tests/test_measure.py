@@ -466,3 +466,10 @@ def test_ci_cpu_file_must_parse(tmp_path):
         results_table.read_ci_cpu(bad)
     with pytest.raises(FileNotFoundError):
         results_table.read_ci_cpu(tmp_path / "missing.txt")
+
+
+def test_results_table_lists_samples_in_number_order(limits):
+    figures = {("dll", f"tt_sample_{n}"): {"interval_err_ps": [str(n)]} for n in (10, 2, 1)}
+    found = results_table.records(figures, {}, limits["spec"], limits["corner"])
+    mismatch = [record["where"] for record in found if record["row"] == "mismatch"]
+    assert mismatch == ["tt sample 1", "tt sample 2", "tt sample 10"]

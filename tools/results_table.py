@@ -73,6 +73,11 @@ def read_logs(folders, runs):
     return figures, cpu, origin
 
 
+def natural(key):
+    """Sort key that puts sample 2 before sample 10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", "/".join(key))]
+
+
 def records(figures, origin, rows, corners):
     """Values in the columns of sign-off's values.csv (row, where, value, unit, netlist), and the run of each.
 
@@ -85,7 +90,7 @@ def records(figures, origin, rows, corners):
                 folder = folder_name(place)
                 keys = [key for key in figures if key[0] == bench and (
                     key[1] == folder if not row.get("samples") else key[1].startswith(folder + "_sample_"))]
-                for key in sorted(keys):
+                for key in sorted(keys, key=natural):
                     where = place if not row.get("samples") else place + " sample " + key[1].rsplit("_", 1)[1]
                     for value in figures[key].get(name, ["no value"]):
                         found.append({"row": row["name"], "where": where, "value": value,
