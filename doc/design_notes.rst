@@ -1322,7 +1322,7 @@ Static error of the wrong sign
 
 First-order bandwidth understated the loop
    -ln(1 - beta)·f_ref/2π holds for a first-order loop, while the line follows a 20 mV control step
-   three to ten reference cycles late. Taken from the closed loop's |H(e^jω)| with the measured
+   three to ten reference cycles late. Taken from the closed loop's ``|H(e^jω)|`` with the measured
    step response, the bandwidth is 38.9, 15.9 and 49.1 MHz at tt, ss_hot and ff_cold (18.8, 10.0
    and 23.0 MHz first order), so tt and ff_cold now miss the row. With those responses 15 to 25 MHz
    needs beta of 0.065 to 0.087 at tt, 0.059 to 0.083 at ss_hot and 0.068 to 0.092 at ff_cold,
@@ -1544,3 +1544,16 @@ ci_time
    16.5) with about 284. The benches are CPU-bound on 8 cores (7.3 busy on average in the first). The loop bench repeats the model bench's block runs at each corner (about 15
    CPU-minutes), its lock run of the whole IP at a 10 ps step takes about 9, and ten dll samples
    take 54, so reaching 200 CPU-minutes needs cheaper decks, not other scheduling.
+
+   The third attempt cut every part to an allocation of 200 CPU-minutes for two cores:
+   'Shorter settling runs', 'Cheaper block runs in the model and line benches', 'Controller
+   operating points by source stepping', 'Logic bench run time' and 'Mismatch samples started from
+   a shunted operating point'. ``taskset -c 0,1 bash .ci/run`` on a clean clone of cf94ae2 with an
+   empty HOME took 100.8 minutes (80.6 for the benches, 19.4 for the faults), and its benches and
+   faults printed 196.3 CPU-minutes: loop 69.0 against 60, dll 41.4 against 35, faults 36.6 against
+   33, model 24.7 against 27, ctrl 17.6 against 27, line 6.9 against 10 and logic 0.1. On two
+   pinned cores each run costs about half the CPU that the same run printed on eight loaded cores.
+   The dll bench's 40 ns settle since then adds about 0.3 CPU-minutes a sample, so the next run
+   sits at the limit. The loop bench is the part over its share: its settling run at ss_hot needs
+   its 10 ps step limit and its 140 ns step, and it repeats the model's block runs at every corner,
+   because benches share no results.

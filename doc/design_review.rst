@@ -7,7 +7,8 @@ reading of the revised plan found three more cases (R2-1 to R2-3), and a review 
 transistors found nine repairs to the benches (B-1 to B-9, with B-10 and B-11 found later) and nine to the circuits (R-1 to R-9).
 A review of sign-off over every corner found fourteen more (S-1 to S-14), and the clean-clone CI run
 of 6e74903 one more (S-15). A review of the plan after the corners were first run added five
-(DR-11 to DR-15).
+(DR-11 to DR-15), and a review after the DLL core settled six more (DR-16 to DR-21). CI-1 to CI-5
+are the faults that made sign-off miss a two-core machine, with the run that shows each mended.
 The table keeps each finding with the test or run that covers it and the result so far. Runs named
 ``line``, ``ctrl``, ``model``, ``loop`` and ``logic`` are the sign-off benches, and "the CI run" is
 the clean-clone ``bash .ci/run`` named in the README. ``benches/cells/NAME.sp`` are the block design
@@ -482,3 +483,92 @@ decks, run with ``benches/cellsim.py``.
        operating point, and the specification's two-run form for the loop
      - The README's CPU table from one whole sign-off run. In the CI run of 6689bc4 a loop corner
        took 34.1 to 41.5 CPU-minutes and the whole run 56.6 minutes (open item ci_time).
+   * - DR-16
+     - A behavioural settling run would leave the transistor figures without a settled start: the
+       44 ns lock run alone starts 8 ps from the settled control and would carry 1.9 to 3.1 ps of it
+       into the static error at ss_hot
+     - serious
+     - The DLL's settling run stays on transistors, and its CPU comes from a smaller start error
+       and cheaper block runs
+     - The settling run at every corner with start errors of 100 to 120 ps and a check that the
+       phase step comes within 1 ps of the settled error (``tests/test_loop.py``). In the two-core CI run of cf94ae2 the settling runs start
+       from +116.4, -116.3 and +106.9 ps and give spe_ps 1.352, 3.376 and 2.388 ps at tt, ss_hot
+       and ff_cold
+   * - DR-17
+     - The CPU budget did not add up: about 260 CPU-minutes before the loop, the logic or the flow,
+       so at least 130 minutes on two cores against CI's 120
+     - serious
+     - An allocation for every bench and fault that sums to 200 CPU-minutes, each cut recorded in
+       the design notes with its figures before and after
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of cf94ae2 with an empty HOME: 100.8
+       minutes, and 196.3 CPU-minutes printed by its benches and faults against 200, with the
+       loop bench, the dll bench and the faults over their shares (README CPU table, open item
+       ci_time)
+   * - DR-18
+     - A divider held by the preset stops the logic's clock, so reset never ends and the preset never
+       falls
+     - serious
+     - Withdrawn. The dll bench breaks the divider's symmetry in the operating point alone: a
+       shunted operating point whose node voltages, less the divider's, hold the figure run by
+       ``.ic``, with no shunt in that run
+     - ``benches/dll.py`` fails when the figure deck or its ``.spiceinit`` names a shunt, and
+       ``tests/test_start_point.py`` covers the start. In the two-core CI run of cf94ae2
+       every sample found its operating point with no shunt in its figure run
+   * - DR-19
+     - The 85% tracking target is out of reach with the decode's look-ahead of six taps
+     - serious
+     - The tracking row is held to 0.65 at the 250 MHz code at every corner
+     - Not built yet (open item tracking_row)
+   * - DR-20
+     - A 1.1 ps converter share breaks the interval budget at ss_hot (11.2 ps against 10)
+     - serious
+     - The converter share follows from the budget at the worst corner: 0.85 ps with 4.5 ps of
+       static error, 1.5 ps once the static error is within 1.5 ps at every corner
+     - phase_interval_mismatch over ten samples: 6.38 to 16.26 ps, four samples over 10 ps (open
+       item, design notes 'phase_interval_mismatch'). The budget's sum with the
+       converters' table is not printed yet (open item interval_budget)
+   * - DR-21
+     - Logic power from the routed report would be shared between benches
+     - moderate
+     - The bench that gives power estimates the logic at tt itself, labelled as an estimate
+     - Not built yet (open item logic_power)
+   * - CI-1
+     - The whole CI run cost about 415 CPU-minutes and 78 minutes on eight cores (4995182)
+     - serious
+     - Shorter settling starts, cheaper line, model and controller runs, a two-step start for the
+       mismatch samples and a fast logic bench; the README's CPU table sets each part beside its
+       allocation
+     - The same two-core run: 100.8 minutes against 110 and 196.3 CPU-minutes against 200. It
+       ended SIGNOFF FAIL on droop_later at ss_hot, which the new P0 dummy moved from 83.37 to
+       151.70 ps and which was not yet on the open list (open item droop_later)
+   * - CI-2
+     - The logic bench ran into its 5-minute time-out under load, so the logic rows had no value
+     - serious
+     - An event-driven plant: 10.8 s and 5.4 s of CPU on a shared core against 2 min 17.5 s and
+       68.7 s, every case's record unchanged; every bench's time-out at least three times its run
+       time on two cores
+     - ``benches/logic.py`` and ``tests/logic``. In the two-core CI run of cf94ae2 the logic bench
+       took 0.1 CPU-minutes and gave every logic row
+   * - CI-3
+     - Mismatch samples found no operating point and each burnt the dll bench's time-out
+     - serious
+     - The shunted start held by ``.ic`` (DR-18), and 40 ns from the release to the window
+     - In the two-core CI run of cf94ae2 all ten samples started, in 3.3 to 5.4 CPU-minutes each.
+       Samples 5 and 8 failed their settling checks 30 ns after the release, and gave 11.291 and
+       9.340 ps with 40 ns by hand
+   * - CI-4
+     - The sequencer preset the line again 32 ns after every release from 0.8 or 1.2 ns, because
+       it counted two synchronised samples from before the release
+     - serious
+     - Counting starts after the synchroniser's depth past pfd_en
+     - The logic bench's case ``acquire_from_preset_end`` fails on the old count and passes on the
+       new one. ``make dll-presets`` on cf94ae2: no second preset in any run, and ss_hot from
+       0.8 ns held lock for 13 cycles by the end of its window against 20 (open item dll_bench)
+   * - CI-5
+     - 2.1 ps of ff_cold's static error lay between the PFD inputs and the taps, from unequal loads
+       on the converters of P0 and P16
+     - serious
+     - P0's dummy is a copy of the idle controller's sampler and mux leg
+     - A pair deck puts the two converters within 0.03 ps, and the nominal dll bench at ff_cold
+       within 0.29 ps of each other at the taps and the PFD inputs. spe_ps at ff_cold is 2.388 ps
+       in the two-core CI run of cf94ae2, against 4.887 ps before
