@@ -1421,7 +1421,10 @@ Mismatch samples started from a shunted operating point
    released the preset 5 ns early and failed its interval settling check. The release-to-window
    time went from 26 to 30 ns, because sample 2 started 45 ps fast and its error at the PFD inputs
    still moved 1.54 ps in the window. That moved sample 8 from 9.013 to 8.989 ps and sample 1
-   from 5.772 to 5.698 ps. From a KLU start and from a Sparse start sample 8 gave 9.015 and
+   from 5.772 to 5.698 ps. In the two-core CI run of cf94ae2, on the new P0 dummy's draws, samples 5
+   and 8 still moved their control by 4.2 and 2.3 mV in the window, so it now begins 40 ns after the
+   release, and with that they gave 11.291 and 9.340 ps in 3.6 and 3.9 CPU-minutes, by hand with that
+   run's header and netlist. From a KLU start and from a Sparse start sample 8 gave 9.015 and
    9.013 ps, against 8.971 ps in the sign-off run of c8e38cb. Runs by hand of commit afe7462 with
    the sign-off header, seeds 1 to 10 at tt, on the circuits before the new P0 dummy, gave 5.698,
    16.170, 8.719, 7.545, 10.983, 8.338, 7.573, 8.989, 8.486 and 9.013 ps, in 3.5 to 4.7
@@ -1552,7 +1555,9 @@ ci_time
    empty HOME took 100.8 minutes (80.6 for the benches, 19.4 for the faults), and its benches and
    faults printed 196.3 CPU-minutes: loop 69.0 against 60, dll 41.4 against 35, faults 36.6 against
    33, model 24.7 against 27, ctrl 17.6 against 27, line 6.9 against 10 and logic 0.1. On two
-   pinned cores each run costs about half the CPU that the same run printed on eight loaded cores.
+   pinned cores a run costs about half the CPU that it printed on eight loaded cores: the model
+   bench at tt printed 8.9 CPU-minutes by hand on two cores at 4995182 and 16.8 in the eight-core
+   CI run of c8e38cb, on the same circuits and bench.
    The dll bench's 40 ns settle since then adds about 0.3 CPU-minutes a sample, so the next run
    sits at the limit. The loop bench is the part over its share: its settling run at ss_hot needs
    its 10 ps step limit and its 140 ns step, and it repeats the model's block runs at every corner,
