@@ -548,7 +548,10 @@ decks, run with ``benches/cellsim.py``.
        68.7 s, every case's record unchanged; every bench's time-out at least three times its run
        time on two cores
      - ``benches/logic.py`` and ``tests/logic``. In the two-core CI run of cf94ae2 the logic bench
-       took 0.1 CPU-minutes and gave every logic row
+       took 0.1 CPU-minutes and gave every logic row. Its longest runs there, from each run
+       folder's first file to its log's last write, were loop 28.1, model 13.2 (a fault's rerun),
+       line 7.7, dll 5.7, ctrl 4.0 and logic 0.2 minutes, against time-outs of 100, 45, 25, 40, 30
+       and 5 minutes
    * - CI-3
      - Mismatch samples found no operating point and each burnt the dll bench's time-out
      - serious
