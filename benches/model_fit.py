@@ -208,16 +208,19 @@ def pump_charge(context, bias, vctl):
 # The steps are made a fixed time after P0's crossing, where the pump's charge lands in the loop
 # (converter, PFD and pump), so cycle 0 is the wavefront that has just left P0. At ss_hot the line
 # still drifts by 0.16 ps/ns 6 ns after its operating point, by less than 0.01 ps/ns from 8 ns on,
-# and follows a step for 15 cycles or more, so the first step waits 10 ns and each is held 24 ns.
+# so the first step waits 10 ns. The line is within 1.4% of its settled change from cycle 8 on at
+# every corner (the CI run of cf94ae2 carried 20 cycles), so each step is held 17 ns and the model
+# carries 12 cycles: the last three wavefronts before the next step (cycles 13 to 15) give the
+# settled change.
 # An up and a down step together also cancel a drift that is left, and the line's asymmetry:
 # the up step alone gives a bandwidth 0.5 to 1.6% lower.
 STEP_SIZE = 20e-3
 STEP_COUNT = 2
 STEP_FIRST = 10e-9
-STEP_HOLD = 24e-9
+STEP_HOLD = 17e-9
 STEP_RAMP = 50e-12
 STEP_AFTER_P0 = 0.2e-9
-RESPONSE_CYCLES = 20
+RESPONSE_CYCLES = 12
 # the line must be within this fraction of its settled change in the last cycle carried
 RESPONSE_SETTLED = 0.05
 

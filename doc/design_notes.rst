@@ -1360,6 +1360,18 @@ Cheaper block runs in the model and line benches
    differ and a 15 ns run moved search_err_ps from 155.95 to 132.3 ps. An up step alone would
    save 39 to 52 CPU-seconds a corner but gives a bandwidth 0.5 to 1.6% lower, so both steps stay.
 
+   Each line step is now held 17 ns instead of 24 and the model carries 12 cycles of the response
+   instead of 20, so the step run stops at 44.2 ns instead of 58.2. The CI run of cf94ae2 showed
+   the line within 1.4% of its settled change from cycle 8 on at every corner, and the settled
+   change is now read on cycles 13 to 15. At ss_hot, the corner whose line follows slowest, the
+   response reads 0.047 0.129 0.375 0.686 0.888 0.973 1.003 1.011 1.010 1.008 1.006 1.004, the
+   slope 1.0698 ns/V against 1.0641, bw_mhz 24.831 against 24.795, and search_err_ps and
+   jitter_ps are unchanged at 155.95 and 1.699 ps (design run of the model bench at ss_hot pinned
+   to two idle cores, 6.6 CPU-minutes, against the CI run of cf94ae2, 7.7 CPU-minutes on two shared
+   cores; build/cut/model_ss_hot.txt, not committed). The step run is one of the model's block
+   runs that the loop bench repeats, so the cut acts nine times in a CI run (model and loop at
+   three corners, and the model_filter_cap fault); tt and ff_cold were not rerun by hand.
+
 Bias noise operating point found and lost
    The jitter estimate's bias noise run lost its operating point at tt when the lock control moved
    by 0.2 mV, with the same node sets. Retrying with a larger gmin cost 75 CPU-seconds in failed
@@ -1562,3 +1574,6 @@ ci_time
    sits at the limit. The loop bench is the part over its share: its settling run at ss_hot needs
    its 10 ps step limit and its 140 ns step, and it repeats the model's block runs at every corner,
    because benches share no results.
+   Since then the line step run, one of those block runs, stops at 44.2 ns instead of 58.2 (see
+   'Cheaper block runs in the model and line benches'); no two-core CI run has measured the total
+   with it yet.
