@@ -185,12 +185,12 @@ Figure             How it is made
 ``jitter_ps``      The kick and noise runs above, at the line's settled bias.
 =================  ====================================================================================
 
-Each line run starts from its operating point. A level of the sweep runs 10 ns, which brings the
-line within 0.1% of its delay, and must not move by more than 0.4% between two launches in its last
+Each line run starts from its operating point. A level of the sweep runs 8 ns and must not move by more than 0.4% between two launches in its last
 4 ns. The control steps are made 0.2 ns after P0's crossing, where the pump's charge lands in the
 closed loop, so cycle 0 of h is the wavefront that has just left P0. At ss_hot the line still
-drifts by about 0.5 ps/ns 6 ns after its operating point and takes 15 cycles or more to follow a
-step, so the first step waits 14 ns, each step is held 24 ns, and h carries 20 cycles. The up and
+drifts by about 0.5 ps/ns 6 ns after its operating point, and in the CI run of cf94ae2 the line was
+within 1.4% of its settled change from cycle 8 on at every corner, so the first step waits 10 ns,
+each step is held 17 ns, h carries 12 cycles, and the settled change is read on cycles 13 to 15. The up and
 the down step are averaged, which also cancels a drift that is left. K_line is the mean change of
 the two steps over 20 mV. The slope of the sweep's quadratic is printed beside it.
 
@@ -199,7 +199,7 @@ The replica sweep holds Q high for twice the typical table's delay plus 0.5 ns a
 
 The bench fails when a level that the fit uses is still moving, when no level brackets a 1 ns line,
 when a control step moves the line the wrong way or the line is not within 5% of its settled change
-20 cycles after a step, when the loop with the measured h is unstable, when a pump or tail carries no
+12 cycles after a step, when the loop with the measured h is unstable, when a pump or tail carries no
 current or is still moving, when the PFD charge has the wrong sign, when a replica delay outlasts its
 window, when the controller misses an edge or a select, when a block never crosses its mid-rail for
 the noise run, or when a kick moves no edge.
