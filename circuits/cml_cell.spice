@@ -4,8 +4,8 @@
 * switching pair
 * Self-heating is off because the VBIC thermal node went to NaN in the ff_cold operating point.
 * At 250 uA the device would warm by about 2 K.
-xq1 outn inp tail vss npn13G2 Nx=1 le=0.96u selft=0    $ Nx=1, 100 to 250 uA sits well below ikf (2.25 mA)
-xq2 outp inn tail vss npn13G2 Nx=1 le=0.96u selft=0    $ Nx=1, matched to xq1
+xq1 outn inp tail vss npn13G2 Nx=1 le=0.9u selft=0    $ Nx=1 and the kit's drawn cell, 100 to 250 uA sits well below ikf (2.25 mA)
+xq2 outp inn tail vss npn13G2 Nx=1 le=0.9u selft=0    $ matched to xq1
 
 * tail
 xtail tail vtail vss vss sg13_hv_nmos w=10u l=0.5u ng=2    $ tail unit, mirrors the V-to-I diode

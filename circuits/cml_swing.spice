@@ -2,7 +2,7 @@
 .subckt cml_swing vtail vpl vdda vss
 
 * half-cell replica
-xqrep rep vdda rtail vss npn13G2 Nx=1 le=0.96u selft=0    $ copy of the cell's on-side transistor
+xqrep rep vdda rtail vss npn13G2 Nx=1 le=0.9u selft=0    $ copy of the cell's on-side transistor
 xtail rtail vtail vss vss sg13_hv_nmos w=10u l=0.5u ng=2    $ unit tail, same drain voltage as in the cell
 xload rep vpl vdda vdda sg13_hv_pmos w=20u l=0.4u ng=4    $ copy of one cell load
 xshunt vdda rep vss rppd w=1u l=22u    $ copy of the cell's shunt resistor
