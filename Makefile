@@ -1,9 +1,12 @@
 # wisetile-clockgen
 PYTHON ?= python3
 VENV := build/venv
+# the layout scripts need the klayout module of the EDA Python for the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT_VENV := build/layout-venv
 CORNER ?= tt
 
-.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs dll-presets crossings clean
+.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs dll-presets crossings layout layout-plot clean
 
 loop:
 	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
@@ -28,6 +31,19 @@ tables: $(VENV)/ready
 check-tables: $(VENV)/ready
 	$(VENV)/bin/python tools/device_tables.py --folder build/tables --out build/tables/out
 	diff -r --exclude='*.sp' doc/tables build/tables/out
+
+$(LAYOUT_VENV)/ready: requirements-layout.txt
+	$(LAYOUT_PYTHON) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_VENV)/bin/pip install --quiet -r requirements-layout.txt
+	touch $@
+
+# The drawn line is built, never committed.
+layout: $(LAYOUT_VENV)/ready
+	$(LAYOUT_VENV)/bin/python layout/cml_line.py --out build/layout/cml_line.gds
+
+layout-plot: layout
+	$(LAYOUT_VENV)/bin/pip install --quiet -r requirements-plots.txt
+	$(LAYOUT_VENV)/bin/python tools/layout_plot.py build/layout/cml_line.gds --png doc/plots/cml_line_layout.png
 
 RUN ?= signoff run, commit $(shell git rev-parse --short HEAD)
 results:

@@ -38,6 +38,7 @@ GRID = 0.005
 VIA_SIZE = 0.19
 VIA_SPACE = 0.22
 VIA_ENCLOSURE = 0.05      # on every side, which meets both the plain and the end-of-line rule
+INNER_PAD = 0.39
 TOPVIA_SIZE = 0.42
 TOPVIA_BELOW = 0.1
 TOPMETAL_WIDTH = 1.64
@@ -86,7 +87,11 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
                 centred(cell, VIAS[level], x - (width - VIA_SIZE) / 2 + column * pitch,
                         y - (height - VIA_SIZE) / 2 + row * pitch, VIA_SIZE, VIA_SIZE)
     for level in range(low, min(high, 4) + 1):
-        centred(cell, METALS[level], x, y, width + 2 * VIA_ENCLOSURE, height + 2 * VIA_ENCLOSURE)
+        pad_width, pad_height = width + 2 * VIA_ENCLOSURE, height + 2 * VIA_ENCLOSURE
+        if low < level < high:
+            # a pad between two vias joins no wire, so it must meet the metal's minimum area alone
+            pad_width, pad_height = max(pad_width, INNER_PAD), max(pad_height, INNER_PAD)
+        centred(cell, METALS[level], x, y, pad_width, pad_height)
     if high == 5:
         # TopVia1 needs a wider Metal5 pad and the top metal's own minimum width
         centred(cell, METAL5, x, y, TOPVIA_SIZE + 2 * TOPVIA_BELOW, TOPVIA_SIZE + 2 * TOPVIA_BELOW)
