@@ -150,7 +150,7 @@ def draw_line(folder):
     middle = draw_cell(devices, "line_cell")
     last = draw_cell(devices, "line_cell_last", last=True)
     swing = cml_swing.draw_swing(library, devices)
-    library.add(middle, last, swing)
+    library.add(middle, last)
 
     top = gdstk.Cell("cml_line")
     library.add(top)
@@ -158,7 +158,7 @@ def draw_line(folder):
         place(top, last if index == CELLS - 1 else middle, index * PITCH, 0.0)
     swing_x = CELLS * PITCH
     place(top, swing, swing_x, 0.0)
-    width = swing_x + swing.bounding_box()[1][0]
+    width = swing_x + cml_swing.WIDTH
 
     # rails and buses run the whole row
     kit.pin(top, METAL1, 0.0, VSS_RAIL[0], width, VSS_RAIL[1], "vss")
