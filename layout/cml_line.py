@@ -14,13 +14,8 @@ import cml_swing  # noqa: E402
 
 CELLS = 18
 PITCH = 14.0
-HEIGHT = 30.2
-
-# rails and buses, shared with the swing replica by abutment
-VSS_RAIL = (0.0, 1.2)
-VDDA_RAIL = (29.0, 30.2)
-VTAIL_BUS = (1.6, 1.9)
-VPL_BUS = (22.0, 22.3)
+HEIGHT = kit.ROW_HEIGHT
+VSS_RAIL, VDDA_RAIL, VTAIL_BUS, VPL_BUS = kit.VSS_RAIL, kit.VDDA_RAIL, kit.VTAIL_BUS, kit.VPL_BUS
 
 # one cell, x from its left edge
 NPN_X = 3.8

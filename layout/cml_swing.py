@@ -6,12 +6,9 @@ import gdstk
 
 import kit
 
-HEIGHT = 30.2
 WIDTH = 44.0
-VSS_RAIL = (0.0, 1.2)
-VDDA_RAIL = (29.0, 30.2)
-VTAIL_BUS = (1.6, 1.9)
-VPL_BUS = (22.0, 22.3)
+HEIGHT = kit.ROW_HEIGHT
+VSS_RAIL, VDDA_RAIL, VTAIL_BUS, VPL_BUS = kit.VSS_RAIL, kit.VDDA_RAIL, kit.VTAIL_BUS, kit.VPL_BUS
 
 NMOS_BOTTOM = 3.0
 PMOS_TOP = 28.0
@@ -19,7 +16,6 @@ STRAP_INSET = 0.25
 BAR_HEIGHT = 0.37
 GATE_EXTENSION = 0.18
 STRIP = 0.16
-THICK_OXIDE = (44, 0)
 
 STRING_LEFT = 12.0
 STRING_BOTTOM = 14.6
@@ -206,7 +202,7 @@ def draw_swing(library, devices):
     amp_tail = Mos(cell, devices["swing_amp_tail"], 27.66, NMOS_BOTTOM)
     input_ref = Mos(cell, devices["swing_input"], 29.84, NMOS_BOTTOM)
     # One ThickGateOx box covers the row because the PCells' own boxes would sit closer than TGO.e.
-    kit.rect(cell, THICK_OXIDE, sink.left - 0.27, NMOS_BOTTOM - 0.52, input_ref.right + 0.27, input_ref.top + 0.52)
+    kit.rect(cell, kit.THICKGATEOX, sink.left - 0.27, NMOS_BOTTOM - 0.52, input_ref.right + 0.27, input_ref.top + 0.52)
     common_y = NMOS_BOTTOM + STRAP_INSET
     input_rep.strap(input_rep.sources + input_ref.sources, common_y)
     kit.via(cell, amp_tail.drains[0], common_y, m1, m2)
@@ -235,7 +231,7 @@ def draw_swing(library, devices):
     for device in (source, diode_sense, diode_ref, copy):
         device.to_rail(device.sources, VDDA_RAIL[0] + 0.1)
     kit.rect(cell, kit.NWELL, source.left - 0.62, source.bottom - 0.62, copy.right + 0.62, HEIGHT)
-    kit.rect(cell, THICK_OXIDE, source.left - 0.62, source.bottom - 0.62, copy.right + 0.62, source.top + 0.62)
+    kit.rect(cell, kit.THICKGATEOX, source.left - 0.62, source.bottom - 0.62, copy.right + 0.62, source.top + 0.62)
     strap_y = source.bottom + STRAP_INSET
 
     sense_gate_x = (source.right + diode_sense.left) / 2

@@ -27,11 +27,19 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+THICKGATEOX = (44, 0)
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1]
 VIAS = [VIA1, VIA2, VIA3, VIA4, TOPVIA1]
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2), TOPMETAL1: (126, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
+
+# the line's row, which its cells and the swing replica share by abutment (um)
+ROW_HEIGHT = 30.2
+VSS_RAIL = (0.0, 1.2)
+VDDA_RAIL = (29.0, 30.2)
+VTAIL_BUS = (1.6, 1.9)
+VPL_BUS = (22.0, 22.3)
 
 # rules used by the drawing (um)
 GRID = 0.005
