@@ -1514,8 +1514,10 @@ phase_interval_mismatch
    shunted operating point'). In the two-core CI run of cf94ae2 samples 1 to 4, 6, 7, 9 and 10 gave
    6.401, 16.259, 11.120, 7.492, 8.858, 6.382, 8.268 and 10.361 ps, and samples 5 and 8 failed their
    settling checks 30 ns after the release (the control moved 4.2 and 2.3 mV in the window). With
-   40 ns they gave 11.291 and 9.340 ps, by hand with that run's header and netlist. Four samples miss
-   10 ps, the worst by 6.3 ps, so the converters' matching is still the limit.
+   40 ns they gave 11.291 and 9.340 ps, by hand with that run's header and netlist. In the two-core
+   CI run of 92724bb every sample gave its figure: 5.740, 16.071, 9.774, 7.450, 11.291, 8.766, 7.091,
+   9.340, 8.286 and 10.277 ps for samples 1 to 10. Samples 2, 5 and 10 miss 10 ps, the worst by
+   6.1 ps, so the converters' matching is still the limit.
 
 period_short
    'Period at code 0 and ss_hot', its second attempt, and the seven-stage replica recorded in the
@@ -1575,5 +1577,9 @@ ci_time
    its 10 ps step limit and its 140 ns step, and it repeats the model's block runs at every corner,
    because benches share no results.
    Since then the line step run, one of those block runs, stops at 44.2 ns instead of 58.2 (see
-   'Cheaper block runs in the model and line benches'); no two-core CI run has measured the total
-   with it yet.
+   'Cheaper block runs in the model and line benches'). ``taskset -c 0,1 bash .ci/run`` on a clean
+   clone of 92724bb with an empty HOME took 99.7 minutes and 196.3 CPU-minutes in all (0.4 for the
+   tests, 195.4 printed by the benches and faults), and ended SIGNOFF OPEN: loop 61.0 against 60,
+   dll 45.0 against 35 with all ten samples giving figures, faults 34.4 against 33, model 26.8,
+   ctrl 20.0, line 7.7 and logic 0.1. The row is met, with 3.7 CPU-minutes and 10.3 minutes of
+   margin; the dll samples, now all running to their figures, took the loop's saving.

@@ -524,8 +524,8 @@ decks, run with ``benches/cellsim.py``.
      - serious
      - The converter share follows from the budget at the worst corner: 0.85 ps with 4.5 ps of
        static error, 1.5 ps once the static error is within 1.5 ps at every corner
-     - phase_interval_mismatch over ten samples: 6.38 to 16.26 ps, four samples over 10 ps (open
-       item, design notes 'phase_interval_mismatch'). The budget's sum with the
+     - phase_interval_mismatch over ten samples in the two-core run of 92724bb: 5.74 to
+       16.07 ps, samples 2, 5 and 10 over 10 ps (open item, design notes 'phase_interval_mismatch'). The budget's sum with the
        converters' table is not printed yet (open item interval_budget)
    * - DR-21
      - Logic power from the routed report would be shared between benches
@@ -538,9 +538,12 @@ decks, run with ``benches/cellsim.py``.
      - Shorter settling starts, cheaper line, model and controller runs, a two-step start for the
        mismatch samples and a fast logic bench; the README's CPU table sets each part beside its
        allocation
-     - The same two-core run: 100.8 minutes against 110 and 196.3 CPU-minutes against 200. It
-       ended SIGNOFF FAIL on droop_later at ss_hot, which the new P0 dummy moved from 83.37 to
-       151.70 ps and which was not yet on the open list (open item droop_later)
+     - The two-core run of cf94ae2: 100.8 minutes against 110 and 196.3 CPU-minutes against 200,
+       ending SIGNOFF FAIL on droop_later at ss_hot, which the new P0 dummy moved from 83.37 to
+       151.70 ps and which was not yet on the open list. ``taskset -c 0,1 bash .ci/run`` on a clean
+       clone of 92724bb with an empty HOME, with the shorter line step run: 99.7 minutes and 196.3
+       CPU-minutes (195.4 printed by the benches and faults, 0.4 by the tests), ending SIGNOFF OPEN
+       with every logic row measured. The README's CPU table is from that run
    * - CI-2
      - The logic bench ran into its 5-minute time-out under load, so the logic rows had no value
      - serious
@@ -551,14 +554,19 @@ decks, run with ``benches/cellsim.py``.
        took 0.1 CPU-minutes and gave every logic row. Its longest runs there, from each run
        folder's first file to its log's last write, were loop 28.1, model 13.2 (a fault's rerun),
        line 7.7, dll 5.7, ctrl 4.0 and logic 0.2 minutes, against time-outs of 100, 45, 25, 40, 30
-       and 5 minutes
+       and 5 minutes. In the two-core run of 92724bb, timed from each run's command file to its
+       log's last write, the longest were loop 24.4, model 12.6 and line 11.2 minutes (both in fault
+       reruns, three faults at once on two cores), dll 6.3, ctrl 4.7 and logic 0.2; the line's
+       time-out went from 25 to 35 minutes
    * - CI-3
      - Mismatch samples found no operating point and each burnt the dll bench's time-out
      - serious
      - The shunted start held by ``.ic`` (DR-18), and 40 ns from the release to the window
      - In the two-core CI run of cf94ae2 all ten samples started, in 3.3 to 5.4 CPU-minutes each.
        Samples 5 and 8 failed their settling checks 30 ns after the release, and gave 11.291 and
-       9.340 ps with 40 ns by hand
+       9.340 ps with 40 ns by hand. In the two-core run of 92724bb every sample gave its figure, in
+       3.8 to 5.8 CPU-minutes (45.0 in all); nine started from the 2 uS shunt and one from 10 uS,
+       and samples 5 and 8 gave 11.291 and 9.340 ps as by hand
    * - CI-4
      - The sequencer preset the line again 32 ns after every release from 0.8 or 1.2 ns, because
        it counted two synchronised samples from before the release
