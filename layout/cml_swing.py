@@ -21,6 +21,7 @@ STRING_LEFT = 12.0
 STRING_BOTTOM = 14.6
 STRING_PITCH = 1.4
 STRING_LENGTH = 30.0
+REFERENCE_ROW = 4    # ref is the join above rbot1's row, vdda/6 below vdda
 
 
 def request_swing_devices(devices):
@@ -169,7 +170,8 @@ def draw_swing(library, devices):
         heads.append((STRING_LEFT - 0.28, STRING_LEFT + STRING_LENGTH + 0.28, y - 0.25))
     left_x, right_x = heads[0][0], heads[0][1]
     # rows from the bottom: rbot5 to rbot1, then rtop, joined at alternate ends
-    for lower, side in ((0, right_x), (1, left_x), (2, right_x), (3, left_x), (4, right_x)):
+    joins = {lower: right_x if lower % 2 == 0 else left_x for lower in range(5)}
+    for lower, side in joins.items():
         kit.wire(cell, m1, [(side, heads[lower][2]), (side, heads[lower + 1][2])], 0.3)
     kit.via(cell, left_x, heads[5][2], m1, m2)
     kit.wire(cell, m2, [(left_x, heads[5][2]), (left_x, vdda_y)], 0.29)
@@ -177,7 +179,7 @@ def draw_swing(library, devices):
     kit.via(cell, left_x, heads[0][2], m1, m2)
     kit.wire(cell, m2, [(left_x, heads[0][2]), (left_x, vss_y)], 0.29)
     kit.via(cell, left_x, vss_y, m1, m2)
-    ref_y = (heads[4][2] + heads[5][2]) / 2
+    ref_x, ref_y = joins[REFERENCE_ROW], (heads[REFERENCE_ROW][2] + heads[REFERENCE_ROW + 1][2]) / 2
 
     # sink mirror, both halves side by side on one gate bar
     sink = Mos(cell, devices["swing_sink"], 12.8, NMOS_BOTTOM)
@@ -218,8 +220,8 @@ def draw_swing(library, devices):
     kit.via(cell, trunk_x, gate_y, m2, m3)
     kit.wire(cell, m3, [(trunk_x, gate_y), (rep_gate_x, gate_y)], 0.29)
     stack(cell, ref_gate_x, gate_y, m1, m3)
-    stack(cell, right_x, ref_y, m1, m3)
-    kit.wire(cell, m3, [(ref_gate_x, gate_y), (ref_gate_x, ref_y), (right_x, ref_y)], 0.29)
+    stack(cell, ref_x, ref_y, m1, m3)
+    kit.wire(cell, m3, [(ref_gate_x, gate_y), (ref_gate_x, ref_y), (ref_x, ref_y)], 0.29)
 
     # PMOS mirrors
     # The diodes sit in the middle above their input devices and the 1:2.5 copies outside, all in
@@ -264,8 +266,8 @@ def draw_swing(library, devices):
     plate_top = cap_y + 20.6
     kit.rect(cell, kit.METAL5, cap_x + 8.0, plate_top - 0.1, cap_x + 12.0, vdda_y + 0.3)
     kit.via(cell, cap_x + 10.0, vdda_y, m1, kit.METAL5, columns=3)
-    stack(cell, right_x, ref_y, m3, kit.TOPMETAL1)
-    kit.wire(cell, kit.TOPMETAL1, [(cap_x + 19.0, ref_y), (right_x, ref_y)], kit.TOPMETAL_WIDTH)
+    stack(cell, ref_x, ref_y, m3, kit.TOPMETAL1)
+    kit.wire(cell, kit.TOPMETAL1, [(cap_x + 19.0, ref_y), (ref_x, ref_y)], kit.TOPMETAL_WIDTH)
 
     # substrate and well ties under the rails
     x = 1.5
