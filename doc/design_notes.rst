@@ -1463,6 +1463,47 @@ as fast. With bcs passives at ss (ss_bcs) and at ff_hot the converter's output n
 VDDL/2, which points at its rppd preamplifier loads. At ff_hot the pump's match reaches 5.2%. None
 of these is mended yet (open item crossings).
 
+Drawn line
+----------
+
+``layout/cml_line.py`` draws D0, c1 to c16 and D17 in one row at a 14 um pitch, with the swing
+replica (``layout/cml_swing.py``) at the right end, and ``make layout`` writes
+``build/layout/cml_line.gds``. The block is 296 x 31.2 um (9250.8 um2 in the match). Every cell
+is the same cell in the same orientation. Its npn13G2 pair stands one above the other, turned so
+that the bases face the previous cell and the collectors the next, and the phase pair leaves on two
+Metal2 spines down to the bottom edge, where the converter row sits. The swing replica copies a
+cell's on side in its own layout.
+
+Emitter length for the kit's cell
+   The kit's npn13G2 cell in sg13g2_pr.gds has a 0.07 x 0.90 um emitter, and the line's schematic
+   had le=0.96u, 7% more than the match allows. The schematic now says le=0.9u. The line bench's
+   delays below include this change as well as the wiring.
+
+Design rules met while drawing a cell
+   The first cell alone, run through ``signoff run --only drawn`` on a scratch configuration,
+   matched at once but failed five rules. The ntap under the vdda rail sat 0.18 um from the load
+   PMOS's thick oxide against 0.27 (TGO.b), so it moved up by 0.1 um. Pads between two stacked vias
+   joined no wire and missed the 0.144 um2 minimum area of Metal2 to Metal4, so they are 0.39 um
+   squares. The collector stubs began with a square end that reached 0.085 um from the emitter's
+   Metal1 (M1.b), so they start on the collector strip. A spine 0.09 um from the outp load's drain
+   via merged two Via2 squares into one 0.28 um via, so the spine now sits on that via.
+
+Coupling across the pair
+   With the spines 0.8 um apart a cell's outp and outn shared 2.68 fF, which counts twice for a
+   differential edge. Spreading them to 1.49 um brought it to 1.39 fF in the cell alone and 1.59 fF
+   in the row. Each phase net carries 7.8 fF (p) and 8.4 fF (n) of wiring in all, against the
+   3 fF a side that the schematic estimated, and the whole block 676.2 fF (``signoff run
+   signoff/cml_line.toml --only drawn`` on commit 0b79768).
+
+Extracted against schematic
+   The line bench on the extracted line (``signoff sim signoff/clockgen.toml line`` at commit
+   9910304) gave a preset delay of 0.9991, 0.9980 and 1.0298 ns at tt, ss_hot and ff_cold, against
+   0.9819, 0.9845 and 1.0080 ns on the schematic with its wire estimates (two-core CI run of
+   92724bb). The delay at full control moved from 0.5725, 0.7476 and 0.5604 to 0.5777, 0.7545 and
+   0.5660 ns, and at zero control from 1.3552, 1.4047 and 1.3204 to 1.3830, 1.4263 and 1.3553 ns.
+   The line is 1.4 to 2.7% slower across its range. Every line row keeps its margin (0.7545 ns
+   against 0.8 at ss_hot is the closest), so the trim capacitors stay as they are.
+
 Open rows and their attempts
 ----------------------------
 
