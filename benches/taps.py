@@ -23,8 +23,9 @@ STOP = SETTLE + (CYCLES + 1.5) * PERIOD
 TARGET_DELAY = PERIOD
 DELAY_TOLERANCE = 2e-12
 SEARCH_RUNS = 5
-# The schematic line's 1 ns currents in this bench; the drawn line's wires will ask for more.
-FIRST_TAIL = {"tt": 187e-6, "ss_hot": 233e-6, "ff_cold": 160e-6}
+# The extracted line's 1 ns currents in this bench, from its first runs; the schematic line with
+# its wire estimates needed 187, 233 and 160 uA.
+FIRST_TAIL = {"tt": 191.4e-6, "ss_hot": 237.0e-6, "ff_cold": 164.5e-6}
 STEP_RANGE = (0.5, 2.0)
 
 # checks

@@ -360,6 +360,9 @@ def test_results_table_names_source_and_runs(limits, values):
     # the loop bench's figures name the run of its two that made them
     assert "| model |" in bandwidth and "| schematic, settling run |" in lock
     assert "6.1, " not in text and "9.9 (worst of 3)" in text
+    drawn = results_table.table(values, limits, [], drawn={"loop"})
+    lock = next(line for line in drawn.splitlines() if line.startswith("| lock |"))
+    assert "| extracted line, settling run |" in lock
     runs = results_table.run_table([dict(record, run="signoff run, commit abc1234") for record in values],
                                    limits["corner"])
     assert "| ss_hot | signoff run, commit abc1234 |" in runs

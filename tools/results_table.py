@@ -29,11 +29,19 @@ LOOP_RUNS = {"lock_cycles": "settling run", "spe_ps": "settling run", "model_err
              "power_mw": "lock run", "interval_err_ps": "worse of both runs"}
 
 
-def source(row):
+def source(row, drawn=()):
+    """What a row's figure was simulated on; drawn names the benches that simulate an extracted cell."""
     bench, _, figure = row["figure"].partition(".")
+    netlist = "extracted line" if bench in drawn else "schematic"
     if bench == "loop" and figure in LOOP_RUNS:
-        return f"schematic, {LOOP_RUNS[figure]}"
-    return {"model": "model", "logic": "RTL"}.get(bench, "schematic")
+        return f"{netlist}, {LOOP_RUNS[figure]}"
+    return {"model": "model", "logic": "RTL"}.get(bench, netlist)
+
+
+def drawn_benches(config):
+    """Benches whose cells include one with a layout, so sign-off simulates its extracted netlist."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    return {bench["name"] for bench in config.get("bench", []) if drawn & set(bench.get("cell", []))}
 
 
 def row_corners(row, corners):
@@ -78,7 +86,7 @@ def natural(key):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", "/".join(key))]
 
 
-def records(figures, origin, rows, corners):
+def records(figures, origin, rows, corners, drawn=()):
     """Values in the columns of sign-off's values.csv (row, where, value, unit, netlist), and the run of each.
 
     A run that printed nothing under the figure's name gives the value 'no value'."""
@@ -94,7 +102,8 @@ def records(figures, origin, rows, corners):
                     where = place if not row.get("samples") else place + " sample " + key[1].rsplit("_", 1)[1]
                     for value in figures[key].get(name, ["no value"]):
                         found.append({"row": row["name"], "where": where, "value": value,
-                                      "unit": row.get("unit", ""), "netlist": source(row), "run": origin.get(key, "")})
+                                      "unit": row.get("unit", ""), "netlist": source(row, drawn),
+                                      "run": origin.get(key, "")})
     return found
 
 
@@ -172,13 +181,13 @@ def cell(row, values, corner, corners):
     return " / ".join(text or "not run" for text in shown)
 
 
-def table(values, limits, pending):
+def table(values, limits, pending, drawn=()):
     corners = limits["corner"]
     names = [corner["name"] for corner in corners]
     lines = ["| Row | Limit | Unit | From | " + " | ".join(names) + " | Status |", "|---" * (len(names) + 5) + "|"]
     for row in limits["spec"]:
         cells = [cell(row, values, corner, corners) for corner in names]
-        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {source(row)} | "
+        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {source(row, drawn)} | "
                      + " | ".join(cells) + f" | {status(row, values, corners, pending)} |")
     return "\n".join(lines)
 
@@ -291,9 +300,10 @@ def main():
         sys.exit("results_table: no command logs found")
     limits = tomllib.loads((ROOT / "signoff/clockgen.limits.toml").read_text())
     pending = pending_rows((ROOT / "signoff/pending").read_text())
-    values = records(figures, origin, limits["spec"], limits["corner"])
+    drawn = drawn_benches(tomllib.loads((ROOT / "signoff/clockgen.toml").read_text()))
+    values = records(figures, origin, limits["spec"], limits["corner"], drawn)
 
-    text = table(values, limits, pending)
+    text = table(values, limits, pending, drawn)
     text += "\n\nRuns behind each column:\n\n" + run_table(values, limits["corner"])
     text += "\n\nCPU minutes of each bench run (where names the corner and the tile supply of an `at` run):\n\n"
     text += cpu_table(cpu)
