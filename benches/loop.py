@@ -13,7 +13,8 @@ import measure
 import model_fit as model_bench
 from model_fit import model_period
 from model import dll as model_dll  # noqa: E402  (model_fit puts the project root on the path)
-from spice import SimulationError, bench_arguments, bench_context, run_bench, run_over_gmin, settled_bias, start_lines
+from spice import (SimulationError, bench_arguments, bench_context, check_unshunted, convergence, run_bench,
+                   run_over_gmin, settled_bias, start_lines)
 
 TARGET = 4e-9
 PERIOD = decks.REFERENCE_PERIOD
@@ -334,7 +335,12 @@ def settling_run(context, bias, charge, step):
     def run(maxstep):
         control = cosim.keep_trtol(10) + "\n" + decks.save_and_write(
             "settle", vectors, stop=f"{settle_stop(step) * 1e9:.3f}n", maxstep=maxstep)
-        run_over_gmin(context, "settle", settle_deck(context.vlogic, bias, charge, step) + "\n" + control)
+        # The gmin ladder found no operating point with the extracted line at tt, so the settling
+        # run starts as the dll bench's samples do, held at a shunted operating point.
+        deck = settle_deck(context.vlogic, bias, charge, step)
+        context.run("settle", "\n".join([deck, dll_bench.held_start(context, deck), control]))
+        print(f"# settling run: {check_unshunted(context.folder, 'settle')}; operating point by "
+              f"{convergence((context.folder / 'settle.log').read_text())}")
 
     maxstep = SETTLE_MAXSTEP.get(context.corner, DEFAULT_SETTLE_MAXSTEP)
     try:

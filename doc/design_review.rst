@@ -88,7 +88,12 @@ decks, run with ``benches/cellsim.py``.
      - The ``dll`` bench at tt without mismatch prints each converter's delay: P0's first stage 97.9
        ps against 94.8 to 95.1 ps for P1 to P16, because its inv_2 dummy loads more than one sampler
        and one mux leg (open). The loop's wrap interval is inside phase_interval: 7.08 ps at tt and
-       7.17 ps at ff_cold in the CI run.
+       7.17 ps at ff_cold in the CI run. On the drawn line every tap is the same cell in the same
+       orientation, and each phase net P0 to P16 extracts to the same 7.83 fF (p) and 8.39 fF (n),
+       1.59 fF of it across the pair (``signoff run signoff/cml_line.toml``, commit 0b79768). The
+       ``taps`` bench on the extracted line, each tap loaded by its converter, gives
+       interval_err_ps 0.557, 0.594 and 0.513 ps at tt, ss_hot and ff_cold, with P15 to P16 about
+       0.4 ps longer than the rest (``signoff sim signoff/cml_line.toml taps``, commit 958f441).
    * - DR-7
      - A fixed-resistor load cannot follow the tail current, so the line misses 0.8 ns at ss_hot and
        1.25 ns at ff_cold
@@ -98,7 +103,11 @@ decks, run with ``benches/cellsim.py``.
        (within 8.4%, first cut; not rerun on the 22u shunt). ``line`` bench in the CI run: 0.648 to
        1.412 ns at tt, 0.610 to 1.304 ns at ff_cold and 0.921 to 1.483 ns at ss_hot, with every
        window's bias within 1% and the control stopped. The ss_hot short end misses 0.8 ns (open,
-       line_delay_min).
+       line_delay_min). On the extracted line the ``taps`` bench needs 191.4, 236.95 and 164.54 uA
+       for a 1 ns line at tt, ss_hot and ff_cold, 2.3 to 2.8% more than the schematic with its wire
+       estimates (187, 233 and 160 uA), and the ``line`` bench gives 0.5777 to 1.3830 ns at tt,
+       0.7545 to 1.4263 ns at ss_hot and 0.5660 to 1.3553 ns at ff_cold (commit 9910304), so the
+       cell law holds with the wiring and every line row keeps its margin.
    * - DR-8
      - With an rppd-set transconductance the bandwidth leaves 15 to 25 MHz at ff_cold
      - serious
