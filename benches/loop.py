@@ -38,11 +38,12 @@ SEARCH_STOP = model_bench.SEARCH_STOP
 # It starts from the DLL's operating point with the bias held at a bias-only run's values and the
 # logic in reset. The divider's regular edges come 6.8 ns in and every 8 ns after; the logic leaves
 # reset, writes its registers and lets the preset go on the third of them (23 ns), or on the fourth
-# (31 ns) where the divider gives no start-up pulse before its first edge (ss_hot).
+# (31 to 32.1 ns) where the divider gives no start-up pulse before its first edge, as from the held
+# start that the settling run takes with the extracted line.
 RELEASE = 23e-9
 # The start error is a charge on the filter after the latest release, from a bench current source,
 # so the IP and its preset stay as they are.
-CHARGE_START = 32e-9
+CHARGE_START = 33e-9
 CHARGE_TIME = 1e-9
 # The charge is sized on the line sweep for a start of 100 to 120 ps. The error it gives peaks
 # higher at tt and ff_cold (+105 ps asked gave +118.1 and +108.6 ps) and lower at ss_hot, where

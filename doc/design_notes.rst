@@ -1504,6 +1504,22 @@ Extracted against schematic
    The line is 1.4 to 2.7% slower across its range. Every line row keeps its margin (0.7545 ns
    against 0.8 at ss_hot is the closest), so the trim capacitors stay as they are.
 
+Loop on the extracted line
+   The first sign-off run with the extracted line (commit 0b79768, six cores) found no operating
+   point for the loop bench's settling run at any corner: the gmin ladder ended with "timestep too
+   small" in the divider's level shifter, the same many-state divider that left the mismatch
+   samples without a start. The settling run now starts like the dll bench's samples, held at a
+   shunted operating point with the divider left free, and no shunt in the run itself. In the same
+   run the model bench's line sweep put the delay at equal control 2.1 to 3.2% above the schematic's
+   (1002.1 against 981.2 ps at 0.6 V and tt) and K_line at 1.5674, 1.1346 and 1.8858 ns/V at tt,
+   ss_hot and ff_cold against 1.4952, 1.0698 and 1.7941 (two-core CI run of 92724bb). Beta from the
+   blocks rose from 0.1375, 0.0977 and 0.1682 to 0.1480, 0.1051 and 0.1789, and the model's
+   bandwidth at ss_hot from 24.83 to 25.97 MHz, out of its 15 to 25 MHz window. The filter
+   capacitor is now 37 x 39.8 um instead of 37 x 37 um, 7.6% more, which puts beta back where the
+   schematic line had it. The ten dll samples of that run gave 7.047 to 12.092 ps for the nine that
+   finished, but their draws are not those of 92724bb, because the extracted line puts its devices
+   in another netlist order.
+
 Open rows and their attempts
 ----------------------------
 
