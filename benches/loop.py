@@ -45,11 +45,13 @@ RELEASE = 23e-9
 # so the IP and its preset stay as they are.
 CHARGE_START = 33e-9
 CHARGE_TIME = 1e-9
-# The charge is sized on the line sweep for a start of 100 to 120 ps. The error it gives peaks
-# higher at tt and ff_cold (+105 ps asked gave +118.1 and +108.6 ps) and lower at ss_hot, where
-# the pump takes back part of it while the line follows late (-150 ps asked gave -113.4 ps).
-START_ERROR = {"ss_hot": -150e-12}
-DEFAULT_START_ERROR = 105e-12
+# The charge is sized on the line sweep for a start of 100 to 120 ps, but the error it gives
+# differs, because the pump takes back part of it while the line follows late. With the extracted
+# line, the larger filter and the release on the fourth register write, +105 ps asked gave +98.0 ps
+# at tt and +81.5 ps at ff_cold (it gave +116.4 and +106.9 ps before), and -150 ps at ss_hot gives
+# about -116 ps.
+START_ERROR = {"ss_hot": -150e-12, "ff_cold": 145e-12}
+DEFAULT_START_ERROR = 120e-12
 LEAST_START_ERROR = 100e-12
 # The line follows the charge three to twelve cycles late, so the largest error in this many
 # reference cycles after the charge is the start of acquisition.
