@@ -77,7 +77,7 @@ class Context:
             ".end",
             "",
         ])
-        if re.search(r"\bcml_line\s*$", deck, re.M) and not self.defines_line():
+        if re.search(r"^\s*x\S*\s.*\b(cml_line|dll|clockgen)\s*$", body, re.M | re.I) and not self.defines_line():
             raise SimulationError(f"{name}: the drawn line is not extracted yet (make extract)")
         path = self.folder / f"{name}.sp"
         path.write_text(deck)

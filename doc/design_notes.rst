@@ -1520,6 +1520,15 @@ Loop on the extracted line
    finished, but their draws are not those of 92724bb, because the extracted line puts its devices
    in another netlist order.
 
+   With the held start and the larger filter (``signoff sim signoff/clockgen.toml model`` and
+   ``loop`` at commits c62b370 and 82c2df7) the model's bandwidth came to 36.44, 23.30 and 47.86 MHz
+   at tt, ss_hot and ff_cold, so ss_hot is back in its window. The loop's settling run then failed
+   two of its own checks. The logic let the preset go at 32.07 ns at tt, on its fourth register
+   write, because the divider started from the held point gives no start-up pulse, and the start
+   charge began at 32 ns, so the charge now starts at 33 ns. The start errors then came out at +98.0
+   ps at tt and +81.5 ps at ff_cold for +105 ps asked, under the bench's 100 ps, so tt now asks +120
+   ps and ff_cold +145 ps.
+
 Open rows and their attempts
 ----------------------------
 
