@@ -8,10 +8,10 @@ CORNER ?= tt
 
 .PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs dll-presets crossings layout layout-plot extract clean
 
-loop: extract
+loop:
 	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
 
-line ctrl model: extract
+line ctrl model:
 	signoff sim signoff/clockgen.toml $@ --corner $(CORNER)
 
 logic: $(VENV)/ready
@@ -41,7 +41,7 @@ $(LAYOUT_VENV)/ready: requirements-layout.txt
 layout: $(LAYOUT_VENV)/ready
 	$(LAYOUT_VENV)/bin/python layout/cml_line.py --out build/layout/cml_line.gds
 
-# The extracted line for benches run by hand, the netlist that sign-off simulates.
+# The extracted line, the netlist that the drawn line's own bench simulates.
 extract: layout
 	signoff extract signoff/cml_line.toml cml_line
 
@@ -58,7 +58,7 @@ signoff:
 	signoff run signoff/clockgen.toml
 
 # Each bench alone at every corner, outside sign-off; results land in build/corners/.
-corners: extract
+corners:
 	mkdir -p build/corners
 	for corner in tt ss_hot ff_cold; do \
 	  for bench in line ctrl loop; do \
@@ -68,7 +68,7 @@ corners: extract
 
 # Cold start, calibration and a long run on the model fitted at CORNER, and the lock-transient plot
 # beside the transistors; both benches run first, outside sign-off.
-model-runs: $(VENV)/ready extract
+model-runs: $(VENV)/ready
 	$(VENV)/bin/pip install --quiet -r requirements-plots.txt
 	$(VENV)/bin/python benches/model_fit.py --corner $(CORNER) --folder build/model_runs/model
 	$(VENV)/bin/python benches/loop.py --corner $(CORNER) --folder build/model_runs/loop
@@ -78,7 +78,7 @@ model-runs: $(VENV)/ready extract
 # The closed DLL from set presets of 0.80 and 1.20 ns at every corner, two runs at a time, outside
 # sign-off; results land in build/dll/presets/. A bench source pulls the bias's vpre node to set the
 # preset, and the IP's own preset is left as it is.
-dll-presets: extract
+dll-presets:
 	mkdir -p build/dll/presets
 	for corner in tt ss_hot ff_cold; do for delay in 0.80 1.20; do echo $$corner $$delay; done; done | \
 	  xargs -P 2 -n 2 sh -c '$(PYTHON) benches/dll.py --corner $$0 --preset-delay $$1 --settle 60 \
@@ -87,7 +87,7 @@ dll-presets: extract
 
 # Each block's shortest design deck at the corner crossings, two runs at a time, outside CI. Run folders
 # land in build/crossings/, and every result, failures too, in doc/crossings.rst.
-crossings: extract
+crossings:
 	$(PYTHON) tools/crossings.py --folder build/crossings --out doc/crossings.rst
 
 clean:

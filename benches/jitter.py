@@ -418,15 +418,9 @@ def bias_loads(name, vtail, vpl, cells):
 
 def cell_lines(first, last, vtail="vtail", vpl="vpl"):
     lines = [f"xc{k} p{k - 1}p p{k - 1}n p{k}p p{k}n {vtail} {vpl} vdda 0 cml_cell" for k in range(first, last + 1)]
-    lines += wire_lines([f"p{k}" for k in range(first - 1, last + 1)])
+    # wire estimates as in line_wires
+    lines += [f"cwire{k}{side} p{k}{side} 0 3f" for k in range(first - 1, last + 1) for side in "pn"]
     return lines
-
-
-def wire_lines(phases):
-    """Phase-net wiring of the drawn line, as Magic extracts it: about 6.5 fF from each side to the
-    rails and 1.6 fF across the pair."""
-    lines = [f"cwire_{phase}{side} {phase}{side} 0 6.5f" for phase in phases for side in "pn"]
-    return lines + [f"cpair_{phase} {phase}p {phase}n 1.6f" for phase in phases]
 
 
 def line_deck(bias, vctl, cml, vtile, vdd):
@@ -470,7 +464,7 @@ def line_deck(bias, vctl, cml, vtile, vdd):
             "xs3 s2p s2n s3p s3n vtail2 vpl2 vdda 0 cml_cell",
             "xsconv s2p s2n s2c s2a vbn vdda vddl 0 cml2cmos",
             "xsdummy s2c vddl 0 dummy_load",
-            *wire_lines(["s1", "s2"]),
+            *[f"cwires{k}{side} s{k}{side} 0 3f" for k in (1, 2) for side in "pn"],
             # the copy's swing loop rang at ff_cold with three cells alone on vpl2
             *bias_loads("copy", "vtail2", "vpl2", 3),
             *bias_loads("line", "vtail", "vpl", 11),
@@ -612,6 +606,7 @@ def bias_noise_deck(vctl, state, vbn, slopes, vtile, vdd):
         "vlinein linep linen 0.3",
         f"vlinecommon linen 0 {vdd - 0.3:.4f}",
         f"xline linep linen {taps} vtail vpl vdda 0 cml_line",
+        f"xwires {taps} 0 line_wires",
         *bias_loads("pump", "vtail", "vpl", LINE_CELLS),
         f"eprobetail probetail 0 vtail 0 {tail * 1e9:.6e}",
         f"eprobe probe probetail vpl 0 {load * 1e9:.6e}",

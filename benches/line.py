@@ -161,6 +161,7 @@ def line_deck(bias):
         "xbias ref_in vbn vpre vdda vddl 0 bias",
         "xin ref_in xp xn vbn vdda vddl 0 cmos2cml",
         f"xline xp xn {taps} vtail vpl vdda 0 cml_line",
+        f"xwires {taps} 0 line_wires",
         "xpump up upb dn dnb vctl vtail vddl 0 pump",
         "xfilter vctl preset vpre vddl 0 loop_filter",
         "xvtoi vctl vtail vbn vdda 0 vtoi",

@@ -13,8 +13,7 @@ import measure
 import model_fit as model_bench
 from model_fit import model_period
 from model import dll as model_dll  # noqa: E402  (model_fit puts the project root on the path)
-from spice import (SimulationError, bench_arguments, bench_context, check_unshunted, convergence, run_bench,
-                   run_over_gmin, settled_bias, start_lines)
+from spice import SimulationError, bench_arguments, bench_context, run_bench, run_over_gmin, settled_bias, start_lines
 
 TARGET = 4e-9
 PERIOD = decks.REFERENCE_PERIOD
@@ -38,20 +37,17 @@ SEARCH_STOP = model_bench.SEARCH_STOP
 # It starts from the DLL's operating point with the bias held at a bias-only run's values and the
 # logic in reset. The divider's regular edges come 6.8 ns in and every 8 ns after; the logic leaves
 # reset, writes its registers and lets the preset go on the third of them (23 ns), or on the fourth
-# (31 to 32.1 ns) where the divider gives no start-up pulse before its first edge, as from the held
-# start that the settling run takes with the extracted line.
+# (31 ns) where the divider gives no start-up pulse before its first edge (ss_hot).
 RELEASE = 23e-9
 # The start error is a charge on the filter after the latest release, from a bench current source,
 # so the IP and its preset stay as they are.
-CHARGE_START = 33e-9
+CHARGE_START = 32e-9
 CHARGE_TIME = 1e-9
-# The charge is sized on the line sweep for a start of 100 to 120 ps, but the error it gives
-# differs, because the pump takes back part of it while the line follows late. With the extracted
-# line, the larger filter and the release on the fourth register write, +105 ps asked gave +98.0 ps
-# at tt and +81.5 ps at ff_cold (it gave +116.4 and +106.9 ps before), and -150 ps at ss_hot gives
-# about -116 ps.
-START_ERROR = {"ss_hot": -150e-12, "ff_cold": 145e-12}
-DEFAULT_START_ERROR = 120e-12
+# The charge is sized on the line sweep for a start of 100 to 120 ps. The error it gives peaks
+# higher at tt and ff_cold (+105 ps asked gave +118.1 and +108.6 ps) and lower at ss_hot, where
+# the pump takes back part of it while the line follows late (-150 ps asked gave -113.4 ps).
+START_ERROR = {"ss_hot": -150e-12}
+DEFAULT_START_ERROR = 105e-12
 LEAST_START_ERROR = 100e-12
 # The line follows the charge three to twelve cycles late, so the largest error in this many
 # reference cycles after the charge is the start of acquisition.
@@ -338,12 +334,7 @@ def settling_run(context, bias, charge, step):
     def run(maxstep):
         control = cosim.keep_trtol(10) + "\n" + decks.save_and_write(
             "settle", vectors, stop=f"{settle_stop(step) * 1e9:.3f}n", maxstep=maxstep)
-        # The gmin ladder found no operating point with the extracted line at tt, so the settling
-        # run starts as the dll bench's samples do, held at a shunted operating point.
-        deck = settle_deck(context.vlogic, bias, charge, step)
-        context.run("settle", "\n".join([deck, dll_bench.held_start(context, deck), control]))
-        print(f"# settling run: {check_unshunted(context.folder, 'settle')}; operating point by "
-              f"{convergence((context.folder / 'settle.log').read_text())}")
+        run_over_gmin(context, "settle", settle_deck(context.vlogic, bias, charge, step) + "\n" + control)
 
     maxstep = SETTLE_MAXSTEP.get(context.corner, DEFAULT_SETTLE_MAXSTEP)
     try:

@@ -61,6 +61,7 @@ def line_deck(bias, control, stop):
         f"vbn vbn 0 {bias['vbn']:.6g}",
         "xin ref_in xp xn vbn vdda vddl 0 cmos2cml",
         f"xline xp xn {taps} vtail vpl vdda 0 cml_line",
+        f"xwires {taps} 0 line_wires",
         f"vctl vctl 0 {control}",
         "xvtoi vctl vtail vbn vdda 0 vtoi",
 

@@ -8,6 +8,7 @@ xdiv xp xn clk_logic vbn vdda vddl vss cml_div8
 
 * line
 xline xp xn p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n p16p p16n vtail vpl vdda vss cml_line
+xwires p0p p0n p1p p1n p2p p2n p3p p3n p4p p4n p5p p5n p6p p6n p7p p7n p8p p8n p9p p9n p10p p10n p11p p11n p12p p12n p13p p13n p14p p14n p15p p15n p16p p16n vss line_wires
 
 * converters
 xconv0 p0p p0n p0o p0a vbn vdda vddl vss cml2cmos

@@ -28,8 +28,6 @@ xswp vctl gate_p vpre vddl sg13_lv_pmos w=32u l=0.13u
 * to 5 mV takes about 8 ns (loop_filter_release.sp).
 
 * filter capacitor
-* The drawn line's wiring raised beta by 6 to 8%, which put ss_hot's bandwidth at
-* 25.97 MHz, so the capacitor grew by 7.6% to bring beta back to the schematic line's.
-xcf vctl vss cap_cmim w=37u l=39.8u    $ 2.13, 2.33 and 1.92 pF at 37u x 37u with the dummies (model bench), about 7.6% more here
+xcf vctl vss cap_cmim w=37u l=37u    $ 2.13, 2.33 and 1.92 pF at tt, ss_hot and ff_cold with the dummies (model bench)
 
 .ends loop_filter

@@ -1505,29 +1505,31 @@ Extracted against schematic
    against 0.8 at ss_hot is the closest), so the trim capacitors stay as they are.
 
 Loop on the extracted line
-   The first sign-off run with the extracted line (commit 0b79768, six cores) found no operating
-   point for the loop bench's settling run at any corner: the gmin ladder ended with "timestep too
-   small" in the divider's level shifter, the same many-state divider that left the mismatch
-   samples without a start. The settling run now starts like the dll bench's samples, held at a
-   shunted operating point with the divider left free, and no shunt in the run itself. In the same
-   run the model bench's line sweep put the delay at equal control 2.1 to 3.2% above the schematic's
-   (1002.1 against 981.2 ps at 0.6 V and tt) and K_line at 1.5674, 1.1346 and 1.8858 ns/V at tt,
-   ss_hot and ff_cold against 1.4952, 1.0698 and 1.7941 (two-core CI run of 92724bb). Beta from the
-   blocks rose from 0.1375, 0.0977 and 0.1682 to 0.1480, 0.1051 and 0.1789, and the model's
-   bandwidth at ss_hot from 24.83 to 25.97 MHz, out of its 15 to 25 MHz window. The filter
-   capacitor is now 37 x 39.8 um instead of 37 x 37 um, 7.6% more, which puts beta back where the
-   schematic line had it. The ten dll samples of that run gave 7.047 to 12.092 ps for the nine that
-   finished, but their draws are not those of 92724bb, because the extracted line puts its devices
-   in another netlist order.
+   A sign-off run with every bench of ``signoff/clockgen.toml`` on the extracted line (commit
+   0b79768, six cores) found no operating point for the loop bench's settling run at any corner:
+   the gmin ladder ended with "timestep too small" in the divider's level shifter, the same
+   many-state divider that left the mismatch samples without a start. In the same run the model
+   bench's line sweep put the delay at equal control 2.1 to 3.2% above the schematic's (1002.1
+   against 981.2 ps at 0.6 V and tt), and K_line at 1.5674, 1.1346 and 1.8858 ns/V at tt, ss_hot
+   and ff_cold against 1.4952, 1.0698 and 1.7941 (two-core CI run of 92724bb). Beta from the blocks
+   rose from 0.1375, 0.0977 and 0.1682 to 0.1480, 0.1051 and 0.1789, and the model's bandwidth at
+   ss_hot from 24.83 to 25.97 MHz, out of its window. The nine dll samples that finished gave
+   7.047 to 12.092 ps, on other draws than those of 92724bb, because the extracted line puts its
+   devices in another netlist order.
 
-   With the held start and the larger filter (``signoff sim signoff/clockgen.toml model`` and
-   ``loop`` at commits c62b370 and 82c2df7) the model's bandwidth came to 36.44, 23.30 and 47.86 MHz
-   at tt, ss_hot and ff_cold, so ss_hot is back in its window. The loop's settling run then failed
-   two of its own checks. The logic let the preset go at 32.07 ns at tt, on its fourth register
-   write, because the divider started from the held point gives no start-up pulse, and the start
-   charge began at 32 ns, so the charge now starts at 33 ns. The start errors then came out at +98.0
-   ps at tt and +81.5 ps at ff_cold for +105 ps asked, under the bench's 100 ps, so tt now asks +120
-   ps and ff_cold +145 ps.
+   Three changes were then tried on the extracted line. The settling run started like the dll
+   samples, held at a shunted operating point. A filter capacitor of 37 x 39.8 um, 7.6% larger, gave
+   bandwidths of 36.44, 23.30 and 47.86 MHz (``signoff sim`` of the model at commit c62b370). With the
+   held start the logic let the preset go on its fourth register write (32.07 ns at tt), after the
+   start charge at 32 ns, so the charge moved to 33 ns, and the start errors asked rose to +120 ps
+   at tt and +145 ps at ff_cold, because +105 ps had given +98.0 and +81.5 ps. At ss_hot the
+   settling run then settled (static error -3.351 ps, worst interval 1.896 ps), but the lock run
+   failed its start check. Its first error was -3.00 ps against about -11 ps asked, and the error at
+   P16 kept moving, from +9.0 ps in the first cycle to -0.8 ps at 10 ns and -6.8 ps at 25 ns,
+   while the line's bias settled from its operating point. No fix for that start was tried in
+   time, so the IP's benches still simulate the schematic line, its wiring estimate now in the
+   leaf cell line_wires, and none of the three changes is in the product (open item
+   extracted_line_in_loop).
 
 Open rows and their attempts
 ----------------------------

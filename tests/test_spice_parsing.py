@@ -150,12 +150,3 @@ def test_other_simulation_errors_are_not_retried():
     with pytest.raises(spice.SimulationError, match="timestep"):
         spice.run_over_gmin(context, "loop", "body")
     assert len(context.decks) == 1
-
-
-def test_a_deck_with_the_line_needs_its_extracted_netlist(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "EXTRACTED_LINE", tmp_path / "missing.spice")
-    context = spice.Context("tt", folder=tmp_path)
-    with pytest.raises(spice.SimulationError, match="not extracted"):
-        context.run("line", "xline xp xn vtail vpl vdda 0 cml_line")
-    with pytest.raises(spice.SimulationError, match="not extracted"):
-        context.run("whole", "xdut ref_in vdda vddl vtile 0 clockgen")
