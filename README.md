@@ -162,8 +162,9 @@ writes the CPU minutes of its tests and of the whole run to `build/ci_cpu.txt`; 
 rebuilds the table above, CPU allocation included, from the sign-off logs. Single
 benches run with `make line`, `make ctrl`, `make model` (each with `CORNER=ss_hot` and so on) and
 `make logic`. `make layout` draws the CML line into `build/layout/cml_line.gds` with the klayout
-module of the EDA Python (`$PYTHON_EXE`) and gdstk, and `make extract` writes the extracted line
-that benches run by hand simulate (the bench targets do both first). `make crossings` runs each block's design deck at the corner crossings outside CI
+module of the EDA Python (`$PYTHON_EXE`) and gdstk, `make extract` writes its extracted netlist to
+`build/extracted/`, and `make layout-plot` redraws the plot above. `make crossings` runs each
+block's design deck at the corner crossings outside CI
 (about 75 CPU-minutes) and writes `doc/crossings.rst`.
 
 ## Layout of the repository
