@@ -1504,6 +1504,13 @@ Extracted against schematic
    The line is 1.4 to 2.7% slower across its range. Every line row keeps its margin (0.7545 ns
    against 0.8 at ss_hot is the closest), so the trim capacitors stay as they are.
 
+Taps of the drawn line
+   The ``taps`` bench, the extracted line alone with a converter on every tap, gave 0.553, 0.577
+   and 0.535 ps at tt, ss_hot and ff_cold in the CI run of b838938, P15 to P16 being the longest
+   interval by about 0.4 ps. Sign-off still fails the row there, because the converters are on
+   their schematic and every cell of an analog row must be drawn, so line_taps stays open until the
+   converter row is drawn.
+
 Loop on the extracted line
    A sign-off run with every bench of ``signoff/clockgen.toml`` on the extracted line (commit
    0b79768, six cores) found no operating point for the loop bench's settling run at any corner:

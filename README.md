@@ -135,13 +135,16 @@ schematic with 3 fF estimates. The IP's own benches in `signoff/clockgen.toml` s
 schematic line: on the extracted line the loop bench's lock run at ss_hot did not yet show its
 start offset (open item extracted_line_in_loop).
 
-| Row | Limit | Unit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| line_taps | ≤ 10 | ps | 0.557 | 0.594 | 0.513 | `signoff sim signoff/cml_line.toml taps`, commit 958f441 |
+| Row | Limit | Unit | tt | ss_hot | ff_cold | Status | Run |
+|---|---|---|---|---|---|---|---|
+| line_taps | ≤ 10 | ps | 0.553 | 0.577 | 0.535 | open | `bash .ci/run` on a clean clone of commit b838938 |
 
 The `taps` bench drives the extracted line alone from a differential source through 1.6 kohm, sets
-the tail current for a 1 ns line (191.4, 236.95 and 164.54 uA), and loads every tap with its
-converter. The plot comes from `tools/layout_plot.py` (`make layout-plot`).
+the tail current for a 1 ns line (191.4, 236.95 and 164.54 uA in its first runs), and loads every
+tap with its converter. The figure is well inside its limit, but the converters are not drawn, so
+sign-off counts the row met on their schematic only and it stays open. In that run drc, lvs and pex
+passed for cml_line, and the planted layout fault (a crossed pair between cells) was caught by the
+match. The plot comes from `tools/layout_plot.py` (`make layout-plot`).
 
 ## Getting started
 
