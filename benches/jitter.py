@@ -418,7 +418,7 @@ def bias_loads(name, vtail, vpl, cells):
 
 def cell_lines(first, last, vtail="vtail", vpl="vpl"):
     lines = [f"xc{k} p{k - 1}p p{k - 1}n p{k}p p{k}n {vtail} {vpl} vdda 0 cml_cell" for k in range(first, last + 1)]
-    # wire estimates as in cml_line
+    # wire estimates as in line_wires
     lines += [f"cwire{k}{side} p{k}{side} 0 3f" for k in range(first - 1, last + 1) for side in "pn"]
     return lines
 
@@ -606,6 +606,7 @@ def bias_noise_deck(vctl, state, vbn, slopes, vtile, vdd):
         "vlinein linep linen 0.3",
         f"vlinecommon linen 0 {vdd - 0.3:.4f}",
         f"xline linep linen {taps} vtail vpl vdda 0 cml_line",
+        f"xwires {taps} 0 line_wires",
         *bias_loads("pump", "vtail", "vpl", LINE_CELLS),
         f"eprobetail probetail 0 vtail 0 {tail * 1e9:.6e}",
         f"eprobe probe probetail vpl 0 {load * 1e9:.6e}",

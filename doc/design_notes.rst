@@ -1463,6 +1463,81 @@ as fast. With bcs passives at ss (ss_bcs) and at ff_hot the converter's output n
 VDDL/2, which points at its rppd preamplifier loads. At ff_hot the pump's match reaches 5.2%. None
 of these is mended yet (open item crossings).
 
+Drawn line
+----------
+
+``layout/cml_line.py`` draws D0, c1 to c16 and D17 in one row at a 14 um pitch, with the swing
+replica (``layout/cml_swing.py``) at the right end, and ``make layout`` writes
+``build/layout/cml_line.gds``. The block is 296 x 31.2 um (9250.8 um2 in the match). Every cell
+is the same cell in the same orientation. Its npn13G2 pair stands one above the other, turned so
+that the bases face the previous cell and the collectors the next, and the phase pair leaves on two
+Metal2 spines down to the bottom edge, where the converter row sits. The swing replica copies a
+cell's on side in its own layout.
+
+Emitter length for the kit's cell
+   The kit's npn13G2 cell in sg13g2_pr.gds has a 0.07 x 0.90 um emitter, and the line's schematic
+   had le=0.96u, 7% more than the match allows. The schematic now says le=0.9u. The line bench's
+   delays below include this change as well as the wiring.
+
+Design rules met while drawing a cell
+   The first cell alone, run through ``signoff run --only drawn`` on a scratch configuration,
+   matched at once but failed five rules. The ntap under the vdda rail sat 0.18 um from the load
+   PMOS's thick oxide against 0.27 (TGO.b), so it moved up by 0.1 um. Pads between two stacked vias
+   joined no wire and missed the 0.144 um2 minimum area of Metal2 to Metal4, so they are 0.39 um
+   squares. The collector stubs began with a square end that reached 0.085 um from the emitter's
+   Metal1 (M1.b), so they start on the collector strip. A spine 0.09 um from the outp load's drain
+   via merged two Via2 squares into one 0.28 um via, so the spine now sits on that via.
+
+Coupling across the pair
+   With the spines 0.8 um apart a cell's outp and outn shared 2.68 fF, which counts twice for a
+   differential edge. Spreading them to 1.49 um brought it to 1.39 fF in the cell alone and 1.59 fF
+   in the row. Each phase net carries 7.8 fF (p) and 8.4 fF (n) of wiring in all, against the
+   3 fF a side that the schematic estimated, and the whole block 676.2 fF (``signoff run
+   signoff/cml_line.toml --only drawn`` on commit 0b79768).
+
+Extracted against schematic
+   The line bench on the extracted line (``signoff sim signoff/clockgen.toml line`` at commit
+   9910304) gave a preset delay of 0.9991, 0.9980 and 1.0298 ns at tt, ss_hot and ff_cold, against
+   0.9819, 0.9845 and 1.0080 ns on the schematic with its wire estimates (two-core CI run of
+   92724bb). The delay at full control moved from 0.5725, 0.7476 and 0.5604 to 0.5777, 0.7545 and
+   0.5660 ns, and at zero control from 1.3552, 1.4047 and 1.3204 to 1.3830, 1.4263 and 1.3553 ns.
+   The line is 1.4 to 2.7% slower across its range. Every line row keeps its margin (0.7545 ns
+   against 0.8 at ss_hot is the closest), so the trim capacitors stay as they are.
+
+Taps of the drawn line
+   The ``taps`` bench, the extracted line alone with a converter on every tap, gave 0.553, 0.577
+   and 0.535 ps at tt, ss_hot and ff_cold in the CI run of b838938, P15 to P16 being the longest
+   interval by about 0.4 ps. Sign-off still fails the row there, because the converters are on
+   their schematic and every cell of an analog row must be drawn, so line_taps stays open until the
+   converter row is drawn.
+
+Loop on the extracted line
+   A sign-off run with every bench of ``signoff/clockgen.toml`` on the extracted line (commit
+   0b79768, six cores) found no operating point for the loop bench's settling run at any corner:
+   the gmin ladder ended with "timestep too small" in the divider's level shifter, the same
+   many-state divider that left the mismatch samples without a start. In the same run the model
+   bench's line sweep put the delay at equal control 2.1 to 3.2% above the schematic's (1002.1
+   against 981.2 ps at 0.6 V and tt), and K_line at 1.5674, 1.1346 and 1.8858 ns/V at tt, ss_hot
+   and ff_cold against 1.4952, 1.0698 and 1.7941 (two-core CI run of 92724bb). Beta from the blocks
+   rose from 0.1375, 0.0977 and 0.1682 to 0.1480, 0.1051 and 0.1789, and the model's bandwidth at
+   ss_hot from 24.83 to 25.97 MHz, out of its window. The nine dll samples that finished gave
+   7.047 to 12.092 ps, on other draws than those of 92724bb, because the extracted line puts its
+   devices in another netlist order.
+
+   Three changes were then tried on the extracted line. The settling run started like the dll
+   samples, held at a shunted operating point. A filter capacitor of 37 x 39.8 um, 7.6% larger, gave
+   bandwidths of 36.44, 23.30 and 47.86 MHz (``signoff sim`` of the model at commit c62b370). With the
+   held start the logic let the preset go on its fourth register write (32.07 ns at tt), after the
+   start charge at 32 ns, so the charge moved to 33 ns, and the start errors asked rose to +120 ps
+   at tt and +145 ps at ff_cold, because +105 ps had given +98.0 and +81.5 ps. At ss_hot the
+   settling run then settled (static error -3.351 ps, worst interval 1.896 ps), but the lock run
+   failed its start check. Its first error was -3.00 ps against about -11 ps asked, and the error at
+   P16 kept moving, from +9.0 ps in the first cycle to -0.8 ps at 10 ns and -6.8 ps at 25 ns,
+   while the line's bias settled from its operating point. No fix for that start was tried in
+   time, so the IP's benches still simulate the schematic line, its wiring estimate now in the
+   leaf cell line_wires, and none of the three changes is in the product (open item
+   extracted_line_in_loop).
+
 Open rows and their attempts
 ----------------------------
 
