@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUT_VENV := build/layout-venv
 CORNER ?= tt
 
-.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs dll-presets crossings layout layout-plot extract clean
+.PHONY: loop line ctrl model logic test tables check-tables results signoff corners model-runs dll-presets crossings line-range layout layout-plot extract clean
 
 loop:
 	signoff sim signoff/clockgen.toml loop --corner $(CORNER)
@@ -85,10 +85,15 @@ dll-presets:
 	    --folder build/dll/presets/$$0_$$1 > build/dll/presets/$$0_$$1.txt 2>&1 || echo "dll $$0 $$1 failed"'
 	grep -H "^[a-z_]* = \|^dll:\|cpu" build/dll/presets/*.txt
 
-# Each block's shortest design deck at the corner crossings, two runs at a time, outside CI. Run folders
-# land in build/crossings/, and every result, failures too, in doc/crossings.rst.
+# Each block's shortest design deck at the corner crossings and the line bench at twelve crossings of
+# rail and temperature, two runs at a time, outside CI. Run folders land in build/crossings/, and every
+# result, failures too, in doc/crossings.rst. line-range runs the line bench's part alone, six at a
+# time, into build/crossings/line.rst, for design work.
 crossings:
 	$(PYTHON) tools/crossings.py --folder build/crossings --out doc/crossings.rst
+
+line-range:
+	$(PYTHON) tools/crossings.py --line-only --workers 6 --folder build/crossings --out build/crossings/line.rst
 
 clean:
 	rm -rf build spec

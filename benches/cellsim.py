@@ -26,6 +26,31 @@ DESIGN_CORNERS = {
     "ff_wcs": ("ff_cold", {"res": "wcs", "cap": "wcs", "hbt": "wcs"}),
 }
 
+# The line's range at every crossing of rail and temperature for each process, whose passives stay
+# those of its sign-off corner (typical for tt, wcs for ss, bcs for ff). Two of the twelve are the
+# sign-off corners ss_hot and ff_cold themselves and keep their names.
+RAILS = {"low": (1.71, 1.14), "high": (1.89, 1.26)}
+TEMPERATURES = {"cold": -40, "hot": 125}
+PROCESS_BASES = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
+SIGNOFF_CROSSINGS = {("ss_hot", 125, 1.71): "ss_hot", ("ff_cold", -40, 1.89): "ff_cold"}
+
+
+def range_crossings():
+    """Names of the twelve crossings in order, and the design corners among them."""
+    names, added = [], {}
+    for process, base in PROCESS_BASES.items():
+        for heat, temp in TEMPERATURES.items():
+            for rail, (vdd, vlogic) in RAILS.items():
+                name = SIGNOFF_CROSSINGS.get((base, temp, vdd), f"{process}_{heat}_{rail}")
+                if name not in SIGNOFF_CROSSINGS.values():
+                    added[name] = (base, {"temp": temp, "vdd": vdd, "params": {"vlogic": vlogic, "vtile": 1.2}})
+                names.append(name)
+    return names, added
+
+
+RANGE_CORNERS, _RANGE_ADDED = range_crossings()
+DESIGN_CORNERS.update(_RANGE_ADDED)
+
 
 def corners():
     with open(ROOT / "signoff/clockgen.limits.toml", "rb") as handle:

@@ -38,7 +38,7 @@ class Context:
             self.vtile = float(os.environ["SIGNOFF_VTILE"])
         else:
             corner = corner or "tt"
-            setting = cellsim.corners()[corner]
+            setting = cellsim.design_corners()[corner]
             self.folder = pathlib.Path(folder or ROOT / "build/bench" / corner)
             self.header = cellsim.corner_header(setting)
             self.netlist = f".include {cellsim.STDCELLS}\n" + "".join(

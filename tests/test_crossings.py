@@ -227,3 +227,79 @@ def test_a_deck_that_cannot_run_fails(tmp_path):
     _, failures = crossings.verdict(run, crossings.level_shift, CORNERS["ss_cold"])
     assert failures[0] == f"cellsim exited {run.returncode}"
     assert (tmp_path / "ss_cold/no_such_deck/cellsim.out").exists()
+
+
+# the line's range at the crossings of rail and temperature
+
+def line_run(name, returncode=0):
+    text = (CASES / f"crossings_line_{name}.log").read_text()
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    error = crossings.first_error(text) or (lines[-1] if returncode else None)
+    return crossings.Run(name, "line", returncode, text, error, 1.0, 1.0)
+
+
+def test_line_crossings_cover_each_process_rail_and_temperature():
+    settings = {(CORNERS[name]["process"], CORNERS[name]["temp"], CORNERS[name]["vdd"],
+                 CORNERS[name]["params"]["vlogic"]) for name in crossings.LINE_CROSSINGS}
+    assert settings == {(process, temp, vdd, vlogic) for process in ("tt", "ss", "ff") for temp in (-40, 125)
+                        for vdd, vlogic in ((1.71, 1.14), (1.89, 1.26))}
+    assert len(crossings.LINE_CROSSINGS) == 12 and {"ss_hot", "ff_cold"} <= set(crossings.LINE_CROSSINGS)
+    passives = {name: CORNERS[name].get("res") for name in crossings.LINE_CROSSINGS}
+    assert {passives[name] for name in crossings.LINE_CROSSINGS if name.startswith("ff")} == {"bcs"}
+    assert {passives[name] for name in crossings.LINE_CROSSINGS if name.startswith("ss")} == {"wcs"}
+    assert {passives[name] for name in crossings.LINE_CROSSINGS if name.startswith("tt")} == {None}
+
+
+def test_line_range_passing_run():
+    shown, failures = crossings.verdict(line_run("tt_cold_high"), crossings.line_range, CORNERS["tt_cold_high"])
+    assert failures == []
+    assert shown == ["shortest 0.615 ns", "longest 1.46 ns", "preset 1.09 ns"]
+
+
+def test_line_range_short_long_end_and_preset_fail():
+    shown, failures = crossings.verdict(line_run("ff_hot_high"), crossings.line_range, CORNERS["ff_hot_high"])
+    assert failures == ["longest 1.055 ns below 1.25 ns", "preset 0.742 ns below 0.8 ns"]
+
+
+@pytest.mark.parametrize("figure, wrong, failure", [
+    ("delay_min_ns = 0.6150", "delay_min_ns = 1.2300", "shortest 1.23 ns above 0.8 ns"),
+    ("delay_max_ns = 1.4595", "delay_max_ns = 0.7298", "longest 0.7298 ns below 1.25 ns"),
+    ("delay_preset_ns = 1.0896", "delay_preset_ns = 2.1792", "preset 2.179 ns above 1.2 ns"),
+])
+def test_line_range_doubled_or_halved_delay_fails(figure, wrong, failure):
+    text = (CASES / "crossings_line_tt_cold_high.log").read_text()
+    assert figure in text
+    run = crossings.Run("tt_cold_high", "line", 0, text.replace(figure, wrong), None, 1.0, 1.0)
+    assert crossings.verdict(run, crossings.line_range, CORNERS["tt_cold_high"])[1] == [failure]
+
+
+def test_line_bench_that_stops_fails_with_its_reason():
+    run = line_run("ss_cold_low", returncode=1)
+    assert run.error == "line: vctl still moving between 84.0 and 87.0 ns: 3.4 mV"
+    _, failures = crossings.verdict(run, crossings.line_range, CORNERS["ss_cold_low"])
+    assert failures == ["the line bench exited 1", "not printed: delay_min_ns, delay_max_ns, delay_preset_ns"]
+
+
+def test_line_run_at_an_unknown_crossing_fails(tmp_path):
+    run = crossings.simulate_line("nokit_cold_low", tmp_path)
+    assert run.returncode != 0 and "nokit_cold_low" in run.error
+    _, failures = crossings.verdict(run, crossings.line_range, CORNERS["ss_cold"])
+    assert failures[0] == f"the line bench exited {run.returncode}"
+
+
+def test_document_lists_the_line_range_and_its_failures():
+    corner_runs = {}
+    good = run_of((CASES / "crossings_pass.log").read_text())
+    for crossing in crossings.CROSSINGS:
+        shown, failures = crossings.verdict(good, crossings.cml2cmos, CORNERS[crossing])
+        corner_runs[crossing] = [("cml2cmos", "cml2cmos", "delay", (shown, failures, good))]
+    line_results = {}
+    for crossing in crossings.LINE_CROSSINGS:
+        run = line_run("ff_hot_high" if crossing == "ff_hot_high" else "tt_cold_high")
+        line_results[crossing] = (*crossings.verdict(run, crossings.line_range, CORNERS[crossing]), run)
+    text = crossings.document(corner_runs, CORNERS, 120.0, 60.0, line_results, 4)
+    assert "4 runs go at a time. The 16 runs took 2.0 CPU-minutes" in text.replace("\n", " ")
+    section = text.split("Line range\n----------\n")[1].split("Failures\n--------\n")
+    assert section[0].count("   * - ``") == 12 and "longest 1.055 ns below 1.25 ns" in section[0]
+    assert "* ``ff_hot_high``, ``line``: longest 1.055 ns below 1.25 ns, preset 0.742 ns below 0.8 ns" in section[1]
+    assert "``tt_cold_high``, ``line``" not in section[1]

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Each block's shortest design deck at the corner crossings, written to doc/crossings.rst."""
+"""Each block's shortest design deck at the corner crossings, and the line bench at twelve crossings of rail
+and temperature, written to doc/crossings.rst."""
 import argparse
 import concurrent.futures
 import math
@@ -16,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cellsim  # noqa: E402
 
 CROSSINGS = ["ss_cold", "ff_hot", "ss_bcs", "ff_wcs"]
+LINE_CROSSINGS = cellsim.RANGE_CORNERS
 WORKERS = 2
 LV_LIMIT = 1.32
 COMMAND = "make crossings"
@@ -307,6 +309,13 @@ def core(judge):
         judge.failures.append("group nodes against VDDL and 1.32 V not measured by any deck")
 
 
+# line: the line bench (benches/line.py) at a crossing, judged against the specification's range and preset
+def line_range(judge):
+    judge.limit("shortest", judge.get("delay_min_ns"), high=0.8, unit="ns")
+    judge.limit("longest", judge.get("delay_max_ns"), low=1.25, unit="ns")
+    judge.limit("preset", judge.get("delay_preset_ns"), low=0.8, high=1.2, unit="ns")
+
+
 # block, deck under benches/cells, what it shows, judge
 DECKS = [
     ("bias", "bias", "start-up, unit current, switch settling, lv stress with the reference stopped", bias),
@@ -344,7 +353,7 @@ def verdict(run, judge_function, corner):
     judge_function(judge)
     failures = []
     if run.returncode != 0:
-        failures.append(f"cellsim exited {run.returncode}")
+        failures.append(f"{'the line bench' if run.deck == 'line' else 'cellsim'} exited {run.returncode}")
     elif run.error:
         failures.append("error line in the log")
     if judge.missing:
@@ -366,6 +375,27 @@ def simulate(crossing, deck, folder):
         process.returncode = os.waitstatus_to_exitcode(status)
     return read_run(crossing, deck, run_folder, process.returncode, usage.ru_utime + usage.ru_stime,
                     time.monotonic() - start)
+
+
+def simulate_line(crossing, folder):
+    """The line bench at a crossing; its own output holds the figures and, on a failure, the reason."""
+    run_folder = folder / crossing / "line"
+    shutil.rmtree(run_folder, ignore_errors=True)
+    run_folder.mkdir(parents=True)
+    command = [sys.executable, str(ROOT / "benches/line.py"), "--corner", crossing, "--folder", str(run_folder)]
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
+    environment.pop("SIGNOFF_HEADER", None)
+    start = time.monotonic()
+    with open(run_folder / "bench.out", "w") as output:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        returncode = os.waitstatus_to_exitcode(status)
+    text = (run_folder / "bench.out").read_text(errors="replace")
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    error = first_error(text)
+    if error is None and returncode != 0:
+        error = lines[-1] if lines else "no output"
+    return Run(crossing, "line", returncode, text, error, usage.ru_utime + usage.ru_stime, time.monotonic() - start)
 
 
 def read_run(crossing, deck, run_folder, returncode, cpu_s, wall_s):
@@ -392,7 +422,7 @@ def table_cell(text):
 def crossing_lines(name, corner):
     passives = {corner.get(kind) for kind in ("res", "cap", "hbt")}
     passive = passives.pop() if len(passives) == 1 else "mixed"
-    base, _ = cellsim.DESIGN_CORNERS[name]
+    base = cellsim.DESIGN_CORNERS[name][0] if name in cellsim.DESIGN_CORNERS else name
     return [f"``{name}``", f"``{base}``", corner["process"], f"{corner['temp']} C", f"{corner['vdd']} V",
             f"{corner['params']['vlogic']} V", f"{corner['params']['vtile']} V", passive or "typ"]
 
@@ -405,11 +435,38 @@ def list_table(header, rows, widths):
     return lines + [""]
 
 
-def document(results, corners, cpu_s, wall_s):
-    """doc/crossings.rst from the runs, in the order of CROSSINGS and DECKS."""
-    runs = sum(len(entries) for entries in results.values())
+def line_section(line_results, corners):
+    """The line bench's range at each of LINE_CROSSINGS."""
+    lines = [
+        "Line range",
+        "----------",
+        "",
+        "The line bench (``benches/line.py``) runs at every crossing of rail (1.71 V with 1.14 V, 1.89 V",
+        "with 1.26 V) and temperature (-40 and 125 C) for each process, whose passives stay those of its",
+        "sign-off corner: typical for tt, wcs for ss and bcs for ff. ``ss_hot`` and ``ff_cold`` are two of",
+        "the twelve. The bench presets the line, holds the pump up and then down, and exits non-zero",
+        "unless the bias, the tail and the control have settled where it measures. The specification's",
+        "line rows are held at every crossing: the shortest delay at most 0.8 ns, the longest at least",
+        "1.25 ns and the preset 0.8 to 1.2 ns.",
+        "",
+    ]
+    rows = []
+    for crossing in LINE_CROSSINGS:
+        shown, failures, _ = line_results[crossing]
+        settings = crossing_lines(crossing, corners[crossing])
+        result = "pass" if not failures else "**fail**: " + table_cell(", ".join(failures))
+        rows.append([settings[0], *settings[2:6], settings[7], table_cell(", ".join(shown)) or "none", result])
+    return lines + list_table(["Crossing", "MOS", "Temperature", "VDDA", "VDDL", "Passives", "Figures", "Verdict"],
+                              rows, [14, 6, 10, 8, 8, 8, 26, 20])
+
+
+def document(results, corners, cpu_s, wall_s, line_results=None, workers=WORKERS):
+    """doc/crossings.rst from the runs, in the order of CROSSINGS and DECKS, then the line's range."""
+    line_results = line_results or {}
+    runs = sum(len(entries) for entries in results.values()) + len(line_results)
     failed = [(crossing, block, deck, failures) for crossing in CROSSINGS
-              for block, deck, _, (_, failures, _) in results[crossing] if failures]
+              for block, deck, _, (_, failures, _) in results.get(crossing, []) if failures]
+    failed += [(crossing, "line", "line", failures) for crossing, (_, failures, _) in line_results.items() if failures]
     lines = [
         f".. Generated by tools/crossings.py (``{COMMAND}``); rerun it instead of editing this file.",
         "",
@@ -420,8 +477,9 @@ def document(results, corners, cpu_s, wall_s):
         "shortest design deck in ``benches/cells`` is run once more, outside CI, at the crossings that the",
         "specification's ranges of supply and temperature allow: slow devices at -40 C, fast devices at",
         "125 C with a 0.9 V tile supply, and each process corner with the other end of the passives.",
-        "Each run goes through ``benches/cellsim.py`` with the crossing's models and supplies, two runs at",
-        f"a time. The {runs} runs took {cpu_s / 60:.1f} CPU-minutes in {wall_s / 60:.1f} minutes.",
+        "Each run goes through ``benches/cellsim.py`` with the crossing's models and supplies, and the",
+        "line's range is the line bench's at twelve crossings of rail and temperature (Line range below).",
+        f"{workers} runs go at a time. The {runs} runs took {cpu_s / 60:.1f} CPU-minutes in {wall_s / 60:.1f} minutes.",
         "",
         *list_table(["Crossing", "Base corner", "MOS", "Temperature", "VDDA", "VDDL", "Tile", "Passives"],
                     [crossing_lines(name, corners[name]) for name in CROSSINGS], [10, 12, 6, 12, 8, 8, 8, 10]),
@@ -440,7 +498,7 @@ def document(results, corners, cpu_s, wall_s):
         "the stress is worst, and that check is counted as failed until a bench measures it.",
         "",
     ]
-    for crossing in CROSSINGS:
+    for crossing in (crossing for crossing in CROSSINGS if crossing in results):
         title = f"``{crossing}``"
         lines += [title, "-" * len(title), ""]
         rows = []
@@ -448,11 +506,16 @@ def document(results, corners, cpu_s, wall_s):
             result = "pass" if not failures else "**fail**: " + table_cell(", ".join(failures))
             rows.append([f"``{deck}``", shows, table_cell(", ".join(shown)) or "none", result])
         lines += list_table(["Deck", "Shows", "Figures", "Verdict"], rows, [14, 28, 38, 20])
+    if line_results:
+        lines += line_section(line_results, corners)
     lines += ["Failures", "--------", ""]
     if not failed:
         lines += ["Every run passed.", ""]
     for crossing, block, deck, failures in failed:
-        run = next(entry[3][2] for entry in results[crossing] if entry[1] == deck)
+        if deck == "line":
+            run = line_results[crossing][2]
+        else:
+            run = next(entry[3][2] for entry in results[crossing] if entry[1] == deck)
         first = f"``{run.error}``" if run.error else "none, cellsim exited 0"
         name = f"``{deck}``" if deck == block else f"``{deck}`` ({block})"
         lines += [f"* ``{crossing}``, {name}: {table_cell(', '.join(failures))}. First error line: {first}.", ""]
@@ -486,29 +549,42 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default="build/crossings", help="run folders, one per crossing and deck")
     parser.add_argument("--out", default="doc/crossings.rst")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="runs at a time, each one ngspice thread")
+    parser.add_argument("--line-only", action="store_true",
+                        help="design runs only: the line's range alone, written to an --out other than the doc")
     args = parser.parse_args()
+    out = (ROOT / args.out).resolve()
+    if args.line_only and out == (ROOT / "doc/crossings.rst").resolve():
+        raise SystemExit("--line-only writes a part of the runs; give an --out other than doc/crossings.rst")
     folder = (ROOT / args.folder).resolve()
     corners = cellsim.design_corners()
-    missing = [name for name in CROSSINGS if name not in corners]
+    missing = [name for name in CROSSINGS + LINE_CROSSINGS if name not in corners]
     if missing:
         raise SystemExit(f"crossings missing from cellsim.DESIGN_CORNERS: {', '.join(missing)}")
 
     start = time.monotonic()
-    jobs = [(crossing, entry) for crossing in CROSSINGS for entry in DECKS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(simulate, crossing, entry[1], folder) for crossing, entry in jobs]
+    jobs = [] if args.line_only else [(crossing, entry) for crossing in CROSSINGS for entry in DECKS]
+    jobs += [(crossing, ("line", "line", "", line_range)) for crossing in LINE_CROSSINGS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+        futures = [pool.submit(simulate_line, crossing, folder) if entry[1] == "line"
+                   else pool.submit(simulate, crossing, entry[1], folder) for crossing, entry in jobs]
         runs = [future.result() for future in futures]
     wall = time.monotonic() - start
 
-    results = {crossing: [] for crossing in CROSSINGS}
+    results, line_results = {}, {}
     for (crossing, (block, deck, shows, judge_function)), run in zip(jobs, runs):
         shown, failures = verdict(run, judge_function, corners[crossing])
-        results[crossing].append((block, deck, shows, (shown, failures, run)))
+        if deck == "line":
+            line_results[crossing] = (shown, failures, run)
+        else:
+            results.setdefault(crossing, []).append((block, deck, shows, (shown, failures, run)))
         print(f"{crossing} {deck}: {'pass' if not failures else 'FAIL ' + '. '.join(failures)} "
               f"({run.cpu_s:.0f} s CPU)", flush=True)
     cpu = sum(run.cpu_s for run in runs)
-    (ROOT / args.out).write_text(document(results, corners, cpu, wall))
-    failed = sum(1 for entries in results.values() for entry in entries if entry[3][1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(document(results, corners, cpu, wall, line_results, args.workers))
+    failed = (sum(1 for entries in results.values() for entry in entries if entry[3][1])
+              + sum(1 for entry in line_results.values() if entry[1]))
     print(f"{failed} of {len(runs)} runs failed, {cpu / 60:.1f} CPU-minutes in {wall / 60:.1f} minutes; see {args.out}")
     sys.exit(1 if failed else 0)
 
