@@ -40,6 +40,9 @@ FLICKER_EDGE = 10e6
 # cells in cml_line, its two dummies included
 LINE_CELLS = 18
 SWING_NODES = ("rep", "rtail", "ref", "common", "sense_mirror", "ref_mirror", "sink")
+# The V-to-I's nodes join them: with its floor's follower loop ngspice found no operating point for
+# the bias noise deck at tt from its own guesses.
+VTOI_NODES = ("pref", "vcas", "vref", "ntail", "source", "da", "db", "na", "ca", "cb", "cc", "cd")
 
 # bias ramps on the copy of the bias chain (A, start and end of the ramp in cycles, then held)
 TAIL_RAMP = (20e-6, 6, 13)
@@ -527,7 +530,8 @@ def line_deck(bias, vctl, cml, vtile, vdd):
         holds += [f"xin{copy}.{node}" for node in ("inverted", "passed", "drive_p", "drive_n")]
         holds += [f"x{copy}p", f"x{copy}n", f"y{copy}p", f"y{copy}n"]
     holds += [f"xin.{node}" for node in ("inverted", "passed", "drive_p", "drive_n")]
-    extra = ["v(vtail2)", "v(vpl2)"] + [f"v(xswing.{node})" for node in SWING_NODES]
+    extra = (["v(vtail2)", "v(vpl2)"] + [f"v(xswing.{node})" for node in SWING_NODES]
+             + [f"v(xvtoi.{node})" for node in VTOI_NODES])
     # The bias settles within a few cycles, so the reference run stops early; the kicks start later,
     # once it has.
     return KickDeck("line", decks.REFERENCE_PERIOD, LINE_KICKS, circuit, probes, ("ref", 1.5e-9),
@@ -583,9 +587,10 @@ def tap_sensitivity(waves, period, levels=None):
 
 
 def swing_state(waves, period):
-    """vtail, vpl and the swing replica's nodes, each a mean over the kicked run's last cycle."""
+    """vtail, vpl, the swing replica's and the V-to-I's nodes, each a mean over the kicked run's last cycle."""
     end = waves["time"][-1]
-    nodes = ["vtail", "vpl"] + [f"xswing.{node}" for node in SWING_NODES]
+    nodes = (["vtail", "vpl"] + [f"xswing.{node}" for node in SWING_NODES]
+             + [f"xvtoi.{node}" for node in VTOI_NODES])
     return {node: measure.time_mean(waves["time"], waves[f"v({node})"], end - period, end) for node in nodes}
 
 
@@ -593,8 +598,8 @@ def bias_noise_deck(vctl, state, vbn, slopes, vtile, vdd):
     """The whole line on the V-to-I at the lock point, vbn held at its settled voltage, and a probe
     reading the tap delay (ns) that vtail and vpl give.
 
-    Its operating point starts from the swing replica's state in the kicked run, because ngspice
-    finds none for the replica from its own guesses at some corners."""
+    Its operating point starts from the swing replica's and the V-to-I's state in the kicked run,
+    because ngspice finds none for the replica from its own guesses at some corners."""
     taps = " ".join(f"p{k}p p{k}n" for k in range(17))
     tail, load = slopes
     return "\n".join([

@@ -28,6 +28,6 @@ xswp vctl gate_p vpre vddl sg13_lv_pmos w=32u l=0.13u
 * to 5 mV takes about 8 ns (loop_filter_release.sp).
 
 * filter capacitor
-xcf vctl vss cap_cmim w=37u l=37u    $ 2.13, 2.33 and 1.92 pF at tt, ss_hot and ff_cold with the dummies (model bench)
+xcf vctl vss cap_cmim w=37u l=37.8u    $ 2.17, 2.38 and 1.96 pF at tt, ss_hot and ff_cold with the dummies (model bench), ss_hot's bandwidth 24.5 MHz
 
 .ends loop_filter

@@ -6,14 +6,20 @@ xmref pref vbn vss vss sg13_hv_nmos w=5u l=1u    $ one bias unit, 50 uA at tt
 xmpref pref pref vdda vdda sg13_hv_pmos w=40u l=0.5u    $ wide, keeps Vsg near 0.8 V for output headroom
 
 * floor current
-* The bias unit grows about 2 times from ff_cold to ss_hot, and the line's 1 ns current much less,
-* so part of the floor comes from a resistor on vdda, which falls at ss_hot and rises at ff_cold.
-* The split between the two gives ss_hot as much floor as its 1.28 ns end allows, while the floor at
-* ff_cold, whose end has the least margin, stays near 112 uA.
-xmfloor vtail pref vdda vdda sg13_hv_pmos w=66.9u l=0.5u    $ 1.67 units, one tail's share
-xmsupply prefv prefv vdda vdda sg13_hv_pmos w=10u l=0.5u
-xrsupply prefv vss vss rppd w=0.5u l=110u    $ 59 kohm
-xmfloorv vtail prefv vdda vdda sg13_hv_pmos w=7.5u l=0.5u m=3    $ 37 uA at tt
+* At a fixed tail current the line's delay grows only about 1.3 times from -40 to 125 C, while the
+* bias unit doubles, so the floor is part unit and part a current that falls with temperature: an lv
+* NMOS's gate-source voltage in weak inversion, held across an rppd by a follower. That voltage also
+* sits higher at ss, where the line is slowest at a given current, and it does not follow vdda. The
+* split keeps the line's longest delay at 1.28 to 1.47 ns at every crossing of process, rail and
+* temperature (make line-range).
+xmfloor vtail pref vdda vdda sg13_hv_pmos w=58.6u l=0.5u    $ 1.465 units, the part that rises with temperature
+xmcfeed cb pref vdda vdda sg13_hv_pmos w=4u l=0.5u    $ a tenth of a unit into the sensing device
+xmcsense cb ca vss vss sg13_lv_nmos w=20u l=1u    $ weak inversion, Vgs 0.10 to 0.27 V, falls with temperature
+xmcfollow cd cb ca vss sg13_lv_nmos w=10u l=1u    $ follower holds the sensing Vgs across xrctat
+xrctat ca vss vss rppd w=0.5u l=30u    $ 15.6 kohm, 12.5 uA at tt
+xccas cc vcas cd vss sg13_hv_nmos w=10u l=0.45u    $ keeps the follower's lv drain under 1 V at 1.89 V
+xmcdiode cc cc vdda vdda sg13_hv_pmos w=10u l=0.5u    $ a quarter of the copy's width, so the branch draws a quarter of the floor it gives
+xmcout vtail cc vdda vdda sg13_hv_pmos w=40u l=0.5u    $ four copies, 50 uA at tt and 26 to 65 uA over the crossings
 
 * cascode gate
 * The divider needs no bias, so the cascodes guard the lv pair before the reference runs. It gets

@@ -56,8 +56,9 @@ Tail unit too small at ss_hot
 Line range at the corners
    With the 5u tail the line spanned 0.68 to 1.37 ns at tt, 0.79 to 1.53 ns at ss_hot and 0.61 to
    1.24 ns at ff_cold (``cml_line.sp``, 100 to 240 uA), so the ff_cold end needed about 3:1 in
-   current. Part of the V-to-I's floor current now comes from an rppd on VDDA, because the bias unit
-   moves 37 to 73 uA from ff_cold to ss_hot, more than the line's 1 ns current. The ``line`` bench
+   current. Part of the V-to-I's floor current then came from an rppd on VDDA, because the bias unit
+   moves 37 to 73 uA from ff_cold to ss_hot, more than the line's 1 ns current (since replaced, see
+   'Long end short at 125 C'). The ``line`` bench
    gives 0.649 to 1.412 ns at tt, 0.621 to 1.304 ns at ff_cold and 0.921 to 1.486 ns at ss_hot, with
    presets of 0.970, 0.949 and 1.003 ns.
 
@@ -68,8 +69,8 @@ Line still slow at ss_hot
    it was reverted. The ss_hot clamp end is 1.486 ns, over the plan's 1.45 ns.
 
 More floor and tail for ss_hot
-   The V-to-I floor now takes 3.35 bias units into the double diode and 37 uA a tail from the VDDA
-   resistor at tt (was 2.56 units and 50 uA), which raises the ss_hot floor by 17 uA and keeps
+   The V-to-I floor then took 3.35 bias units into the double diode and 37 uA a tail from the VDDA
+   resistor at tt (was 2.56 units and 50 uA), which raised the ss_hot floor by 17 uA and kept
    ff_cold's at 112 uA. The steered tail went from 3 to 3.5 units, with the bias replica's tail to
    match and its vpre source trimmed from 27u to 25u. The ``line`` bench by hand gives 0.8895,
    1.3486 and 1.0448 ns (shortest, longest, preset) at ss_hot, 0.6069, 1.3424 and 0.9565 ns at tt
@@ -361,9 +362,10 @@ cmos2cml tail without headroom
    -40 C.
 
 Extra poles near the loop bandwidth
-   The V-to-I's pole is now 115 MHz at ss_hot, 163 MHz at tt and 203 MHz at ff_cold (``vtoi.sp``
-   AC), and the swing loop's pole 119 MHz with 0.35 dB of peaking (``cml_line.sp`` AC at tt, run
-   before the last V-to-I and bias changes, which that deck does not include).
+   The V-to-I's pole is 305.5 MHz at tt, 244.2 MHz at ss_hot and 391.1 MHz at ff_cold (``vtoi.sp``
+   AC by hand on the floor of 'Long end short at 125 C'), and the swing loop's pole 119 MHz with
+   0.35 dB of peaking (``cml_line.sp`` AC at tt, run before the last V-to-I and bias changes, which
+   that deck does not include).
 
 Loop gain
    From ``bias.sp``'s Gm at vpre, the pump deck's k at 200 uA and C_F, with delay taken as 1/I,
@@ -1462,6 +1464,42 @@ controller core decks find no operating point or stop, and the lock detector rea
 as fast. With bcs passives at ss (ss_bcs) and at ff_hot the converter's output never crosses
 VDDL/2, which points at its rppd preamplifier loads. At ff_hot the pump's match reaches 5.2%. None
 of these is mended yet (open item crossings).
+
+Long end short at 125 C
+   The line bench at the twelve crossings of process, rail and temperature (``make line-range``,
+   each process with its sign-off passives) gave a longest delay of 1.0549 and 1.1013 ns at ff and
+   125 C (1.89 and 1.71 V), 1.1597 and 1.2283 ns at tt and 125 C, against 1.25 ns, and presets of
+   0.7420 and 0.7740 ns at ff and 125 C and 1.2751 ns at ss, -40 C and 1.71 V, on the circuits of
+   1e0c718. The floor, which the line carries at vctl = 0, was 1.67 bias units and an rppd on VDDA
+   through a PMOS diode. The unit about doubles from -40 to 125 C (35 to 86 uA over the crossings,
+   ``vtoi.sp``), while the line's delay times current grows only about 1.3 times, and the resistor
+   branch grows with fast passives and the high rail, so the floor ran from 97 uA (tt, -40 C,
+   1.71 V) to 178 to 180 uA at 125 C and 1.89 V at every process. Fitted by hand to the longest
+   delays, the floor that gives about 1.33 ns everywhere stays near three units at -40 C and two at
+   125 C, and follows the unit's spread between processes. The resistor branch is now replaced by
+   an lv NMOS's gate-source voltage in weak inversion, which falls with temperature (0.27 to
+   0.10 V) and sits higher at ss, held across an rppd by a follower and mirrored four times, beside
+   1.465 units. ``vtoi.sp`` gives floors of 106.7 to 164.1 uA over the crossings (125.6, 141.2 and
+   111.9 uA at tt, ss_hot and ff_cold, from 126.0, 149.6 and 112.6), a gain at vpre of 334.7, 282.4
+   and 344.2 uA/V per tail (334.7, 281.2 and 344.1 before), the highest lv node 1.07 V with the
+   bias dead, and ``vtoi_start.sp`` a start within 0.5% in 24.7 ns at tt and 27.6 ns at ff_cold
+   (24.8 and 27.7 ns before). The line bench at every crossing then gives a longest delay of 1.2844
+   (ff, 125 C, 1.89 V) to 1.4712 ns (ss_hot), a shortest of 0.5128 to 0.7632 ns (ss_hot, 0.7476
+   before) and presets of 0.8440 to 1.1168 ns; ss at -40 C and 1.71 V, where the pump's fading
+   current had left vctl moving 3.4 mV in the bench's last window, now settles. Two other sensing
+   devices were tried by hand: with a 10u device ``vtoi.sp``'s floors predicted a longest delay of
+   1.298 to 1.493 ns (delay taken as current to the power -0.9, not run on the line bench), and a
+   40u device, in a by-hand deck of the branch alone, fitted a narrower spread but left 51 mV of
+   sensing Vgs and its drain at 0.11 V at ff, 125 C and 1.89 V, too close to collapse. The plan's clamp of 0.55 to
+   1.45 ns is still not held at every crossing: the long end is 1.4712 ns at ss_hot and the short
+   end 0.5128 ns at ff, 125 C and 1.89 V. With less floor at ss_hot the lock sits higher on the
+   pair's curve (vctl 0.7605 against 0.7311 V, Gm 286.8 against 269.5 uA/V per tail), and the
+   model bench's bandwidth there rose from 24.831 to 25.315 MHz, out of its window. C_F is now 2.2%
+   larger (37u x 37.8u), which gives 39.596, 24.482 and 54.538 MHz at tt, ss_hot and ff_cold against
+   40.679, 24.831 and 55.999 MHz on the circuits of 1e0c718, and jitter estimates of 2.304, 1.705 and
+   2.654 ps against 2.227, 1.699 and 2.529 ps (model bench by hand on both). The bias-noise deck of
+   the jitter estimate then found no operating point at tt until it started from the V-to-I's nodes
+   in the kicked run as well as the swing replica's.
 
 Drawn line
 ----------

@@ -93,12 +93,15 @@ alter vctl dc=0
 foreach bias $vbntext 0
   alter vhold dc=$bias
   dc temp -40 125 82.5
-  let nodes = vector(5)
+  let nodes = vector(8)
   let nodes[0] = vecmax(v(xdut.da))
   let nodes[1] = vecmax(v(xdut.db))
   let nodes[2] = vecmax(v(xdut.source))
   let nodes[3] = vecmax(v(xdut.vref))
   let nodes[4] = vecmax(v(xdut.ntail))
+  let nodes[5] = vecmax(v(xdut.ca))
+  let nodes[6] = vecmax(v(xdut.cb))
+  let nodes[7] = vecmax(v(xdut.cd))
   let high = vecmax(nodes)
   echo "lv_high_v = $&high with bias $bias"
   if high > 1.32
