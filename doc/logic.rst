@@ -81,9 +81,13 @@ watchdog has seen the first clk_pre edge, so the tile is only clocked by an outp
 to run. The code output changes only while run is low.
 
 A stop (``run_enable`` cleared, a calibration request, or loss of lock) clears tile_en first and
-lowers run three cycles later. clock_buf takes a new enable only while Q is low, and 24 ns is
-longer than any output period (14.6 ns at the top code and 0.9 V in the ss_hot model), so the
-buffer has closed before run forces Q low and the tile never sees a runt pulse.
+lowers run three cycles later. clock_buf takes a new enable only while Q is low, so the buffer
+has closed before run forces Q low, and the tile sees no runt pulse, wherever the output period is
+shorter than those 24 ns. The ss_hot model gives 14.6 ns at the top code and 0.9 V, but the model's
+period there is short of the transistors': the transistor controller already runs the top code at
+13.3127 ns at ss_hot and a 1.2 V tile supply (period_long, two-core CI run of 92724bb), and its
+period grows as the tile supply falls. At the top code, 0.9 V and ss_hot the 24 ns wait therefore
+has little margin over one output period.
 
 Calibration
 -----------
@@ -155,7 +159,10 @@ in ``relaunches``. Counting both edges keeps the longest quiet time of a running
 clk_pre half period. At the top code, 0.9 V and ss_hot the model gives a 14.6 ns output period, so
 clk_pre has a 58.5 ns period. A rising-edge toggle alone would then be quiet for longer than the 48
 ns threshold and the watchdog would relaunch a running output, giving tile_clk a runt. With both
-edges the quiet time is 29.3 ns plus up to one cycle of sampling, which stays below 48 ns. The
+edges the quiet time in the model is 29.3 ns plus up to one cycle of sampling. The model's period
+at 0.9 V is short of the transistors' (above, under Running and stopping the output), so on
+transistors that half period is longer, and the default threshold holds with little margin at the
+top code, 0.9 V and ss_hot. The threshold must not be set below its default of 6 cycles. The
 watchdog is held clear while run is low. After any relaunch the idle rule waits for the first
 clk_pre edge. If that edge does not come within twice the threshold, the relaunch itself was lost
 and it is retried. There is no rate check, because the period legitimately moves by 1.4 times over
@@ -254,7 +261,7 @@ calibrate_unreachable        Target for 1.5 ns: cal_fail, code 0 kept, run low f
 lost_pulse_nominal           200 cycles with no watchdog relaunch, then eight lost pulses at 1.2 V and
                              the reset code, each restored within 100 ns, and no runt on tile_clk
 lost_pulse_low_supply        The same at 0.9 V and the top code
-lost_pulse_ss_hot_low_supply The same at ss_hot, 0.9 V and the top code (14.6 ns period)
+lost_pulse_ss_hot_low_supply The same at ss_hot, 0.9 V and the top code (14.6 ns in the model)
 lost_relaunch                A lost pulse whose relaunch is also lost is retried and restored
 planned_stop                 Four stops at different phases: run falls 16 ns or more after tile_en,
                              no tile_clk pulse under 0.9 of the shortest half period
