@@ -1463,7 +1463,10 @@ device stays on with 60 uA, the filter's preset never pulls vctl to vpre, the re
 controller core decks find no operating point or stop, and the lock detector reads a 1.45 ns line
 as fast. With bcs passives at ss (ss_bcs) and at ff_hot the converter's output never crosses
 VDDL/2, which points at its rppd preamplifier loads. At ff_hot the pump's match reaches 5.2%. None
-of these is mended yet (open item crossings).
+of these is mended yet (open item crossings). The run also takes the line bench to the twelve
+crossings of process, rail and temperature. On the circuits of 1e0c718 it failed 36 of 84 runs, five
+of them the line's ('Long end short at 125 C'); on those of f2deca3 it fails 31 of 84, the same
+block decks as before, and the line bench passes at every crossing.
 
 Long end short at 125 C
    The line bench at the twelve crossings of process, rail and temperature (``make line-range``,

@@ -7,7 +7,8 @@ reading of the revised plan found three more cases (R2-1 to R2-3), and a review 
 transistors found nine repairs to the benches (B-1 to B-9, with B-10 and B-11 found later) and nine to the circuits (R-1 to R-9).
 A review of sign-off over every corner found fourteen more (S-1 to S-14), and the clean-clone CI run
 of 6e74903 one more (S-15). A review of the plan after the corners were first run added five
-(DR-11 to DR-15), and a review after the DLL core settled six more (DR-16 to DR-21). CI-1 to CI-5
+(DR-11 to DR-15), a review after the DLL core settled six more (DR-16 to DR-21), and the corner
+crossings' line range one (DR-22). CI-1 to CI-5
 are the faults that made sign-off miss a two-core machine, with the run that shows each mended.
 The table keeps each finding with the test or run that covers it and the result so far. Runs named
 ``line``, ``ctrl``, ``model``, ``loop`` and ``logic`` are the sign-off benches, and "the CI run" is
@@ -541,6 +542,11 @@ decks, run with ``benches/cellsim.py``.
      - moderate
      - The bench that gives power estimates the logic at tt itself, labelled as an estimate
      - Not built yet (open item logic_power)
+   * - DR-22
+     - At 125 C, tt and ff, the longest delay was 1.05 to 1.23 ns: the floor doubled with the bias unit
+     - serious
+     - Floor of bias units and an lv Vgs across an rppd
+     - ``make crossings`` on f2deca3: 1.284 to 1.471 ns at all twelve crossings
    * - CI-1
      - The whole CI run cost about 415 CPU-minutes and 78 minutes on eight cores (4995182)
      - serious

@@ -124,6 +124,30 @@ and the rest under theirs. It ended SIGNOFF OPEN, with every failing item on the
 faults swing_tap and logic_gray_decode were caught, and model_filter_cap cannot show its catch while
 dll_bandwidth misses without it.
 
+## Line range over the crossings
+
+The line bench also runs, outside CI, at every crossing of process, rail and temperature, each
+process with its sign-off corner's passives (`make crossings` on commit f2deca3, `doc/crossings.rst`).
+Across the control range that the pump reaches the line covers 0.8 to 1.25 ns at all twelve, and
+the preset lies within 0.8 to 1.2 ns. The V-to-I's floor, which sets the longest delay, is part bias
+unit and part an lv NMOS's gate-source voltage across an rppd, which falls with temperature as the
+unit rises.
+
+| Crossing | MOS | Temperature | VDDA / VDDL | Passives | Shortest (ns) | Longest (ns) | Preset (ns) |
+|---|---|---|---|---|---|---|---|
+| tt_cold_low | tt | -40 C | 1.71 / 1.14 V | typ | 0.6374 | 1.378 | 1.059 |
+| tt_cold_high | tt | -40 C | 1.89 / 1.26 V | typ | 0.5999 | 1.36 | 1.037 |
+| tt_hot_low | tt | 125 C | 1.71 / 1.14 V | typ | 0.6511 | 1.362 | 0.9189 |
+| tt_hot_high | tt | 125 C | 1.89 / 1.26 V | typ | 0.5821 | 1.312 | 0.8776 |
+| ss_cold_low | ss | -40 C | 1.71 / 1.14 V | wcs | 0.7073 | 1.438 | 1.117 |
+| ss_cold_high | ss | -40 C | 1.89 / 1.26 V | wcs | 0.6516 | 1.404 | 1.079 |
+| ss_hot | ss | 125 C | 1.71 / 1.14 V | wcs | 0.7632 | 1.471 | 1.015 |
+| ss_hot_high | ss | 125 C | 1.89 / 1.26 V | wcs | 0.6679 | 1.373 | 0.9332 |
+| ff_cold_low | ff | -40 C | 1.71 / 1.14 V | bcs | 0.5887 | 1.333 | 1.021 |
+| ff_cold | ff | -40 C | 1.89 / 1.26 V | bcs | 0.5614 | 1.327 | 1.012 |
+| ff_hot_low | ff | 125 C | 1.71 / 1.14 V | bcs | 0.5658 | 1.313 | 0.869 |
+| ff_hot_high | ff | 125 C | 1.89 / 1.26 V | bcs | 0.5128 | 1.284 | 0.844 |
+
 ## Drawn line
 
 ![The drawn CML line](doc/plots/cml_line_layout.png)
@@ -169,8 +193,9 @@ benches run with `make line`, `make ctrl`, `make model` (each with `CORNER=ss_ho
 `make logic`. `make layout` draws the CML line into `build/layout/cml_line.gds` with the klayout
 module of the EDA Python (`$PYTHON_EXE`) and gdstk, `make extract` writes its extracted netlist to
 `build/extracted/`, and `make layout-plot` redraws the plot above. `make crossings` runs each
-block's design deck at the corner crossings outside CI
-(about 75 CPU-minutes) and writes `doc/crossings.rst`.
+block's design deck at the corner crossings and the line bench at twelve crossings of rail and
+temperature, outside CI (71.0 CPU-minutes on f2deca3), and writes `doc/crossings.rst`;
+`make line-range` runs the line's part alone into `build/crossings/line.rst`.
 
 ## Layout of the repository
 
