@@ -1502,7 +1502,11 @@ Long end short at 125 C
    40.679, 24.831 and 55.999 MHz on the circuits of 1e0c718, and jitter estimates of 2.304, 1.705 and
    2.654 ps against 2.227, 1.699 and 2.529 ps (model bench by hand on both). The bias-noise deck of
    the jitter estimate then found no operating point at tt until it started from the V-to-I's nodes
-   in the kicked run as well as the swing replica's.
+   in the kicked run as well as the swing replica's. In the two-core CI run of 0a15a45 the line
+   bench gives 1.3584, 1.4711 and 1.3272 ns at the long end at tt, ss_hot and ff_cold, the settling
+   run's model_agreement is 53.78, 62.43 and 35.38% (52.53, 55.43 and 35.83% in that of 92724bb,
+   whose circuits differ from 1e0c718 only in the npn's emitter length and where the wiring
+   estimate is kept), and droop_later at ss_hot 197.45 ps against 152.33 ps; both rows stay open.
 
 Drawn line
 ----------
@@ -1663,6 +1667,8 @@ dll_bandwidth
    about 2 : 1 against the 1.31 : 1 that a common window allows, and it follows the V-to-I's gain
    over C_F (116 against 190 uA/V a pF per tail), so the next change is a V-to-I whose gain tracks
    the bias's switched capacitor, once the pump deck's gain agrees with the loop.
+   With the V-to-I's new floor and a 2.2% larger C_F ('Long end short at 125 C') the two-core CI
+   run of 0a15a45 gives 39.596, 24.482 and 54.538 MHz.
 
 flow_violations, flow_setup and flow_hold
    The logic's OpenROAD flow script is not built yet, so no attempt is recorded.
@@ -1692,6 +1698,9 @@ ci_time
    sits at the limit. The loop bench is the part over its share: its settling run at ss_hot needs
    its 10 ps step limit and its 140 ns step, and it repeats the model's block runs at every corner,
    because benches share no results.
+   With the drawn line's configuration in CI, ``taskset -c 0,1 bash .ci/run`` on a clean clone of
+   0a15a45 with an empty HOME took 89.9 minutes and 175.6 CPU-minutes, the dll bench 40.9 against
+   35 and every other part under its share, so the row is met and off the open list.
    Since then the line step run, one of those block runs, stops at 44.2 ns instead of 58.2 (see
    'Cheaper block runs in the model and line benches'). ``taskset -c 0,1 bash .ci/run`` on a clean
    clone of 92724bb with an empty HOME took 99.7 minutes and 196.3 CPU-minutes in all (0.4 for the

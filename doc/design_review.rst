@@ -558,7 +558,9 @@ decks, run with ``benches/cellsim.py``.
        151.70 ps and which was not yet on the open list. ``taskset -c 0,1 bash .ci/run`` on a clean
        clone of 92724bb with an empty HOME, with the shorter line step run: 99.7 minutes and 196.3
        CPU-minutes (195.4 printed by the benches and faults, 0.4 by the tests), ending SIGNOFF OPEN
-       with every logic row measured. The README's CPU table is from that run
+       with every logic row measured. With the drawn line's configuration, the two-core run of
+       0a15a45: 89.9 minutes and 175.6 CPU-minutes, ending SIGNOFF OPEN for both configurations.
+       The README's CPU table is from that run
    * - CI-2
      - The logic bench ran into its 5-minute time-out under load, so the logic rows had no value
      - serious

@@ -39,26 +39,26 @@ the logic's power is counted (open item logic_power), whatever its status in the
 | Row | Limit | Unit | From | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|---|
 | lock_typical | ≥ 20 | cycles | schematic, settling run | 49 |  |  | met |
-| lock_corners | ≥ 20 | cycles | schematic, settling run | 49 | 78 | 50 | met |
-| output_period | ≥ 3.97 and ≤ 4.03 | ns | schematic, lock run | 4.0013 | 4.0007 | 4.0018 | met |
-| phase_interval | ≤ 10 | ps | schematic, worse of both runs | 3.595 | 4.599 | 3.974 | met |
-| phase_interval_mismatch | ≤ 10 | ps | schematic | 16.071 (worst of 10) |  |  | open |
-| phase_interval_stretch | ≤ 5 | ps | schematic, worse of both runs | 3.595 | 4.599 | 3.974 | met (stretch) |
-| phase_interval_mismatch_stretch | ≤ 5 | ps | schematic | 16.071 (worst of 10) |  |  | missed (stretch) |
-| static_phase_error | ≤ 5 | ps | schematic, settling run | 1.352 | 3.376 | 2.388 | met |
-| droop_first | ≥ 1 | ps | schematic, lock run | 248.37 | 253.44 | 248.62 | met |
-| droop_later | ≤ 100 | ps | schematic, lock run | 2.58 | 152.33 | 1.08 | open |
-| power | ≤ 25 | mW | schematic, lock run | 24.183 |  |  | met |
-| model_agreement | ≤ 20 | % | schematic, settling run | 52.53 | 55.43 | 35.83 | open |
-| line_delay_min | ≤ 0.8 | ns | schematic | 0.5725 | 0.7476 | 0.5604 | met |
-| line_delay_max | ≥ 1.25 | ns | schematic | 1.3552 | 1.4047 | 1.3204 | met |
-| preset_delay | ≥ 0.8 and ≤ 1.2 | ns | schematic | 0.9819 | 0.9845 | 1.0080 | met |
+| lock_corners | ≥ 20 | cycles | schematic, settling run | 49 | 82 | 51 | met |
+| output_period | ≥ 3.97 and ≤ 4.03 | ns | schematic, lock run | 4.0013 | 4.0008 | 4.0017 | met |
+| phase_interval | ≤ 10 | ps | schematic, worse of both runs | 3.593 | 3.865 | 3.973 | met |
+| phase_interval_mismatch | ≤ 10 | ps | schematic | 16.273 (worst of 10) |  |  | open |
+| phase_interval_stretch | ≤ 5 | ps | schematic, worse of both runs | 3.593 | 3.865 | 3.973 | met (stretch) |
+| phase_interval_mismatch_stretch | ≤ 5 | ps | schematic | 16.273 (worst of 10) |  |  | missed (stretch) |
+| static_phase_error | ≤ 5 | ps | schematic, settling run | 1.358 | 2.655 | 2.360 | met |
+| droop_first | ≥ 1 | ps | schematic, lock run | 248.37 | 252.81 | 248.63 | met |
+| droop_later | ≤ 100 | ps | schematic, lock run | 2.59 | 197.45 | 1.06 | open |
+| power | ≤ 25 | mW | schematic, lock run | 24.185 |  |  | met |
+| model_agreement | ≤ 20 | % | schematic, settling run | 53.78 | 62.43 | 35.38 | open |
+| line_delay_min | ≤ 0.8 | ns | schematic | 0.5729 | 0.7632 | 0.5614 | met |
+| line_delay_max | ≥ 1.25 | ns | schematic | 1.3584 | 1.4711 | 1.3272 | met |
+| preset_delay | ≥ 0.8 and ≤ 1.2 | ns | schematic | 0.9834 | 1.0153 | 1.0120 | met |
 | period_short | ≤ 2.5 | ns | schematic | 2.2501 | 2.7501 | 1.8749 | open |
 | period_long | ≥ 5 | ns | schematic | 9.5626 | 13.3127 | 6.9998 | met |
 | tile_span | ≤ 0 | periods | schematic | 0 / 0 | 0 / 4 | 0 / 0 | open |
 | period_4ns | ≤ 62.5 | ps | model | 0.02 | 155.95 | 0.00 | open |
-| dll_bandwidth | ≥ 15 and ≤ 25 | MHz | model | 40.679 | 24.831 | 55.999 | open |
-| jitter | ≤ 8 | ps | model | 2.227 | 1.699 | 2.529 | met |
+| dll_bandwidth | ≥ 15 and ≤ 25 | MHz | model | 39.596 | 24.482 | 54.538 | open |
+| jitter | ≤ 8 | ps | model | 2.304 | 1.705 | 2.654 | met |
 | logic_failures | ≤ 0 | cases | RTL | 0 |  |  | met |
 | logic_cases | ≥ 6 | cases | RTL | 22 |  |  | met |
 | reset_unknowns | ≤ 0 | outputs | RTL | 0 |  |  | met |
@@ -71,58 +71,58 @@ Runs behind each column:
 
 | Column | Run |
 |---|---|
-| tt | taskset -c 0,1 bash .ci/run on a clean clone of commit 92724bb |
-| ss_hot | taskset -c 0,1 bash .ci/run on a clean clone of commit 92724bb |
-| ff_cold | taskset -c 0,1 bash .ci/run on a clean clone of commit 92724bb |
+| tt | taskset -c 0,1 bash .ci/run on a clean clone of commit 0a15a45 |
+| ss_hot | taskset -c 0,1 bash .ci/run on a clean clone of commit 0a15a45 |
+| ff_cold | taskset -c 0,1 bash .ci/run on a clean clone of commit 0a15a45 |
 
 CPU minutes of each bench run (where names the corner and the tile supply of an `at` run):
 
 | Bench | ff_cold | ff_cold_vtile_0.9 | ff_cold_vtile_1.26 | ss_hot | ss_hot_vtile_0.9 | ss_hot_vtile_1.26 | tt | tt_sample_1 | tt_sample_10 | tt_sample_2 | tt_sample_3 | tt_sample_4 | tt_sample_5 | tt_sample_6 | tt_sample_7 | tt_sample_8 | tt_sample_9 | tt_vtile_0.9 | tt_vtile_1.26 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ctrl | 0.6 | 3.9 | 2.3 | 1.0 | 3.7 | 2.2 | 0.8 |  |  |  |  |  |  |  |  |  |  | 3.4 | 2.1 |
-| dll |  |  |  |  |  |  |  | 5.2 | 4.5 | 4.4 | 4.0 | 5.8 | 3.9 | 5.3 | 3.8 | 4.0 | 4.1 |  |  |
-| line | 3.0 |  |  | 2.4 |  |  | 2.3 |  |  |  |  |  |  |  |  |  |  |  |  |
+| ctrl | 0.6 | 3.1 | 1.7 | 0.8 | 3.0 | 1.7 | 0.7 |  |  |  |  |  |  |  |  |  |  | 2.9 | 1.6 |
+| dll |  |  |  |  |  |  |  | 3.4 | 3.7 | 3.8 | 3.3 | 6.5 | 4.2 | 4.3 | 4.2 | 3.7 | 3.8 |  |  |
+| line | 2.4 |  |  | 1.9 |  |  | 1.9 |  |  |  |  |  |  |  |  |  |  |  |  |
 | logic |  |  |  |  |  |  | 0.1 |  |  |  |  |  |  |  |  |  |  |  |  |
-| loop | 21.0 |  |  | 22.0 |  |  | 18.0 |  |  |  |  |  |  |  |  |  |  |  |  |
-| model | 10.2 |  |  | 8.1 |  |  | 8.5 |  |  |  |  |  |  |  |  |  |  |  |  |
+| loop | 18.2 |  |  | 21.4 |  |  | 17.7 |  |  |  |  |  |  |  |  |  |  |  |  |
+| model | 9.2 |  |  | 8.1 |  |  | 7.6 |  |  |  |  |  |  |  |  |  |  |  |  |
 
 CPU minutes of the whole CI run against its allocation:
 
 | Part | Runs | CPU-minutes | Allocation |
 |---|---|---|---|
-| tests and logic | 2 | 0.5 | 8 |
-| line | 3 | 7.7 | 10 |
-| ctrl | 9 | 20.0 | 27 |
-| model | 3 | 26.8 | 27 |
-| loop | 3 | 61.0 | 60 |
-| dll | 10 | 45.0 | 35 |
+| tests and logic | 2 | 0.4 | 8 |
+| line | 3 | 6.2 | 10 |
+| ctrl | 9 | 16.1 | 27 |
+| model | 3 | 24.9 | 27 |
+| loop | 3 | 57.3 | 60 |
+| dll | 10 | 40.9 | 35 |
 | fault logic_gray_decode (logic) | 1 | 0.1 | |
-| fault model_filter_cap (model) | 3 | 26.0 | |
-| fault swing_tap (line) | 3 | 8.3 | |
-| faults | 7 | 34.4 | 33 |
-| total | | 195.4 | 200 |
+| fault model_filter_cap (model) | 3 | 21.0 | |
+| fault swing_tap (line) | 3 | 6.6 | |
+| faults | 7 | 27.7 | 33 |
+| total | | 173.5 | 200 |
 
-The whole CI run, sign-off's own work included, took 196.3 CPU-minutes and 99.7 minutes of wall time.
+The whole CI run, sign-off's own work included, took 175.6 CPU-minutes and 89.9 minutes of wall time.
 <!-- end of results -->
 
 In that run, after the logic released the preset, a bench current source gave the filter the charge
 of a start error (+105 ps at tt and ff_cold, -150 ps at ss_hot on the bench's own line sweep), and
-the settling runs acquired from +116.4, -116.3 and +106.9 ps at tt, ss_hot and ff_cold. The code comes from the model's
-search, confirmed on the transistor controller. The DLL settles within 5 ps at every corner, with
-1.6 ps of margin at ss_hot, now that the converters of P0 and P16 carry equal loads. Every dll
-sample found its operating point, with no shunt in its figure run, and gave its figure: 5.740 to
-16.071 ps, with samples 2, 5 and 10 over 10 ps, so phase_interval_mismatch stays open. droop_later
-at ss_hot is 152.33 ps, because one later period at 1.1 V comes 2.43 taps long from a sampler that
-decides late (open items droop_later and sampler_decision). The model's beta from the blocks is 1.4
-to 1.6 times the transistors', so model_agreement misses, and the model's bandwidth is out of its
-window at tt and ff_cold. The project's own row mux_headroom, edge_mux's highest group node against
-1.32 V, gave 1.2450, 1.1780 and 1.3097 V at tt, ss_hot and ff_cold.
+the settling runs acquired from +115.4, -118.7 and +102.5 ps at tt, ss_hot and ff_cold. The code
+comes from the model's search, confirmed on the transistor controller. The DLL settles within 5 ps
+at every corner, with 2.3 ps of margin at ss_hot. Every dll sample found its operating point, with
+no shunt in its figure run, and gave its figure: 5.863 to 16.273 ps, with samples 2, 5, 8 and 10
+over 10 ps, so phase_interval_mismatch stays open. droop_later at ss_hot is 197.45 ps, from a later
+period at 1.1 V that a late-deciding sampler puts off the tap grid (open items droop_later and
+sampler_decision). The model's beta from the blocks is larger than the transistors', so
+model_agreement misses, and the model's bandwidth is out of its window at tt and ff_cold. The
+project's own row mux_headroom, edge_mux's highest group node against 1.32 V, gave 1.245, 1.178 and
+1.3097 V at tt, ss_hot and ff_cold.
 
-The whole run took 99.7 minutes pinned to two cores with an empty HOME, against 110, and 196.3
-CPU-minutes against 200: the loop bench 1, the dll bench 10 and the faults 1.4 over their shares
-and the rest under theirs. It ended SIGNOFF OPEN, with every failing item on the open list. The
-faults swing_tap and logic_gray_decode were caught, and model_filter_cap cannot show its catch while
-dll_bandwidth misses without it.
+The whole run took 89.9 minutes pinned to two cores with an empty HOME, against 110, and 175.6
+CPU-minutes against 200: the dll bench 5.9 over its share and the rest under theirs. It ended
+SIGNOFF OPEN for clockgen and cml_line, with every failing item on the open list. The faults
+swing_tap, logic_gray_decode and layout_crossed_pair were caught, and model_filter_cap cannot show
+its catch while dll_bandwidth misses without it.
 
 ## Line range over the crossings
 
