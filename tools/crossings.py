@@ -361,41 +361,40 @@ def verdict(run, judge_function, corner):
     return judge.shown, failures + judge.failures
 
 
-def simulate(crossing, deck, folder):
-    run_folder = folder / crossing / deck
+def run_command(command, run_folder, output_name):
+    """Run command from the project's root into a fresh run folder, its output into output_name;
+    returns the exit code, the CPU seconds of the run and its wall seconds. A sign-off environment
+    is dropped, so the command runs as a design run at its --corner."""
     shutil.rmtree(run_folder, ignore_errors=True)
     run_folder.mkdir(parents=True)
-    command = [sys.executable, str(ROOT / "benches/cellsim.py"), deck,
-               "--corner", crossing, "--folder", str(run_folder)]
     environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
+    environment.pop("SIGNOFF_HEADER", None)
     start = time.monotonic()
-    with open(run_folder / "cellsim.out", "w") as output:
+    with open(run_folder / output_name, "w") as output:
         process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, env=environment)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return read_run(crossing, deck, run_folder, process.returncode, usage.ru_utime + usage.ru_stime,
-                    time.monotonic() - start)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, time.monotonic() - start
+
+
+def simulate(crossing, deck, folder):
+    run_folder = folder / crossing / deck
+    command = [sys.executable, str(ROOT / "benches/cellsim.py"), deck,
+               "--corner", crossing, "--folder", str(run_folder)]
+    returncode, cpu_s, wall_s = run_command(command, run_folder, "cellsim.out")
+    return read_run(crossing, deck, run_folder, returncode, cpu_s, wall_s)
 
 
 def simulate_line(crossing, folder):
     """The line bench at a crossing; its own output holds the figures and, on a failure, the reason."""
     run_folder = folder / crossing / "line"
-    shutil.rmtree(run_folder, ignore_errors=True)
-    run_folder.mkdir(parents=True)
     command = [sys.executable, str(ROOT / "benches/line.py"), "--corner", crossing, "--folder", str(run_folder)]
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
-    environment.pop("SIGNOFF_HEADER", None)
-    start = time.monotonic()
-    with open(run_folder / "bench.out", "w") as output:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT, env=environment)
-        _, status, usage = os.wait4(process.pid, 0)
-        returncode = os.waitstatus_to_exitcode(status)
+    returncode, cpu_s, wall_s = run_command(command, run_folder, "bench.out")
     text = (run_folder / "bench.out").read_text(errors="replace")
     lines = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("#")]
     error = first_error(text)
     if error is None and returncode != 0:
         error = lines[-1] if lines else "no output"
-    return Run(crossing, "line", returncode, text, error, usage.ru_utime + usage.ru_stime, time.monotonic() - start)
+    return Run(crossing, "line", returncode, text, error, cpu_s, wall_s)
 
 
 def read_run(crossing, deck, run_folder, returncode, cpu_s, wall_s):
